@@ -1,0 +1,28 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/gopal.toml
+BENCHES := regulation dropout loop load_step psrr quiescent noise startup
+
+.PHONY: typical test budget gmid clean
+
+# the whole regulator at typical, one bench after another
+typical: $(PYTHON)
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
+
+$(PYTHON):
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest matplotlib
+
+gmid: $(PYTHON)
+	$(MAKE) -C budget gmid PYTHON=$(abspath $(PYTHON))
+
+budget: $(PYTHON)
+	$(MAKE) -C budget budget PYTHON=$(abspath $(PYTHON))
+
+# pytest, then the sign-off, then the open items; the verdict is signoff's
+test: budget
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Figures that the loop and startup decks cannot take with a plain meas."""
+
+import cmath
+import math
+import os
+import sys
+
+VOUT_TARGET = 1.2
+VOUT_WINDOW = 0.018
+SETTLE_BAND = 0.01
+FINAL_AFTER = 150e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                rows.append([float(field) for field in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: rows of unequal length")
+    return rows
+
+
+def complex_trace(rows, index):
+    """Frequency and complex value of the index-th vector of an ac wrdata file."""
+    column = 3 * index
+    if column + 2 >= len(rows[0]):
+        raise MeasureError(f"no vector {index} in the ac data")
+    return [row[column] for row in rows], [complex(row[column + 1], row[column + 2]) for row in rows]
+
+
+def real_trace(rows, index):
+    column = 2 * index
+    if column + 1 >= len(rows[0]):
+        raise MeasureError(f"no vector {index} in the transient data")
+    return [row[column] for row in rows], [row[column + 1] for row in rows]
+
+
+# loop gain, Tian's double injection
+
+def loop_gain(v_return, i_forward):
+    """T from the voltage-injection return voltage and the current-injection probe current.
+
+    With a unit series source whose positive side faces the return path, v_return is the
+    voltage on that side; with a unit current injected on the driver side, i_forward is
+    the probe current towards the return path. Then 1/(1 + T) = v_return + i_forward.
+    """
+    gains = []
+    for v, i in zip(v_return, i_forward):
+        total = v + i
+        if total == 0:
+            raise MeasureError("degenerate injection data")
+        gains.append(1 / total - 1)
+    return gains
+
+
+def unwrapped_phase(gains):
+    phases = []
+    previous = None
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if previous is not None:
+            while phase - previous > 180:
+                phase -= 360
+            while phase - previous < -180:
+                phase += 360
+        phases.append(phase)
+        previous = phase
+    return phases
+
+
+def _log_interpolate(freqs, values, index, fraction):
+    log_f = math.log10(freqs[index]) + fraction * (math.log10(freqs[index + 1]) - math.log10(freqs[index]))
+    value = values[index] + fraction * (values[index + 1] - values[index])
+    return 10 ** log_f, value
+
+
+def loop_figures(freqs, gains):
+    if len(freqs) != len(gains) or len(freqs) < 2:
+        raise MeasureError("loop data too short or of unequal length")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError("frequencies do not rise")
+    magnitude_db = [20 * math.log10(abs(gain)) for gain in gains]
+    phase = unwrapped_phase(gains)
+    if phase[0] < -90 or phase[0] > 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, not a negative-feedback loop")
+
+    figures = {"dc_gain_db": magnitude_db[0]}
+    for k in range(len(freqs) - 1):
+        if magnitude_db[k] >= 0 > magnitude_db[k + 1]:
+            fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
+            ugf, _ = _log_interpolate(freqs, magnitude_db, k, fraction)
+            _, crossing_phase = _log_interpolate(freqs, phase, k, fraction)
+            figures["ugf_hz"] = ugf
+            figures["phase_margin_deg"] = 180 + crossing_phase
+            break
+    else:
+        raise MeasureError("loop gain never crosses 0 dB in the swept range")
+
+    for k in range(len(freqs) - 1):
+        if phase[k] > -180 >= phase[k + 1]:
+            fraction = (phase[k] + 180) / (phase[k] - phase[k + 1])
+            _, gain_db = _log_interpolate(freqs, magnitude_db, k, fraction)
+            figures["gain_margin_db"] = -gain_db
+            break
+    return figures
+
+
+# settling
+
+def settle_time(times, values, start, end):
+    """Time from start until the trace last leaves the 1% band about its value at end.
+
+    Returns None where the value at end lies outside the output window, because a
+    figure against a wrong final value would pass a regulator that never started.
+    """
+    if end - start < FINAL_AFTER:
+        raise MeasureError(f"event at {start:.6g} s is followed by only {end - start:.3g} s")
+    window = [(t, v) for t, v in zip(times, values) if start <= t <= end]
+    if len(window) < 2:
+        raise MeasureError(f"no samples between {start:.6g} and {end:.6g} s")
+    final = window[-1][1]
+    if abs(final - VOUT_TARGET) > VOUT_WINDOW:
+        return None
+    band = SETTLE_BAND * final
+    last_out = start
+    for t, v in window:
+        if abs(v - final) > band:
+            last_out = t
+    return last_out - start
+
+
+def startup_events(times, vin, enable):
+    """Supply and enable events of one device from its vin and en traces."""
+    full = max(vin)
+    if full <= 0:
+        raise MeasureError("vin never rises")
+    ramp_end = next(t for t, v in zip(times, vin) if v >= 0.999 * full)
+    events = []
+    high = [e > 0.5 * v and v > 0.5 * full for e, v in zip(enable, vin)]
+    ramp_index = times.index(ramp_end)
+    if high[ramp_index]:
+        events.append(("supply", ramp_end))
+    for k in range(ramp_index + 1, len(times)):
+        if high[k] and not high[k - 1]:
+            events.append(("enable", times[k]))
+    ends = []
+    for kind, start in events:
+        falls = [times[k - 1] for k in range(ramp_index + 1, len(times)) if times[k] > start and high[k - 1] and not high[k]]
+        ends.append(falls[0] if falls else times[-1])
+    return [(kind, start, end) for (kind, start), end in zip(events, ends)]
+
+
+def worst(settles):
+    """The worst of several settling times, or None if any event failed to settle."""
+    if not settles:
+        raise MeasureError("no event of this kind")
+    if any(s is None for s in settles):
+        return None
+    return max(settles)
+
+
+def startup_figures(rows):
+    if len(rows[0]) % 6:
+        raise MeasureError("startup data must hold vin, en and vout for each device")
+    settles = {"supply": [], "enable": []}
+    for device in range(len(rows[0]) // 6):
+        times, vin = real_trace(rows, 3 * device)
+        _, enable = real_trace(rows, 3 * device + 1)
+        _, vout = real_trace(rows, 3 * device + 2)
+        for kind, start, end in startup_events(times, vin, enable):
+            settles[kind].append(settle_time(times, vout, start, end))
+    figures = {}
+    for kind, name in (("supply", "supply_settle_us"), ("enable", "enable_settle_us")):
+        value = worst(settles[kind])
+        if value is not None:
+            figures[name] = value * 1e6
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop", "startup"):
+        print("usage: measure.py loop|startup (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[1] == "loop":
+            freqs, v_return = complex_trace(read_columns(os.path.join(folder, "loop_voltage.dat")), 0)
+            freqs_i, i_probe = complex_trace(read_columns(os.path.join(folder, "loop_current.dat")), 0)
+            if freqs != freqs_i:
+                raise MeasureError("the two injections were swept over different frequencies")
+            # ngspice gives the probe current from its positive side, towards the driver
+            figures = loop_figures(freqs, loop_gain(v_return, [-i for i in i_probe]))
+        else:
+            figures = startup_figures(read_columns(os.path.join(folder, "startup.dat")))
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

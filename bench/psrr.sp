@@ -1,0 +1,29 @@
+Gopal psrr: supply rejection at 2 mA
+.param iload=2m
+.include ../spice/gopal_ldo.spice
+.include rig.spice
+
+vsupply vin 0 dc {vdd} ac 1
+venable endrive 0 dc {vdd}
+ifeed 0 feed {iload}
+xrig vin endrive vout vout feed gopal_rig
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+echo "vout_op_v = $&vout_op"
+if abs(vout_op - 1.2) < 0.05
+  ac dec 20 100 10meg
+  meas ac gain_1k find vdb(vout) at=1k
+  meas ac gain_10k find vdb(vout) at=10k
+  meas ac gain_100k find vdb(vout) at=100k
+  let psrr_1k_db = -gain_1k
+  let psrr_10k_db = -gain_10k
+  let psrr_100k_db = -gain_100k
+  echo "psrr_1k_db = $&psrr_1k_db"
+  echo "psrr_10k_db = $&psrr_10k_db"
+  echo "psrr_100k_db = $&psrr_100k_db"
+end
+.endc
+.end

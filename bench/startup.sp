@@ -1,0 +1,35 @@
+Gopal startup: supply ramps of 10 us and 1 ms, enable after 30 us and after 1 ms low
+.param iload=50u
+.include ../spice/gopal_ldo.spice
+.include rig.spice
+
+* 10 us ramp with en high, then en low for 30 us
+vsupply1 vin1 0 pwl(0 0 10u {vdd})
+venable1 endrive1 0 pwl(0 0 10u {vdd} 400u {vdd} 400.01u 0 430u 0 430.01u {vdd})
+ifeed1 0 feed1 {iload}
+xrig1 vin1 endrive1 vout1 vout1 feed1 gopal_rig
+
+* 1 ms ramp with en high
+vsupply2 vin2 0 pwl(0 0 1m {vdd})
+venable2 endrive2 0 pwl(0 0 1m {vdd})
+ifeed2 0 feed2 {iload}
+xrig2 vin2 endrive2 vout2 vout2 feed2 gopal_rig
+
+* 10 us ramp with en low, en rises 1.09 ms later
+vsupply3 vin3 0 pwl(0 0 10u {vdd})
+venable3 endrive3 0 pwl(0 0 1.1m 0 1.10001m {vdd})
+ifeed3 0 feed3 {iload}
+xrig3 vin3 endrive3 vout3 vout3 feed3 gopal_rig
+
+.control
+set num_threads=1
+save v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3) i(vsupply1) i(vsupply2) i(vsupply3)
+tran 100n 1.4m
+wrdata startup.dat v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3)
+meas tran i_one avg i(vsupply1) from=1.38m to=1.4m
+meas tran i_two avg i(vsupply2) from=1.38m to=1.4m
+meas tran i_three avg i(vsupply3) from=1.38m to=1.4m
+let isupply_ua = -1e6 * (i_one + i_two + i_three) / 3
+echo "isupply_end_ua = $&isupply_ua"
+.endc
+.end

@@ -1,0 +1,405 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gmid
+import offset
+
+SPEC_ERROR_MV = 18.0
+SPEC_OFFSET_MV = 1.5
+
+ALLOCATION_MV = {"pair": 4.5, "mirror": 2.3, "divider": 3.0, "systematic": 2.0}
+
+LOADS = (50e-6, 2e-3)
+VOUT = 1.2
+BETA = 2.0 / 3.0
+TAIL_TYPICAL = 8e-6
+REPLICA_RATIO = 250
+REPLICA_LIMIT = 3.0
+AMPLIFIER_GAIN_DB = 60.0
+C2_TYPICAL = 200e-12
+
+# plan sizes, used only while their netlists are missing
+
+PASSIVES = {
+    "typical": {"res": "nominal", "cap": "nominal"},
+    "slow": {"res": "high", "cap": "high"},
+    "fast": {"res": "low", "cap": "low"},
+}
+
+# res_high_po and cap_mim_m3_1 as the kit's continuous models compute them
+RES_SHEET = {"nominal": 325.0, "high": 370.0, "low": 277.0}
+RES_HEAD_FACTOR = {"nominal": 1.0, "high": 1.125, "low": 0.875}
+RES_HEAD = 345.8312
+RES_TC1 = 0.514e-3
+RES_TC2 = 0.122e-5
+RES_TNOM = 30.0
+POLY_CD = {"tt": 0.0, "ss": 5.5e-9, "ff": -5.5e-9}
+MIM_AREA = {"nominal": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
+MIM_EDGE = {"nominal": 0.15, "high": 0.245, "low": 0.055}
+
+
+class BudgetError(Exception):
+    pass
+
+
+# netlists
+
+@dataclass
+class Instance:
+    name: str
+    model: str
+    nodes: list = field(default_factory=list)
+    params: dict = field(default_factory=dict)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0]
+        line = re.split(r"\s\$", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BudgetError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckt(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} not found")
+    body = None
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if body is not None:
+                raise BudgetError(f"{path}: nested .subckt inside {name}")
+            if len(words) > 1 and words[1].lower() == name:
+                body = {}
+        elif keyword == ".ends":
+            if body is not None:
+                return body
+        elif body is not None and keyword.startswith("x"):
+            tokens = re.sub(r"\s*=\s*", "=", line).split()
+            positional = [token for token in tokens if "=" not in token]
+            params = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+            if len(positional) < 3:
+                raise BudgetError(f"{path}: cannot read instance line '{line}'")
+            if keyword in body:
+                raise BudgetError(f"{path}: {words[0]} appears twice in {name}")
+            body[keyword] = Instance(keyword, positional[-1].lower(), [node.lower() for node in positional[1:-1]],
+                                     params)
+    raise BudgetError(f"{path}: no complete .subckt {name}")
+
+
+def device(instances, name, model, path, keys):
+    if name not in instances:
+        raise BudgetError(f"{path}: instance {name} not found")
+    instance = instances[name]
+    if instance.model != "sky130_fd_pr__" + model:
+        raise BudgetError(f"{path}: {name} is {instance.model}, expected sky130_fd_pr__{model}")
+    for multiplier in ("m", "mult"):
+        if multiplier in instance.params:
+            raise BudgetError(f"{path}: {name} has {multiplier}=, which the budget would count once")
+    sizes = {}
+    for key in keys:
+        text = instance.params.get(key, "1" if key == "nf" else None)
+        if text is None:
+            raise BudgetError(f"{path}: {name} has no {key}=")
+        try:
+            sizes[key] = float(text)
+        except ValueError:
+            raise BudgetError(f"{path}: {name} {key}={text} is not a plain number in um") from None
+        if sizes[key] <= 0:
+            raise BudgetError(f"{path}: {name} {key}={text} must be positive")
+    return sizes
+
+
+@dataclass
+class Design:
+    pair: dict
+    mirror: dict
+    resistors: dict
+    divider: dict
+    passes: dict
+    cc: dict
+    sources: dict
+    cascode: dict = None
+
+
+def read_design(root):
+    root = Path(root)
+    ea_path = root / "spice" / "gopal_ea.spice"
+    div_path = root / "spice" / "gopal_div.spice"
+    ea = read_subckt(ea_path, "gopal_ea")
+    div = read_subckt(div_path, "gopal_div")
+    mosfet = ("w", "l", "nf")
+    plate = ("w", "l")
+
+    pass_path = root / "spice" / "gopal_pass.spice"
+    comp_path = root / "spice" / "gopal_comp.spice"
+    passes = device(read_subckt(pass_path, "gopal_pass"), "xpass", "pfet_01v8", pass_path, mosfet)
+    cc = device(read_subckt(comp_path, "gopal_comp"), "xcc", "cap_mim_m3_1", comp_path, plate)
+    sources = {"pass": "Pass device from spice/gopal_pass.spice", "cc": "Cc from spice/gopal_comp.spice"}
+
+    # the output side reaches gate directly or through the cascode xcas
+    if "xmo" in ea and ea["xmo"].nodes[:1] != ["gate"]:
+        raise BudgetError(f"{ea_path}: the drain of xmo is not gate")
+    cascode = None
+    if "xinn" in ea and ea["xinn"].nodes[:1] != ["gate"]:
+        drain = ea["xinn"].nodes[0]
+        if "xcas" not in ea or ea["xcas"].nodes[:1] != ["gate"] or ea["xcas"].nodes[2:3] != [drain]:
+            raise BudgetError(f"{ea_path}: xinn drives {drain}, and no cascode xcas runs from {drain} to gate")
+        cascode = device(ea, "xcas", "nfet_01v8_lvt", ea_path, mosfet)
+
+    return Design(
+        cascode=cascode,
+        pair={name: device(ea, name, "nfet_01v8_lvt", ea_path, mosfet) for name in ("xinp", "xinn")},
+        mirror={name: device(ea, name, "pfet_01v8", ea_path, mosfet) for name in ("xmd", "xmo")},
+        resistors={name: device(ea, name, "res_high_po", ea_path, plate) for name in ("xrd", "xro")},
+        divider={name: device(div, name, "res_high_po", div_path, plate) for name in ("xtop", "xbot1", "xbot2")},
+        passes=passes,
+        cc=cc,
+        sources=sources,
+    )
+
+
+# kit passives
+
+def res_high_po(size, corner):
+    """Body and head resistance of one res_high_po at a corner's process, res corner and temperature."""
+    setting = gmid.CORNERS[corner]
+    res = PASSIVES[corner]["res"]
+    width_effective = size["w"] - 0.001 + POLY_CD[setting["process"]] * 2e6
+    width_effective -= 0.0672 * max(0.69 - size["w"], 0.0)
+    rise = setting["temp"] - RES_TNOM
+    body = RES_SHEET[res] * (size["l"] + 0.247) / width_effective * (1 + RES_TC1 * rise + RES_TC2 * rise ** 2)
+    head = RES_HEAD * RES_HEAD_FACTOR[res] / (width_effective + 0.1558)
+    return body, head
+
+
+def cap_mim(size, corner):
+    cap = PASSIVES[corner]["cap"]
+    return MIM_AREA[cap] * (size["w"] + MIM_EDGE[cap]) * (size["l"] + MIM_EDGE[cap])
+
+
+def bias_scale(corner):
+    """Tail current relative to typical for a weak-inversion beta multiplier, I = n UT ln K / R."""
+    def sheet(name):
+        setting = gmid.CORNERS[name]
+        rise = setting["temp"] - RES_TNOM
+        return RES_SHEET[PASSIVES[name]["res"]] * (1 + RES_TC1 * rise + RES_TC2 * rise ** 2)
+
+    kelvin = gmid.CORNERS[corner]["temp"] + 273.15
+    typical = gmid.CORNERS["typical"]["temp"] + 273.15
+    return kelvin / typical * sheet("typical") / sheet(corner)
+
+
+# budget at one corner and load
+
+def evaluate(design, tables, corner, load, gain_db=AMPLIFIER_GAIN_DB):
+    result = {"corner": corner, "load": load}
+
+    divider = {name: res_high_po(size, corner) for name, size in design.divider.items()}
+    resistance = {name: sum(parts) for name, parts in divider.items()}
+    result["i_divider"] = VOUT / sum(resistance.values())
+    i_pass = load + result["i_divider"]
+
+    fixed = TAIL_TYPICAL * bias_scale(corner)
+    replica = min(i_pass / REPLICA_RATIO, REPLICA_LIMIT * fixed)
+    result["tail"] = fixed + replica
+    branch = result["tail"] / 2
+
+    # pair
+    gmid_pair = {
+        name: tables.at("nfet_01v8_lvt", corner, size["l"], "gmid", branch / size["w"])
+        for name, size in design.pair.items()
+    }
+    sigma_pair = offset.pair_sigma(
+        *(offset.sigma_vt(offset.AVT_NFET_01V8_LVT, size["w"], size["l"]) for size in design.pair.values())
+    )
+    result["gmid_pair"] = sum(gmid_pair.values()) / 2
+
+    # degenerated mirror
+    gmid_mirror = {
+        name: tables.at("pfet_01v8", corner, size["l"], "gmid", branch / size["w"])
+        for name, size in design.mirror.items()
+    }
+    source = {name: res_high_po(size, corner) for name, size in design.resistors.items()}
+    gm_r = [gmid_mirror[fet] * branch * sum(source[res]) for fet, res in (("xmd", "xrd"), ("xmo", "xro"))]
+    result["gm_r"] = sum(gm_r) / 2
+    result["gmid_mirror"] = sum(gmid_mirror.values()) / 2
+    error = offset.mirror_error_sigma(
+        *(offset.sigma_vt(offset.AVT_PFET_01V8, size["w"], size["l"]) for size in design.mirror.values()),
+        *(offset.sigma_resistor(design.resistors[name]["w"], design.resistors[name]["l"], *source[name])
+          for name in ("xrd", "xro")),
+        result["gmid_mirror"],
+        result["gm_r"],
+    )
+    sigma_mirror = offset.mirror_sigma(error, result["gmid_pair"])
+
+    # gain at gate, each side's output resistance raised by its degeneration or cascode
+    gm_ea = result["gmid_pair"] * branch
+    pair_gds = gm_ea / tables.at("nfet_01v8_lvt", corner, design.pair["xinn"]["l"], "gmgds",
+                                  branch / design.pair["xinn"]["w"])
+    if design.cascode:
+        pair_gds /= 1 + tables.at("nfet_01v8_lvt", corner, design.cascode["l"], "gmgds",
+                                  branch / design.cascode["w"])
+    mirror_gm = gmid_mirror["xmo"] * branch
+    mirror_gds = mirror_gm / tables.at("pfet_01v8", corner, design.mirror["xmo"]["l"], "gmgds",
+                                       branch / design.mirror["xmo"]["w"]) / (1 + gm_r[1])
+    result["gain_db"] = 20 * math.log10(gm_ea / (pair_gds + mirror_gds))
+
+    # divider
+    sigma_units = [offset.sigma_resistor(design.divider[name]["w"], design.divider[name]["l"], *divider[name])
+                   for name in ("xtop", "xbot1", "xbot2")]
+    sigma_divider = offset.divider_sigma(resistance["xtop"], resistance["xbot1"], resistance["xbot2"], *sigma_units)
+
+    # systematic, the gate moving across the whole load range
+    width = design.passes["w"]
+    gate = [tables.at("pfet_01v8", corner, design.passes["l"], "vgs", (each + result["i_divider"]) / width)
+            for each in LOADS]
+    systematic = offset.load_regulation(abs(gate[1] - gate[0]), min(gain_db, result["gain_db"]))
+
+    level = offset.SIGMA_LEVEL
+    result["pair_mv"] = 1e3 * offset.at_vout(sigma_pair, level)
+    result["mirror_mv"] = 1e3 * offset.at_vout(sigma_mirror, level)
+    result["divider_mv"] = 1e3 * sigma_divider * level
+    result["systematic_mv"] = 1e3 * systematic
+    result["total_mv"] = offset.total_error(result["pair_mv"], result["mirror_mv"], result["divider_mv"],
+                                            result["systematic_mv"])
+    result["offset_mv"] = 1e3 * math.hypot(sigma_pair, sigma_mirror)
+
+    # loop
+    gm_pass = tables.at("pfet_01v8", corner, design.passes["l"], "gmid", i_pass / width) * i_pass
+    c1 = tables.at("pfet_01v8", corner, design.passes["l"], "cggw", i_pass / width) * width
+    cc = cap_mim(design.cc, corner)
+    c2 = C2_TYPICAL * MIM_AREA[PASSIVES[corner]["cap"]] / MIM_AREA["nominal"]
+    result.update(gm_ea=gm_ea, gm_pass=gm_pass, c1=c1, cc=cc, c2=c2)
+    result["x_hz"] = gm_ea * BETA / (2 * math.pi * cc)
+    result["p2_hz"] = gm_pass / (2 * math.pi * c2 * (1 + c1 / cc))
+    return result
+
+
+def allocation_misses(allocation=ALLOCATION_MV):
+    misses = []
+    sigma = offset.amplifier_sigma(allocation["pair"], allocation["mirror"])
+    if sigma > SPEC_OFFSET_MV:
+        misses.append(f"allocation gives {sigma:.2f} mV offset sigma, over the specification's {SPEC_OFFSET_MV} mV")
+    total = offset.total_error(allocation["pair"], allocation["mirror"], allocation["divider"],
+                               allocation["systematic"])
+    if total > SPEC_ERROR_MV:
+        misses.append(f"allocation totals {total:.1f} mV, over the specification's {SPEC_ERROR_MV} mV")
+    return misses
+
+
+TERMS = (
+    ("pair", "pair threshold mismatch", ""),
+    ("mirror", "mirror current error", ", gm/ID tables"),
+    ("divider", "divider ratio matching", ""),
+    ("systematic", "loop gain and load regulation", ", tables"),
+)
+
+
+def report(design, tables, gain_db=AMPLIFIER_GAIN_DB, out=None):
+    out = out or sys.stdout
+    results = {corner: [evaluate(design, tables, corner, load, gain_db) for load in LOADS] for corner in PASSIVES}
+
+    def worst(corner, key):
+        return max(result[key] for result in results[corner])
+
+    misses = allocation_misses()
+    allocation = ALLOCATION_MV
+    allocation_total = offset.total_error(*(allocation[key] for key, _, _ in TERMS))
+    allocation_sigma = offset.amplifier_sigma(allocation["pair"], allocation["mirror"])
+
+    print("Error budget at vout, mV at 3 sigma (offset sigma at the input, mV)", file=out)
+    print("Schematic sizes, the worse of 50 uA and 2 mA at each corner, "
+          f"amplifier gain the lower of {gain_db:g} dB and the tables' estimate", file=out)
+    print("", file=out)
+    label_width = 46
+    print(f"{'':{label_width}}{'allocation':>11}" + "".join(f"{corner:>9}" for corner in PASSIVES), file=out)
+    for key, name, source in TERMS:
+        values = "".join(f"{worst(corner, key + '_mv'):9.2f}" for corner in PASSIVES)
+        print(f"{name + source:{label_width}}{allocation[key]:11.1f}{values}", file=out)
+        for corner in PASSIVES:
+            if worst(corner, key + "_mv") > allocation[key]:
+                misses.append(f"{name} over its allocation at {corner}")
+    values = "".join(f"{worst(corner, 'total_mv'):9.2f}" for corner in PASSIVES)
+    print(f"{f'total, random in rss, limit {SPEC_ERROR_MV:g}':{label_width}}{allocation_total:11.1f}{values}",
+          file=out)
+    values = "".join(f"{worst(corner, 'offset_mv'):9.2f}" for corner in PASSIVES)
+    print(f"{f'amplifier offset sigma, limit {SPEC_OFFSET_MV:g}':{label_width}}{allocation_sigma:11.2f}{values}",
+          file=out)
+    for corner in PASSIVES:
+        if worst(corner, "total_mv") > SPEC_ERROR_MV:
+            misses.append(f"total over the specification's {SPEC_ERROR_MV:g} mV at {corner}")
+        if worst(corner, "offset_mv") > SPEC_OFFSET_MV:
+            misses.append(f"offset sigma over the specification's {SPEC_OFFSET_MV:g} mV at {corner}")
+
+    print("", file=out)
+    print("Operating points, gm/ID from the tables at each corner", file=out)
+    header = ("corner", "load", "tail uA", "gm/ID pair", "gm/ID mirror", "gm R", "gain dB", "divider uA")
+    print("".join(f"{name:>13}" for name in header), file=out)
+    for corner in PASSIVES:
+        for result in results[corner]:
+            print(f"{corner:>13}{load_label(result['load']):>13}{result['tail'] * 1e6:13.2f}"
+                  f"{result['gmid_pair']:13.1f}{result['gmid_mirror']:13.1f}{result['gm_r']:13.2f}"
+                  f"{result['gain_db']:13.1f}{result['i_divider'] * 1e6:13.1f}", file=out)
+
+    print("", file=out)
+    print("Loop, gm and C1 from the tables at each corner", file=out)
+    print(design.sources["cc"], file=out)
+    print(design.sources["pass"], file=out)
+    header = ("corner", "load", "gm_ea uS", "Cc pF", "x/2pi MHz", "gm_pass mS", "C1 pF", "C2 pF", "p2 MHz", "x/p2")
+    print("".join(f"{name:>11}" for name in header), file=out)
+    for corner in PASSIVES:
+        for result in results[corner]:
+            print(f"{corner:>11}{load_label(result['load']):>11}{result['gm_ea'] * 1e6:11.1f}"
+                  f"{result['cc'] * 1e12:11.2f}{result['x_hz'] / 1e6:11.3f}{result['gm_pass'] * 1e3:11.2f}"
+                  f"{result['c1'] * 1e12:11.2f}{result['c2'] * 1e12:11.1f}{result['p2_hz'] / 1e6:11.3f}"
+                  f"{result['x_hz'] / result['p2_hz']:11.2f}", file=out)
+
+    print("", file=out)
+    if misses:
+        for miss in misses:
+            print(f"miss: {miss}", file=out)
+    else:
+        print("every term within its allocation, total and offset within the specification", file=out)
+    return results, misses
+
+
+def load_label(load):
+    return f"{load * 1e6:g} uA" if load < 1e-3 else f"{load * 1e3:g} mA"
+
+
+def main(argv=None):
+    here = Path(__file__).resolve().parent
+    parser = argparse.ArgumentParser(description="error budget of the regulator's output")
+    parser.add_argument("--root", type=Path, default=here.parent)
+    parser.add_argument("--tables", type=Path, default=None)
+    parser.add_argument("--gain-db", type=float, default=AMPLIFIER_GAIN_DB)
+    arguments = parser.parse_args(argv)
+    tables = gmid.Tables(arguments.tables or arguments.root / "build" / "gmid")
+    try:
+        design = read_design(arguments.root)
+        _, misses = report(design, tables, arguments.gain_db)
+    except (BudgetError, gmid.TableError) as error:
+        print(f"budget: cannot run: {error}", file=sys.stderr)
+        return 2
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

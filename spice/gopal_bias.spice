@@ -1,0 +1,64 @@
+.subckt gopal_bias vin vss en ibias
+
+* enable inverter, minimum size
+xinvp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pmos mirror and output copy, 1:1:1
+* w l of 18 um2 for about 1.4 mV of threshold sigma, l=3 for output resistance
+xpa ng pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb pg pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpo ibias pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* nmos pair, one unit against eight (K = 8)
+* unit w=20 l=2 holds gm/id near 22 at 2 uA, l=2 to keep drain-induced shift small
+xna ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb1 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb4 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb5 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb6 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb7 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnb8 pg ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* source resistor, four units in series
+* about 36 kOhm in all, which sets n UT ln(8) / R to 2.0 uA at typical
+xr1 rs r1 vss sky130_fd_pr__res_high_po w=1.41 l=37.5
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=37.5
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=37.5
+xr4 r3 vss vss sky130_fd_pr__res_high_po w=1.41 l=37.5
+
+* start-up pull-up
+* the stack is the only start-up current left once running, about 0.16 uA at typical
+* and 0.24 uA at fast. w=0.5 because w=0.42 at l=20 has a negative pclm at ss and
+* fails the model check.
+xsp1 sp1 enb vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp2 sp2 enb sp1 vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp3 sp3 enb sp2 vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp4 sense enb sp3 vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* start-up sensor, a quarter of xna, outruns the pull-up once the core passes about 0.6 uA
+xsn sense ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* start-up kick, l=4 holds the ibias overshoot at enable near 5.5 uA
+xsk pg sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* disable switches, l=0.5 for low leakage while off
+xoffp pg en vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffs sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+cwpg pg vss 40f
+cwng ng vss 40f
+cwrs rs vss 30f
+cwr1 r1 vss 10f
+cwr2 r2 vss 10f
+cwr3 r3 vss 10f
+cwsense sense vss 10f
+cwsp1 sp1 vss 5f
+cwsp2 sp2 vss 5f
+cwsp3 sp3 vss 5f
+cwenb enb vss 10f
+.ends

@@ -1,0 +1,347 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
+
+import budget  # noqa: E402
+import gmid  # noqa: E402
+import offset  # noqa: E402
+
+
+class FlatTables:
+    """Stand-in for the sweeps: fixed gm/ID per device type and a 100 mV per e-fold gate voltage."""
+
+    def __init__(self, gmid_pair=20.0, gmid_pfet=15.0, intrinsic_gain=1e4):
+        self.gmid = {"nfet_01v8_lvt": gmid_pair, "pfet_01v8": gmid_pfet}
+        self.intrinsic_gain = intrinsic_gain
+
+    def at(self, device, corner, length, column, id_per_width):
+        if column == "gmid":
+            return self.gmid[device]
+        if column == "vgs":
+            return 0.5 + 0.1 * math.log(id_per_width / 1e-7)
+        if column == "cggw":
+            return 1e-15
+        if column == "gmgds":
+            return self.intrinsic_gain
+        raise KeyError(column)
+
+
+# known answers of the offset terms
+
+def test_pair_shift_of_2_mv_gives_3_mv_at_vout():
+    assert offset.at_vout(offset.pair_offset(0.452, 0.450)) == pytest.approx(3e-3, rel=1e-9)
+    assert offset.at_vout(offset.pair_offset(0.450, 0.452)) == pytest.approx(-3e-3, rel=1e-9)
+
+
+def test_unequal_pair_in_both_orders_is_equal_and_opposite():
+    forward = offset.pair_offset(0.4531, 0.4498)
+    backward = offset.pair_offset(0.4498, 0.4531)
+    assert forward == pytest.approx(3.3e-3, rel=1e-9)
+    assert backward == pytest.approx(-forward, rel=1e-12)
+
+
+def test_unequal_mirror_in_both_orders_is_equal_and_opposite():
+    forward = offset.mirror_current_error(2e-3, 0.01, 0.004, 15.0, 0.6)
+    backward = offset.mirror_current_error(-2e-3, -0.01, -0.004, 15.0, 0.6)
+    assert forward == pytest.approx(-backward, rel=1e-12)
+    assert forward == pytest.approx((0.01 - 0.03) / 1.6 - 0.6 / 1.6 * 0.004, rel=1e-12)
+
+
+def test_weaker_mirror_output_raises_vout():
+    # xmo at higher |VT| sources less, so inp must carry less and settles higher
+    error = offset.mirror_current_error(1e-3, 0.0, 0.0, 20.0, 0.0)
+    assert error == pytest.approx(-0.02, rel=1e-12)
+    assert offset.mirror_offset(error, 25.0) == pytest.approx(0.8e-3, rel=1e-12)
+
+
+def test_mirror_threshold_term_falls_by_one_plus_gm_r():
+    plain = offset.mirror_current_error(1e-3, 0.0, 0.0, 20.0, 0.0)
+    degenerated = offset.mirror_current_error(1e-3, 0.0, 0.0, 20.0, 0.9)
+    assert plain / degenerated == pytest.approx(1.9, rel=1e-12)
+
+    plain = offset.mirror_error_sigma(0.5e-3, 0.5e-3, 0.0, 0.0, 20.0, 0.0)
+    degenerated = offset.mirror_error_sigma(0.5e-3, 0.5e-3, 0.0, 0.0, 20.0, 0.9)
+    assert plain == pytest.approx(20.0 * 0.5e-3 * math.sqrt(2), rel=1e-12)
+    assert plain / degenerated == pytest.approx(1.9, rel=1e-12)
+
+
+def test_mirror_resistor_term_weight():
+    error = offset.mirror_error_sigma(0.0, 0.0, 0.01, 0.0, 20.0, 0.9)
+    assert error == pytest.approx(0.9 / 1.9 * 0.01, rel=1e-12)
+
+
+def test_divider_gives_0p49_v_times_unit_sigma():
+    assert offset.divider_sigma(1e4, 1e4, 1e4, 0.002, 0.002, 0.002) == pytest.approx(0.49 * 0.002, rel=0.001)
+    assert offset.divider_shift(1e4, 1e4, 1e4, 0.002, 0.0, 0.0) == pytest.approx(0.8e-3, rel=1e-12)
+    assert offset.divider_shift(1e4, 1e4, 1e4, 0.0, 0.002, 0.002) == pytest.approx(-0.8e-3, rel=1e-12)
+
+
+def test_pair_of_60_um2_meets_its_allocation():
+    sigma = offset.pair_sigma(offset.sigma_vt(5.46e-3, 60, 1), offset.sigma_vt(5.46e-3, 30, 2))
+    assert sigma == pytest.approx(0.997e-3, rel=0.001)
+    assert offset.at_vout(sigma, 3) == pytest.approx(4.49e-3, rel=0.002)
+
+
+def test_load_regulation():
+    assert offset.load_regulation(0.2, 60.0) == pytest.approx(0.3e-3, rel=1e-9)
+    assert offset.load_regulation(0.2, 66.0206) == pytest.approx(0.15e-3, rel=1e-4)
+
+
+# allocation check
+
+def test_old_allocation_is_rejected():
+    assert offset.amplifier_sigma(8.0, 4.0) == pytest.approx(1.988, abs=0.002)
+    old = {"pair": 8.0, "mirror": 4.0, "divider": 3.0, "systematic": 2.0}
+    misses = budget.allocation_misses(old)
+    assert len(misses) == 1 and "offset sigma" in misses[0]
+
+
+def test_plan_allocation_passes():
+    assert offset.amplifier_sigma(4.5, 2.3) == pytest.approx(1.123, abs=0.002)
+    assert offset.total_error(4.5, 2.3, 3.0, 2.0) == pytest.approx(7.9, abs=0.05)
+    assert budget.allocation_misses() == []
+
+
+# kit passives, against ngspice at tt and 27 C (hh and ll for the capacitor)
+
+def test_res_high_po_matches_the_kit():
+    body, head = budget.res_high_po({"w": 2.85, "l": 88}, "typical")
+    assert body + head == pytest.approx(10166.5, rel=1e-4)
+    # body 2.06 %um over sqrt(250.8), head 6.3 % over sqrt(2.85) at its 1.13 % share of R
+    assert offset.sigma_resistor(2.85, 88, body, head) == pytest.approx(1.354e-3, rel=0.005)
+
+
+def test_cap_mim_matches_the_kit():
+    size = {"w": 77.4, "l": 77.4}
+    assert budget.cap_mim(size, "typical") == pytest.approx(12.028e-12, rel=1e-4)
+    assert budget.cap_mim(size, "slow") == pytest.approx(13.444e-12, rel=1e-4)
+    assert budget.cap_mim(size, "fast") == pytest.approx(10.679e-12, rel=1e-4)
+
+
+def test_bias_scale():
+    assert budget.bias_scale("typical") == pytest.approx(1.0, rel=1e-12)
+    assert budget.bias_scale("slow") == pytest.approx(0.7025, rel=0.002)
+    assert budget.bias_scale("fast") == pytest.approx(1.397, rel=0.002)
+
+
+# gm/ID tables
+
+def test_table_lookup():
+    tables = gmid.Tables(CASES / "gmid")
+    assert tables.at("nfet_01v8_lvt", "typical", 1.0, "gmid", 1e-7) == pytest.approx(18.0, rel=1e-12)
+    assert tables.at("nfet_01v8_lvt", "typical", 1.0, "gmid", math.sqrt(1e-7 * 1e-6)) == pytest.approx(17.5)
+    assert tables.at("nfet_01v8_lvt", "typical", 2.0, "vgs", 1e-6) == pytest.approx(0.5)
+    assert tables.at("nfet_01v8_lvt", "typical", math.sqrt(2), "gmid", 1e-7) == pytest.approx(23.0)
+    assert tables.at("nfet_01v8_lvt", "typical", 2 ** 0.25, "gmid", 1e-7) == pytest.approx(20.5)
+
+
+def test_table_lookup_out_of_range_fails():
+    tables = gmid.Tables(CASES / "gmid")
+    with pytest.raises(gmid.TableError, match="outside the table"):
+        tables.at("nfet_01v8_lvt", "typical", 1.0, "gmid", 1e-3)
+    with pytest.raises(gmid.TableError, match="outside the swept lengths"):
+        tables.at("nfet_01v8_lvt", "typical", 0.3, "gmid", 1e-7)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(gmid.TableError, match=r"nfet_01v8_lvt_l1.dat:4: not a number"):
+        gmid.read_table(CASES / "gmid_garbled" / "typical" / "nfet_01v8_lvt_l1.dat")
+
+
+def test_short_row_and_bad_header_fail(tmp_path):
+    lines = (CASES / "gmid" / "typical" / "nfet_01v8_lvt_l1.dat").read_text().splitlines()
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(lines[:3] + [" ".join(lines[3].split()[:4])] + lines[4:]) + "\n")
+    with pytest.raises(gmid.TableError, match="short.dat:4: expected 5 numbers, found 4"):
+        gmid.read_table(short)
+    header = tmp_path / "header.dat"
+    header.write_text("\n".join([lines[0].replace("gmid", "gm")] + lines[1:]) + "\n")
+    with pytest.raises(gmid.TableError, match="header"):
+        gmid.read_table(header)
+    falling = tmp_path / "falling.dat"
+    falling.write_text("\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:]) + "\n")
+    with pytest.raises(gmid.TableError, match="must rise"):
+        gmid.read_table(falling)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(gmid.TableError, match="not found"):
+        gmid.Tables(tmp_path).at("pfet_01v8", "slow", 2.0, "gmid", 1e-7)
+
+
+# netlists
+
+def test_design_is_read():
+    design = budget.read_design(CASES / "design")
+    assert design.pair["xinn"] == {"w": 16.0, "l": 4.0, "nf": 2.0}
+    assert design.resistors["xrd"] == {"w": 1.0, "l": 22.0}
+    assert design.divider["xbot2"] == {"w": 2.85, "l": 88.0}
+    assert design.passes == {"w": 2000.0, "l": 0.15, "nf": 1.0}
+
+
+def test_missing_pass_netlist_fails(tmp_path):
+    shutil.copytree(CASES / "design", tmp_path / "design")
+    (tmp_path / "design" / "spice" / "gopal_pass.spice").unlink()
+    with pytest.raises(budget.BudgetError, match="not found"):
+        budget.read_design(tmp_path / "design")
+
+
+def test_missing_instance_fails():
+    with pytest.raises(budget.BudgetError, match="xmo not found"):
+        budget.read_design(CASES / "missing_xmo")
+
+
+def test_multiplier_fails():
+    with pytest.raises(budget.BudgetError, match="xro has m="):
+        budget.read_design(CASES / "multiplied")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    for name in ("gopal_div", "gopal_pass", "gopal_comp"):
+        shutil.copy(CASES / "design" / "spice" / f"{name}.spice", tmp_path / "spice")
+    text = (CASES / "design" / "spice" / "gopal_ea.spice").read_text()
+    (tmp_path / "spice" / "gopal_ea.spice").write_text(text.replace("w=37.5 l=4", "w={wmirror} l=4"))
+    with pytest.raises(budget.BudgetError, match="not a plain number"):
+        budget.read_design(tmp_path)
+    (tmp_path / "spice" / "gopal_ea.spice").write_text(text.replace("pfet_01v8 w=37.5", "nfet_01v8 w=37.5"))
+    with pytest.raises(budget.BudgetError, match="expected sky130_fd_pr__pfet_01v8"):
+        budget.read_design(tmp_path)
+    (tmp_path / "spice" / "gopal_ea.spice").write_text(text.replace(".ends", ""))
+    with pytest.raises(budget.BudgetError, match="no complete .subckt"):
+        budget.read_design(tmp_path)
+
+
+def test_missing_netlist_stops_the_run(tmp_path, capsys):
+    assert budget.main(["--root", str(tmp_path), "--tables", str(CASES / "gmid")]) == 2
+    assert "gopal_ea.spice not found" in capsys.readouterr().err
+    assert budget.main(["--root", str(CASES / "missing_xmo"), "--tables", str(CASES / "gmid")]) == 2
+
+
+def test_missing_tables_stop_the_run(tmp_path, capsys):
+    assert budget.main(["--root", str(CASES / "design"), "--tables", str(tmp_path)]) == 2
+    assert "run make gmid" in capsys.readouterr().err
+
+
+# whole budget on the case netlists, with flat tables
+
+def test_budget_terms_from_sizes():
+    design = budget.read_design(CASES / "design")
+    result = budget.evaluate(design, FlatTables(), "typical", 2e-3)
+
+    # 5.46 mV um over 8 um per device, times sqrt(2), times 1.5 and 3
+    assert result["pair_mv"] == pytest.approx(4.343, rel=0.001)
+    assert result["divider_mv"] == pytest.approx(3 * 0.49 * 1.354, rel=0.005)
+
+    # gate swing over the load range is 0.1 V per e-fold of pass current, through 60 dB and the divider
+    swing = 0.1 * math.log((2e-3 + result["i_divider"]) / (50e-6 + result["i_divider"]))
+    assert result["systematic_mv"] == pytest.approx(1.5 * swing, rel=1e-9)
+
+    # mirror of 150 um2 with 7526 Ohm sources at 27 C (0.49 % each), gm/ID 15 at the mirror and 20 at the pair
+    branch = result["tail"] / 2
+    gm_r = 15.0 * branch * 7526.0
+    assert result["gm_r"] == pytest.approx(gm_r, rel=0.001)
+    threshold = 15.0 * math.sqrt(2) * 5.86e-3 / math.sqrt(150) / (1 + gm_r)
+    resistor = gm_r / (1 + gm_r) * math.sqrt(2) * 0.4905e-2
+    assert result["mirror_mv"] == pytest.approx(1e3 * 4.5 * math.hypot(threshold, resistor) / 20.0, rel=0.002)
+    assert result["offset_mv"] == pytest.approx(math.hypot(result["pair_mv"], result["mirror_mv"]) / 4.5, rel=1e-9)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(20.0 / (0.002 + 0.0015 / (1 + gm_r))), rel=0.001)
+
+    assert result["tail"] == pytest.approx(8e-6 + (2e-3 + result["i_divider"]) / 250, rel=1e-12)
+    assert result["gm_ea"] == pytest.approx(20.0 * branch, rel=1e-12)
+    assert result["x_hz"] == pytest.approx(20.0 * branch * (2 / 3) / (2 * math.pi * 12.028e-12), rel=1e-4)
+    gm_pass = 15.0 * (2e-3 + result["i_divider"])
+    assert result["p2_hz"] == pytest.approx(gm_pass / (2 * math.pi * 200e-12 * (1 + 2e-12 / 12.028e-12)), rel=1e-4)
+
+
+def test_systematic_term_takes_the_lower_gain():
+    design = budget.read_design(CASES / "design")
+    result = budget.evaluate(design, FlatTables(intrinsic_gain=100.0), "typical", 2e-3)
+    gm_r = 15.0 * result["tail"] / 2 * 7526.0
+    gain = 20.0 / (0.2 + 0.15 / (1 + gm_r))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(gain), rel=0.001)
+    swing = 0.1 * math.log((2e-3 + result["i_divider"]) / (50e-6 + result["i_divider"]))
+    assert result["systematic_mv"] == pytest.approx(1e3 * 1.5 * swing / gain, rel=0.002)
+
+
+def test_mirror_term_is_divided_by_the_pair_gm_id():
+    design = budget.read_design(CASES / "design")
+    low = budget.evaluate(design, FlatTables(gmid_pair=20.0), "typical", 50e-6)
+    high = budget.evaluate(design, FlatTables(gmid_pair=40.0), "typical", 50e-6)
+    assert low["mirror_mv"] / high["mirror_mv"] == pytest.approx(2.0, rel=1e-12)
+    assert low["pair_mv"] == pytest.approx(high["pair_mv"], rel=1e-12)
+
+
+def test_unequal_pair_sizes_in_both_orders_give_the_same_term():
+    forward = budget.read_design(CASES / "unequal")
+    backward = budget.read_design(CASES / "unequal")
+    backward.pair = {"xinp": forward.pair["xinn"], "xinn": forward.pair["xinp"]}
+    one = budget.evaluate(forward, FlatTables(), "slow", 50e-6)
+    other = budget.evaluate(backward, FlatTables(), "slow", 50e-6)
+    assert one["pair_mv"] == pytest.approx(other["pair_mv"], rel=1e-12)
+    assert one["pair_mv"] == pytest.approx(1e3 * 4.5 * 5.46e-3 * math.sqrt(1 / 128 + 1 / 64), rel=1e-6)
+
+
+def test_report_flags_a_term_over_its_allocation(capsys, monkeypatch):
+    design = budget.read_design(CASES / "design")
+    results, misses = budget.report(design, FlatTables())
+    assert misses == []
+    mirror = max(result["mirror_mv"] for corner in results.values() for result in corner)
+
+    monkeypatch.setitem(budget.ALLOCATION_MV, "mirror", mirror * 1.01)
+    assert budget.report(design, FlatTables())[1] == []
+    monkeypatch.setitem(budget.ALLOCATION_MV, "mirror", mirror * 0.99)
+    _, misses = budget.report(design, FlatTables())
+    assert len(misses) == 1 and "mirror current error over its allocation" in misses[0]
+    assert "miss: mirror current error" in capsys.readouterr().out
+
+
+def test_sweep_deck(tmp_path):
+    deck = gmid.write_deck("slow", "/kit/sky130.lib.spice", tmp_path).read_text().splitlines()
+    assert deck[0].startswith("gopal gm/ID sweeps, slow")
+    assert ".lib /kit/sky130.lib.spice ss" in deck and ".temp -40" in deck
+    assert "vdn dn 0 0.81" in deck and "vdp dp 0 0.81" in deck and "vs s 0 1.62" in deck
+    assert "set num_threads=1" in deck
+    devices = [line for line in deck if line.startswith("x")]
+    assert len(devices) == sum(len(lengths) for lengths in gmid.LENGTHS.values())
+    assert all(all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")) for line in devices)
+    assert "xnl_l0p5 dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58" in deck
+    assert "xp_l0p15 dp gp s s sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58" in deck
+    assert sum(line.startswith("wrdata slow/") for line in deck) == len(devices)
+
+
+def test_report_holds_estimates_to_the_specification(monkeypatch):
+    design = budget.read_design(CASES / "design")
+    results, _ = budget.report(design, FlatTables())
+    for key, limit, text in (("offset_mv", "SPEC_OFFSET_MV", "offset sigma over"),
+                             ("total_mv", "SPEC_ERROR_MV", "total over")):
+        estimate = max(result[key] for corner in results.values() for result in corner)
+        monkeypatch.setattr(budget, limit, estimate * 1.01)
+        assert not any(miss.startswith(text) for miss in budget.report(design, FlatTables())[1])
+        monkeypatch.setattr(budget, limit, estimate * 0.99)
+        assert any(miss.startswith(text) for miss in budget.report(design, FlatTables())[1])
+
+
+def test_output_cascode_raises_the_gain():
+    design = budget.read_design(CASES / "cascode")
+    assert design.cascode == {"w": 8.0, "l": 2.0, "nf": 1.0}
+    result = budget.evaluate(design, FlatTables(intrinsic_gain=100.0), "typical", 2e-3)
+    gm_r = 15.0 * result["tail"] / 2 * 7526.0
+    gain = 20.0 / (0.2 / 101 + 0.15 / (1 + gm_r))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(gain), rel=0.001)
+
+
+def test_output_path_without_cascode_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    for name in ("gopal_div", "gopal_pass", "gopal_comp"):
+        shutil.copy(CASES / "design" / "spice" / f"{name}.spice", tmp_path / "spice")
+    text = (CASES / "cascode" / "spice" / "gopal_ea.spice").read_text()
+    (tmp_path / "spice" / "gopal_ea.spice").write_text(text.replace("xcas gate cascode drain", "xcas gate cascode tail"))
+    with pytest.raises(budget.BudgetError, match="no cascode xcas runs from drain to gate"):
+        budget.read_design(tmp_path)

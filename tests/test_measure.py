@@ -1,0 +1,156 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+
+def two_pole(f, a0=1000.0, f1=1e3, f2=1e6):
+    s = 2j * math.pi * f
+    return a0 / ((1 + s / (2 * math.pi * f1)) * (1 + s / (2 * math.pi * f2)))
+
+
+def injections(gains, y_driver=1e-3, y_return=3e-3):
+    """Tian's two runs on a loop with finite impedance on both sides of the break."""
+    v_return, i_forward = [], []
+    for gain in gains:
+        source = -gain * (y_driver + y_return)
+        det = y_driver + y_return - source
+        v_return.append(y_driver / det)
+        i_forward.append(y_return / det)
+    return v_return, i_forward
+
+
+def exact_two_pole_margin(a0=1000.0, f1=1e3, f2=1e6):
+    ugf = brentq(lambda f: abs(two_pole(f, a0, f1, f2)) - 1, 1e3, 1e8)
+    return ugf, 180 + math.degrees(cmath.phase(two_pole(ugf, a0, f1, f2)))
+
+
+FREQS = list(np.logspace(1, 8, 141))
+
+
+def test_tian_recovers_loop_with_finite_impedances():
+    v_return, i_forward = injections([two_pole(f) for f in FREQS])
+    figures = measure.loop_figures(FREQS, measure.loop_gain(v_return, i_forward))
+    ugf, margin = exact_two_pole_margin()
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["dc_gain_db"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_voltage_injection_alone_would_be_wrong():
+    # the return side loads the break, so v_return alone misses T by the impedance ratio
+    v_return, _ = injections([two_pole(10.0)])
+    alone = -(v_return[0] - 1) / v_return[0]
+    assert abs(alone - two_pole(10.0)) > 0.5 * abs(two_pole(10.0))
+
+
+def test_three_pole_loop_has_gain_margin():
+    gains = [two_pole(f) / (1 + 2j * math.pi * f / (2 * math.pi * 2e6)) for f in FREQS]
+    v_return, i_forward = injections(gains)
+    figures = measure.loop_figures(FREQS, measure.loop_gain(v_return, i_forward))
+    phase_180 = brentq(lambda f: math.degrees(cmath.phase(
+        two_pole(f) / (1 + 1j * f / 2e6))) % 360 - 180, 1e5, 1e8)
+    expected = -20 * math.log10(abs(two_pole(phase_180) / (1 + 1j * phase_180 / 2e6)))
+    assert figures["gain_margin_db"] == pytest.approx(expected, abs=0.3)
+    assert figures["phase_margin_deg"] < 45
+
+
+def test_positive_feedback_is_refused():
+    v_return, i_forward = injections([-two_pole(f) for f in FREQS])
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(FREQS, measure.loop_gain(v_return, i_forward))
+
+
+def test_loop_that_never_crosses_fails():
+    v_return, i_forward = injections([two_pole(f) for f in FREQS[:20]])
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(FREQS[:20], measure.loop_gain(v_return, i_forward))
+
+
+def settle_trace(start, tau, final=1.2, stop=600e-6, step=0.1e-6):
+    times = list(np.arange(0, stop, step))
+    values = [0.0 if t < start else final * (1 - math.exp(-(t - start) / tau)) for t in times]
+    return times, values
+
+
+def test_settle_time_of_an_exponential():
+    times, values = settle_trace(10e-6, 5e-6)
+    settle = measure.settle_time(times, values, 10e-6, 400e-6)
+    assert settle == pytest.approx(5e-6 * math.log(100), rel=0.02)
+
+
+def test_settle_needs_the_right_final_value():
+    times, values = settle_trace(10e-6, 5e-6, final=0.6)
+    assert measure.settle_time(times, values, 10e-6, 400e-6) is None
+
+
+def test_settle_needs_time_after_the_event():
+    times, values = settle_trace(10e-6, 5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 10e-6, 100e-6)
+
+
+@pytest.mark.parametrize("settles", [[3e-6, 9e-6], [9e-6, 3e-6]])
+def test_worst_in_either_order(settles):
+    assert measure.worst(settles) == 9e-6
+
+
+def test_worst_fails_if_any_event_failed():
+    assert measure.worst([3e-6, None]) is None
+    assert measure.worst([None, 3e-6]) is None
+
+
+def startup_rows():
+    times = list(np.arange(0, 1.4e-3, 0.5e-6))
+    rows = []
+    for t in times:
+        vin = min(t / 10e-6, 1.0) * 1.8
+        enable_one = 0.0 if 400e-6 <= t < 430e-6 else vin
+        vout_one = 1.2 * (1 - math.exp(-max(t - 10e-6, 0) / 4e-6))
+        if t >= 400e-6:
+            vout_one = 0.0 if t < 430e-6 else 1.2 * (1 - math.exp(-(t - 430e-6) / 8e-6))
+        enable_two = 1.8 if t >= 1.1e-3 else 0.0
+        vout_two = 1.2 * (1 - math.exp(-max(t - 1.1e-3, 0) / 2e-6)) if t >= 1.1e-3 else 0.0
+        rows.append([t, vin, t, enable_one, t, vout_one, t, vin, t, enable_two, t, vout_two])
+    return rows
+
+
+def test_startup_events_and_worst_figures():
+    figures = measure.startup_figures(startup_rows())
+    assert figures["supply_settle_us"] == pytest.approx(4 * math.log(100), rel=0.03)
+    assert figures["enable_settle_us"] == pytest.approx(8 * math.log(100), rel=0.03)
+
+
+def test_startup_figure_dropped_when_output_never_arrives():
+    rows = startup_rows()
+    for row in rows:
+        if row[0] >= 1.1e-3:
+            row[11] *= 0.5
+    figures = measure.startup_figures(rows)
+    assert "enable_settle_us" not in figures
+    assert "supply_settle_us" in figures
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.dat")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text(" 1.0e1 1.0 0.0\n 2.0e1 nan? 0.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path)
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 1
+    assert measure.main(["measure.py", "startup"]) == 1
