@@ -193,9 +193,37 @@ def startup_figures(rows):
     return figures
 
 
+# dropout
+
+def dropout_figures(times, vin, vout, plateau=1.8, window=20e-6):
+    """Headroom where vout first leaves 1% about its value at the end of the 1.8 V plateau.
+
+    Either direction counts, since an amplifier out of headroom can also let vout rise.
+    """
+    on_plateau = [k for k, v in enumerate(vin) if abs(v - plateau) < 1e-3]
+    if not on_plateau:
+        raise MeasureError(f"vin never sits at {plateau} V")
+    end = on_plateau[0]
+    while end + 1 < len(vin) and abs(vin[end + 1] - plateau) < 1e-3:
+        end += 1
+    settled = [vout[k] for k in range(end + 1) if times[end] - window <= times[k] and abs(vin[k] - plateau) < 1e-3]
+    if times[end] - times[on_plateau[0]] < window or len(settled) < 2:
+        raise MeasureError(f"the {plateau} V plateau is shorter than {window * 1e6:.0f} us")
+    reference = sum(settled) / len(settled)
+    band = SETTLE_BAND * reference
+    for k in range(end + 1, len(times)):
+        if abs(vout[k] - reference) > band:
+            edge = reference + band if vout[k] > reference else reference - band
+            fraction = (edge - vout[k - 1]) / (vout[k] - vout[k - 1])
+            vin_exit = vin[k - 1] + fraction * (vin[k] - vin[k - 1])
+            return {"dropout_mv": (vin_exit - edge) * 1e3, "vout_full_v": reference,
+                    "exit_direction": 1.0 if vout[k] > reference else -1.0}
+    raise MeasureError("vout never leaves its 1% band while vin falls")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "startup"):
-        print("usage: measure.py loop|startup (reads $SIGNOFF_DIR)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "startup", "dropout"):
+        print("usage: measure.py loop|startup|dropout (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -206,8 +234,13 @@ def main(argv):
                 raise MeasureError("the two injections were swept over different frequencies")
             # ngspice gives the probe current from its positive side, towards the driver
             figures = loop_figures(freqs, loop_gain(v_return, [-i for i in i_probe]))
-        else:
+        elif argv[1] == "startup":
             figures = startup_figures(read_columns(os.path.join(folder, "startup.dat")))
+        else:
+            rows = read_columns(os.path.join(folder, "dropout_trace.dat"))
+            times, vin = real_trace(rows, 0)
+            _, vout = real_trace(rows, 1)
+            figures = dropout_figures(times, vin, vout)
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,6 @@ LOADS = (50e-6, 2e-3)
 VOUT = 1.2
 BETA = 2.0 / 3.0
 TAIL_TYPICAL = 8e-6
-REPLICA_RATIO = 250
 REPLICA_LIMIT = 3.0
 AMPLIFIER_GAIN_DB = 60.0
 C2_TYPICAL = 200e-12
@@ -135,6 +134,8 @@ class Design:
     passes: dict
     cc: dict
     sources: dict
+    replica_ratio: float
+    copy_ratio: float
     cascode: dict = None
 
 
@@ -149,7 +150,14 @@ def read_design(root):
 
     pass_path = root / "spice" / "gopal_pass.spice"
     comp_path = root / "spice" / "gopal_comp.spice"
-    passes = device(read_subckt(pass_path, "gopal_pass"), "xpass", "pfet_01v8", pass_path, mosfet)
+    pass_cell = read_subckt(pass_path, "gopal_pass")
+    passes = device(pass_cell, "xpass", "pfet_01v8", pass_path, mosfet)
+    replica = device(pass_cell, "xrep", "pfet_01v8", pass_path, mosfet)
+    sense = device(ea, "xsd", "nfet_01v8", ea_path, mosfet)
+    copy = device(ea, "xsc", "nfet_01v8", ea_path, mosfet)
+    for (one, other), path in (((passes, replica), pass_path), ((sense, copy), ea_path)):
+        if one["l"] != other["l"]:
+            raise BudgetError(f"{path}: the replica or its copy differs in length from its partner")
     cc = device(read_subckt(comp_path, "gopal_comp"), "xcc", "cap_mim_m3_1", comp_path, plate)
     sources = {"pass": "Pass device from spice/gopal_pass.spice", "cc": "Cc from spice/gopal_comp.spice"}
 
@@ -170,6 +178,8 @@ def read_design(root):
         resistors={name: device(ea, name, "res_high_po", ea_path, plate) for name in ("xrd", "xro")},
         divider={name: device(div, name, "res_high_po", div_path, plate) for name in ("xtop", "xbot1", "xbot2")},
         passes=passes,
+        replica_ratio=passes["w"] / replica["w"],
+        copy_ratio=copy["w"] / sense["w"],
         cc=cc,
         sources=sources,
     )
@@ -217,7 +227,7 @@ def evaluate(design, tables, corner, load, gain_db=AMPLIFIER_GAIN_DB):
     i_pass = load + result["i_divider"]
 
     fixed = TAIL_TYPICAL * bias_scale(corner)
-    replica = min(i_pass / REPLICA_RATIO, REPLICA_LIMIT * fixed)
+    replica = min(i_pass / design.replica_ratio * design.copy_ratio, REPLICA_LIMIT * fixed)
     result["tail"] = fixed + replica
     branch = result["tail"] / 2
 

@@ -1,10 +1,11 @@
 .subckt gopal_comp gate vout vss
 
-* nulling resistor, about 2.3 kOhm, keeps the zero above the full-load crossover
-xrz gate mid vss sky130_fd_pr__res_high_po w=1 l=5
+* nulling resistor, 6.6 kOhm
+* its zero sits near 3.4 MHz, above the full-load crossover and close enough to lift light-load phase
+xrz gate mid vss sky130_fd_pr__res_high_po w=1 l=19.5
 
-* miller capacitor, 12 pF, bottom plate on the low-impedance output
-xcc mid vout sky130_fd_pr__cap_mim_m3_1 w=77 l=78
+* miller capacitor, 7 pF, bottom plate on the low-impedance output
+xcc mid vout sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 
 * wiring
 cwmid mid vss 20f

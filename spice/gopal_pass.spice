@@ -3,7 +3,7 @@
 * pass device, 250 fingers of 6 um
 * 1.5 mm carries 2 mA at 0.24 V with the gate at its 0.3 V floor, slow corner at -40 C
 xpass vout gate vin vin sky130_fd_pr__pfet_01v8 w=1500 l=0.15 nf=250
-+ ad=217.5 as=438.5 pd=1572.5 ps=1585
++ ad=217.5 as=219.24 pd=1572.5 ps=1585.08
 
 * replica, one finger of the pass device, so N = 250
 xrep isense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1

@@ -345,3 +345,17 @@ def test_output_path_without_cascode_fails(tmp_path):
     (tmp_path / "spice" / "gopal_ea.spice").write_text(text.replace("xcas gate cascode drain", "xcas gate cascode tail"))
     with pytest.raises(budget.BudgetError, match="no cascode xcas runs from drain to gate"):
         budget.read_design(tmp_path)
+
+
+def test_replica_ratios_are_read():
+    design = budget.read_design(CASES / "design")
+    assert design.replica_ratio == pytest.approx(250.0)
+    assert design.copy_ratio == pytest.approx(1.0)
+
+
+def test_replica_of_another_length_fails(tmp_path):
+    shutil.copytree(CASES / "design", tmp_path / "design")
+    path = tmp_path / "design" / "spice" / "gopal_pass.spice"
+    path.write_text(path.read_text().replace("w=8 l=0.15", "w=8 l=0.18"))
+    with pytest.raises(budget.BudgetError, match="differs in length"):
+        budget.read_design(tmp_path / "design")

@@ -154,3 +154,45 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "loop"]) == 1
     assert measure.main(["measure.py", "startup"]) == 1
+
+
+def dropout_trace(exit_vin, direction, plateau=True):
+    times = list(np.arange(0, 700e-6, 0.5e-6))
+    vin, vout = [], []
+    for t in times:
+        if t < 10e-6:
+            supply = 1.8 * t / 10e-6
+        elif t < 200e-6 or not plateau:
+            supply = 1.8 if plateau else 1.8 - 0.5 * (t - 10e-6) / 690e-6
+        else:
+            supply = 1.8 - 0.5 * (t - 200e-6) / 500e-6
+        vin.append(supply)
+        output = 1.2 + 0.5 * direction * max(exit_vin + 0.024 - supply, 0.0)
+        vout.append(min(output, supply) if t >= 10e-6 else 0.0)
+    return times, vin, vout
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_dropout_finds_the_band_exit_either_way(direction):
+    # vout leaves 1.2 V at 0.5 V/V below exit_vin + 24 mV, so it is 12 mV out at exit_vin
+    times, vin, vout = dropout_trace(1.45, direction)
+    figures = measure.dropout_figures(times, vin, vout)
+    assert figures["exit_direction"] == direction
+    assert figures["dropout_mv"] == pytest.approx((1.45 - 1.2 - direction * 0.012) * 1e3, abs=1.0)
+
+
+def test_dropout_of_an_earlier_exit_is_larger():
+    times, vin, vout = dropout_trace(1.60, -1)
+    late = measure.dropout_figures(*dropout_trace(1.45, -1))["dropout_mv"]
+    assert measure.dropout_figures(times, vin, vout)["dropout_mv"] - late == pytest.approx(150, abs=1.0)
+
+
+def test_dropout_needs_the_plateau():
+    with pytest.raises(measure.MeasureError):
+        measure.dropout_figures(*dropout_trace(1.45, -1, plateau=False))
+
+
+def test_dropout_needs_an_exit():
+    times, vin, vout = dropout_trace(1.0, -1)
+    with pytest.raises(measure.MeasureError):
+        measure.dropout_figures(times, vin, vout)

@@ -8,4 +8,6 @@ xrd vin srcd vss sky130_fd_pr__res_high_po w=1 l=22 ; mirror degeneration
 xro vin srco vss sky130_fd_pr__res_high_po w=1 l=22 m=2
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 c1 diode vss 20f
+xsd isense isense vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
+xsc limit isense vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
 .ends
