@@ -10,6 +10,7 @@ VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.018
 SETTLE_BAND = 0.01
 FINAL_AFTER = 150e-6
+LATE_ENABLE = 1e-3
 
 
 class MeasureError(Exception):
@@ -146,7 +147,11 @@ def settle_time(times, values, start, end):
 
 
 def startup_events(times, vin, enable):
-    """Supply and enable events of one device from its vin and en traces."""
+    """Supply and enable events of one device from its vin and en traces.
+
+    An enable that comes 1 ms or more after a ramp made with en low is a late
+    enable, the case where a start-up fired by the supply edge has long gone.
+    """
     full = max(vin)
     if full <= 0:
         raise MeasureError("vin never rises")
@@ -158,7 +163,8 @@ def startup_events(times, vin, enable):
         events.append(("supply", ramp_end))
     for k in range(ramp_index + 1, len(times)):
         if high[k] and not high[k - 1]:
-            events.append(("enable", times[k]))
+            late = not high[ramp_index] and times[k] - ramp_end >= LATE_ENABLE
+            events.append(("late_enable" if late else "enable", times[k]))
     ends = []
     for kind, start in events:
         falls = [times[k - 1] for k in range(ramp_index + 1, len(times)) if times[k] > start and high[k - 1] and not high[k]]
@@ -178,15 +184,19 @@ def worst(settles):
 def startup_figures(rows):
     if len(rows[0]) % 6:
         raise MeasureError("startup data must hold vin, en and vout for each device")
-    settles = {"supply": [], "enable": []}
+    settles = {"supply": [], "enable": [], "late_enable": []}
     for device in range(len(rows[0]) // 6):
         times, vin = real_trace(rows, 3 * device)
         _, enable = real_trace(rows, 3 * device + 1)
         _, vout = real_trace(rows, 3 * device + 2)
         for kind, start, end in startup_events(times, vin, enable):
-            settles[kind].append(settle_time(times, vout, start, end))
+            settle = settle_time(times, vout, start, end)
+            settles[kind].append(settle)
+            if kind == "late_enable":
+                settles["enable"].append(settle)
     figures = {}
-    for kind, name in (("supply", "supply_settle_us"), ("enable", "enable_settle_us")):
+    for kind, name in (("supply", "supply_settle_us"), ("enable", "enable_settle_us"),
+                       ("late_enable", "late_enable_settle_us")):
         value = worst(settles[kind])
         if value is not None:
             figures[name] = value * 1e6

@@ -11,7 +11,7 @@ xrig vin endrive vout vout feed gopal_rig
 .control
 set num_threads=1
 save v(vout) i(vsupply)
-tran 100n 400u
+tran 100n 400u 0 100n
 meas tran i_supply avg i(vsupply) from=380u to=400u
 meas tran v_max max v(vout) from=380u to=400u
 meas tran v_min min v(vout) from=380u to=400u

@@ -26,10 +26,10 @@ set num_threads=1
 save v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3) i(vsupply1) i(vsupply2) i(vsupply3)
 tran 100n 1.4m
 wrdata startup.dat v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3)
-meas tran i_one avg i(vsupply1) from=1.38m to=1.4m
-meas tran i_two avg i(vsupply2) from=1.38m to=1.4m
-meas tran i_three avg i(vsupply3) from=1.38m to=1.4m
-let isupply_ua = -1e6 * (i_one + i_two + i_three) / 3
-echo "isupply_end_ua = $&isupply_ua"
+
+* supply current at the end, near zero where the bias never started
+meas tran i_ramp avg i(vsupply1) from=1.38m to=1.4m
+meas tran i_slow_ramp avg i(vsupply2) from=1.38m to=1.4m
+meas tran i_late_enable avg i(vsupply3) from=1.38m to=1.4m
 .endc
 .end

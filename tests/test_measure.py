@@ -108,7 +108,7 @@ def test_worst_fails_if_any_event_failed():
 
 
 def startup_rows():
-    times = list(np.arange(0, 1.4e-3, 0.5e-6))
+    times = list(np.arange(0, 1.4e-3, 0.1e-6))
     rows = []
     for t in times:
         vin = min(t / 10e-6, 1.0) * 1.8
@@ -126,6 +126,7 @@ def test_startup_events_and_worst_figures():
     figures = measure.startup_figures(startup_rows())
     assert figures["supply_settle_us"] == pytest.approx(4 * math.log(100), rel=0.03)
     assert figures["enable_settle_us"] == pytest.approx(8 * math.log(100), rel=0.03)
+    assert figures["late_enable_settle_us"] == pytest.approx(2 * math.log(100), abs=0.3)
 
 
 def test_startup_figure_dropped_when_output_never_arrives():
@@ -135,7 +136,16 @@ def test_startup_figure_dropped_when_output_never_arrives():
             row[11] *= 0.5
     figures = measure.startup_figures(rows)
     assert "enable_settle_us" not in figures
+    assert "late_enable_settle_us" not in figures
     assert "supply_settle_us" in figures
+
+
+def test_enable_soon_after_the_ramp_is_not_late():
+    times = list(np.arange(0, 1.4e-3, 0.5e-6))
+    vin = [min(t / 10e-6, 1.0) * 1.8 for t in times]
+    enable = [1.8 if t >= 0.5e-3 else 0.0 for t in times]
+    kinds = [kind for kind, _, _ in measure.startup_events(times, vin, enable)]
+    assert kinds == ["enable"]
 
 
 def test_missing_file_fails(tmp_path):

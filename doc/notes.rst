@@ -1,0 +1,51 @@
+Design notes
+============
+
+Each design failure met so far, with its cause and fix. Figures are from the schematic, in the run named.
+
+Amplifier gain
+--------------
+
+A plain five-transistor amplifier gave about 46 dB in its block bench. The kit's nfet_01v8_lvt model keeps gds/ID between 0.06 and 0.24 per volt even at L = 10 um, so the bare pair cannot pass about 47 dB. An lvt cascode (xcas) was added on the output side, biased one VGS above the diode node by xcd, with xpb2 returning xcd's current into the cascode's source so the pair stays balanced. The block bench then gave 63.6 dB or more at five corners.
+
+Amplifier start-up after a late enable
+--------------------------------------
+
+With xpb1 and xpb2 driven from the mirror's diode node, the regulation bench, which raises en after the supply ramp, left vout at 0 V. With fb at 0 V the mirror was off, so the cascode had no bias, xinn could not pull the gate down, and nothing could turn the mirror on. The cascode bias now has its own line, pbias, from a copy of the tail reference. The start-up bench's late-enable event and its project row startup_late_enable cover this.
+
+Amplifier headroom at the slow corner
+-------------------------------------
+
+The first amplifier (pair w=64 l=2, mirror w=60 l=3) lost its gain below about 1.62 V at ss and -40 C. In ``signoff run`` the loop gain at 2 mA fell to 37 dB, psrr_10k read 12.5 dB and dropout 414 mV. Two causes added up: the mirror's VSG of about 1.25 V with its source resistor, and a cascode narrower than xcd's density, which pinched xinn once the adaptive tail doubled the pair current. The pair is now w=20 l=8, so its VGS is near 0.63 V and the tail sits near 0.15 V at the slow corner. The mirror is w=120 l=2 (W/L of 60) for a lower VSG, and the cascode is w=64. Dropout became 192 mV and pair_vds_mv 234 mV at the slow corner. The cost is that the pair runs between weak and moderate inversion (gm/ID from 9 to 19 in the budget's tables), not at 20 or more as first sized. The offset sigma stays at 0.82 mV from 30 samples.
+
+Below its headroom the amplifier lets the gate fall, so vout rises before the pass device runs out of drive. At ss and -40 C with 2 mA it leaves its 1% band upward at vin = 1.40 V and peaks at 1.233 V near vin = 1.32 V (dropout bench, ss and -40 C). This lies below the specified supply range and is reported here for integrators.
+
+Supply rejection after the headroom fix
+---------------------------------------
+
+The long pair has a lower gm/ID, so the crossover at 2 mA fell to 0.6 to 0.85 MHz and psrr_10k to 35.5 to 38.5 dB. The adaptive copy was doubled (xsc twice xsd), the Miller capacitor was cut from 12 to 7 pF, and the nulling resistor raised from 2 to 6.6 kOhm, which moves its zero near 3.4 MHz and recovers light-load phase. psrr_10k became 40.8 dB at its worst corner and the phase margin 53 degrees.
+
+Dropout measurement
+-------------------
+
+A crossing of 0.99 of the 1.8 V output was never found when the amplifier let vout rise, and with a first trial amplifier vout ran up to vin. The dropout figure is now taken where vout first leaves 1% about its 1.8 V value, in either direction, by bench/measure.py.
+
+Noise bench
+-----------
+
+``.noise`` aborted with no output because its input source had no AC value. The supply source now carries ``ac 1``.
+
+Bias block
+----------
+
+Four failures were met in the bias block's own bench:
+
+- After each enable edge, copies with equal node voltages showed ibias up to 9% apart, decaying over milliseconds. This was trapezoidal integration error, and ``.options method=gear`` in the block bench removed it.
+- A start-up pull-up of l=50 failed with "could not find a valid modelname", because the kit's fet models end at l = 20.2 um. It is a stack of four l=20 devices.
+- A pfet of w=0.42 l=20 gets a negative Pclm at ss, which is fatal in ngspice's model check. The kit's spinit sets ng_nomodcheck, which hid it. The stack is w=0.5.
+- The first start-up kick (l=2) overshot ibias to 8.4 uA at enable. At l=4 the overshoot is 5.5 uA with the same settling.
+
+Error budget
+------------
+
+The first budget estimate of the amplifier's gain ignored the cascode and read about 40 dB, which put the load-regulation term over its allocation. The budget now follows xinn's drain through xcas. The budget's tables also show that the mirror's gm R is near 0.5 at light load, not the 0.9 that a square law gives, and that the pass device's gm at the fast corner and 50 uA is about 1.1 mS, which puts its estimate of x/p2 at 1.29. The loop bench measures 53 degrees of margin there.
