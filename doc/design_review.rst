@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Phase margin at the fast corner and 50 uA fell to 36 to 46 degrees, since the crossover rises and the output pole falls there.
      - serious
      - Crossover sized at fast and light load, a 40 uA divider to raise the light-load pole, and a weak-inversion beta multiplier so the amplifier's gm follows 1/R.
-     - phase_margin at 50 uA to 2 mA at every corner: worst 53 degrees (fast, 50 uA). ``make budget`` prints x and the output pole for each corner. Its estimate of x/p2 at fast and 50 uA is 1.29, above the plan's 0.75, while the loop bench measures 53 degrees there.
+     - phase_margin at 50 uA to 2 mA at every corner: worst 53 degrees (fast, 50 uA). ``make budget`` prints x and the output pole for each corner. Its estimate of x/p2 at fast and 50 uA is 1.32, above the plan's 0.75, while the loop bench measures 53 degrees there.
    * - DR3
      - At the slow corner the mirror's threshold at its drawn length left the diode-side pair device about 77 mV, and less with the adaptive tail.
      - moderate
@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The first allocations of 8.0 and 4.0 mV at vout broke the 1.5 mV offset row.
      - moderate
      - Pair and mirror allocated together at 1.12 mV sigma.
-     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.82 mV from 30 samples, against 0.76 mV from the budget.
+     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.77 mV from 30 samples at typical, against 0.74 mV from the budget.
    * - DR5
      - A dropout deck fed from the corner's supply could not sweep its own supply.
      - moderate
      - The dropout deck ramps vin to 1.8 V, settles at 2 mA and ramps down to 1.3 V over 500 us.
-     - dropout at slow, -40 and 100 C: 192 and 106 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
+     - dropout at slow, -40 and 100 C: 193 and 106 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
    * - DR6
      - A start-up fired only by the supply edge passed the first start-up bench, because an ideal load pulled the disabled output below ground and only a 10 us ramp was tried.
      - serious

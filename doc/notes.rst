@@ -16,7 +16,7 @@ With xpb1 and xpb2 driven from the mirror's diode node, the regulation bench, wh
 Amplifier headroom at the slow corner
 -------------------------------------
 
-The first amplifier (pair w=64 l=2, mirror w=60 l=3) lost its gain below about 1.62 V at ss and -40 C. In ``signoff run`` the loop gain at 2 mA fell to 37 dB, psrr_10k read 12.5 dB and dropout 414 mV. Two causes added up: the mirror's VSG of about 1.25 V with its source resistor, and a cascode narrower than xcd's density, which pinched xinn once the adaptive tail doubled the pair current. The pair is now w=20 l=8, so its VGS is near 0.63 V and the tail sits near 0.15 V at the slow corner. The mirror is w=120 l=2 (W/L of 60) for a lower VSG, and the cascode is w=64. Dropout became 192 mV and pair_vds_mv 234 mV at the slow corner. The cost is that the pair runs between weak and moderate inversion (gm/ID from 9 to 19 in the budget's tables), not at 20 or more as first sized. The offset sigma stays at 0.82 mV from 30 samples.
+The first amplifier (pair w=64 l=2, mirror w=60 l=3) lost its gain below about 1.62 V at ss and -40 C. In ``signoff run`` the loop gain at 2 mA fell to 37 dB, psrr_10k read 12.5 dB and dropout 414 mV. Two causes added up: the mirror's VSG of about 1.25 V with its source resistor, and a cascode narrower than xcd's density, which pinched xinn once the adaptive tail doubled the pair current. The pair is now w=20 l=8, so its VGS is near 0.63 V and the tail sits near 0.15 V at the slow corner. The mirror is w=120 l=2 (W/L of 60) for a lower VSG, and the cascode is w=64. Dropout became 193 mV and pair_vds_mv 234 mV at the slow corner. The cost is that the pair runs between weak and moderate inversion (gm/ID from 8 to 19 in the budget's tables), not at 20 or more as first sized. The offset sigma is 0.77 mV from 30 samples.
 
 Below its headroom the amplifier lets the gate fall, so vout rises before the pass device runs out of drive. At ss and -40 C with 2 mA it leaves its 1% band upward at vin = 1.40 V and peaks at 1.233 V near vin = 1.32 V (dropout bench, ss and -40 C). This lies below the specified supply range and is reported here for integrators.
 
@@ -48,4 +48,6 @@ Four failures were met in the bias block's own bench:
 Error budget
 ------------
 
-The first budget estimate of the amplifier's gain ignored the cascode and read about 40 dB, which put the load-regulation term over its allocation. The budget now follows xinn's drain through xcas. The budget's tables also show that the mirror's gm R is near 0.5 at light load, not the 0.9 that a square law gives, and that the pass device's gm at the fast corner and 50 uA is about 1.1 mS, which puts its estimate of x/p2 at 1.29. The loop bench measures 53 degrees of margin there.
+The first budget estimate of the amplifier's gain ignored the cascode and read about 40 dB, which put the load-regulation term over its allocation. The budget now follows xinn's drain through xcas. The budget's tables also show that the mirror's gm R is near 0.5 at light load, not the 0.9 that a square law gives, and that the pass device's gm at the fast corner and 50 uA is about 1.1 mS, which puts its estimate of x/p2 at 1.32. The loop bench measures 53 degrees of margin there.
+
+With the pair at a lower gm/ID, the budget's mirror term at the fast corner rose to 2.44 mV against its 2.3 mV allocation, and ``make budget`` failed. The mirror's source resistors were widened from w=1.41 l=31 to w=2.85 l=64, the same 7.3 kOhm in four times the area, which brings the term to 2.02 mV.

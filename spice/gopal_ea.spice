@@ -1,8 +1,9 @@
 .subckt gopal_ea vin vss inp inn ibias isense gate
 
-* mirror source resistors, 7.4 kOhm, near 25 mV at 3.5 uA
-xrd vin srcd vss sky130_fd_pr__res_high_po w=1.41 l=31
-xro vin srco vss sky130_fd_pr__res_high_po w=1.41 l=31
+* mirror source resistors, 7.3 kOhm, near 25 mV at 3.5 uA
+* 182 um2 each, so their mismatch stays below the mirror's at gm R near 1
+xrd vin srcd vss sky130_fd_pr__res_high_po w=2.85 l=64
+xro vin srco vss sky130_fd_pr__res_high_po w=2.85 l=64
 
 * mirror, 240 um2 each
 * l=2 and w/l of 60 keep vsg near 1.2 V at the slow corner, which sets the dropout

@@ -39,9 +39,9 @@ The figures below come from `signoff run signoff/gopal.toml` on the schematic ne
 |---|---|---|---|
 | Output error, typical | within 18 mV | 0.88 mV | typical, 50 uA |
 | Output error, every corner | within 18 mV | 2.5 mV | fast, 50 uA |
-| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 6.5 mV | fast, 50 uA |
-| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.82 mV | typical, 2 mA |
-| Dropout at 2 mA | at most 250 mV | 192 mV | slow, -40 C |
+| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 6.4 mV | fast, 50 uA |
+| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.77 mV | typical, 2 mA |
+| Dropout at 2 mA | at most 250 mV | 193 mV | slow, -40 C |
 | Phase margin | at least 45 deg | 53 deg | fast, 50 uA |
 | Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 91 mV | fast_rc_high |
 | Supply rejection at 10 kHz, 2 mA | at least 40 dB | 40.8 dB | fast_rc_high |
