@@ -35,31 +35,31 @@ All circuits are hand-written SPICE in spice/, one block a file. Each leaf holds
 
 The figures below come from `signoff run signoff/gopal.toml` on the schematic netlists of this revision (no layout is extracted yet). Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corner fast_rc_high (ff, 1.62 V, 100 C, res and cap high).
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Output error, typical | within 18 mV | 0.88 mV | typical, 50 uA |
-| Output error, every corner | within 18 mV | 2.5 mV | fast, 50 uA |
-| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 6.4 mV | fast, 50 uA |
-| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.77 mV | typical, 2 mA |
-| Dropout at 2 mA | at most 250 mV | 193 mV | slow, -40 C |
-| Phase margin | at least 45 deg | 53 deg | fast, 50 uA |
-| Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 91 mV | fast_rc_high |
-| Supply rejection at 10 kHz, 2 mA | at least 40 dB | 40.8 dB | fast_rc_high |
-| Quiescent current, no load | at most 80 uA | 55 uA | typical |
-| Start-up after the supply ramp | at most 50 us | 2.4 us | slow |
-| Start-up after enable | at most 50 us | 6.7 us | slow |
-| Supply rejection at 100 kHz (stretch) | at least 25 dB | 21.2 dB, missed | fast_rc_high |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 68 uVrms | fast, 50 uA |
-| Model undershoot against the transistors | within 15% | not built | |
+| Row | Limit | Result | Where | From |
+|---|---|---|---|---|
+| Output error, typical | within 18 mV | 0.88 mV | typical, 50 uA | sign-off run, schematic |
+| Output error, every corner | within 18 mV | 2.5 mV | fast, 50 uA | sign-off run, schematic |
+| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 6.4 mV | fast, 50 uA | sign-off run, schematic |
+| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.77 mV | typical, 2 mA | sign-off run, schematic |
+| Dropout at 2 mA | at most 250 mV | 193 mV | slow, -40 C | sign-off run, schematic |
+| Phase margin | at least 45 deg | 53 deg | fast, 50 uA | sign-off run, schematic |
+| Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 91 mV | fast_rc_high | sign-off run, schematic |
+| Supply rejection at 10 kHz, 2 mA | at least 40 dB | 40.8 dB | fast_rc_high | sign-off run, schematic |
+| Quiescent current, no load | at most 80 uA | 55 uA | typical | sign-off run, schematic |
+| Start-up after the supply ramp | at most 50 us | 2.4 us | slow | sign-off run, schematic |
+| Start-up after enable | at most 50 us | 6.7 us | slow | sign-off run, schematic |
+| Supply rejection at 100 kHz (stretch) | at least 25 dB | 21.2 dB, missed | fast_rc_high | sign-off run, schematic |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 68 uVrms | fast, 50 uA | sign-off run, schematic |
+| Model undershoot against the transistors | within 15% | not built | |  |
 
 Rows the project adds to its own configuration:
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Diode-side pair drain-source voltage | at least 100 mV | 234 mV | slow, 2 mA |
-| Output ripple at no load, last 20 us | at most 1 mV | 0 mV | typical |
-| Supply rejection at 10 kHz, 2 mA, 100 C, res and cap high | at least 40 dB | 40.8 dB | fast_rc_high |
-| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 6.7 us | slow |
+| Row | Limit | Result | Where | From |
+|---|---|---|---|---|
+| Diode-side pair drain-source voltage | at least 100 mV | 234 mV | slow, 2 mA | sign-off run, schematic |
+| Output ripple at no load, last 20 us | at most 1 mV | 0 mV | typical | sign-off run, schematic |
+| Supply rejection at 10 kHz, 2 mA, 100 C, res and cap high | at least 40 dB | 40.8 dB | fast_rc_high | sign-off run, schematic |
+| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 6.7 us | slow | sign-off run, schematic |
 
 Open items, each with its reason, are listed in signoff/pending and printed by every test run.
 
