@@ -210,14 +210,14 @@ def dropout_figures(times, vin, vout, plateau=1.8, window=20e-6):
 
     Either direction counts, since an amplifier out of headroom can also let vout rise.
     """
-    on_plateau = [k for k, v in enumerate(vin) if abs(v - plateau) < 1e-3]
-    if not on_plateau:
+    on_plateau = [abs(v - plateau) < 1e-3 for v in vin]
+    if not any(on_plateau):
         raise MeasureError(f"vin never sits at {plateau} V")
-    end = on_plateau[0]
-    while end + 1 < len(vin) and abs(vin[end + 1] - plateau) < 1e-3:
+    start = end = on_plateau.index(True)
+    while end + 1 < len(vin) and on_plateau[end + 1]:
         end += 1
-    settled = [vout[k] for k in range(end + 1) if times[end] - window <= times[k] and abs(vin[k] - plateau) < 1e-3]
-    if times[end] - times[on_plateau[0]] < window or len(settled) < 2:
+    settled = [vout[k] for k in range(start, end + 1) if times[end] - window <= times[k]]
+    if times[end] - times[start] < window or len(settled) < 2:
         raise MeasureError(f"the {plateau} V plateau is shorter than {window * 1e6:.0f} us")
     reference = sum(settled) / len(settled)
     band = SETTLE_BAND * reference

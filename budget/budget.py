@@ -139,6 +139,12 @@ class Design:
     cascode: dict = None
 
 
+def width_ratio(one, other, one_name, other_name, path):
+    if one["l"] != other["l"]:
+        raise BudgetError(f"{path}: {one_name} and {other_name} differ in length, so their ratio is not their widths'")
+    return one["w"] / other["w"]
+
+
 def read_design(root):
     root = Path(root)
     ea_path = root / "spice" / "gopal_ea.spice"
@@ -155,9 +161,6 @@ def read_design(root):
     replica = device(pass_cell, "xrep", "pfet_01v8", pass_path, mosfet)
     sense = device(ea, "xsd", "nfet_01v8", ea_path, mosfet)
     copy = device(ea, "xsc", "nfet_01v8", ea_path, mosfet)
-    for (one, other), path in (((passes, replica), pass_path), ((sense, copy), ea_path)):
-        if one["l"] != other["l"]:
-            raise BudgetError(f"{path}: the replica or its copy differs in length from its partner")
     cc = device(read_subckt(comp_path, "gopal_comp"), "xcc", "cap_mim_m3_1", comp_path, plate)
     sources = {"pass": "Pass device from spice/gopal_pass.spice", "cc": "Cc from spice/gopal_comp.spice"}
 
@@ -178,8 +181,8 @@ def read_design(root):
         resistors={name: device(ea, name, "res_high_po", ea_path, plate) for name in ("xrd", "xro")},
         divider={name: device(div, name, "res_high_po", div_path, plate) for name in ("xtop", "xbot1", "xbot2")},
         passes=passes,
-        replica_ratio=passes["w"] / replica["w"],
-        copy_ratio=copy["w"] / sense["w"],
+        replica_ratio=width_ratio(passes, replica, "xpass", "xrep", pass_path),
+        copy_ratio=width_ratio(copy, sense, "xsc", "xsd", ea_path),
         cc=cc,
         sources=sources,
     )

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A dropout deck fed from the corner's supply could not sweep its own supply.
      - moderate
      - The dropout deck ramps vin to 1.8 V, settles at 2 mA and ramps down to 1.3 V over 500 us.
-     - dropout at slow, -40 and 100 C: 193 and 106 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
+     - dropout at slow, -40 and 100 C: 193 and 107 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
    * - DR6
      - A start-up fired only by the supply edge passed the first start-up bench, because an ideal load pulled the disabled output below ground and only a 10 us ramp was tried.
      - serious

@@ -23,7 +23,7 @@ Below its headroom the amplifier lets the gate fall, so vout rises before the pa
 Supply rejection after the headroom fix
 ---------------------------------------
 
-The long pair has a lower gm/ID, so the crossover at 2 mA fell to 0.6 to 0.85 MHz and psrr_10k to 35.5 to 38.5 dB. The adaptive copy was doubled (xsc twice xsd), the Miller capacitor was cut from 12 to 7 pF, and the nulling resistor raised from 2 to 6.6 kOhm, which moves its zero near 3.4 MHz and recovers light-load phase. psrr_10k became 40.8 dB at its worst corner and the phase margin 53 degrees.
+The long pair has a lower gm/ID, so in a sign-off run of the trial design the crossover at 2 mA fell to 0.6 to 0.85 MHz and psrr_10k to 35.5 to 38.5 dB (schematic). The adaptive copy was doubled (xsc twice xsd), the Miller capacitor was cut from 12 to 7 pF, and the nulling resistor raised from 2 to 6.6 kOhm, which moves its zero near 3.4 MHz and recovers light-load phase. psrr_10k became 40.8 dB at its worst corner and the phase margin 53 degrees.
 
 Dropout measurement
 -------------------

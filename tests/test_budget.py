@@ -357,5 +357,5 @@ def test_replica_of_another_length_fails(tmp_path):
     shutil.copytree(CASES / "design", tmp_path / "design")
     path = tmp_path / "design" / "spice" / "gopal_pass.spice"
     path.write_text(path.read_text().replace("w=8 l=0.15", "w=8 l=0.18"))
-    with pytest.raises(budget.BudgetError, match="differs in length"):
+    with pytest.raises(budget.BudgetError, match="xpass and xrep differ in length"):
         budget.read_design(tmp_path / "design")
