@@ -3,7 +3,7 @@
 xbias vin vss en ibias gopal_bias
 xea vin vss fb vref ibias isense gate gopal_ea
 xcomp gate vout vss gopal_comp
-xpass vin en gate vout isense gopal_pass
+xpass vin vss en gate vout isense gopal_pass
 xdiv sense fb vss gopal_div
 
 * wiring between blocks

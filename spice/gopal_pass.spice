@@ -1,4 +1,4 @@
-.subckt gopal_pass vin en gate vout isense
+.subckt gopal_pass vin vss en gate vout isense
 
 * pass device, 250 fingers of 6 um
 * 1.5 mm carries 2 mA at 0.24 V with the gate at its 0.3 V floor, slow corner at -40 C
