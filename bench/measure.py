@@ -11,6 +11,7 @@ VOUT_WINDOW = 0.018
 SETTLE_BAND = 0.01
 FINAL_AFTER = 150e-6
 LATE_ENABLE = 1e-3
+DIP_LEVEL = 0.9
 
 
 class MeasureError(Exception):
@@ -147,29 +148,56 @@ def settle_time(times, values, start, end):
 
 
 def startup_events(times, vin, enable):
-    """Supply and enable events of one device from its vin and en traces.
+    """Supply, enable and dip events of one device from its vin and en traces.
 
-    An enable that comes 1 ms or more after a ramp made with en low is a late
-    enable, the case where a start-up fired by the supply edge has long gone.
+    Each event is (kind, cause, start, end): the output's peak is taken from cause
+    to end, and its settling from start, where the ramp, the enable edge or the
+    supply's recovery is complete. An enable that comes 1 ms or more after a ramp
+    made with en low is a late enable, the case where a start-up fired by the
+    supply edge has long gone. A dip is vin falling below DIP_LEVEL of its full
+    value after the ramp, and the event starts once vin is back.
     """
     full = max(vin)
     if full <= 0:
         raise MeasureError("vin never rises")
-    ramp_end = next(t for t, v in zip(times, vin) if v >= 0.999 * full)
-    events = []
+    ramp_index = next(k for k, v in enumerate(vin) if v >= 0.999 * full)
     high = [e > 0.5 * v and v > 0.5 * full for e, v in zip(enable, vin)]
-    ramp_index = times.index(ramp_end)
+    low_supply = [v < DIP_LEVEL * full for v in vin]
+
+    events = []
+    closes = []
     if high[ramp_index]:
-        events.append(("supply", ramp_end))
-    for k in range(ramp_index + 1, len(times)):
+        events.append(("supply", times[0], times[ramp_index]))
+    k = ramp_index + 1
+    while k < len(times):
         if high[k] and not high[k - 1]:
-            late = not high[ramp_index] and times[k] - ramp_end >= LATE_ENABLE
-            events.append(("late_enable" if late else "enable", times[k]))
-    ends = []
-    for kind, start in events:
-        falls = [times[k - 1] for k in range(ramp_index + 1, len(times)) if times[k] > start and high[k - 1] and not high[k]]
-        ends.append(falls[0] if falls else times[-1])
-    return [(kind, start, end) for (kind, start), end in zip(events, ends)]
+            late = not high[ramp_index] and times[k] - times[ramp_index] >= LATE_ENABLE
+            events.append(("late_enable" if late else "enable", times[k], times[k]))
+        if high[k - 1] and not high[k]:
+            closes.append(times[k - 1])
+        if low_supply[k] and not low_supply[k - 1]:
+            left = max(j for j in range(ramp_index, k) if vin[j] >= 0.999 * full)
+            closes.append(times[left])
+            back = next((j for j in range(k, len(times)) if vin[j] >= 0.999 * full), None)
+            if back is None:
+                raise MeasureError(f"vin dips at {times[k]:.6g} s and never recovers")
+            if high[back]:
+                events.append(("dip", times[left], times[back]))
+            k = back
+        k += 1
+
+    result = []
+    for kind, cause, start in events:
+        end = min((t for t in closes if t > start), default=times[-1])
+        result.append((kind, cause, start, end))
+    return result
+
+
+def peak(times, values, start, end):
+    window = [v for t, v in zip(times, values) if start <= t <= end]
+    if not window:
+        raise MeasureError(f"no samples between {start:.6g} and {end:.6g} s")
+    return max(window)
 
 
 def worst(settles):
@@ -184,22 +212,29 @@ def worst(settles):
 def startup_figures(rows):
     if len(rows[0]) % 6:
         raise MeasureError("startup data must hold vin, en and vout for each device")
-    settles = {"supply": [], "enable": [], "late_enable": []}
+    settles = {"supply": [], "enable": [], "late_enable": [], "dip": []}
+    peaks = {kind: [] for kind in settles}
     for device in range(len(rows[0]) // 6):
         times, vin = real_trace(rows, 3 * device)
         _, enable = real_trace(rows, 3 * device + 1)
         _, vout = real_trace(rows, 3 * device + 2)
-        for kind, start, end in startup_events(times, vin, enable):
+        for kind, cause, start, end in startup_events(times, vin, enable):
             settle = settle_time(times, vout, start, end)
             settles[kind].append(settle)
+            peaks[kind].append(peak(times, vout, cause, end))
             if kind == "late_enable":
                 settles["enable"].append(settle)
     figures = {}
     for kind, name in (("supply", "supply_settle_us"), ("enable", "enable_settle_us"),
-                       ("late_enable", "late_enable_settle_us")):
+                       ("late_enable", "late_enable_settle_us"), ("dip", "dip_settle_us")):
+        if kind == "dip" and not settles[kind]:
+            continue
         value = worst(settles[kind])
         if value is not None:
             figures[name] = value * 1e6
+    for kind, values in peaks.items():
+        if values:
+            figures[f"{kind}_peak_v"] = max(values)
     return figures
 
 

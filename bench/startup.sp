@@ -1,4 +1,4 @@
-Gopal startup: supply ramps of 10 us and 1 ms, enable after 30 us and after 1 ms low
+Gopal startup: supply ramps of 10 us, 1 ms and 1 us, enable after 30 us and after 1 ms low, a supply dip
 .param iload=50u
 .include ../spice/gopal_ldo.spice
 .include rig.spice
@@ -21,15 +21,22 @@ venable3 endrive3 0 pwl(0 0 1.1m 0 1.10001m {vdd})
 ifeed3 0 feed3 {iload}
 xrig3 vin3 endrive3 vout3 vout3 feed3 gopal_rig
 
+* 1 us ramp with en high, then vin dips to 1.2 V for 10 us with 1 us edges
+vsupply4 vin4 0 pwl(0 0 1u {vdd} 600u {vdd} 601u 1.2 611u 1.2 612u {vdd})
+venable4 endrive4 0 pwl(0 0 1u {vdd})
+ifeed4 0 feed4 {iload}
+xrig4 vin4 endrive4 vout4 vout4 feed4 gopal_rig
+
 .control
 set num_threads=1
-save v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3) i(vsupply1) i(vsupply2) i(vsupply3)
+save v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3) v(vin4) v(xrig4.en) v(vout4) i(vsupply1) i(vsupply2) i(vsupply3) i(vsupply4)
 tran 100n 1.4m
-wrdata startup.dat v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3)
+wrdata startup.dat v(vin1) v(xrig1.en) v(vout1) v(vin2) v(xrig2.en) v(vout2) v(vin3) v(xrig3.en) v(vout3) v(vin4) v(xrig4.en) v(vout4)
 
 * supply current at the end, near zero where the bias never started
 meas tran i_ramp avg i(vsupply1) from=1.38m to=1.4m
 meas tran i_slow_ramp avg i(vsupply2) from=1.38m to=1.4m
 meas tran i_late_enable avg i(vsupply3) from=1.38m to=1.4m
+meas tran i_dip avg i(vsupply4) from=1.38m to=1.4m
 .endc
 .end

@@ -144,8 +144,54 @@ def test_enable_soon_after_the_ramp_is_not_late():
     times = list(np.arange(0, 1.4e-3, 0.5e-6))
     vin = [min(t / 10e-6, 1.0) * 1.8 for t in times]
     enable = [1.8 if t >= 0.5e-3 else 0.0 for t in times]
-    kinds = [kind for kind, _, _ in measure.startup_events(times, vin, enable)]
+    kinds = [event[0] for event in measure.startup_events(times, vin, enable)]
     assert kinds == ["enable"]
+
+
+def dip_trace(overshoot, recover=True):
+    times = list(np.arange(0, 1.4e-3, 0.1e-6))
+    vin, vout = [], []
+    for t in times:
+        if t < 1e-6:
+            supply = 1.8 * t / 1e-6
+        elif 600e-6 <= t < 601e-6:
+            supply = 1.8 - 0.6 * (t - 600e-6) / 1e-6
+        elif 601e-6 <= t < 611e-6 or (t >= 611e-6 and not recover):
+            supply = 1.2
+        elif 611e-6 <= t < 612e-6:
+            supply = 1.2 + 0.6 * (t - 611e-6) / 1e-6
+        else:
+            supply = 1.8
+        output = min(supply, 1.2 * (1 - math.exp(-max(t - 1e-6, 0) / 2e-6)))
+        if t >= 612e-6:
+            output = 1.2 + overshoot * math.exp(-(t - 612e-6) / 3e-6)
+        vin.append(supply)
+        vout.append(output)
+    return [[t, v, t, 1.8, t, o] for t, v, o in zip(times, vin, vout)]
+
+
+def with_enable_events(rows):
+    return [one + two for one, two in zip(startup_rows(), rows)]
+
+
+def test_dip_event_gives_peak_and_settling():
+    figures = measure.startup_figures(with_enable_events(dip_trace(0.3)))
+    assert figures["dip_peak_v"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["dip_settle_us"] == pytest.approx(3 * math.log(0.3 / 0.012), rel=0.03)
+    assert figures["supply_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["supply_settle_us"] == pytest.approx(4 * math.log(100), rel=0.03)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.1), (0.1, 0.3)])
+def test_dip_peak_is_the_worst_device_in_either_order(order):
+    first, second = (dip_trace(overshoot) for overshoot in order)
+    rows = [one + two for one, two in zip(first, second)]
+    assert measure.startup_figures(with_enable_events(rows))["dip_peak_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_dip_without_recovery_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(with_enable_events(dip_trace(0.3, recover=False)))
 
 
 def test_missing_file_fails(tmp_path):
