@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import csv
 import math
 import re
 import sys
@@ -393,6 +394,82 @@ def report(design, tables, gain_db=AMPLIFIER_GAIN_DB, out=None):
     return results, misses
 
 
+# the budget against a sign-off run's mismatch rows
+
+SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+WHERE = re.compile(r"(\w+) iload=([0-9.]+)([mun]?), (3sigma|sigma) of \d+ samples")
+
+
+def figure_key(row, corner, load):
+    return row, corner, round(load, 12)
+
+
+def read_signoff_values(path):
+    """Mismatch figures of a sign-off run's values.csv, {(row, corner, load): [values]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path} not found, so there is no sign-off run to compare with")
+    figures = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise BudgetError(f"{path}: no row, where and value columns")
+        for number, record in enumerate(reader, 2):
+            if record["row"] not in ("output_error", "offset_sigma"):
+                continue
+            match = WHERE.fullmatch(record["where"] or "")
+            if not match:
+                raise BudgetError(f"{path}:{number}: cannot read '{record['where']}'")
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise BudgetError(f"{path}:{number}: '{record['value']}' is not a number") from None
+            load = float(match.group(2)) * SUFFIX.get(match.group(3), 1.0)
+            figures.setdefault(figure_key(record["row"], match.group(1), load), []).append(value)
+    return figures
+
+
+def compare(results, figures, out=None):
+    """Predicted 3-sigma output error and offset sigma beside the sign-off run's, with their ratio."""
+    out = out or sys.stdout
+    rows = []
+    for corner, corner_results in results.items():
+        for result in corner_results:
+            values = figures.get(figure_key("output_error", corner, result["load"]))
+            if values is None:
+                continue
+            if len(values) != 2:
+                raise BudgetError(f"output_error at {corner} {load_label(result['load'])} has {len(values)} "
+                                  "values, not its lower and upper 3-sigma bound")
+            lower, upper = sorted(values)
+            predicted = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"])
+            rows.append((corner, result["load"], predicted, (upper - lower) / 2, result["total_mv"],
+                         max(abs(lower), abs(upper))))
+    if not rows:
+        raise BudgetError("the sign-off run has no output_error row at a corner of the budget")
+    offsets = [(corner, result["load"], result["offset_mv"], figures[key])
+               for corner, corner_results in results.items() for result in corner_results
+               if (key := figure_key("offset_sigma", corner, result["load"])) in figures]
+    if not offsets:
+        raise BudgetError("the sign-off run has no offset_sigma row at a corner and load of the budget")
+    if any(len(values) != 1 for *_, values in offsets):
+        raise BudgetError("offset_sigma has more than one value at a corner and load")
+
+    print("Budget against the sign-off run's mismatch rows, mV at vout", file=out)
+    header = ("corner", "load", "random 3s", "run 3s", "ratio", "total", "run worst", "ratio")
+    print("".join(f"{name:>11}" for name in header), file=out)
+    for corner, load, predicted, spread, total, worst in rows:
+        print(f"{corner:>11}{load_label(load):>11}{predicted:11.2f}{spread:11.2f}{predicted / spread:11.2f}"
+              f"{total:11.2f}{worst:11.2f}{total / worst:11.2f}", file=out)
+    print("", file=out)
+    print("Amplifier offset sigma at the input, mV", file=out)
+    header = ("corner", "load", "budget", "run", "ratio")
+    print("".join(f"{name:>11}" for name in header), file=out)
+    for corner, load, predicted, (run,) in offsets:
+        print(f"{corner:>11}{load_label(load):>11}{predicted:11.2f}{run:11.2f}{predicted / run:11.2f}", file=out)
+    return rows, offsets
+
+
 def load_label(load):
     return f"{load * 1e6:g} uA" if load < 1e-3 else f"{load * 1e3:g} mA"
 
@@ -403,11 +480,16 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=here.parent)
     parser.add_argument("--tables", type=Path, default=None)
     parser.add_argument("--gain-db", type=float, default=AMPLIFIER_GAIN_DB)
+    parser.add_argument("--signoff", type=Path, default=None,
+                        help="values.csv of a sign-off run, to compare its mismatch rows with the budget")
     arguments = parser.parse_args(argv)
     tables = gmid.Tables(arguments.tables or arguments.root / "build" / "gmid")
     try:
         design = read_design(arguments.root)
-        _, misses = report(design, tables, arguments.gain_db)
+        results, misses = report(design, tables, arguments.gain_db)
+        if arguments.signoff:
+            print("", file=sys.stdout)
+            compare(results, read_signoff_values(arguments.signoff))
     except (BudgetError, gmid.TableError) as error:
         print(f"budget: cannot run: {error}", file=sys.stderr)
         return 2

@@ -359,3 +359,54 @@ def test_replica_of_another_length_fails(tmp_path):
     path.write_text(path.read_text().replace("w=8 l=0.15", "w=8 l=0.18"))
     with pytest.raises(budget.BudgetError, match="xpass and xrep differ in length"):
         budget.read_design(tmp_path / "design")
+
+
+# the budget against a sign-off run
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+MISMATCH_LINES = [
+    'output_error,"typical iload=50u, 3sigma of 30 samples",-3.0,mV,schematic',
+    'output_error,"typical iload=50u, 3sigma of 30 samples",5.0,mV,schematic',
+    'regulation,typical iload=50u,0.9,mV,schematic',
+    'offset_sigma,"typical iload=2m, sigma of 30 samples",0.8,mV,schematic',
+]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_compare_with_known_spread_in_either_order(tmp_path, order):
+    lines = [MISMATCH_LINES[k] for k in order] + MISMATCH_LINES[2:]
+    figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", lines))
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", load)
+                           for load in budget.LOADS]}
+    rows, offsets = budget.compare(results, figures)
+    assert len(rows) == 1
+    corner, load, predicted, spread, total, worst = rows[0]
+    assert (corner, load, spread, worst) == ("typical", 50e-6, 4.0, 5.0)
+    assert predicted == pytest.approx(offset.random_sum(*(results["typical"][0][key + "_mv"]
+                                                         for key in ("pair", "mirror", "divider"))))
+    assert offsets == [("typical", 2e-3, results["typical"][1]["offset_mv"], [0.8])]
+
+
+def test_compare_needs_the_values_file(tmp_path):
+    with pytest.raises(budget.BudgetError, match="not found"):
+        budget.read_signoff_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("line", [
+    'output_error,"typical at 50u, 3sigma of 30 samples",-3.0,mV,schematic',
+    'output_error,"typical iload=50u, 3sigma of 30 samples",minus three,mV,schematic',
+])
+def test_garbled_values_fail(tmp_path, line):
+    with pytest.raises(budget.BudgetError):
+        budget.read_signoff_values(write_values(tmp_path / "values.csv", [line]))
+
+
+def test_compare_without_mismatch_rows_fails(tmp_path):
+    figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", MISMATCH_LINES[2:3]))
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", 50e-6)]}
+    with pytest.raises(budget.BudgetError, match="no output_error row"):
+        budget.compare(results, figures)
