@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/gopal.toml
 BENCHES := regulation dropout loop load_step psrr quiescent noise startup
 
-.PHONY: typical test budget gmid clean
+.PHONY: typical test budget gmid crossings clean
 
 # the whole regulator at typical, one bench after another
 typical: $(PYTHON)
@@ -23,6 +23,10 @@ test: budget
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# each bench's shortest case at the four crossings, outside CI
+crossings: $(PYTHON)
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build
