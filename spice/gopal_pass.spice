@@ -9,13 +9,26 @@ xpass vout gate vin vin sky130_fd_pr__pfet_01v8 w=1500 l=0.15 nf=250
 xrep isense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* enable restore
+* en may stand at 1.62 V under a 1.98 V supply, so the first inverter's pfet is
+* long and weak, which holds its crowbar current down, and the second swings on vin
+xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfullp en_full enb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfulln en_full enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * gate hold while disabled
 * short and narrow: it only has to beat the amplifier's off-state leakage
-xhold gate en vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
+xhold gate en_full vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output pull-down while disabled
+xoff vout enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wiring
 cwgate gate vin 150f
 cwout vout vin 100f
 cwsense isense vin 10f
+cwenb enb vss 5f
+cwenfull en_full vss 5f
 .ends gopal_pass
