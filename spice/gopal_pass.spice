@@ -2,11 +2,13 @@
 
 * pass device, 250 fingers of 6 um
 * 1.5 mm carries 2 mA at 0.24 V with the gate at its 0.3 V floor, slow corner at -40 C
-xpass vout gate vin vin sky130_fd_pr__pfet_01v8 w=1500 l=0.15 nf=250
+* l=0.18 because the minimum length leaks 100 uA at ff and 100 C with the gate at vin,
+* which held vout up while disabled; 0.18 leaks 0.5 uA and costs 15 mV of dropout
+xpass vout gate vin vin sky130_fd_pr__pfet_01v8 w=1500 l=0.18 nf=250
 + ad=217.5 as=219.24 pd=1572.5 ps=1585.08
 
 * replica, one finger of the pass device, so N = 250
-xrep isense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1
+xrep isense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * enable restore
