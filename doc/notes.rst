@@ -51,3 +51,18 @@ Error budget
 The first budget estimate of the amplifier's gain ignored the cascode and read about 40 dB, which put the load-regulation term over its allocation. The budget now follows xinn's drain through xcas. The budget's tables also show that the mirror's gm R is near 0.5 at light load, not the 0.9 that a square law gives, and that the pass device's gm at the fast corner and 50 uA is about 1.1 mS, which puts its estimate of x/p2 at 1.32. The loop bench measures 53 degrees of margin there.
 
 With the pair at a lower gm/ID, the budget's mirror term at the fast corner rose to 2.44 mV against its 2.3 mV allocation, and ``make budget`` failed. The mirror's source resistors were widened from w=1.41 l=31 to w=2.85 l=64, the same 7.3 kOhm in four times the area, which brings the term to 2.02 mV.
+
+Output held up while disabled
+-----------------------------
+
+With en low and no load, the first cut's output sat at 677.8 mV at the fast corner and the supply drew 25.1 uA (``signoff sim signoff/gopal.toml off_state --corner fast`` on a copy holding the first cut's gopal_bias and gopal_pass). The gate was held at vin, but the 1.5 mm pass device at l=0.15 leaked into the divider. An nfet pull-down on vout, driven from the inverted enable, brought vout to 19.7 mV, but the pass device then stood 1.96 V across and the supply current rose to 99.4 uA. A one-device deck at ff, 100 C and 1.98 V gave the off-state leakage of the pass device as 103 uA at l=0.15, 0.48 uA at l=0.18 and 5 nA at l=0.25, with the same on-current at l=0.18 for a drain-source voltage of 200 mV. The pass device and its replica are now l=0.18 at the same width. The off_state bench gives 0.08 mV and 0.53 uA at fast, and dropout at slow and -40 C rose from 193 to 208 mV (dropout bench). The lower leakage also restored the loop's gain at light load, where the nearly-off pass device had starved the output mirror of headroom: at fast and no load the DC loop gain rose from 33 to 66 dB, and the margin fell from 44.2 to 37.0 degrees (loop bench at iload=0).
+
+Enable from a lower supply
+--------------------------
+
+With en held at 1.62 V while vin was 1.98 V, the gate-hold pfet had 0.36 V of drive, leaked into the gate, and vout fell 10.8 mV at fast and 2 mA (``signoff sim signoff/gopal.toml regulation --corner fast --samples 0 --at iload=2m --at en_level=1.62`` on the first cut, row enable_level missed). Both gopal_bias and gopal_pass now restore en to full swing on vin with two inverters before it reaches a device whose source is on vin. The first inverter's pfet is w=0.5 l=20, so its crowbar current stays small with en at 1.62 V. The same run gives 0.0 mV.
+
+Marginal loop at no load
+------------------------
+
+The no-load ripple row read 0 mV even for a loop with 8 degrees of margin, since nothing excited the loop after start-up. The loop bench now also runs at no load, judged by the project row no_load_margin (30 degrees). With the Miller capacitor cut to w = l = 30 um on a copy, the loop bench at iload=0 gave 8.4 degrees at typical and 19.5 at fast (12.1 and 12.4 at 50 uA), and no_load_margin was missed at both.
