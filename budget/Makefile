@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 here := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 root := $(abspath $(here)..)
 tables := $(root)/build/gmid
+runs := $(root)/build/budget/sim
 
 .PHONY: gmid budget
 
@@ -14,5 +15,10 @@ $(tables)/stamp: $(here)gmid.py
 	$(PYTHON) $(here)gmid.py --out $(tables) --pdk-root $(PDK_ROOT) --ngspice $(NGSPICE)
 	touch $@
 
+# the adaptive share and the replica ratio come from the regulation bench at each corner
 budget: gmid
-	$(PYTHON) $(here)budget.py --root $(root) --tables $(tables)
+	cd $(root) && for corner in typical slow fast; do \
+	  signoff sim signoff/gopal.toml regulation --corner $$corner --samples 0 --at iload=50u,2m \
+	    --out $(runs)/$$corner || exit 1; \
+	done
+	$(PYTHON) $(here)budget.py --root $(root) --tables $(tables) --adaptive $(runs)

@@ -17,10 +17,10 @@ SPEC_OFFSET_MV = 1.5
 ALLOCATION_MV = {"pair": 4.5, "mirror": 2.3, "divider": 3.0, "systematic": 2.0}
 
 LOADS = (50e-6, 2e-3)
+SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
 VOUT = 1.2
 BETA = 2.0 / 3.0
 TAIL_TYPICAL = 8e-6
-REPLICA_LIMIT = 3.0
 AMPLIFIER_GAIN_DB = 60.0
 C2_TYPICAL = 200e-12
 
@@ -135,15 +135,7 @@ class Design:
     passes: dict
     cc: dict
     sources: dict
-    replica_ratio: float
-    copy_ratio: float
     cascode: dict = None
-
-
-def width_ratio(one, other, one_name, other_name, path):
-    if one["l"] != other["l"]:
-        raise BudgetError(f"{path}: {one_name} and {other_name} differ in length, so their ratio is not their widths'")
-    return one["w"] / other["w"]
 
 
 def read_design(root):
@@ -159,9 +151,6 @@ def read_design(root):
     comp_path = root / "spice" / "gopal_comp.spice"
     pass_cell = read_subckt(pass_path, "gopal_pass")
     passes = device(pass_cell, "xpass", "pfet_01v8", pass_path, mosfet)
-    replica = device(pass_cell, "xrep", "pfet_01v8", pass_path, mosfet)
-    sense = device(ea, "xsd", "nfet_01v8", ea_path, mosfet)
-    copy = device(ea, "xsc", "nfet_01v8", ea_path, mosfet)
     cc = device(read_subckt(comp_path, "gopal_comp"), "xcc", "cap_mim_m3_1", comp_path, plate)
     sources = {"pass": "Pass device from spice/gopal_pass.spice", "cc": "Cc from spice/gopal_comp.spice"}
 
@@ -182,8 +171,6 @@ def read_design(root):
         resistors={name: device(ea, name, "res_high_po", ea_path, plate) for name in ("xrd", "xro")},
         divider={name: device(div, name, "res_high_po", div_path, plate) for name in ("xtop", "xbot1", "xbot2")},
         passes=passes,
-        replica_ratio=width_ratio(passes, replica, "xpass", "xrep", pass_path),
-        copy_ratio=width_ratio(copy, sense, "xsc", "xsd", ea_path),
         cc=cc,
         sources=sources,
     )
@@ -222,7 +209,8 @@ def bias_scale(corner):
 
 # budget at one corner and load
 
-def evaluate(design, tables, corner, load, gain_db=AMPLIFIER_GAIN_DB):
+def evaluate(design, tables, corner, load, adaptive, gain_db=AMPLIFIER_GAIN_DB):
+    """Terms at one corner and load; adaptive is the tail's load-dependent share in A, from a simulation."""
     result = {"corner": corner, "load": load}
 
     divider = {name: res_high_po(size, corner) for name, size in design.divider.items()}
@@ -231,8 +219,8 @@ def evaluate(design, tables, corner, load, gain_db=AMPLIFIER_GAIN_DB):
     i_pass = load + result["i_divider"]
 
     fixed = TAIL_TYPICAL * bias_scale(corner)
-    replica = min(i_pass / design.replica_ratio * design.copy_ratio, REPLICA_LIMIT * fixed)
-    result["tail"] = fixed + replica
+    result["adaptive"] = adaptive
+    result["tail"] = fixed + adaptive
     branch = result["tail"] / 2
 
     # pair
@@ -326,9 +314,10 @@ TERMS = (
 )
 
 
-def report(design, tables, gain_db=AMPLIFIER_GAIN_DB, out=None):
+def report(design, tables, adaptive, gain_db=AMPLIFIER_GAIN_DB, out=None):
     out = out or sys.stdout
-    results = {corner: [evaluate(design, tables, corner, load, gain_db) for load in LOADS] for corner in PASSIVES}
+    results = {corner: [evaluate(design, tables, corner, load, adaptive[corner, load]["adaptive"], gain_db)
+                        for load in LOADS] for corner in PASSIVES}
 
     def worst(corner, key):
         return max(result[key] for result in results[corner])
@@ -363,12 +352,16 @@ def report(design, tables, gain_db=AMPLIFIER_GAIN_DB, out=None):
             misses.append(f"offset sigma over the specification's {SPEC_OFFSET_MV:g} mV at {corner}")
 
     print("", file=out)
-    print("Operating points, gm/ID from the tables at each corner", file=out)
-    header = ("corner", "load", "tail uA", "gm/ID pair", "gm/ID mirror", "gm R", "gain dB", "divider uA")
+    print("Operating points, gm/ID from the tables at each corner, replica ratio and adaptive share simulated",
+          file=out)
+    header = ("corner", "load", "replica N", "adaptive uA", "tail uA", "gm/ID pair", "gm/ID mirror", "gm R",
+              "gain dB", "divider uA")
     print("".join(f"{name:>13}" for name in header), file=out)
     for corner in PASSIVES:
         for result in results[corner]:
-            print(f"{corner:>13}{load_label(result['load']):>13}{result['tail'] * 1e6:13.2f}"
+            print(f"{corner:>13}{load_label(result['load']):>13}"
+                  f"{adaptive[corner, result['load']]['replica_ratio']:13.1f}{result['adaptive'] * 1e6:13.2f}"
+                  f"{result['tail'] * 1e6:13.2f}"
                   f"{result['gmid_pair']:13.1f}{result['gmid_mirror']:13.1f}{result['gm_r']:13.2f}"
                   f"{result['gain_db']:13.1f}{result['i_divider'] * 1e6:13.1f}", file=out)
 
@@ -394,9 +387,57 @@ def report(design, tables, gain_db=AMPLIFIER_GAIN_DB, out=None):
     return results, misses
 
 
+# the adaptive share from the regulation bench
+
+ADAPTIVE_FIGURES = ("replica_ratio", "adaptive_ua")
+ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+LOAD_PARAM = re.compile(r"^\.param iload=(\S+)\s*$", re.M)
+
+
+def parse_load(text):
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([mun]?)", text)
+    if not match:
+        raise BudgetError(f"cannot read the load '{text}'")
+    return round(float(match.group(1)) * SUFFIX.get(match.group(2), 1.0), 12)
+
+
+def read_adaptive(folder):
+    """Replica ratio and adaptive share at each corner and load, from one signoff sim of the regulation bench
+    a corner, run into folder/CORNER; {(corner, load): {"replica_ratio": N, "adaptive": A}}."""
+    folder = Path(folder)
+    shares = {}
+    for corner in PASSIVES:
+        logs = sorted((folder / corner).glob("spec/regulation/*/run.log"))
+        if not logs:
+            raise BudgetError(f"no regulation run in {folder / corner}; run make budget")
+        for log in logs:
+            deck = log.with_name("run.sp")
+            if not deck.is_file():
+                raise BudgetError(f"{deck} not found")
+            load = LOAD_PARAM.search(deck.read_text())
+            if not load:
+                raise BudgetError(f"{deck}: no iload parameter")
+            echoes = dict(ECHO.findall(log.read_text()))
+            values = {}
+            for name in ADAPTIVE_FIGURES:
+                try:
+                    values[name] = float(echoes[name])
+                except KeyError:
+                    raise BudgetError(f"{log}: no {name}") from None
+                except ValueError:
+                    raise BudgetError(f"{log}: {name} '{echoes[name]}' is not a number") from None
+                if not math.isfinite(values[name]) or values[name] <= 0:
+                    raise BudgetError(f"{log}: {name} of {echoes[name]} is not a positive number")
+            shares[corner, parse_load(load.group(1))] = {"replica_ratio": values["replica_ratio"],
+                                                         "adaptive": values["adaptive_ua"] * 1e-6}
+        for load in LOADS:
+            if (corner, round(load, 12)) not in shares:
+                raise BudgetError(f"no regulation run at {corner} and {load_label(load)} in {folder / corner}")
+    return {(corner, load): shares[corner, round(load, 12)] for corner in PASSIVES for load in LOADS}
+
+
 # the budget against a sign-off run's mismatch rows
 
-SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
 WHERE = re.compile(r"(\w+) iload=([0-9.]+)([mun]?), (3sigma|sigma) of \d+ samples")
 
 
@@ -480,13 +521,16 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=here.parent)
     parser.add_argument("--tables", type=Path, default=None)
     parser.add_argument("--gain-db", type=float, default=AMPLIFIER_GAIN_DB)
+    parser.add_argument("--adaptive", type=Path, default=None,
+                        help="folder of regulation runs, one a corner (default build/budget/sim)")
     parser.add_argument("--signoff", type=Path, default=None,
                         help="values.csv of a sign-off run, to compare its mismatch rows with the budget")
     arguments = parser.parse_args(argv)
     tables = gmid.Tables(arguments.tables or arguments.root / "build" / "gmid")
     try:
         design = read_design(arguments.root)
-        results, misses = report(design, tables, arguments.gain_db)
+        adaptive = read_adaptive(arguments.adaptive or arguments.root / "build" / "budget" / "sim")
+        results, misses = report(design, tables, adaptive, arguments.gain_db)
         if arguments.signoff:
             print("", file=sys.stdout)
             compare(results, read_signoff_values(arguments.signoff))

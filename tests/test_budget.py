@@ -13,6 +13,11 @@ import gmid  # noqa: E402
 import offset  # noqa: E402
 
 
+SHARE = 8e-6
+SHARES = {(corner, load): {"replica_ratio": 250.0, "adaptive": SHARE}
+          for corner in budget.PASSIVES for load in budget.LOADS}
+
+
 class FlatTables:
     """Stand-in for the sweeps: fixed gm/ID per device type and a 100 mV per e-fold gate voltage."""
 
@@ -225,15 +230,23 @@ def test_missing_netlist_stops_the_run(tmp_path, capsys):
 
 
 def test_missing_tables_stop_the_run(tmp_path, capsys):
-    assert budget.main(["--root", str(CASES / "design"), "--tables", str(tmp_path)]) == 2
+    adaptive = write_adaptive(tmp_path / "sim", {"replica_ratio": "250", "adaptive_ua": "12"})
+    assert budget.main(["--root", str(CASES / "design"), "--tables", str(tmp_path / "gmid"),
+                        "--adaptive", str(adaptive)]) == 2
     assert "run make gmid" in capsys.readouterr().err
+
+
+def test_missing_adaptive_runs_stop_the_run(tmp_path, capsys):
+    assert budget.main(["--root", str(CASES / "design"), "--tables", str(CASES / "gmid"),
+                        "--adaptive", str(tmp_path)]) == 2
+    assert "no regulation run in" in capsys.readouterr().err
 
 
 # whole budget on the case netlists, with flat tables
 
 def test_budget_terms_from_sizes():
     design = budget.read_design(CASES / "design")
-    result = budget.evaluate(design, FlatTables(), "typical", 2e-3)
+    result = budget.evaluate(design, FlatTables(), "typical", 2e-3, SHARE)
 
     # 5.46 mV um over 8 um per device, times sqrt(2), times 1.5 and 3
     assert result["pair_mv"] == pytest.approx(4.343, rel=0.001)
@@ -253,7 +266,7 @@ def test_budget_terms_from_sizes():
     assert result["offset_mv"] == pytest.approx(math.hypot(result["pair_mv"], result["mirror_mv"]) / 4.5, rel=1e-9)
     assert result["gain_db"] == pytest.approx(20 * math.log10(20.0 / (0.002 + 0.0015 / (1 + gm_r))), rel=0.001)
 
-    assert result["tail"] == pytest.approx(8e-6 + (2e-3 + result["i_divider"]) / 250, rel=1e-12)
+    assert result["tail"] == pytest.approx(8e-6 + SHARE, rel=1e-12)
     assert result["gm_ea"] == pytest.approx(20.0 * branch, rel=1e-12)
     assert result["x_hz"] == pytest.approx(20.0 * branch * (2 / 3) / (2 * math.pi * 12.028e-12), rel=1e-4)
     gm_pass = 15.0 * (2e-3 + result["i_divider"])
@@ -262,7 +275,7 @@ def test_budget_terms_from_sizes():
 
 def test_systematic_term_takes_the_lower_gain():
     design = budget.read_design(CASES / "design")
-    result = budget.evaluate(design, FlatTables(intrinsic_gain=100.0), "typical", 2e-3)
+    result = budget.evaluate(design, FlatTables(intrinsic_gain=100.0), "typical", 2e-3, SHARE)
     gm_r = 15.0 * result["tail"] / 2 * 7526.0
     gain = 20.0 / (0.2 + 0.15 / (1 + gm_r))
     assert result["gain_db"] == pytest.approx(20 * math.log10(gain), rel=0.001)
@@ -272,8 +285,8 @@ def test_systematic_term_takes_the_lower_gain():
 
 def test_mirror_term_is_divided_by_the_pair_gm_id():
     design = budget.read_design(CASES / "design")
-    low = budget.evaluate(design, FlatTables(gmid_pair=20.0), "typical", 50e-6)
-    high = budget.evaluate(design, FlatTables(gmid_pair=40.0), "typical", 50e-6)
+    low = budget.evaluate(design, FlatTables(gmid_pair=20.0), "typical", 50e-6, SHARE)
+    high = budget.evaluate(design, FlatTables(gmid_pair=40.0), "typical", 50e-6, SHARE)
     assert low["mirror_mv"] / high["mirror_mv"] == pytest.approx(2.0, rel=1e-12)
     assert low["pair_mv"] == pytest.approx(high["pair_mv"], rel=1e-12)
 
@@ -282,22 +295,22 @@ def test_unequal_pair_sizes_in_both_orders_give_the_same_term():
     forward = budget.read_design(CASES / "unequal")
     backward = budget.read_design(CASES / "unequal")
     backward.pair = {"xinp": forward.pair["xinn"], "xinn": forward.pair["xinp"]}
-    one = budget.evaluate(forward, FlatTables(), "slow", 50e-6)
-    other = budget.evaluate(backward, FlatTables(), "slow", 50e-6)
+    one = budget.evaluate(forward, FlatTables(), "slow", 50e-6, SHARE)
+    other = budget.evaluate(backward, FlatTables(), "slow", 50e-6, SHARE)
     assert one["pair_mv"] == pytest.approx(other["pair_mv"], rel=1e-12)
     assert one["pair_mv"] == pytest.approx(1e3 * 4.5 * 5.46e-3 * math.sqrt(1 / 128 + 1 / 64), rel=1e-6)
 
 
 def test_report_flags_a_term_over_its_allocation(capsys, monkeypatch):
     design = budget.read_design(CASES / "design")
-    results, misses = budget.report(design, FlatTables())
+    results, misses = budget.report(design, FlatTables(), SHARES)
     assert misses == []
     mirror = max(result["mirror_mv"] for corner in results.values() for result in corner)
 
     monkeypatch.setitem(budget.ALLOCATION_MV, "mirror", mirror * 1.01)
-    assert budget.report(design, FlatTables())[1] == []
+    assert budget.report(design, FlatTables(), SHARES)[1] == []
     monkeypatch.setitem(budget.ALLOCATION_MV, "mirror", mirror * 0.99)
-    _, misses = budget.report(design, FlatTables())
+    _, misses = budget.report(design, FlatTables(), SHARES)
     assert len(misses) == 1 and "mirror current error over its allocation" in misses[0]
     assert "miss: mirror current error" in capsys.readouterr().out
 
@@ -318,20 +331,20 @@ def test_sweep_deck(tmp_path):
 
 def test_report_holds_estimates_to_the_specification(monkeypatch):
     design = budget.read_design(CASES / "design")
-    results, _ = budget.report(design, FlatTables())
+    results, _ = budget.report(design, FlatTables(), SHARES)
     for key, limit, text in (("offset_mv", "SPEC_OFFSET_MV", "offset sigma over"),
                              ("total_mv", "SPEC_ERROR_MV", "total over")):
         estimate = max(result[key] for corner in results.values() for result in corner)
         monkeypatch.setattr(budget, limit, estimate * 1.01)
-        assert not any(miss.startswith(text) for miss in budget.report(design, FlatTables())[1])
+        assert not any(miss.startswith(text) for miss in budget.report(design, FlatTables(), SHARES)[1])
         monkeypatch.setattr(budget, limit, estimate * 0.99)
-        assert any(miss.startswith(text) for miss in budget.report(design, FlatTables())[1])
+        assert any(miss.startswith(text) for miss in budget.report(design, FlatTables(), SHARES)[1])
 
 
 def test_output_cascode_raises_the_gain():
     design = budget.read_design(CASES / "cascode")
     assert design.cascode == {"w": 8.0, "l": 2.0, "nf": 1.0}
-    result = budget.evaluate(design, FlatTables(intrinsic_gain=100.0), "typical", 2e-3)
+    result = budget.evaluate(design, FlatTables(intrinsic_gain=100.0), "typical", 2e-3, SHARE)
     gm_r = 15.0 * result["tail"] / 2 * 7526.0
     gain = 20.0 / (0.2 / 101 + 0.15 / (1 + gm_r))
     assert result["gain_db"] == pytest.approx(20 * math.log10(gain), rel=0.001)
@@ -347,18 +360,49 @@ def test_output_path_without_cascode_fails(tmp_path):
         budget.read_design(tmp_path)
 
 
-def test_replica_ratios_are_read():
+def write_adaptive(folder, figures, corners=None, loads=("50u", "2m")):
+    for corner in corners or budget.PASSIVES:
+        for load in loads:
+            run = folder / corner / "spec" / "regulation" / f"{corner}_iload_{load}"
+            run.mkdir(parents=True)
+            (run / "run.sp").write_text(f"* run\n.param vdd=1.8\n.param iload={load}\n.end\n")
+            (run / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return folder
+
+
+def test_adaptive_share_is_read(tmp_path):
+    folder = write_adaptive(tmp_path, {"error_mv": "0.9", "replica_ratio": "251.5", "adaptive_ua": "12.5"})
+    shares = budget.read_adaptive(folder)
+    assert set(shares) == {(corner, load) for corner in budget.PASSIVES for load in budget.LOADS}
+    assert shares["slow", 2e-3] == {"replica_ratio": 251.5, "adaptive": pytest.approx(12.5e-6, rel=1e-12)}
+
+
+def test_adaptive_share_takes_the_simulated_value():
     design = budget.read_design(CASES / "design")
-    assert design.replica_ratio == pytest.approx(250.0)
-    assert design.copy_ratio == pytest.approx(1.0)
+    low = budget.evaluate(design, FlatTables(), "typical", 2e-3, 4e-6)
+    high = budget.evaluate(design, FlatTables(), "typical", 2e-3, 16e-6)
+    assert high["tail"] - low["tail"] == pytest.approx(12e-6, rel=1e-12)
 
 
-def test_replica_of_another_length_fails(tmp_path):
-    shutil.copytree(CASES / "design", tmp_path / "design")
-    path = tmp_path / "design" / "spice" / "gopal_pass.spice"
-    path.write_text(path.read_text().replace("w=8 l=0.15", "w=8 l=0.18"))
-    with pytest.raises(budget.BudgetError, match="xpass and xrep differ in length"):
-        budget.read_design(tmp_path / "design")
+@pytest.mark.parametrize("figures", [
+    {"replica_ratio": "250"},
+    {"replica_ratio": "250", "adaptive_ua": "twelve"},
+    {"replica_ratio": "nan", "adaptive_ua": "12"},
+    {"replica_ratio": "250", "adaptive_ua": "0"},
+])
+def test_garbled_adaptive_run_fails(tmp_path, figures):
+    with pytest.raises(budget.BudgetError):
+        budget.read_adaptive(write_adaptive(tmp_path, figures))
+
+
+def test_missing_adaptive_run_fails(tmp_path):
+    figures = {"replica_ratio": "250", "adaptive_ua": "12"}
+    with pytest.raises(budget.BudgetError, match="no regulation run in"):
+        budget.read_adaptive(tmp_path)
+    with pytest.raises(budget.BudgetError, match="no regulation run at typical and 2 mA"):
+        budget.read_adaptive(write_adaptive(tmp_path / "one", figures, loads=("50u",)))
+    with pytest.raises(budget.BudgetError, match="no regulation run in"):
+        budget.read_adaptive(write_adaptive(tmp_path / "two", figures, corners=("typical",)))
 
 
 # the budget against a sign-off run
@@ -380,7 +424,7 @@ MISMATCH_LINES = [
 def test_compare_with_known_spread_in_either_order(tmp_path, order):
     lines = [MISMATCH_LINES[k] for k in order] + MISMATCH_LINES[2:]
     figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", lines))
-    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", load)
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", load, SHARE)
                            for load in budget.LOADS]}
     rows, offsets = budget.compare(results, figures)
     assert len(rows) == 1
@@ -407,6 +451,6 @@ def test_garbled_values_fail(tmp_path, line):
 
 def test_compare_without_mismatch_rows_fails(tmp_path):
     figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", MISMATCH_LINES[2:3]))
-    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", 50e-6)]}
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", 50e-6, SHARE)]}
     with pytest.raises(budget.BudgetError, match="no output_error row"):
         budget.compare(results, figures)
