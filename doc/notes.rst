@@ -51,3 +51,10 @@ Error budget
 The first budget estimate of the amplifier's gain ignored the cascode and read about 40 dB, which put the load-regulation term over its allocation. The budget now follows xinn's drain through xcas. The budget's tables also show that the mirror's gm R is near 0.5 at light load, not the 0.9 that a square law gives, and that the pass device's gm at the fast corner and 50 uA is about 1.1 mS, which puts its estimate of x/p2 at 1.32. The loop bench measures 53 degrees of margin there.
 
 With the pair at a lower gm/ID, the budget's mirror term at the fast corner rose to 2.44 mV against its 2.3 mV allocation, and ``make budget`` failed. The mirror's source resistors were widened from w=1.41 l=31 to w=2.85 l=64, the same 7.3 kOhm in four times the area, which brings the term to 2.02 mV.
+
+Divider layout
+--------------
+
+The first ``signoff run signoff/gopal_div.toml`` failed Magic's DRC with 275 errors of licon.1 (P-tap contact width under 0.17 um), all in the substrate tap ring. The cut arrays were placed with a floating-point floor, which put some cuts one 5 nm grid step outside their tap strip (16.645 to 16.815 um in a strip from 16.65 to 16.82 um). Magic reads only the part of a cut over tap as a tap contact, so those contacts were 0.165 um wide. ``cuts()`` in layout/gopal_core.py now works in whole grid steps, and the same run found no violation in Magic or KLayout.
+
+In that run the row divider_error passed, but signoff noted that the resistors were typical in every run. A row with samples draws them at the typical corner only, so the locked row never saw the slow and fast corners with their high and low resistor models. signoff/gopal_div.toml now adds the row divider_error_extremes, with the same bar and 30 samples at slow and fast. In ``signoff run -j 2 signoff/gopal_div.toml`` on the extracted layout the error's sigma is 0.79 mV at all three corners, and its 3-sigma bounds are -2.53 and +2.20 mV.

@@ -4,8 +4,4 @@
 xtop sense fb vss sky130_fd_pr__res_high_po w=2.85 l=88
 xbot1 fb mid vss sky130_fd_pr__res_high_po w=2.85 l=88
 xbot2 mid vss vss sky130_fd_pr__res_high_po w=2.85 l=88
-
-* wiring
-cwfb fb vss 15f
-cwmid mid vss 15f
 .ends gopal_div
