@@ -66,3 +66,10 @@ Marginal loop at no load
 ------------------------
 
 The no-load ripple row read 0 mV even for a loop with 8 degrees of margin, since nothing excited the loop after start-up. The loop bench now also runs at no load, judged by the project row no_load_margin (30 degrees). With the Miller capacitor cut to w = l = 30 um on a copy, the loop bench at iload=0 gave 8.4 degrees at typical and 19.5 at fast (12.1 and 12.4 at 50 uA), and no_load_margin was missed at both.
+
+Divider layout
+--------------
+
+The first ``signoff run signoff/gopal_div.toml`` failed Magic's DRC with 275 errors of licon.1 (P-tap contact width under 0.17 um), all in the substrate tap ring. The cut arrays were placed with a floating-point floor, which put some cuts one 5 nm grid step outside their tap strip (16.645 to 16.815 um in a strip from 16.65 to 16.82 um). Magic reads only the part of a cut over tap as a tap contact, so those contacts were 0.165 um wide. ``cuts()`` in layout/gopal_core.py now works in whole grid steps, and the same run found no violation in Magic or KLayout.
+
+In that run the row divider_error passed, but signoff noted that the resistors were typical in every run. A row with samples draws them at the typical corner only, so the locked row never saw the slow and fast corners with their high and low resistor models. signoff/gopal_div.toml now adds the row divider_error_extremes, with the same bar and 30 samples at slow and fast. In ``signoff run -j 2 signoff/gopal_div.toml`` on the extracted layout the error's sigma is 0.79 mV at all three corners, and its 3-sigma bounds are -2.53 and +2.20 mV.
