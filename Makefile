@@ -1,5 +1,6 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/gopal.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := regulation dropout loop load_step psrr quiescent noise startup
 
 .PHONY: typical test budget gmid crossings layout plot clean
@@ -24,10 +25,19 @@ layout: $(PYTHON)
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_div.gds doc/gopal_div_layout.png
 
-# pytest, then the sign-off, then the open items; the verdict is signoff's
+# pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
 test: budget layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; \
+	@status=0; verdicts=""; mkdir -p build/ci; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config; echo $$? > build/ci/$$name.status; } 2>&1 | tee build/ci/$$name.log; \
+	  [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
+	  verdicts="$$verdicts$$config: $$(tail -n 1 build/ci/$$name.log)\n"; \
+	done; \
+	echo; $(PYTHON) budget/budget.py --tables build/gmid --adaptive build/budget/sim \
+	  --signoff build/signoff/gopal/spec/values.csv || status=1; \
+	echo; echo "verdicts:"; printf "$$verdicts"; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # each bench's shortest case at the four crossings, outside CI
