@@ -40,11 +40,32 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * adaptive tail
-* the copy is twice the replica current, 16 uA at 2 mA, so x doubles from light to full load
-xsd isense isense vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xsc limit isense vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* sixteen units of xref, so the adaptive share stops near 3 to 4 times the fixed tail
-xlim tail ibias limit vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+* the copy is 1.5 times the replica current, 12 uA at 2 mA; twice gave 6.3 dB of gain margin at slow
+xsd sensed sensed vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xsc tail sensed vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* replica limit
+* xlim over xsd copies the xla over xlb stack at 28 times its current, so the replica stops
+* near 12 uA in dropout and start-up, and isense then rises and starves it through its cascode
+xlim isense lbias sensed vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xrb3 vin srcb3 vss sky130_fd_pr__res_high_po w=0.69 l=125
+xpb3 lbias pbias srcb3 srcb3 sky130_fd_pr__pfet_01v8 w=7.5 l=3 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xla lbias lbias lmid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlb lmid lmid vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=1 nf=1 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+
+* supply feed-forward
+* 7 pF from vin into the gate through the common-gate xff, so the gate follows vin
+* above the loop's own rejection; xpb4 returns xff's 0.5 uA to the pair's drain side
+xcff ffs vin sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xff gate ibias ffs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xffs ffs ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb4 vin srcb4 vss sky130_fd_pr__res_high_po w=0.69 l=125
+xpb4 drain pbias srcb4 srcb4 sky130_fd_pr__pfet_01v8 w=7.5 l=3 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* feed-forward clamp
+* a supply ramp lifts ffs with vin and cuts xff off, and 0.5 uA alone took 15 us
+* to bring it back; the diode stops ffs near 0.5 V and idles far below xffs's current
+xfc ffs ffs vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring
 cw1 diode vss 50f
@@ -55,7 +76,10 @@ cw5 srcd vss 20f
 cw6 srco vss 20f
 cw7 srcb1 vss 10f
 cw8 srcb2 vss 10f
-cw9 limit vss 20f
+cw9 sensed vss 20f
 cw10 pbias vss 10f
 cw11 srcb0 vss 10f
+cw12 srcb3 vss 10f
+cw13 lbias vss 5f
+cw14 lmid vss 5f
 .ends gopal_ea

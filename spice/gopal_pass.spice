@@ -8,8 +8,20 @@ xpass vout gate vin vin sky130_fd_pr__pfet_01v8 w=1500 l=0.18 nf=250
 + ad=217.5 as=219.24 pd=1572.5 ps=1585.08
 
 * replica, one finger of the pass device, so N = 250
-xrep isense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1
+xrep replica gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* replica cascode
+* holds the replica's drain within a few tens of mV of vout, so the replica and the
+* pass device see the same vds; without it the replica ran at 1/100
+xrc isense cbias replica replica sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2
++ ad=2.61 as=5.22 pd=18.58 ps=37.16
+
+* cascode bias, one vsg below vout
+* 300 kOhm from about 0.6 V, so 2 uA
+xcb cbias cbias vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcb cbias vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * enable restore
 * en may stand at 1.62 V under a 1.98 V supply, so the first inverter's pfet is
@@ -33,4 +45,6 @@ cwout vout vin 100f
 cwsense isense vin 10f
 cwenb enb vss 5f
 cwenfull en_full vss 5f
+cwreplica replica vin 5f
+cwcbias cbias vss 5f
 .ends gopal_pass
