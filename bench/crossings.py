@@ -14,7 +14,7 @@ CROSSINGS = ("ss_hot_rc_high", "ss_cold_rc_low", "ff_hot_low_supply", "ff_cold_h
 CASES = (
     ("regulation", ["--at", "iload=50u,2m"], ("error_mv", "pair_vds_mv")),
     ("dropout", [], ("dropout_mv",)),
-    ("loop", ["--at", "iload=0,50u,2m"], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
+    ("loop", [], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
     ("load_step", [], ("undershoot_mv", "no_load_undershoot_mv")),
     ("psrr", [], ("psrr_10k_db", "psrr_100k_db")),
     ("quiescent", [], ("iq_ua", "ripple_mv")),
@@ -51,7 +51,9 @@ def parse(output, bench):
 def run(bench, extra, corner, jobs):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs)] + extra
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
+    # a missed row exits 1 too, and is what the table is for; anything else is an error
+    missed = any(ROW.match(line) and ", missed" in line for line in done.stdout.splitlines())
+    if done.returncode != 0 and not (done.returncode == 1 and missed):
         raise CrossingError(f"{' '.join(command)} exited {done.returncode}: {done.stderr.strip()[-300:]}")
     return " ".join(command), done.stdout
 

@@ -73,3 +73,22 @@ Divider layout
 The first ``signoff run signoff/gopal_div.toml`` failed Magic's DRC with 275 errors of licon.1 (P-tap contact width under 0.17 um), all in the substrate tap ring. The cut arrays were placed with a floating-point floor, which put some cuts one 5 nm grid step outside their tap strip (16.645 to 16.815 um in a strip from 16.65 to 16.82 um). Magic reads only the part of a cut over tap as a tap contact, so those contacts were 0.165 um wide. ``cuts()`` in layout/gopal_core.py now works in whole grid steps, and the same run found no violation in Magic or KLayout.
 
 In that run the row divider_error passed, but signoff noted that the resistors were typical in every run. A row with samples draws them at the typical corner only, so the locked row never saw the slow and fast corners with their high and low resistor models. signoff/gopal_div.toml now adds the row divider_error_extremes, with the same bar and 30 samples at slow and fast. In ``signoff run -j 2 signoff/gopal_div.toml`` on the extracted layout the error's sigma is 0.79 mV at all three corners, and its 3-sigma bounds are -2.53 and +2.20 mV.
+
+Replica and adaptive tail
+-------------------------
+
+In the first cut the replica's drain sat on the diode-connected isense node, 1.18 V below vin, while the pass device's drain sat at vout, 0.6 V below vin. The replica ran at about 1/100 of the pass device instead of 1/250, the copy device was in triode, and the limiter's triode resistance set the full-load tail. A pfet cascode now holds the replica's drain near vout. Its gate is one vsg of a small pfet below vout, biased by 2 uA from a resistor. The limiter is now a device in series with the sense diode, biased from a small stack (xla over xlb) so that the two conduct up to about 28 times the stack's current. In normal operation it drops little, and in dropout and start-up it stops the replica near 12 uA, since isense then rises and starves the replica through its cascode. ``make budget``, which runs the regulation bench at 50 uA and 2 mA at each corner, gives a replica ratio of 212 to 269 and an adaptive share of 10.1 to 11.4 uA at 2 mA (schematic).
+
+With the copy at twice the replica current, the gain margin at slow and 2 mA was 6.3 dB (loop bench, ``signoff sim signoff/gopal.toml loop --corner slow --samples 0``), which left no room for the extracted amplifier. The copy was cut to 1.5 times the replica, which gives 7.7 dB there. The project row gain_margin now holds 6 dB at every corner and at every load from 0 to 2 mA.
+
+Supply rejection
+----------------
+
+After the replica repair the loop alone still left little margin at 10 kHz, and the 100 kHz stretch row had missed at 21.2 dB (fast_rc_high, first cut). A supply feed-forward was added to gopal_ea. A 7 pF MIM capacitor from vin drives the source of a common-gate lvt nfet, whose drain is the gate node, so the gate follows vin above the loop's own rejection without a wideband path through the amplifier. The device idles at 0.5 uA from a sink on ibias, and a copy of the cascode bias returns the same current to the pair's drain side. In ``signoff run signoff/gopal.toml`` on the schematic, psrr_10k is 53.9 dB at worst (slow) and 55.9 dB at fast_rc_high and 100 C, and psrr_100k is 28.3 dB at worst (fast_rc_high). The project rows psrr_10k_margin and psrr_10k_hot hold 43 dB at every corner. The stretch row noise rose from 68 to 77 uVrms at fast and 50 uA.
+
+This took three recorded attempts at 100 kHz: the first cut (21.2 dB), the cascoded replica with the copy at twice the replica and the feed-forward (29.1 dB, gain margin 6.3 dB), and the copy at 1.5 times (28.3 dB, 7.7 dB).
+
+Feed-forward recovery after a supply ramp
+-----------------------------------------
+
+With the feed-forward in place, start-up at the fast corner settled in 17.3 us instead of 2.2 us (startup bench, ``signoff sim signoff/gopal.toml startup --corner fast --samples 0``). The output hung at 1.186 V for 15 us. A supply ramp or an enable after a ramp leaves the capacitor's lower plate high, which cuts the common-gate device off, and its 0.5 uA sink alone needs about 15 us to pull the plate back. Meanwhile the returned current unbalances the pair. A diode-connected nfet (w=1 l=1) from that node to vss now stops it near 0.5 V and carries almost nothing at the idle level. The same run gives 3.5 us, and 7.4 us at slow.

@@ -28,3 +28,21 @@ def test_output_without_figures_fails():
         crossings.parse("signoff: something went wrong\n", "loop")
     with pytest.raises(crossings.CrossingError):
         crossings.parse(OUTPUT, "psrr")
+
+
+class Done:
+    def __init__(self, returncode, stdout):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, "signoff: failed"
+
+
+def test_missed_row_is_recorded_not_fatal(monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Done(1, OUTPUT))
+    _, output = crossings.run("loop", [], "ss_hot_rc_high", 1)
+    assert output == OUTPUT
+
+
+def test_failure_without_a_missed_row_is_an_error(monkeypatch):
+    passing = OUTPUT.replace("missed on", "met on")
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Done(1, passing))
+    with pytest.raises(crossings.CrossingError):
+        crossings.run("loop", [], "ss_hot_rc_high", 1)
