@@ -79,14 +79,14 @@ Replica and adaptive tail
 
 In the first cut the replica's drain sat on the diode-connected isense node, 1.18 V below vin, while the pass device's drain sat at vout, 0.6 V below vin. The replica ran at about 1/100 of the pass device instead of 1/250, the copy device was in triode, and the limiter's triode resistance set the full-load tail. A pfet cascode now holds the replica's drain near vout. Its gate is one vsg of a small pfet below vout, biased by 2 uA from a resistor. The limiter is now a device in series with the sense diode, biased from a small stack (xla over xlb) so that the two conduct up to about 28 times the stack's current. In normal operation it drops little, and in dropout and start-up it stops the replica near 12 uA, since isense then rises and starves the replica through its cascode. ``make budget``, which runs the regulation bench at 50 uA and 2 mA at each corner, gives a replica ratio of 212 to 269 and an adaptive share of 10.1 to 11.4 uA at 2 mA (schematic).
 
-With the copy at twice the replica current, the gain margin at slow and 2 mA was 6.3 dB (loop bench, ``signoff sim signoff/gopal.toml loop --corner slow --samples 0``), which left no room for the extracted amplifier. The copy was cut to 1.5 times the replica, which gives 7.7 dB there. The project row gain_margin now holds 6 dB at every corner and at every load from 0 to 2 mA.
+With the copy at twice the replica current, the gain margin at slow and 2 mA was 6.3 dB (loop bench, ``signoff sim signoff/gopal.toml loop --corner slow --samples 0``), which left no room for the extracted amplifier. The copy was cut to 1.5 times the replica, which gives 7.7 dB there. The project row gain_margin now holds 6 dB at every corner and at every load from 0 to 2 mA. On a copy with the copy device at four times the replica (xsc w=160 nf=16), the same run gives 4.2 dB, and gain_margin is missed while phase_margin still reads 105 degrees.
 
 Supply rejection
 ----------------
 
-After the replica repair the loop alone still left little margin at 10 kHz, and the 100 kHz stretch row had missed at 21.2 dB (fast_rc_high, first cut). A supply feed-forward was added to gopal_ea. A 7 pF MIM capacitor from vin drives the source of a common-gate lvt nfet, whose drain is the gate node, so the gate follows vin above the loop's own rejection without a wideband path through the amplifier. The device idles at 0.5 uA from a sink on ibias, and a copy of the cascode bias returns the same current to the pair's drain side. In ``signoff run signoff/gopal.toml`` on the schematic, psrr_10k is 53.9 dB at worst (slow) and 55.9 dB at fast_rc_high and 100 C, and psrr_100k is 28.3 dB at worst (fast_rc_high). The project rows psrr_10k_margin and psrr_10k_hot hold 43 dB at every corner. The stretch row noise rose from 68 to 77 uVrms at fast and 50 uA.
+After the replica repair the loop alone still left little margin at 10 kHz, and the 100 kHz stretch row had missed at 21.2 dB (fast_rc_high, first cut). A supply feed-forward was added to gopal_ea. A 7 pF MIM capacitor from vin drives the source of a common-gate lvt nfet, whose drain is the gate node, so the gate follows vin above the loop's own rejection without a wideband path through the amplifier. The device idles at 0.5 uA from a sink on ibias, and a copy of the cascode bias returns the same current to the pair's drain side. In ``signoff run signoff/gopal.toml`` on the schematic, psrr_10k is 53.9 dB at worst (slow) and 55.9 dB at fast_rc_high and 100 C, and psrr_100k is 28.3 dB at worst (fast_rc_high). The project rows psrr_10k_margin and psrr_10k_hot hold 43 dB at every corner. The stretch row noise rose from 68 to 77 uVrms at fast and 50 uA. On a copy without the feed-forward capacitor, ``signoff sim signoff/gopal.toml psrr --corner fast_rc_high --samples 0`` gives 40.7 dB at 10 kHz and 20.8 dB at 100 kHz, and psrr_10k_margin and psrr_10k_hot are missed (42.6 dB at slow).
 
-This took three recorded attempts at 100 kHz: the first cut (21.2 dB), the cascoded replica with the copy at twice the replica and the feed-forward (29.1 dB, gain margin 6.3 dB), and the copy at 1.5 times (28.3 dB, 7.7 dB).
+Four designs were run at 100 kHz and fast_rc_high: the first cut (21.2 dB), the cascoded replica with the copy at 1.5 times and no feed-forward (20.8 dB), the cascoded replica with the copy at twice the replica and the feed-forward (29.1 dB, gain margin 6.3 dB at slow), and the copy at 1.5 times with the feed-forward (28.3 dB, 7.7 dB). The replica repair alone did not move the rejection.
 
 Feed-forward recovery after a supply ramp
 -----------------------------------------
