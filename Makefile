@@ -24,6 +24,7 @@ layout: $(PYTHON)
 
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_div.gds doc/gopal_div_layout.png
+	$(PYTHON) layout/plot.py build/layout/gopal_ea.gds doc/gopal_ea_layout.png
 
 # pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
 test: budget layout

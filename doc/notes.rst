@@ -73,3 +73,24 @@ Divider layout
 The first ``signoff run signoff/gopal_div.toml`` failed Magic's DRC with 275 errors of licon.1 (P-tap contact width under 0.17 um), all in the substrate tap ring. The cut arrays were placed with a floating-point floor, which put some cuts one 5 nm grid step outside their tap strip (16.645 to 16.815 um in a strip from 16.65 to 16.82 um). Magic reads only the part of a cut over tap as a tap contact, so those contacts were 0.165 um wide. ``cuts()`` in layout/gopal_core.py now works in whole grid steps, and the same run found no violation in Magic or KLayout.
 
 In that run the row divider_error passed, but signoff noted that the resistors were typical in every run. A row with samples draws them at the typical corner only, so the locked row never saw the slow and fast corners with their high and low resistor models. signoff/gopal_div.toml now adds the row divider_error_extremes, with the same bar and 30 samples at slow and fast. In ``signoff run -j 2 signoff/gopal_div.toml`` on the extracted layout the error's sigma is 0.79 mV at all three corners, and its 3-sigma bounds are -2.53 and +2.20 mV.
+
+Amplifier layout
+----------------
+
+gopal_ea is drawn by ``gopal_ea()`` in layout/gopal_core.py in four rows, each in its own tap ring, with met2 channels between them. The bottom row holds the fixed tail, the ibias diode and the pbias sink, with the adaptive tail beside them. The second holds the pair, the output cascode and xcd. The third holds the three pbias sources and the mirror, each side of the mirror in its own well tied to its own source. The top row holds the source resistors. The matching order is written in the script beside each row: the pair is common-centroid with a dummy at each end (dummy xinp xinn xinn xinp dummy), the mirror is xmd xmo xmd, and the source resistors are interdigitated in pieces of equal length with a dummy bar at each end.
+
+The first draw passed DRC in Magic and KLayout and matched in LVS on its first ``signoff run signoff/gopal_ea.toml``, so no DRC rule or LVS mismatch had to be mended. Its area was 18,600 um2, of which nearly half was empty beside the bias resistors, which stood in two pieces of 62.5 um. They are now four pieces of 31.25 um, no taller than the mirror's, and the area is 14,948 um2. Every added joint carries one more contact head, 0.9% of xrb0, alike on xrb0, xrb1 and xrb2.
+
+That change moved the locked row's 30-sample sigma from 0.61 to 0.80 mV. The cause is the sample draw, not the layout. The extracted netlist gives each resistor piece and finger its own draw, so a change in the device list hands the same seeds to other devices. With 100 samples at typical (``signoff sim signoff/gopal_ea.toml ea_offset --corner typical --samples 100 -j 3``), the sigma is 0.72 mV with two pieces, 0.71 mV with four and 0.75 mV on the schematic. A 30-sample sigma has a spread of about 13%, so the locked row can read anywhere from about 0.55 to 0.9 mV for the same design.
+
+The locked row ea_offset_sigma samples at typical only. signoff/gopal_ea.toml adds ea_offset_extremes, the same bar with 30 samples at slow and fast. Figures from ``signoff run signoff/gopal_ea.toml -j 3`` on the extracted layout:
+
+========  ===========  ===========
+Corner    Mean (mV)    Sigma (mV)
+========  ===========  ===========
+typical   0.65         0.80
+slow      0.57         0.78
+fast      0.91         0.82
+========  ===========  ===========
+
+The mean is the amplifier's systematic offset with the regulator's loads. It is 0.39 mV on the schematic and 0.49 mV on the extracted layout, in the 100-sample runs at typical. Extraction gives 636 fF of wiring, against the 210 fF of wire loads that the schematic carried before it was drawn. With the extracted amplifier in the whole regulator, the loop bench's no-load margin at fast falls from 37.0 to 35.9 degrees, and the 50 uA margin from 50.7 to 49.4 degrees (``signoff sim`` of the loop bench at slow and fast on a copy of signoff/gopal.toml that gives gopal_ea its layout key).

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import gdstk
 
+NWELL = (64, 20)
+DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 POLYRES = (66, 13)
@@ -13,9 +15,12 @@ MET1 = (68, 20)
 MET1_PIN = (68, 16)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+MET2_PIN = (69, 16)
 RPM = (86, 20)
+NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
 
 GRID = 0.005
 
@@ -73,18 +78,20 @@ def via1_row(cell, met1):
     box(cell, MET2, *met1)
 
 
-def resistor_unit(cell, x, y):
+def resistor_unit(cell, x, y, width=UNIT_WIDTH, length=UNIT_LENGTH):
     """One res_high_po bar, body from (x, y) upward; returns its bottom and top met1 heads."""
-    right = x + UNIT_WIDTH
-    top = y + UNIT_LENGTH
+    right = x + width
+    top = y + length
     poly = box(cell, POLY, x, y - HEAD, right, top + HEAD)
     box(cell, POLYRES, x, y, right, top)
     box(cell, NPC, *grow(poly, 0.095))
 
+    slots = max(1, round((width - 0.01) / SLOT_PITCH))
+    first = x + (width - slots * SLOT - (slots - 1) * (SLOT_PITCH - SLOT)) / 2
     heads = []
     for start, end in ((y - SLOT_LENGTH, y), (top, top + SLOT_LENGTH)):
-        for slot in range(4):
-            left = x + 0.265 + slot * SLOT_PITCH
+        for slot in range(slots):
+            left = first + slot * SLOT_PITCH
             box(cell, LICON, left, start, left + SLOT, end)
         box(cell, LI, x, start - 0.08, right, end + 0.08)
         met1 = box(cell, MET1, x + 0.02, start - 0.025, right - 0.02, end + 0.02)
@@ -115,10 +122,10 @@ def substrate_tap(cell, x0, y0, x1, y1):
     return (x0 - width, y0 - width, x1 + width, y1 + width)
 
 
-def pin(cell, name, rect):
+def pin(cell, name, rect, layer=MET1_PIN, along=0.5):
     x0, y0, x1, y1 = rect
-    box(cell, MET1_PIN, *rect)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=MET1_PIN[0], texttype=MET1_PIN[1]))
+    box(cell, layer, *rect)
+    cell.add(gdstk.Label(name, (snap(x0 + along * (x1 - x0)), snap((y0 + y1) / 2)), layer=layer[0], texttype=layer[1]))
 
 
 def join(cell, layer, one, other):
@@ -173,12 +180,349 @@ def gopal_div():
     return cell
 
 
+# transistor strips
+CONTACT = 0.5
+ENDCAP = 0.15
+BAR_GAP = 0.35
+BAR = 0.47
+DEVICE_SPACE = 1.0
+RING = 0.41
+RING_SPACE = 0.5
+WELL_SPACE = 1.3
+
+# wiring
+TRACK = 0.32
+TRACK_PITCH = 0.6
+CHANNEL_MARGIN = 0.7
+COLUMN_PITCH = 0.8
+
+
+def alternate(source, drain, fingers):
+    return [drain if column % 2 else source for column in range(fingers + 1)]
+
+
+def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
+    """Fingers in one diffusion; nets name its contact columns, gates each finger's gate net."""
+    pitch = length + CONTACT
+    right = x + len(gates) * pitch + CONTACT
+    top = y + width
+    diff = box(cell, DIFF, x, y, right, top)
+    box(cell, PSDM if kind == "p" else NSDM, *grow(diff, 0.125))
+    if kind == "nlvt":
+        box(cell, LVTN, *grow(diff, 0.18))
+
+    terminals = []
+    for column, net in enumerate(nets):
+        centre = x + column * pitch + CONTACT / 2
+        cuts(cell, LICON, (centre - 0.085, y + 0.12, centre + 0.085, top - 0.12), 0.17, 0.17, 0.0)
+        box(cell, LI, centre - 0.165, y, centre + 0.165, top)
+        met1 = box(cell, MET1, centre - TRACK / 2, y + 0.04, centre + TRACK / 2, top - 0.04)
+        cuts(cell, MCON, (centre - 0.085, y + 0.1, centre + 0.085, top - 0.1), 0.17, 0.19, 0.0)
+        terminals.append((net, met1))
+
+    if bar == "top":
+        bar_low, bar_high = top + BAR_GAP, top + BAR_GAP + BAR
+        poly_low, poly_high = y - ENDCAP, bar_high
+    else:
+        bar_low, bar_high = y - BAR_GAP - BAR, y - BAR_GAP
+        poly_low, poly_high = bar_low, top + ENDCAP
+
+    # one bar for each run of fingers on the same gate net
+    start = 0
+    for finger, net in enumerate(gates):
+        left = x + CONTACT + finger * pitch
+        box(cell, POLY, left, poly_low, left + length, poly_high)
+        pad = box(cell, LI, left + 0.1, bar_low + 0.07, left + length - 0.1, bar_high - 0.07)
+        cuts(cell, LICON, pad, 0.17, 0.17, 0.08)
+        box(cell, MET1, *pad)
+        cuts(cell, MCON, pad, 0.17, 0.19, 0.06)
+        terminals.append((net, pad))
+        if finger == len(gates) - 1 or gates[finger + 1] != net:
+            run = (x + CONTACT + start * pitch, bar_low, left + length, bar_high)
+            box(cell, POLY, *run)
+            box(cell, NPC, *grow(run, 0.1))
+            start = finger + 1
+    return terminals, (x, min(poly_low, bar_low), right, max(poly_high, bar_high))
+
+
+def device(cell, x, y, kind, drain, gate, source, width, length, fingers, bar="top"):
+    return strip(cell, x, y, width, length, alternate(source, drain, fingers), [gate] * fingers, kind, bar)
+
+
+def tap_ring(cell, inner, kind):
+    """Tap ring around inner, p+ on the substrate or n+ in a well; returns its outer edge."""
+    x0, y0, x1, y1 = inner
+    outer = grow(inner, RING)
+    strips = (
+        (outer[0], outer[1], outer[2], y0),
+        (outer[0], y1, outer[2], outer[3]),
+        (outer[0], y0, x0, y1),
+        (x1, y0, outer[2], y1),
+    )
+    for part in strips:
+        box(cell, TAP, *part)
+        box(cell, LI, *part)
+        box(cell, PSDM if kind == "p" else NSDM, *grow(part, 0.125))
+    for part in strips[:2]:
+        cuts(cell, LICON, part, 0.17, 0.17, 0.12)
+    for part in strips[2:]:
+        cuts(cell, LICON, (part[0], part[1] + 0.1, part[2], part[3] - 0.1), 0.17, 0.17, 0.12)
+    return outer
+
+
+def ring_contact(cell, ring, x, side):
+    """An mcon on the ring's top or bottom side at x, under a met1 pad."""
+    y = ring[3] - RING / 2 if side == "top" else ring[1] + RING / 2
+    mcon_at(cell, x, y)
+    return box(cell, MET1, x - TRACK / 2, y - 0.145, x + TRACK / 2, y + 0.145)
+
+
+def mcon_at(cell, x, y):
+    box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def group(cell, x, y, devices, kind, well=None):
+    """Strips side by side, in their own tap ring and, for pfets, their own well."""
+    terminals = []
+    extent = None
+    left = x + RING + RING_SPACE + 0.2
+    for draw in devices:
+        found, bounds = draw(cell, left, y)
+        terminals += found
+        extent = bounds if extent is None else (extent[0], min(extent[1], bounds[1]), bounds[2], max(extent[3], bounds[3]))
+        left = bounds[2] + DEVICE_SPACE
+    ring = tap_ring(cell, grow(extent, RING_SPACE), "n" if kind == "p" else "p")
+    if kind == "p":
+        box(cell, NWELL, *grow(ring, 0.18))
+        # the well is the source: tie it under every source stub that crosses the ring
+        for net, rect in terminals:
+            if net == well and rect[3] - rect[1] > 1.0:
+                mcon_at(cell, (rect[0] + rect[2]) / 2, ring[3] - RING / 2)
+    return terminals, ring
+
+
+class Channel:
+    """Horizontal met2 tracks, one a net: the lower ones take stubs from the row below, the upper ones from the row above."""
+
+    def __init__(self, bottom, lower, upper):
+        self.y = {}
+        level = bottom + CHANNEL_MARGIN
+        for side, nets in (("lower", lower), ("upper", upper)):
+            for net in nets:
+                self.y[(side, net)] = level
+                level += TRACK_PITCH
+        self.top = level - TRACK_PITCH + CHANNEL_MARGIN
+        self.reach = {key: [] for key in self.y}
+
+    def via(self, cell, x, key):
+        y = self.y[key]
+        box(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.reach[key].append(x)
+
+    def stub(self, cell, rect, net, side):
+        x = (rect[0] + rect[2]) / 2
+        y = self.y[(side, net)]
+        box(cell, MET1, x - TRACK / 2, min(rect[1], y - TRACK / 2), x + TRACK / 2, max(rect[3], y + TRACK / 2))
+        self.via(cell, x, (side, net))
+
+    def draw(self, cell):
+        tracks = {}
+        for (side, net), xs in self.reach.items():
+            if xs:
+                y = self.y[(side, net)]
+                tracks[(side, net)] = box(cell, MET2, min(xs) - TRACK / 2, y - TRACK / 2, max(xs) + TRACK / 2, y + TRACK / 2)
+        return tracks
+
+
+def column(cell, x, ends):
+    """A vertical met1 at x joining the tracks given as (channel, side, net)."""
+    ys = [channel.y[(side, net)] for channel, side, net in ends]
+    box(cell, MET1, x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
+    for channel, side, net in ends:
+        channel.via(cell, x, (side, net))
+
+
+def route(cell, terminals, below, above, down):
+    for net, rect in terminals:
+        if net in down:
+            below.stub(cell, rect, net, "upper")
+        else:
+            above.stub(cell, rect, net, "lower")
+
+
+def resistor_group(cell, x, y, width, order):
+    """Bars in order, each piece of the same length, a dummy at each end, in a p+ ring."""
+    pitch = width + UNIT_SPACE
+    names = ["dummy"] + [name for name, _ in order] + ["dummy"]
+    length = order[0][1]
+    heads = []
+    for index, name in enumerate(names):
+        low, high = resistor_unit(cell, x + index * pitch, y, width, length)
+        heads.append((name, low, high))
+    array = (x, y - HEAD, x + len(names) * pitch - UNIT_SPACE, y + length + HEAD)
+    box(cell, RPM, *grow(array, 0.2))
+    ring = tap_ring(cell, grow(array, TAP_SPACE), "p")
+    box(cell, PSDM, *grow(ring, 0.125))
+
+    # dummies shorted to the ring in li
+    for head in heads[0][1:]:
+        box(cell, LI, ring[0] + RING - 0.01, head[1], head[0], head[3])
+    for head in heads[-1][1:]:
+        box(cell, LI, head[2], head[1], ring[2] - RING + 0.01, head[3])
+    return heads[1:-1], ring
+
+
+# adaptive tail, in one place so that its sizes can change alone:
+# name, drain, gate, source, finger width, length, fingers
+ADAPTIVE_TAIL = [
+    ("xsd", "isense", "isense", "vss", 10.0, 1.0, 4),
+    ("xsc", "limit", "isense", "vss", 10.0, 1.0, 8),
+    ("xlim", "tail", "ibias", "limit", 8.0, 4.0, 16),
+]
+
+
+def adaptive_tail(cell, x, top):
+    """The adaptive tail beside the fixed one, tops aligned at top so that taller devices grow downward."""
+    devices = [
+        (lambda c, left, y, d=entry: device(c, left, top - d[4], "n", *d[1:]))
+        for entry in ADAPTIVE_TAIL
+    ]
+    return group(cell, x, 0.0, devices, "n")
+
+
+def gopal_ea():
+    cell = gdstk.Cell("gopal_ea")
+    left = 2.5
+
+    # fixed tail, pbias source and ibias diode, with their tops at the same height
+    top = 10.0
+    fixed = [
+        lambda c, x, y: device(c, x, top - 2.0, "n", "pbias", "ibias", "vss", 2.0, 4.0, 1),
+        lambda c, x, y: device(c, x, top - 8.0, "n", "ibias", "ibias", "vss", 8.0, 4.0, 1),
+        lambda c, x, y: device(c, x, top - 8.0, "n", "tail", "ibias", "vss", 8.0, 4.0, 4),
+    ]
+    tail_terminals, tail_ring = group(cell, left, 0.0, fixed, "n")
+    adaptive_left = tail_ring[2] + 1.0
+
+    adaptive_nets = [net for entry in ADAPTIVE_TAIL for net in entry[1:4]]
+    first_nets = ["vss", "ibias", "isense", "pbias", "limit", "tail"]
+    first_nets += [net for net in dict.fromkeys(adaptive_nets) if net not in first_nets]
+    first = Channel(tail_ring[3], first_nets, ["tail", "vss"])
+
+    # pair in common centroid, matching order: dummy xinp xinn xinn xinp dummy
+    # the dummies are shorted to diode, so netgen drops them
+    row = first.top + RING + RING_SPACE
+    pair_gates = ["diode", "inp", "inn", "inn", "inp", "diode"]
+    pair_nets = ["diode", "diode", "tail", "drain", "tail", "diode", "diode"]
+    amplifier = [
+        lambda c, x, y: strip(c, x, row, 10.0, 8.0, pair_nets, pair_gates, "nlvt"),
+        lambda c, x, y: device(c, x, row, "nlvt", "gate", "cascode", "drain", 8.0, 2.0, 8),
+        lambda c, x, y: device(c, x, row, "nlvt", "cascode", "cascode", "diode", 2.0, 2.0, 1),
+    ]
+    amplifier_terminals, amplifier_ring = group(cell, left, row, amplifier, "nlvt")
+
+    second = Channel(amplifier_ring[3], ["vss", "inp", "inn", "diode", "drain", "gate", "cascode"],
+                     ["diode", "gate", "drain", "cascode", "pbias"])
+
+    # mirror, each side in its own well on its own source, matching order: xmd xmo xmd
+    row = second.top + 0.18 + RING + RING_SPACE + BAR_GAP + BAR
+    x = left
+    load_terminals = []
+    wells = [
+        ("srcb0", [lambda c, x, y: device(c, x, row, "p", "pbias", "pbias", "srcb0", 7.5, 3.0, 1, "bottom")]),
+        ("srcb1", [lambda c, x, y: device(c, x, row, "p", "cascode", "pbias", "srcb1", 7.5, 3.0, 1, "bottom")]),
+        ("srcb2", [lambda c, x, y: device(c, x, row, "p", "drain", "pbias", "srcb2", 7.5, 3.0, 1, "bottom")]),
+        ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 2.0, 4, "bottom")]),
+        ("srco", [lambda c, x, y: device(c, x, row, "p", "gate", "diode", "srco", 15.0, 2.0, 8, "bottom")]),
+        ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 2.0, 4, "bottom")]),
+    ]
+    load_top = 0.0
+    for net, devices in wells:
+        found, ring = group(cell, x, row, devices, "p", net)
+        load_terminals += found
+        load_top = max(load_top, ring[3])
+        x = ring[2] + 2 * 0.18 + WELL_SPACE
+    load_right = x
+
+    sources = ["srcd", "srco", "srcb0", "srcb1", "srcb2"]
+    bias = ["xrb0", "xrb1", "xrb2"]
+    third = Channel(load_top + 0.18, sources, sources + ["vin", "vss"] + [name + "_2" for name in bias])
+
+    # source resistors in pieces of equal length, joined head to head in series
+    # matching order: dummy xrd xro xro xrd dummy, then dummy xrb0 xrb1 xrb2 xrb2 xrb1 xrb0
+    # xrb0 xrb1 xrb2 xrb2 xrb1 xrb0 dummy
+    # the bias resistors come in four pieces to stand no taller than the mirror's two
+    # each joint adds a contact head, 1.9% of xrd and 0.9% of xrb0, alike on every side
+    row = third.top + RING + TAP_SPACE + HEAD
+    mirror_order = [(name, 64.0 / 2) for name in ("xrd", "xro", "xro", "xrd")]
+    bias_order = [(name, 125.0 / 4) for name in bias + bias[::-1] + bias + bias[::-1]]
+    mirror_heads, mirror_ring = resistor_group(cell, left + RING + TAP_SPACE, row, 2.85, mirror_order)
+    bias_heads, bias_ring = resistor_group(cell, mirror_ring[2] + 1.0 + RING + TAP_SPACE, row, 0.69, bias_order)
+
+    joints = ["xrd_1", "xro_1"] + [name + "_" + str(index) for name in bias for index in (1, 3)]
+    fourth = Channel(max(mirror_ring[3], bias_ring[3]), joints, [])
+
+    # rows to channels
+    route(cell, tail_terminals, None, first, [])
+    route(cell, amplifier_terminals, first, second, ["tail"])
+    route(cell, load_terminals, second, third, ["diode", "gate", "drain", "cascode", "pbias"])
+    source = {"xrd": "srcd", "xro": "srco", "xrb0": "srcb0", "xrb1": "srcb1", "xrb2": "srcb2"}
+    pieces = {name: sum(1 for entry in mirror_order + bias_order if entry[0] == name) for name in source}
+    for heads in (mirror_heads, bias_heads):
+        seen = {}
+        for name, low, high in heads:
+            # piece k joins nodes k and k + 1, with node 0 the source and the last vin
+            # even pieces rise from node k, odd ones fall to node k + 1, so joints alternate ends
+            index = seen.get(name, 0)
+            nodes = [source[name]] + [f"{name}_{k}" for k in range(1, pieces[name])] + ["vin"]
+            low_node, high_node = (nodes[index], nodes[index + 1]) if index % 2 == 0 else (nodes[index + 1], nodes[index])
+            third.stub(cell, low, low_node, "upper")
+            fourth.stub(cell, high, high_node, "lower")
+            seen[name] = index + 1
+
+    # rings to vss at their left corners
+    for ring, channel, side in ((tail_ring, first, "lower"), (amplifier_ring, first, "upper"),
+                                (mirror_ring, third, "upper"), (bias_ring, third, "upper")):
+        x = ring[0] + RING / 2 + 0.1
+        pad = ring_contact(cell, ring, x, "top" if side == "lower" else "bottom")
+        channel.stub(cell, pad, "vss", side)
+
+    # adaptive tail last, at the right end of the first row
+    adaptive_terminals, adaptive_ring = adaptive_tail(cell, adaptive_left, top)
+    route(cell, adaptive_terminals, None, first, [])
+    pad = ring_contact(cell, adaptive_ring, adaptive_ring[0] + RING / 2 + 0.1, "top")
+    first.stub(cell, pad, "vss", "lower")
+
+    # vss and pbias on the left, joins between the two sides of a channel on the right
+    column(cell, 0.3, [(first, "lower", "vss"), (first, "upper", "vss"), (second, "lower", "vss"), (third, "upper", "vss")])
+    column(cell, 0.3 + COLUMN_PITCH, [(first, "lower", "pbias"), (second, "upper", "pbias")])
+    right = max(adaptive_ring[2], amplifier_ring[2], load_right, bias_ring[2]) + 1.0
+    for channel, nets in ((first, ["tail"]), (second, ["diode", "gate", "drain", "cascode"]), (third, sources)):
+        for index, net in enumerate(nets):
+            column(cell, right + index * COLUMN_PITCH, [(channel, "lower", net), (channel, "upper", net)])
+
+    tracks = {}
+    for channel in (first, second, third, fourth):
+        tracks[channel] = channel.draw(cell)
+
+    # ports, in the schematic's order
+    # inp and inn run on neighbouring tracks, so their labels sit apart along them
+    ports = [("vin", third, "upper", 0.5), ("vss", first, "lower", 0.5), ("inp", second, "lower", 0.2),
+             ("inn", second, "lower", 0.8), ("ibias", first, "lower", 0.5), ("isense", first, "lower", 0.5),
+             ("gate", second, "lower", 0.5)]
+    for name, channel, side, along in ports:
+        pin(cell, name, tracks[channel][(side, name)], MET2_PIN, along)
+    return cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
-    library.add(gopal_div())
-    library.write_gds(folder / "gopal_div.gds")
+    for build in (gopal_div, gopal_ea):
+        library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
+        cell = build()
+        library.add(cell)
+        library.write_gds(folder / f"{cell.name}.gds")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,9 @@ LAYERS = {
 
 def plot(gds, png):
     cell = gdstk.read_gds(gds).top_level()[0]
-    figure, axes = plt.subplots(figsize=(4.2, 7.0))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    tall = y1 - y0 > 2 * (x1 - x0)
+    figure, axes = plt.subplots(figsize=(4.2, 7.0) if tall else (6.4, 5.0))
     for key, (name, colour) in LAYERS.items():
         polygons = [p for p in cell.polygons if (p.layer, p.datatype) == key]
         for polygon in polygons:
@@ -30,7 +32,6 @@ def plot(gds, png):
     for label in cell.labels:
         axes.annotate(label.text, label.origin, ha="center", va="center", fontsize=7, weight="bold")
 
-    (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")

@@ -46,16 +46,4 @@ xsc limit isense vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 p
 * sixteen units of xref, so the adaptive share stops near 3 to 4 times the fixed tail
 xlim tail ibias limit vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 
-* wiring
-cw1 diode vss 50f
-cw2 tail vss 40f
-cw3 drain vss 20f
-cw4 cascode vss 10f
-cw5 srcd vss 20f
-cw6 srco vss 20f
-cw7 srcb1 vss 10f
-cw8 srcb2 vss 10f
-cw9 limit vss 20f
-cw10 pbias vss 10f
-cw11 srcb0 vss 10f
 .ends gopal_ea
