@@ -16,6 +16,11 @@ MET1_PIN = (68, 16)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 RPM = (86, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -372,42 +377,99 @@ def resistor_group(cell, x, y, width, order):
     return heads[1:-1], ring
 
 
-# adaptive tail, in one place so that its sizes can change alone:
+# adaptive tail: the copy xsc and the sense diode xsd share one strip, drain columns
+# in the order xsc xsd xsc xsd xsc, so both centroids sit at its middle
+SENSE_DRAINS = ["tail", "sensed", "tail", "sensed", "tail"]
+
+
+def sense_pair(cell, x, top):
+    nets = ["vss"]
+    for drain in SENSE_DRAINS:
+        nets += [drain, "vss"]
+    return strip(cell, x, top - 10.0, 10.0, 1.0, nets, ["sensed"] * (len(nets) - 1), "n")
+
+
+# replica limit and the feed-forward clamp, tops aligned with the copy
 # name, drain, gate, source, finger width, length, fingers
-ADAPTIVE_TAIL = [
-    ("xsd", "isense", "isense", "vss", 10.0, 1.0, 4),
-    ("xsc", "limit", "isense", "vss", 10.0, 1.0, 8),
-    ("xlim", "tail", "ibias", "limit", 8.0, 4.0, 16),
+REPLICA_LIMIT = [
+    ("xlim", "isense", "lbias", "sensed", 7.0, 1.0, 4),
+    ("xla", "lbias", "lbias", "lmid", 1.0, 1.0, 1),
+    ("xlb", "lmid", "lmid", "vss", 1.43, 1.0, 1),
+    ("xfc", "ffs", "ffs", "vss", 1.0, 1.0, 1),
 ]
 
 
 def adaptive_tail(cell, x, top):
     """The adaptive tail beside the fixed one, tops aligned at top so that taller devices grow downward."""
-    devices = [
+    devices = [lambda c, left, y: sense_pair(c, left, top)]
+    devices += [
         (lambda c, left, y, d=entry: device(c, left, top - d[4], "n", *d[1:]))
-        for entry in ADAPTIVE_TAIL
+        for entry in REPLICA_LIMIT
     ]
     return group(cell, x, 0.0, devices, "n")
 
 
+# feed-forward capacitor, vin on the met3 plate and ffs on the capm plate through met4
+CAP_SIDE = 59.0
+PLATE = 0.14
+CAP_VIA_PITCH = 2.0
+CAP_ISLAND_GAP = 1.5
+
+
+def feed_forward_capacitor(cell, x, y, channel):
+    """The 7 pF MIM capacitor from (x, y), joined to the vin and ffs tracks of channel below it."""
+    plate = box(cell, MET3, x, y, x + CAP_SIDE + 2 * PLATE, y + CAP_SIDE + 2 * PLATE)
+    capm = box(cell, CAPM, *grow(plate, -PLATE))
+    box(cell, MET4, *capm)
+    count = int((CAP_SIDE - 0.6) // CAP_VIA_PITCH) + 1
+    first = capm[0] + (CAP_SIDE - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
+    for column in range(count):
+        for row in range(count):
+            vx = first + column * CAP_VIA_PITCH
+            vy = capm[1] + (first - capm[0]) + row * CAP_VIA_PITCH
+            box(cell, VIA3, vx, vy, vx + 0.2, vy + 0.2)
+
+    # vin: the plate reaches down to its track
+    vin_y = channel.y[("upper", "vin")]
+    strap = box(cell, MET3, x, vin_y - 0.25, x + 2.0, y)
+    via2_row(cell, channel, (strap[0], vin_y - 0.16, strap[2], vin_y + 0.16), "vin")
+
+    # ffs: met4 down to a met3 island on its track, clear of the plate
+    ffs_y = channel.y[("upper", "ffs")]
+    island = (x + 2.0 + CAP_ISLAND_GAP, ffs_y - 0.25, x + 2.0 + CAP_ISLAND_GAP + 2.0, ffs_y + 0.55)
+    if y - island[3] < 1.2 + PLATE:
+        raise ValueError("ffs island too close to the capacitor")
+    box(cell, MET3, *island)
+    via2_row(cell, channel, (island[0], ffs_y - 0.16, island[2], ffs_y + 0.16), "ffs")
+    landing = box(cell, MET4, island[0], island[1] + 0.3, island[2], capm[1] + 1.0)
+    cuts(cell, VIA3, (island[0], island[1] + 0.3, island[2], island[3]), 0.2, 0.2, 0.07)
+    return plate, landing
+
+
+def via2_row(cell, channel, rect, net):
+    """Via2 cuts along a met2 track under a met3 shape, the track stretched to cover them."""
+    cuts(cell, VIA2, rect, 0.2, 0.2, 0.06)
+    channel.reach[("upper", net)] += [rect[0] + 0.1, rect[2] - 0.1]
+
+
 def gopal_ea():
     cell = gdstk.Cell("gopal_ea")
-    left = 2.5
+    left = 2.5 + COLUMN_PITCH
 
-    # fixed tail, pbias source and ibias diode, with their tops at the same height
+    # fixed tail, pbias and ffs sources, the ffs clamp and the ibias diode, tops at the same height
+    # xffs stands beside xnb, its twin, since xpb4 returns the current of one and xpb0 carries the other
     top = 10.0
     fixed = [
         lambda c, x, y: device(c, x, top - 2.0, "n", "pbias", "ibias", "vss", 2.0, 4.0, 1),
+        lambda c, x, y: device(c, x, top - 2.0, "n", "ffs", "ibias", "vss", 2.0, 4.0, 1),
         lambda c, x, y: device(c, x, top - 8.0, "n", "ibias", "ibias", "vss", 8.0, 4.0, 1),
         lambda c, x, y: device(c, x, top - 8.0, "n", "tail", "ibias", "vss", 8.0, 4.0, 4),
     ]
     tail_terminals, tail_ring = group(cell, left, 0.0, fixed, "n")
     adaptive_left = tail_ring[2] + 1.0
 
-    adaptive_nets = [net for entry in ADAPTIVE_TAIL for net in entry[1:4]]
-    first_nets = ["vss", "ibias", "isense", "pbias", "limit", "tail"]
-    first_nets += [net for net in dict.fromkeys(adaptive_nets) if net not in first_nets]
-    first = Channel(tail_ring[3], first_nets, ["tail", "vss"])
+    first_nets = ["vss", "ibias", "isense", "pbias", "ffs", "tail", "sensed", "lbias", "lmid"]
+    first = Channel(tail_ring[3], first_nets, ["tail", "vss", "ibias", "ffs"])
 
     # pair in common centroid, matching order: dummy xinp xinn xinn xinp dummy
     # the dummies are shorted to diode, so netgen drops them
@@ -418,20 +480,24 @@ def gopal_ea():
         lambda c, x, y: strip(c, x, row, 10.0, 8.0, pair_nets, pair_gates, "nlvt"),
         lambda c, x, y: device(c, x, row, "nlvt", "gate", "cascode", "drain", 8.0, 2.0, 8),
         lambda c, x, y: device(c, x, row, "nlvt", "cascode", "cascode", "diode", 2.0, 2.0, 1),
+        lambda c, x, y: device(c, x, row, "nlvt", "gate", "ibias", "ffs", 4.0, 2.0, 1),
     ]
     amplifier_terminals, amplifier_ring = group(cell, left, row, amplifier, "nlvt")
 
-    second = Channel(amplifier_ring[3], ["vss", "inp", "inn", "diode", "drain", "gate", "cascode"],
-                     ["diode", "gate", "drain", "cascode", "pbias"])
+    down = ["diode", "gate", "drain", "cascode", "pbias", "lbias"]
+    second = Channel(amplifier_ring[3], ["vss", "inp", "inn", "diode", "drain", "gate", "cascode"], down)
 
     # mirror, each side in its own well on its own source, matching order: xmd xmo xmd
+    # the five pbias sources first, each in its own well: xpb0 to xpb4
     row = second.top + 0.18 + RING + RING_SPACE + BAR_GAP + BAR
     x = left
     load_terminals = []
+    bias_drains = [("srcb0", "pbias"), ("srcb1", "cascode"), ("srcb2", "drain"), ("srcb3", "lbias"), ("srcb4", "drain")]
     wells = [
-        ("srcb0", [lambda c, x, y: device(c, x, row, "p", "pbias", "pbias", "srcb0", 7.5, 3.0, 1, "bottom")]),
-        ("srcb1", [lambda c, x, y: device(c, x, row, "p", "cascode", "pbias", "srcb1", 7.5, 3.0, 1, "bottom")]),
-        ("srcb2", [lambda c, x, y: device(c, x, row, "p", "drain", "pbias", "srcb2", 7.5, 3.0, 1, "bottom")]),
+        (source, [lambda c, x, y, d=drain, s=source: device(c, x, row, "p", d, "pbias", s, 7.5, 3.0, 1, "bottom")])
+        for source, drain in bias_drains
+    ]
+    wells += [
         ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 2.0, 4, "bottom")]),
         ("srco", [lambda c, x, y: device(c, x, row, "p", "gate", "diode", "srco", 15.0, 2.0, 8, "bottom")]),
         ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 2.0, 4, "bottom")]),
@@ -444,13 +510,13 @@ def gopal_ea():
         x = ring[2] + 2 * 0.18 + WELL_SPACE
     load_right = x
 
-    sources = ["srcd", "srco", "srcb0", "srcb1", "srcb2"]
-    bias = ["xrb0", "xrb1", "xrb2"]
-    third = Channel(load_top + 0.18, sources, sources + ["vin", "vss"] + [name + "_2" for name in bias])
+    sources = ["srcd", "srco"] + [source for source, _ in bias_drains]
+    bias = ["xrb0", "xrb1", "xrb2", "xrb3", "xrb4"]
+    third = Channel(load_top + 0.18, sources, sources + [name + "_2" for name in bias] + ["vss", "ffs", "vin"])
 
     # source resistors in pieces of equal length, joined head to head in series
-    # matching order: dummy xrd xro xro xrd dummy, then dummy xrb0 xrb1 xrb2 xrb2 xrb1 xrb0
-    # xrb0 xrb1 xrb2 xrb2 xrb1 xrb0 dummy
+    # matching order: dummy xrd xro xro xrd dummy, then dummy and xrb0 to xrb4 forward,
+    # backward, forward and backward, dummy
     # the bias resistors come in four pieces to stand no taller than the mirror's two
     # each joint adds a contact head, 1.9% of xrd and 0.9% of xrb0, alike on every side
     row = third.top + RING + TAP_SPACE + HEAD
@@ -464,9 +530,10 @@ def gopal_ea():
 
     # rows to channels
     route(cell, tail_terminals, None, first, [])
-    route(cell, amplifier_terminals, first, second, ["tail"])
-    route(cell, load_terminals, second, third, ["diode", "gate", "drain", "cascode", "pbias"])
-    source = {"xrd": "srcd", "xro": "srco", "xrb0": "srcb0", "xrb1": "srcb1", "xrb2": "srcb2"}
+    route(cell, amplifier_terminals, first, second, ["tail", "ibias", "ffs"])
+    route(cell, load_terminals, second, third, down)
+    source = {"xrd": "srcd", "xro": "srco"}
+    source.update({name: "srcb" + name[-1] for name in bias})
     pieces = {name: sum(1 for entry in mirror_order + bias_order if entry[0] == name) for name in source}
     for heads in (mirror_heads, bias_heads):
         seen = {}
@@ -487,19 +554,27 @@ def gopal_ea():
         pad = ring_contact(cell, ring, x, "top" if side == "lower" else "bottom")
         channel.stub(cell, pad, "vss", side)
 
-    # adaptive tail last, at the right end of the first row
+    # adaptive tail and replica limit at the right end of the first row
     adaptive_terminals, adaptive_ring = adaptive_tail(cell, adaptive_left, top)
     route(cell, adaptive_terminals, None, first, [])
     pad = ring_contact(cell, adaptive_ring, adaptive_ring[0] + RING / 2 + 0.1, "top")
     first.stub(cell, pad, "vss", "lower")
 
-    # vss and pbias on the left, joins between the two sides of a channel on the right
+    # feed-forward capacitor right of the bias resistors, above the third channel
+    feed_forward_capacitor(cell, bias_ring[2] + 2.0, third.top + 1.0, third)
+
+    # vss, pbias and lbias on the left, joins between the two sides of a channel on the right
     column(cell, 0.3, [(first, "lower", "vss"), (first, "upper", "vss"), (second, "lower", "vss"), (third, "upper", "vss")])
     column(cell, 0.3 + COLUMN_PITCH, [(first, "lower", "pbias"), (second, "upper", "pbias")])
+    column(cell, 0.3 + 2 * COLUMN_PITCH, [(first, "lower", "lbias"), (second, "upper", "lbias")])
     right = max(adaptive_ring[2], amplifier_ring[2], load_right, bias_ring[2]) + 1.0
-    for channel, nets in ((first, ["tail"]), (second, ["diode", "gate", "drain", "cascode"]), (third, sources)):
+    joins = ((first, ["tail", "ibias", "ffs"]), (second, ["diode", "gate", "drain", "cascode"]), (third, sources))
+    for channel, nets in joins:
         for index, net in enumerate(nets):
             column(cell, right + index * COLUMN_PITCH, [(channel, "lower", net), (channel, "upper", net)])
+
+    # ffs from the first channel up to the capacitor's track, beyond every join
+    column(cell, right + len(sources) * COLUMN_PITCH, [(first, "lower", "ffs"), (third, "upper", "ffs")])
 
     tracks = {}
     for channel in (first, second, third, fourth):
