@@ -77,20 +77,41 @@ In that run the row divider_error passed, but signoff noted that the resistors w
 Amplifier layout
 ----------------
 
-gopal_ea is drawn by ``gopal_ea()`` in layout/gopal_core.py in four rows, each in its own tap ring, with met2 channels between them. The bottom row holds the fixed tail, the ibias diode and the pbias sink, with the adaptive tail beside them. The second holds the pair, the output cascode and xcd. The third holds the three pbias sources and the mirror, each side of the mirror in its own well tied to its own source. The top row holds the source resistors. The matching order is written in the script beside each row: the pair is common-centroid with a dummy at each end (dummy xinp xinn xinn xinp dummy), the mirror is xmd xmo xmd, and the source resistors are interdigitated in pieces of equal length with a dummy bar at each end.
+gopal_ea is drawn by ``gopal_ea()`` in layout/gopal_core.py in four rows, each in its own tap ring, with met2 channels between them. The bottom row holds the fixed tail, the ibias diode, the pbias sink xnb with its twin xffs, and the clamp xfc, with the adaptive section beside them (``adaptive_tail()``). The second row holds the pair, the output cascode, xcd and the feed-forward device xff. The third holds the five pbias sources xpb0 to xpb4 and the mirror, each in its own well tied to its own source. The top row holds the source resistors, and the 7 pF feed-forward capacitor stands beside them (``feed_forward_capacitor()``).
 
-The first draw passed DRC in Magic and KLayout and matched in LVS on its first ``signoff run signoff/gopal_ea.toml``, so no DRC rule or LVS mismatch had to be mended. Its area was 18,600 um2, of which nearly half was empty beside the bias resistors, which stood in two pieces of 62.5 um. They are now four pieces of 31.25 um, no taller than the mirror's, and the area is 14,948 um2. Every added joint carries one more contact head, 0.9% of xrb0, alike on xrb0, xrb1 and xrb2.
+The matching order is written in the script beside each row:
 
-That change moved the locked row's 30-sample sigma from 0.61 to 0.80 mV. The cause is the sample draw, not the layout. The extracted netlist gives each resistor piece and finger its own draw, so a change in the device list hands the same seeds to other devices. With 100 samples at typical (``signoff sim signoff/gopal_ea.toml ea_offset --corner typical --samples 100 -j 3``), the sigma is 0.72 mV with two pieces, 0.71 mV with four and 0.75 mV on the schematic. A 30-sample sigma has a spread of about 13%, so the locked row can read anywhere from about 0.55 to 0.9 mV for the same design.
+- The pair is common-centroid with a dummy at each end (dummy xinp xinn xinn xinp dummy), and the mirror is xmd xmo xmd.
+- The sense diode xsd and the copy xsc share one strip of ten fingers on the same gate, with drain columns in the order xsc xsd xsc xsd xsc, so both centroids sit at the strip's middle.
+- xffs stands beside xnb, since xpb4 returns the current of one and xpb0 carries the other.
+- The mirror's source resistors are interdigitated in two pieces each (dummy xrd xro xro xrd dummy). The five bias resistors are in four pieces of 31.25 um each, xrb0 to xrb4 forward, backward, forward and backward, with a dummy at each end. Every joint adds one contact head, 0.9% of a bias resistor, alike on all five.
 
-The locked row ea_offset_sigma samples at typical only. signoff/gopal_ea.toml adds ea_offset_extremes, the same bar with 30 samples at slow and fast. Figures from ``signoff run signoff/gopal_ea.toml -j 3`` on the extracted layout:
+The capacitor is a 59 um square of capm on a met3 plate that carries vin, with a full met4 sheet over the capm joined to it by a 29 by 29 array of via3 on a 2 um pitch. The met4 sheet carries ffs down to a met3 island, 1.5 um clear of the plate, and a via2 row onto the ffs track of the third channel. ffs then reaches the first channel by a met1 column beyond the channel joins. Magic extracts the device as sky130_fd_pr__cap_mim_m3_1 with w=59 l=59, ffs on capm and vin on met3, in the schematic's order. lbias runs from the third row to the adaptive section on a third column at the left, beside pbias and vss.
+
+The layout's bounding box is 15,379 um2 (``signoff run signoff/gopal_ea.toml -j 3``). The capacitor and its plate take 3,500 um2 of it, in the space that stood empty beside the bias resistors, which raises the cell's height to 135 um. Extraction gives 991 fF of coupling capacitance in all. Of that, 296 fF lies between ffs and vin (see below), and 60 fF between the plate and vss.
+
+The first draw of this version passed DRC in Magic and KLayout and matched in LVS on its first ``signoff run``. Offset figures from that run, on the extracted layout, 30 samples at each corner:
 
 ========  ===========  ===========
 Corner    Mean (mV)    Sigma (mV)
 ========  ===========  ===========
-typical   0.65         0.80
-slow      0.57         0.78
-fast      0.91         0.82
+typical   0.31         0.65
+slow      0.39         0.64
+fast      0.39         0.67
 ========  ===========  ===========
 
-The mean is the amplifier's systematic offset with the regulator's loads. It is 0.39 mV on the schematic and 0.49 mV on the extracted layout, in the 100-sample runs at typical. Extraction gives 636 fF of wiring, against the 210 fF of wire loads that the schematic carried before it was drawn. With the extracted amplifier in the whole regulator, the loop bench's no-load margin at fast falls from 37.0 to 35.9 degrees, and the 50 uA margin from 50.7 to 49.4 degrees (``signoff sim`` of the loop bench at slow and fast on a copy of signoff/gopal.toml that gives gopal_ea its layout key).
+The earlier version of the amplifier, with the old adaptive tail and the fixed limit device, read a sigma of 0.80 mV at typical in the same run. A 30-sample sigma has a spread of about 13%, and the extracted netlist gives each finger and resistor piece its own draw, so a change in the device list hands the same seeds to other devices. The two figures are therefore not a measure of the layout.
+
+Magic counts the met4 sheet over the met3 plate as a plate capacitance of 84 aF/um2, although the capm between them is at the met4 potential and shields it. The extracted netlist therefore carries 296 fF from ffs to vin beside the 7 pF device, 4% more feed-forward than the schematic. Drawing met4 as 0.5 um straps over the via3 columns did not help, since the straps' edges added 70 aF/um of fringe to met3 and the count only fell to 264 fF, so the full sheet was kept. The feed-forward's rejection at 10 kHz is sensitive to this at the fast corner. On a copy of the schematic with the capacitor enlarged by the same 0.3 pF (w = l = 60.23 um), psrr_10k at fast rose from 60.5 to 62.5 dB, and at fast_rc_high from 55.7 to 56.6 dB. The slow corner, which is the worst, moved by 0.1 dB.
+
+With gopal_ea's layout key in signoff/gopal.toml, the whole regulator was simulated at the corners below with the extracted amplifier and divider (``signoff sim signoff/gopal.toml loop --corner CORNER --samples 0 -j 3``, and the same for psrr), and with every block's schematic (the same commands with ``--schematic``):
+
+============  ========================  =======================  =====================  ===================
+Corner        Gain margin at 2 mA (dB)  Margin at no load (deg)  Margin at 50 uA (deg)  psrr at 10 kHz (dB)
+============  ========================  =======================  =====================  ===================
+slow          8.06 (7.74)               43.5 (44.4)              62.0 (63.2)            53.96 (53.80)
+fast          12.60 (12.42)             37.5 (38.4)              51.1 (52.3)            64.69 (60.50)
+fast_rc_high  9.99 (9.87)               38.9 (39.8)              56.3 (57.4)            57.23 (55.65)
+============  ========================  =======================  =====================  ===================
+
+The schematic's figures are in parentheses. The gain margin is least at 2 mA at every corner. The psrr bench at slow and 100 C gives 57.53 dB (56.19 dB on the schematic). At 100 kHz the rejection is 28.68, 34.96 and 28.43 dB at slow, fast and fast_rc_high.

@@ -28,6 +28,8 @@ def plot(gds, png):
     figure, axes = plt.subplots(figsize=(4.2, 7.0) if tall else (6.4, 5.0))
     for key, (name, colour) in LAYERS.items():
         polygons = [p for p in cell.polygons if (p.layer, p.datatype) == key]
+        if not polygons:
+            continue
         for polygon in polygons:
             axes.add_patch(Polygon(polygon.points, facecolor=colour, edgecolor=colour, alpha=0.45, linewidth=0.3))
         axes.plot([], [], "s", color=colour, alpha=0.6, label=name)
