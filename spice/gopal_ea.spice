@@ -67,19 +67,4 @@ xpb4 drain pbias srcb4 srcb4 sky130_fd_pr__pfet_01v8 w=7.5 l=3 nf=1 ad=2.175 as=
 * to bring it back; the diode stops ffs near 0.5 V and idles far below xffs's current
 xfc ffs ffs vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring
-cw1 diode vss 50f
-cw2 tail vss 40f
-cw3 drain vss 20f
-cw4 cascode vss 10f
-cw5 srcd vss 20f
-cw6 srco vss 20f
-cw7 srcb1 vss 10f
-cw8 srcb2 vss 10f
-cw9 sensed vss 20f
-cw10 pbias vss 10f
-cw11 srcb0 vss 10f
-cw12 srcb3 vss 10f
-cw13 lbias vss 5f
-cw14 lmid vss 5f
 .ends gopal_ea
