@@ -13,382 +13,382 @@
    * - regulation
      - ss_hot_rc_high
      - iload=50u
-     - error_mv 0.304, pair_vds_mv 467.91
+     - error_mv 0.297, pair_vds_mv 467.48
      - none
    * - regulation
      - ss_hot_rc_high
      - iload=2m
-     - error_mv 0.07, pair_vds_mv 425.26
+     - error_mv 0.067, pair_vds_mv 423.92
      - none
    * - regulation
      - ss_hot_rc_high
      - en_level=1.62 iload=50u
-     - error_mv 0.304, pair_vds_mv 467.91
+     - error_mv 0.297, pair_vds_mv 467.48
      - none
    * - regulation
      - ss_hot_rc_high
      - en_level=1.62 iload=2m
-     - error_mv 0.07, pair_vds_mv 425.26
+     - error_mv 0.067, pair_vds_mv 423.92
      - none
    * - dropout
      - ss_hot_rc_high
      - temp=-40
-     - dropout_mv 222.81
+     - dropout_mv 223.37
      - none
    * - dropout
      - ss_hot_rc_high
      - temp=100
-     - dropout_mv 113.64
+     - dropout_mv 114.69
      - none
    * - loop
      - ss_hot_rc_high
      - iload=50u
-     - phase_margin_deg 57.018, gain_margin_db 29.222, ugf_hz 5.5064e+05
+     - phase_margin_deg 56.069, gain_margin_db 28.439, ugf_hz 5.4768e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=100u
-     - phase_margin_deg 66.311, gain_margin_db 26.692, ugf_hz 6.2461e+05
+     - phase_margin_deg 65.303, gain_margin_db 26.273, ugf_hz 6.2124e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=300u
-     - phase_margin_deg 81.781, gain_margin_db 21.263, ugf_hz 7.5418e+05
+     - phase_margin_deg 80.737, gain_margin_db 21.221, ugf_hz 7.4994e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=1m
-     - phase_margin_deg 93.832, gain_margin_db 14.125, ugf_hz 9.6604e+05
+     - phase_margin_deg 92.75, gain_margin_db 14.333, ugf_hz 9.6064e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=2m
-     - phase_margin_deg 99.48, gain_margin_db 9.8485, ugf_hz 1.1904e+06
+     - phase_margin_deg 98.321, gain_margin_db 10.127, ugf_hz 1.1837e+06
      - none
    * - loop
      - ss_hot_rc_high
      - iload=0
-     - phase_margin_deg 39.871, gain_margin_db 31.387, ugf_hz 4.0146e+05
+     - phase_margin_deg 39.118, gain_margin_db 28.998, ugf_hz 3.9928e+05
      - none
    * - load_step
      - ss_hot_rc_high
      - as in the deck
-     - undershoot_mv 102.59, no_load_undershoot_mv 158.59
+     - undershoot_mv 104.81, no_load_undershoot_mv 161.72
      - none
    * - psrr
      - ss_hot_rc_high
      - as in the deck
-     - psrr_10k_db 56.38, psrr_100k_db 27.939
+     - psrr_10k_db 57.531, psrr_100k_db 28.022
      - none
    * - psrr
      - ss_hot_rc_high
      - temp=100
-     - psrr_10k_db 56.38, psrr_100k_db 27.939
+     - psrr_10k_db 57.531, psrr_100k_db 28.022
      - none
    * - quiescent
      - ss_hot_rc_high
      - as in the deck
-     - iq_ua 50.197, ripple_mv 0
+     - iq_ua 50.153, ripple_mv 0
      - none
    * - noise
      - ss_hot_rc_high
      - iload=50u
-     - noise_uvrms 73.769
+     - noise_uvrms 74.842
      - none
    * - startup
      - ss_hot_rc_high
      - as in the deck
-     - supply_settle_us 4.2715, enable_settle_us 4.4799, late_enable_settle_us 4.4799, supply_peak_v 1.2515, dip_peak_v 1.4749
+     - supply_settle_us 4.3595, enable_settle_us 4.4589, late_enable_settle_us 4.4589, supply_peak_v 1.2519, dip_peak_v 1.4757
      - none
    * - off_state
      - ss_hot_rc_high
      - as in the deck
-     - off_vout_mv 0.0028341, off_iq_ua 0.016977
+     - off_vout_mv 0.0028341, off_iq_ua 0.017311
      - none
    * - regulation
      - ss_cold_rc_low
      - iload=50u
-     - error_mv 0.312, pair_vds_mv 278.65
+     - error_mv 0.309, pair_vds_mv 278.37
      - none
    * - regulation
      - ss_cold_rc_low
      - iload=2m
-     - error_mv 0.162, pair_vds_mv 253.44
+     - error_mv 0.161, pair_vds_mv 252.52
      - none
    * - regulation
      - ss_cold_rc_low
      - en_level=1.62 iload=50u
-     - error_mv 0.312, pair_vds_mv 278.65
+     - error_mv 0.309, pair_vds_mv 278.37
      - none
    * - regulation
      - ss_cold_rc_low
      - en_level=1.62 iload=2m
-     - error_mv 0.162, pair_vds_mv 253.44
+     - error_mv 0.161, pair_vds_mv 252.52
      - none
    * - dropout
      - ss_cold_rc_low
      - temp=-40
-     - dropout_mv 230.81
+     - dropout_mv 231.32
      - none
    * - dropout
      - ss_cold_rc_low
      - temp=100
-     - dropout_mv 121.23
+     - dropout_mv 122.18
      - none
    * - loop
      - ss_cold_rc_low
      - iload=50u
-     - phase_margin_deg 57.627, gain_margin_db 23.027, ugf_hz 9.3896e+05
+     - phase_margin_deg 56.479, gain_margin_db 22.238, ugf_hz 9.3115e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=100u
-     - phase_margin_deg 65.726, gain_margin_db 22.057, ugf_hz 1.0408e+06
+     - phase_margin_deg 64.53, gain_margin_db 21.648, ugf_hz 1.0318e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=300u
-     - phase_margin_deg 78.811, gain_margin_db 18.895, ugf_hz 1.2259e+06
+     - phase_margin_deg 77.563, gain_margin_db 18.97, ugf_hz 1.2148e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=1m
-     - phase_margin_deg 88.816, gain_margin_db 13.925, ugf_hz 1.5724e+06
+     - phase_margin_deg 87.513, gain_margin_db 14.309, ugf_hz 1.5588e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=2m
-     - phase_margin_deg 93.578, gain_margin_db 10.794, ugf_hz 1.9639e+06
+     - phase_margin_deg 92.177, gain_margin_db 11.297, ugf_hz 1.9471e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=0
-     - phase_margin_deg 42.807, gain_margin_db 22.636, ugf_hz 7.3284e+05
+     - phase_margin_deg 41.831, gain_margin_db 21.116, ugf_hz 7.2709e+05
      - none
    * - load_step
      - ss_cold_rc_low
      - as in the deck
-     - undershoot_mv 55.751, no_load_undershoot_mv 86.964
+     - undershoot_mv 56.975, no_load_undershoot_mv 89.239
      - none
    * - psrr
      - ss_cold_rc_low
      - as in the deck
-     - psrr_10k_db 52.504, psrr_100k_db 34.105
+     - psrr_10k_db 52.494, psrr_100k_db 34.13
      - none
    * - psrr
      - ss_cold_rc_low
      - temp=100
-     - psrr_10k_db 56.782, psrr_100k_db 33.638
+     - psrr_10k_db 57.625, psrr_100k_db 33.911
      - none
    * - quiescent
      - ss_cold_rc_low
      - as in the deck
-     - iq_ua 62.808, ripple_mv 0
+     - iq_ua 62.751, ripple_mv 0
      - none
    * - noise
      - ss_cold_rc_low
      - iload=50u
-     - noise_uvrms 53.372
+     - noise_uvrms 54.1
      - none
    * - startup
      - ss_cold_rc_low
      - as in the deck
-     - supply_settle_us 3.8237, enable_settle_us 5.5631, late_enable_settle_us 5.5631, supply_peak_v 1.3467, dip_peak_v 1.451
+     - supply_settle_us 3.8859, enable_settle_us 5.6054, late_enable_settle_us 5.6054, supply_peak_v 1.3471, dip_peak_v 1.4535
      - none
    * - off_state
      - ss_cold_rc_low
      - as in the deck
-     - off_vout_mv 3.9551e-06, off_iq_ua 0.001133
+     - off_vout_mv 3.9899e-06, off_iq_ua 0.0012401
      - none
    * - regulation
      - ff_hot_low_supply
      - iload=50u
-     - error_mv 0.241, pair_vds_mv 459.64
+     - error_mv 0.242, pair_vds_mv 458.84
      - none
    * - regulation
      - ff_hot_low_supply
      - iload=2m
-     - error_mv -0.083, pair_vds_mv 429.75
+     - error_mv -0.081, pair_vds_mv 428.31
      - none
    * - regulation
      - ff_hot_low_supply
      - en_level=1.62 iload=50u
-     - error_mv 0.241, pair_vds_mv 459.64
+     - error_mv 0.242, pair_vds_mv 458.84
      - none
    * - regulation
      - ff_hot_low_supply
      - en_level=1.62 iload=2m
-     - error_mv -0.083, pair_vds_mv 429.75
+     - error_mv -0.081, pair_vds_mv 428.31
      - none
    * - dropout
      - ff_hot_low_supply
      - temp=-40
-     - dropout_mv 243.43
+     - dropout_mv 245.07
      - none
    * - dropout
      - ff_hot_low_supply
      - temp=100
-     - dropout_mv 133.27
+     - dropout_mv 135.16
      - none
    * - loop
      - ff_hot_low_supply
      - iload=50u
-     - phase_margin_deg 52.603, gain_margin_db 25.383, ugf_hz 7.7791e+05
+     - phase_margin_deg 51.531, gain_margin_db 24.24, ugf_hz 7.7684e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=100u
-     - phase_margin_deg 61.002, gain_margin_db 24.501, ugf_hz 8.7821e+05
+     - phase_margin_deg 59.875, gain_margin_db 23.803, ugf_hz 8.7734e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=300u
-     - phase_margin_deg 76.248, gain_margin_db 21.143, ugf_hz 1.0528e+06
+     - phase_margin_deg 75.125, gain_margin_db 21.012, ugf_hz 1.0519e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=1m
-     - phase_margin_deg 88.254, gain_margin_db 15.845, ugf_hz 1.2943e+06
+     - phase_margin_deg 87.158, gain_margin_db 16.025, ugf_hz 1.2921e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=2m
-     - phase_margin_deg 93.079, gain_margin_db 12.597, ugf_hz 1.5296e+06
+     - phase_margin_deg 91.944, gain_margin_db 12.887, ugf_hz 1.5261e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=0
-     - phase_margin_deg 38.649, gain_margin_db 23.853, ugf_hz 5.9178e+05
+     - phase_margin_deg 37.768, gain_margin_db 22.144, ugf_hz 5.9054e+05
      - none
    * - load_step
      - ff_hot_low_supply
      - as in the deck
-     - undershoot_mv 89.543, no_load_undershoot_mv 135.7
+     - undershoot_mv 91.35, no_load_undershoot_mv 138.29
      - none
    * - psrr
      - ff_hot_low_supply
      - as in the deck
-     - psrr_10k_db 56.303, psrr_100k_db 33.848
+     - psrr_10k_db 57.27, psrr_100k_db 34.291
      - none
    * - psrr
      - ff_hot_low_supply
      - temp=100
-     - psrr_10k_db 56.303, psrr_100k_db 33.848
+     - psrr_10k_db 57.27, psrr_100k_db 34.291
      - none
    * - quiescent
      - ff_hot_low_supply
      - as in the deck
-     - iq_ua 66.684, ripple_mv 0
+     - iq_ua 66.739, ripple_mv 0
      - none
    * - noise
      - ff_hot_low_supply
      - iload=50u
-     - noise_uvrms 77.06
+     - noise_uvrms 78.056
      - none
    * - startup
      - ff_hot_low_supply
      - as in the deck
-     - supply_settle_us 3.6794, enable_settle_us 3.3594, late_enable_settle_us 3.3594, supply_peak_v 1.2607, dip_peak_v 1.4613
+     - supply_settle_us 3.9634, enable_settle_us 3.4346, late_enable_settle_us 3.4346, supply_peak_v 1.2615, dip_peak_v 1.4622
      - none
    * - off_state
      - ff_hot_low_supply
      - as in the deck
-     - off_vout_mv 0.058631, off_iq_ua 0.32979
+     - off_vout_mv 0.058631, off_iq_ua 0.33053
      - none
    * - regulation
      - ff_cold_high_supply
      - iload=50u
-     - error_mv 0.077, pair_vds_mv 627.18
+     - error_mv 0.079, pair_vds_mv 626.56
      - none
    * - regulation
      - ff_cold_high_supply
      - iload=2m
-     - error_mv -0.011, pair_vds_mv 600.44
+     - error_mv -0.01, pair_vds_mv 599.22
      - none
    * - regulation
      - ff_cold_high_supply
      - en_level=1.62 iload=50u
-     - error_mv 0.077, pair_vds_mv 627.18
+     - error_mv 0.079, pair_vds_mv 626.56
      - none
    * - regulation
      - ff_cold_high_supply
      - en_level=1.62 iload=2m
-     - error_mv -0.011, pair_vds_mv 600.44
+     - error_mv -0.01, pair_vds_mv 599.22
      - none
    * - dropout
      - ff_cold_high_supply
      - temp=-40
-     - dropout_mv 243.43
+     - dropout_mv 245.07
      - none
    * - dropout
      - ff_cold_high_supply
      - temp=100
-     - dropout_mv 133.27
+     - dropout_mv 135.16
      - none
    * - loop
      - ff_cold_high_supply
      - iload=50u
-     - phase_margin_deg 58.285, gain_margin_db 23.363, ugf_hz 9.4719e+05
+     - phase_margin_deg 57.147, gain_margin_db 22.691, ugf_hz 9.475e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=100u
-     - phase_margin_deg 66.512, gain_margin_db 22.254, ugf_hz 1.0514e+06
+     - phase_margin_deg 65.356, gain_margin_db 21.896, ugf_hz 1.052e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=300u
-     - phase_margin_deg 79.827, gain_margin_db 18.89, ugf_hz 1.2425e+06
+     - phase_margin_deg 78.713, gain_margin_db 18.906, ugf_hz 1.2429e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=1m
-     - phase_margin_deg 90.163, gain_margin_db 13.657, ugf_hz 1.6019e+06
+     - phase_margin_deg 89.046, gain_margin_db 13.896, ugf_hz 1.6e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=2m
-     - phase_margin_deg 95.284, gain_margin_db 10.342, ugf_hz 2.0094e+06
+     - phase_margin_deg 94.087, gain_margin_db 10.587, ugf_hz 2.0043e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=0
-     - phase_margin_deg 43.156, gain_margin_db 23.248, ugf_hz 7.3642e+05
+     - phase_margin_deg 42.164, gain_margin_db 21.896, ugf_hz 7.3605e+05
      - none
    * - load_step
      - ff_cold_high_supply
      - as in the deck
-     - undershoot_mv 54.091, no_load_undershoot_mv 85.427
+     - undershoot_mv 55.105, no_load_undershoot_mv 86.691
      - none
    * - psrr
      - ff_cold_high_supply
      - as in the deck
-     - psrr_10k_db 62.815, psrr_100k_db 35.679
+     - psrr_10k_db 65.312, psrr_100k_db 35.927
      - none
    * - psrr
      - ff_cold_high_supply
      - temp=100
-     - psrr_10k_db 60.919, psrr_100k_db 34.525
+     - psrr_10k_db 64.685, psrr_100k_db 34.96
      - none
    * - quiescent
      - ff_cold_high_supply
      - as in the deck
-     - iq_ua 63.301, ripple_mv 0
+     - iq_ua 63.36, ripple_mv 0
      - none
    * - noise
      - ff_cold_high_supply
      - iload=50u
-     - noise_uvrms 53.111
+     - noise_uvrms 53.543
      - none
    * - startup
      - ff_cold_high_supply
      - as in the deck
-     - supply_settle_us 1.9428, enable_settle_us 4.1086, late_enable_settle_us 4.1086, supply_peak_v 1.361, dip_peak_v 1.5496
+     - supply_settle_us 1.9893, enable_settle_us 4.128, late_enable_settle_us 4.128, supply_peak_v 1.3618, dip_peak_v 1.5474
      - none
    * - off_state
      - ff_cold_high_supply
      - as in the deck
-     - off_vout_mv 0.00014772, off_iq_ua 0.0024368
+     - off_vout_mv 0.00014782, off_iq_ua 0.0026776
      - none
 
 Commands:

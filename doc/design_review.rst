@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. The plan was then fixed. The table keeps each finding, the fix, and the test or run that covers it, with its result on the schematic netlists of this revision (``signoff run signoff/gopal.toml`` unless another run is named).
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. The plan was then fixed. The table keeps each finding, the fix, and the test or run that covers it, with its result on this revision (``signoff run signoff/gopal.toml``, with gopal_ea and gopal_div extracted from their layout and the other leaves as schematics, unless another run is named).
 
 .. list-table::
    :header-rows: 1
@@ -16,42 +16,42 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Supply rejection at 10 kHz and 2 mA is the loop gain alone, and the first loop crossed at 0.6 to 0.75 MHz, which gave 30 to 38 dB against 40 dB.
      - serious
      - A replica of 1/250 of the pass device feeds a load-dependent share into the amplifier's tail, so the crossover roughly doubles from light to full load.
-     - psrr_10k at every corner: worst 40.8 dB (fast_rc_high). The loop bench prints ugf_hz beside the margin. At typical 2 mA the crossover is 1.68 MHz, so 20 log10(ugf/10 kHz) is 44.5 dB against 43.7 dB measured, within 1 dB.
+     - psrr_10k at every corner: worst 54.0 dB (slow). The loop bench prints ugf_hz beside the margin. At typical and 2 mA the crossover is 1.52 MHz, so the loop alone would give 20 log10(ugf/10 kHz) = 43.6 dB. The psrr bench measures 62.8 dB, since the supply feed-forward added for R7 carries the rest.
    * - DR2
      - Phase margin at the fast corner and 50 uA fell to 36 to 46 degrees, since the crossover rises and the output pole falls there.
      - serious
      - Crossover sized at fast and light load, a 40 uA divider to raise the light-load pole, and a weak-inversion beta multiplier so the amplifier's gm follows 1/R.
-     - phase_margin at 50 uA to 2 mA at every corner: worst 53 degrees (fast, 50 uA). ``make budget`` prints x and the output pole for each corner. Its estimate of x/p2 at fast and 50 uA is 1.32, above the plan's 0.75, while the loop bench measures 53 degrees there.
+     - phase_margin at 50 uA to 2 mA at every corner: worst 51.1 degrees (fast, 50 uA). ``make budget`` prints x and the output pole for each corner. Its estimate of x/p2 at fast and 50 uA is 1.27, above the plan's 0.75, while the loop bench measures 51.1 degrees there.
    * - DR3
      - At the slow corner the mirror's threshold at its drawn length left the diode-side pair device about 77 mV, and less with the adaptive tail.
      - moderate
      - Headroom budgeted at the mirror's drawn length, mirror at L of 2 um with its n-wells on its own sources.
-     - pair_headroom (project row, slow, 50 uA and 2 mA): worst 234 mV. The slow-corner supply sweep is the dropout bench, which holds vout within 1% down to 1.40 V at -40 C.
+     - pair_headroom (project row, slow, 50 uA and 2 mA): worst 240 mV. The slow-corner supply sweep is the dropout bench, which holds vout within 1% down to 1.40 V at -40 C.
    * - DR4
      - The first allocations of 8.0 and 4.0 mV at vout broke the 1.5 mV offset row.
      - moderate
      - Pair and mirror allocated together at 1.12 mV sigma.
-     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.77 mV from 30 samples at typical, against 0.74 mV from the budget.
+     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.72 mV from 30 samples at typical, against 0.73 mV from the budget.
    * - DR5
      - A dropout deck fed from the corner's supply could not sweep its own supply.
      - moderate
      - The dropout deck ramps vin to 1.8 V, settles at 2 mA and ramps down to 1.3 V over 500 us.
-     - dropout at slow, -40 and 100 C: 193 and 107 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
+     - dropout at slow, -40 and 100 C: 223 and 115 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
    * - DR6
      - A start-up fired only by the supply edge passed the first start-up bench, because an ideal load pulled the disabled output below ground and only a 10 us ramp was tried.
      - serious
      - An nfet_01v8 mirror load in every bench, settling printed only when the final value lies within 1.2 V plus or minus 18 mV, supply ramps of 10 us and 1 ms.
-     - startup_supply 2.4 us and startup_enable 6.7 us (slow). The planted fault tests/faults/startup_on_supply_ramp.patch fails startup_enable (caught).
+     - startup_supply 4.2 us and startup_enable 7.6 us (slow). The planted fault tests/faults/startup_on_supply_ramp.patch fails startup_enable (caught).
    * - DR7
      - At no load the output pole fell below the crossover, with 20 to 26 degrees of margin and a risk of ringing.
      - moderate
      - The 40 uA divider, and a ripple figure in the quiescent bench.
-     - no_load_ripple (project row): 0 mV at typical. The loop bench at no load, run outside CI with ``signoff sim signoff/gopal.toml loop --at iload=0``, gives 40 degrees at typical, 44 at fast and 44 at slow. No row asks for a margin there.
+     - no_load_ripple (project row): 0 mV at typical. The project row no_load_margin (see R4) runs the loop bench at no load: 37.5 degrees at worst (fast).
    * - DR8
      - During start-up and in dropout the replica carried hundreds of microamps into the tail.
      - moderate
      - The adaptive share is limited by a series device biased from the tail reference, at about 3 to 4 times the fixed tail.
-     - startup at every corner, with settling taken to the 1% band. The dropout bench prints the supply current at vin = 1.44 V: 2.11 mA at 2 mA load (slow, -40 C).
+     - startup at every corner, with settling taken to the 1% band. The dropout bench prints the supply current at vin = 1.44 V: 2.09 mA at 2 mA load (slow, -40 C).
    * - DR9
      - The loop could not be broken at fb without a source inside the IP.
      - moderate
@@ -76,9 +76,61 @@ Two more cases were found by reading the plan after the first circuit existed. B
      - The start-up bench raised vin with en high and dropped en for only 30 us, so a start-up that acts only on the supply edge could pass while the normal use of the enable pin (vin up for milliseconds with en low, then en high) leaves the regulator off.
      - serious
      - The start-up bench gains a third event: vin ramps with en low from discharged nodes, and en rises 1.09 ms later. It failed on the first circuit, where the amplifier's cascode bias hung on the mirror and stayed off, so vout stayed at 0 V. The cascode bias now has its own line from the tail reference.
-     - startup_late_enable (project row, every corner): 6.7 us at slow. The same event enters startup_enable.
+     - startup_late_enable (project row, every corner): 7.6 us at slow. The same event enters startup_enable.
    * - SR2
      - The 10 kHz rejection was sized cold, but the adaptive share's gm falls as 1/T while the fixed tail's stays, so the hot corner with res and cap high loses the margin.
      - moderate
      - A project corner fast_rc_high (ff, 1.62 V, 100 C, res and cap high). The first amplifier that met dropout gave 35.5 dB there. The adaptive copy was doubled, the Miller capacitor cut from 12 to 7 pF and the nulling resistor raised to 6.6 kOhm.
-     - psrr_10k_hot (project row, slow and fast_rc_high at 100 C): 40.8 dB at fast_rc_high, 41.3 dB at slow.
+     - psrr_10k_hot (project row, slow and fast_rc_high at 100 C, now at least 43 dB): 57.2 dB at fast_rc_high, 57.5 dB at slow.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run at the corners and at the crossings with decks outside sign-off. Every locked row held, and the findings below lie between the rows. Results now are from ``signoff run signoff/gopal.toml`` with gopal_ea and gopal_div extracted from their layout (capacitance only) and the other leaves as schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - R1
+     - With en low and no load at ff, 1.98 V and 100 C, vout sat at 0.68 V and the supply drew 25 uA, through the pass device's leakage into the divider.
+     - serious
+     - An nfet pull-down on vout driven from the inverted enable, and the pass device and its replica at l=0.18 instead of 0.15, which leaks 0.48 uA instead of 103 uA with the gate at vin. Dropout at slow and -40 C rose by about 15 mV.
+     - The off_state bench at every corner and the project row off_state_vout (at most 50 mV): 0.08 mV and 0.54 uA at fast, 0.06 mV and 0.33 uA at fast_rc_high. Dropout 223 mV (slow, -40 C).
+   * - R2
+     - The replica's drain sat on the diode-connected isense node, so it ran at about 1/100 of the pass device, and the limiter in triode set the full-load tail.
+     - moderate
+     - A pfet cascode holds the replica's drain near vout. The copy is 1.5 times the replica, and the limiter is a series device that only acts near 12 uA. The budget takes N and the adaptive share from the regulation bench.
+     - The regulation bench prints replica_ratio and adaptive_ua. ``make budget`` gives N of 212 to 269 and 10.1 to 11.4 uA at 2 mA over the three corners (schematic).
+   * - R3
+     - With en at 1.62 V and vin at 1.98 V, the gate-hold pfet leaked into the gate and vout fell 10.8 mV at fast and 2 mA.
+     - moderate
+     - gopal_bias and gopal_pass restore en to full swing on vin with two inverters, the first with a w=0.5 l=20 pfet to hold the crowbar current down.
+     - The project row enable_level (within 1 mV at fast, 2 mA, en at 1.62 V): 0.0 mV.
+   * - R4
+     - The no-load ripple row read 0 mV with the Miller capacitor cut to w = l = 30 um, a loop of 8 degrees, because nothing excited the loop.
+     - moderate
+     - The loop bench runs at no load, judged by a project row.
+     - no_load_margin (at least 30 degrees at every corner): 37.5 degrees at fast. With the capacitor cut, 8.4 degrees at typical and 19.5 at fast, and the row is missed (design notes, "Marginal loop at no load").
+   * - R5
+     - A dip of vin to 1.2 V for 10 us and a 1 us power-up lifted vout to 1.50 to 1.64 V, since the gate sits at its floor while the amplifier has no headroom.
+     - moderate
+     - Not fixed in the circuit. The start-up bench gains a 1 us ramp and the dip, and prints the peak of each event for the datasheet.
+     - startup figures dip_peak_v 1.48 to 1.55 V and supply_peak_v 1.26 to 1.46 V over the four corners (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``). No limit applies.
+   * - R6
+     - A step from no load to 2 mA undershot by 157 mV at fast_rc_high, more than from 50 uA.
+     - moderate
+     - None within the specified load range. The load-step bench prints the step from no load.
+     - load_step figure no_load_undershoot_mv: 109 to 165 mV over the four corners, 165 mV at fast_rc_high (``signoff sim signoff/gopal.toml load_step --corner CORNER --samples 0``). No limit applies.
+   * - R7
+     - psrr_10k had 0.8 dB of margin at fast_rc_high and psrr_100k missed at 21.2 dB, and the gain margin at slow and 2 mA was only 9.3 dB.
+     - moderate
+     - After R2, a supply feed-forward in gopal_ea: a 7 pF MIM capacitor from vin through a common-gate lvt nfet into the gate node, with a diode clamp for recovery after a supply ramp. The copy was cut from twice to 1.5 times the replica for gain margin.
+     - psrr_10k_margin and psrr_10k_hot (at least 43 dB at every corner): 54.0 dB at slow, 57.2 dB at fast_rc_high and 100 C. psrr_100k (stretch): 28.4 dB at fast_rc_high, met. gain_margin (at least 6 dB at every corner and load): 8.1 dB at slow and 2 mA.
+
+The crossings of the review were run again on this revision with ``make crossings``. No row missed at any of them. The table is in the design notes.

@@ -134,3 +134,56 @@ fast_rc_high  9.99 (9.87)               38.9 (39.8)              56.3 (57.4)    
 ============  ========================  =======================  =====================  ===================
 
 The schematic's figures are in parentheses. The gain margin is least at 2 mA at every corner. The psrr bench at slow and 100 C gives 57.53 dB (56.19 dB on the schematic). At 100 kHz the rejection is 28.68, 34.96 and 28.43 dB at slow, fast and fast_rc_high.
+
+Crossings
+---------
+
+Each bench's shortest case was run once outside CI at four crossings of process, supply, temperature and passives: ss_hot_rc_high (ss, 1.62 V, 100 C, res and cap high), ss_cold_rc_low (ss, 1.62 V, -40 C, res and cap low), ff_hot_low_supply (ff, 1.62 V, 100 C, res and cap low) and ff_cold_high_supply (ff, 1.98 V, -40 C, res and cap low). ``make crossings`` runs ``signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0`` for each, on the same netlists as signoff/gopal.toml (gopal_ea and gopal_div extracted), and writes every case to doc/crossings.rst. No row missed at any crossing. The worst case of each bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Command
+   * - regulation
+     - ss_cold_rc_low, 50 uA
+     - error 0.31 mV, pair drain-source 253 mV at 2 mA
+     - ``signoff sim bench/crossings.toml regulation --corner ss_cold_rc_low --samples 0 --at iload=50u,2m``
+   * - dropout
+     - ff_hot_low_supply and ff_cold_high_supply, -40 C
+     - 245 mV (the row's temperatures replace the crossing's)
+     - ``signoff sim bench/crossings.toml dropout --corner ff_hot_low_supply --samples 0``
+   * - loop
+     - ff_hot_low_supply
+     - 51.5 degrees at 50 uA, 37.8 at no load, gain margin 10.1 dB at 2 mA (ss_hot_rc_high)
+     - ``signoff sim bench/crossings.toml loop --corner ff_hot_low_supply --samples 0``
+   * - load_step
+     - ss_hot_rc_high
+     - undershoot 104.8 mV, 161.7 mV from no load
+     - ``signoff sim bench/crossings.toml load_step --corner ss_hot_rc_high --samples 0``
+   * - psrr
+     - ss_cold_rc_low
+     - 52.5 dB at 10 kHz, 28.0 dB at 100 kHz (ss_hot_rc_high)
+     - ``signoff sim bench/crossings.toml psrr --corner ss_cold_rc_low --samples 0``
+   * - quiescent
+     - ff_hot_low_supply
+     - 66.7 uA, ripple 0 mV
+     - ``signoff sim bench/crossings.toml quiescent --corner ff_hot_low_supply --samples 0``
+   * - noise
+     - ff_hot_low_supply, 50 uA
+     - 78.1 uVrms
+     - ``signoff sim bench/crossings.toml noise --corner ff_hot_low_supply --samples 0 --at iload=50u``
+   * - startup
+     - ss_cold_rc_low
+     - enable settles in 5.6 us, supply ramp in 4.4 us (ss_hot_rc_high), dip peak 1.55 V (ff_cold_high_supply)
+     - ``signoff sim bench/crossings.toml startup --corner ss_cold_rc_low --samples 0``
+   * - off_state
+     - ff_hot_low_supply
+     - 0.06 mV, 0.33 uA
+     - ``signoff sim bench/crossings.toml off_state --corner ff_hot_low_supply --samples 0``
+
+Dropout is specified at the slow corner only. The fast process at -40 C gives 245 mV, 22 mV more than the slow corner, which the slow-corner row does not see. Noise at ff_hot_low_supply is within 2 uVrms of the stretch bar.
+
+.. include:: crossings.rst
