@@ -6,7 +6,7 @@ BENCHES := regulation dropout loop load_step psrr quiescent noise startup
 .PHONY: typical test budget gmid crossings layout plot clean
 
 # the whole regulator at typical, one bench after another
-typical: $(PYTHON)
+typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 
 $(PYTHON):
@@ -16,7 +16,7 @@ $(PYTHON):
 gmid: $(PYTHON)
 	$(MAKE) -C budget gmid PYTHON=$(abspath $(PYTHON))
 
-budget: $(PYTHON)
+budget: layout
 	$(MAKE) -C budget budget PYTHON=$(abspath $(PYTHON))
 
 layout: $(PYTHON)
@@ -27,7 +27,7 @@ plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_ea.gds doc/gopal_ea_layout.png
 
 # pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
-test: budget layout
+test: layout budget
 	$(PYTHON) -m pytest -q tests
 	@status=0; verdicts=""; mkdir -p build/ci; \
 	for config in $(CONFIGS); do \
@@ -42,7 +42,7 @@ test: budget layout
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # each bench's shortest case at the four crossings, outside CI
-crossings: $(PYTHON)
+crossings: layout
 	$(PYTHON) bench/crossings.py
 
 clean:
