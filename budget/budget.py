@@ -511,6 +511,49 @@ def compare(results, figures, out=None):
     return rows, offsets
 
 
+def offset_yield(results, figures, limit=SPEC_ERROR_MV, out=None):
+    """Share of parts within the limit at vout, from the budget's terms and from the run's mean and sigma.
+
+    The budget's spread is its random terms in rss, shifted by its systematic term; the run's mean and
+    sigma come from its 3-sigma bounds about the mean.
+    """
+    out = out or sys.stdout
+    rows = []
+    for corner, corner_results in results.items():
+        for result in corner_results:
+            values = figures.get(figure_key("output_error", corner, result["load"]))
+            if values is None:
+                continue
+            if len(values) != 2:
+                raise BudgetError(f"output_error at {corner} {load_label(result['load'])} has {len(values)} "
+                                  "values, not its lower and upper 3-sigma bound")
+            lower, upper = sorted(values)
+            if upper <= lower:
+                raise BudgetError(f"output_error at {corner} {load_label(result['load'])} has no spread")
+            level = offset.SIGMA_LEVEL
+            sigma = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"]) / level
+            run_mean, run_sigma = (upper + lower) / 2, (upper - lower) / (2 * level)
+            try:
+                predicted = offset.share_outside(limit, result["systematic_mv"], sigma)
+                measured = offset.share_outside(limit, run_mean, run_sigma)
+            except ValueError as error:
+                raise BudgetError(f"offset yield at {corner}: {error}") from None
+            rows.append((corner, result["load"], result["systematic_mv"], sigma, predicted,
+                         run_mean, run_sigma, measured))
+    if not rows:
+        raise BudgetError("the sign-off run has no output_error row at a corner of the budget")
+
+    print(f"Offset yield, share of parts within {limit:g} mV at vout (outside, parts per million)", file=out)
+    header = ("corner", "load", "mean", "sigma", "within %", "outside", "run mean", "run sigma",
+              "within %", "outside")
+    print("".join(f"{name:>11}" for name in header), file=out)
+    for corner, load, mean, sigma, predicted, run_mean, run_sigma, measured in rows:
+        print(f"{corner:>11}{load_label(load):>11}{mean:11.2f}{sigma:11.2f}{100 * (1 - predicted):11.4f}"
+              f"{1e6 * predicted:11.2g}{run_mean:11.2f}{run_sigma:11.2f}{100 * (1 - measured):11.4f}"
+              f"{1e6 * measured:11.2g}", file=out)
+    return rows
+
+
 def load_label(load):
     return f"{load * 1e6:g} uA" if load < 1e-3 else f"{load * 1e3:g} mA"
 
@@ -533,7 +576,10 @@ def main(argv=None):
         results, misses = report(design, tables, adaptive, arguments.gain_db)
         if arguments.signoff:
             print("", file=sys.stdout)
-            compare(results, read_signoff_values(arguments.signoff))
+            figures = read_signoff_values(arguments.signoff)
+            compare(results, figures)
+            print("", file=sys.stdout)
+            offset_yield(results, figures)
     except (BudgetError, gmid.TableError) as error:
         print(f"budget: cannot run: {error}", file=sys.stderr)
         return 2

@@ -103,3 +103,22 @@ def total_error(pair, mirror, divider, systematic):
 def amplifier_sigma(pair_at_vout, mirror_at_vout, level=SIGMA_LEVEL):
     """Amplifier input offset sigma from the pair and mirror terms given at vout."""
     return random_sum(pair_at_vout, mirror_at_vout) / (VOUT_PER_INPUT * level)
+
+
+# yield
+
+def share_outside(limit, mean, sigma):
+    """Share of a normal spread of this mean and sigma that falls outside +-limit."""
+    values = (limit, mean, sigma)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"limit, mean and sigma must be finite numbers, not {values}")
+    if sigma <= 0 or limit <= 0:
+        raise ValueError(f"limit and sigma must be positive, not {limit} and {sigma}")
+    # both tails from erfc, so a share of 1e-30 keeps its digits
+    above = 0.5 * math.erfc((limit - mean) / (sigma * math.sqrt(2)))
+    below = 0.5 * math.erfc((limit + mean) / (sigma * math.sqrt(2)))
+    return above + below
+
+
+def share_within(limit, mean, sigma):
+    return 1.0 - share_outside(limit, mean, sigma)

@@ -454,3 +454,51 @@ def test_compare_without_mismatch_rows_fails(tmp_path):
     results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", 50e-6, SHARE)]}
     with pytest.raises(budget.BudgetError, match="no output_error row"):
         budget.compare(results, figures)
+
+
+# offset yield
+
+def test_centred_three_sigma_share():
+    assert offset.share_within(3.0, 0.0, 1.0) == pytest.approx(0.9973, abs=1e-4)
+
+
+def test_share_with_the_mean_one_sigma_off():
+    # phi(2) - phi(-4)
+    assert offset.share_within(3.0, 1.0, 1.0) == pytest.approx(0.977218, abs=1e-6)
+    assert offset.share_within(3.0, -1.0, 1.0) == pytest.approx(0.977218, abs=1e-6)
+
+
+def test_far_tails_keep_their_digits():
+    assert offset.share_outside(18.0, 0.0, 1.0) == pytest.approx(2 * 9.9e-73, rel=0.05)
+
+
+@pytest.mark.parametrize("arguments", [(18.0, 0.0, 0.0), (18.0, float("nan"), 1.0), (0.0, 0.0, 1.0),
+                                       (18.0, "0.3", 1.0)])
+def test_share_of_garbled_input_fails(arguments):
+    with pytest.raises(ValueError):
+        offset.share_outside(*arguments)
+
+
+def test_offset_yield_from_run_bounds(tmp_path):
+    figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", MISMATCH_LINES))
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", load, SHARE)
+                           for load in budget.LOADS]}
+    rows = budget.offset_yield(results, figures, limit=5.0)
+    corner, load, mean, sigma, predicted, run_mean, run_sigma, measured = rows[0]
+    assert (corner, load, run_mean, run_sigma) == ("typical", 50e-6, 1.0, pytest.approx(4.0 / 3))
+    # bounds -3 and 5 about a mean of 1: the limit of 5 mV is exactly the upper 3-sigma bound
+    assert measured == pytest.approx(0.5 * math.erfc(3 / math.sqrt(2)) + 0.5 * math.erfc(4.5 / math.sqrt(2)))
+
+
+def test_offset_yield_needs_mismatch_rows(tmp_path):
+    figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", MISMATCH_LINES[2:3]))
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", 50e-6, SHARE)]}
+    with pytest.raises(budget.BudgetError, match="no output_error row"):
+        budget.offset_yield(results, figures)
+
+
+def test_offset_yield_of_a_single_bound_fails(tmp_path):
+    figures = budget.read_signoff_values(write_values(tmp_path / "values.csv", MISMATCH_LINES[:1]))
+    results = {"typical": [budget.evaluate(budget.read_design(CASES / "design"), FlatTables(), "typical", 50e-6, SHARE)]}
+    with pytest.raises(budget.BudgetError, match="not its lower and upper"):
+        budget.offset_yield(results, figures)
