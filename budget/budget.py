@@ -470,10 +470,9 @@ def read_signoff_values(path):
     return figures
 
 
-def compare(results, figures, out=None):
-    """Predicted 3-sigma output error and offset sigma beside the sign-off run's, with their ratio."""
-    out = out or sys.stdout
-    rows = []
+def error_bounds(results, figures):
+    """Each corner and load of the budget with the run's lower and upper 3-sigma bound of output_error."""
+    found = []
     for corner, corner_results in results.items():
         for result in corner_results:
             values = figures.get(figure_key("output_error", corner, result["load"]))
@@ -482,12 +481,20 @@ def compare(results, figures, out=None):
             if len(values) != 2:
                 raise BudgetError(f"output_error at {corner} {load_label(result['load'])} has {len(values)} "
                                   "values, not its lower and upper 3-sigma bound")
-            lower, upper = sorted(values)
-            predicted = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"])
-            rows.append((corner, result["load"], predicted, (upper - lower) / 2, result["total_mv"],
-                         max(abs(lower), abs(upper))))
-    if not rows:
+            found.append((corner, result, *sorted(values)))
+    if not found:
         raise BudgetError("the sign-off run has no output_error row at a corner of the budget")
+    return found
+
+
+def compare(results, figures, out=None):
+    """Predicted 3-sigma output error and offset sigma beside the sign-off run's, with their ratio."""
+    out = out or sys.stdout
+    rows = []
+    for corner, result, lower, upper in error_bounds(results, figures):
+        predicted = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"])
+        rows.append((corner, result["load"], predicted, (upper - lower) / 2, result["total_mv"],
+                     max(abs(lower), abs(upper))))
     offsets = [(corner, result["load"], result["offset_mv"], figures[key])
                for corner, corner_results in results.items() for result in corner_results
                if (key := figure_key("offset_sigma", corner, result["load"])) in figures]
@@ -519,29 +526,17 @@ def offset_yield(results, figures, limit=SPEC_ERROR_MV, out=None):
     """
     out = out or sys.stdout
     rows = []
-    for corner, corner_results in results.items():
-        for result in corner_results:
-            values = figures.get(figure_key("output_error", corner, result["load"]))
-            if values is None:
-                continue
-            if len(values) != 2:
-                raise BudgetError(f"output_error at {corner} {load_label(result['load'])} has {len(values)} "
-                                  "values, not its lower and upper 3-sigma bound")
-            lower, upper = sorted(values)
-            if upper <= lower:
-                raise BudgetError(f"output_error at {corner} {load_label(result['load'])} has no spread")
-            level = offset.SIGMA_LEVEL
-            sigma = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"]) / level
-            run_mean, run_sigma = (upper + lower) / 2, (upper - lower) / (2 * level)
-            try:
-                predicted = offset.share_outside(limit, result["systematic_mv"], sigma)
-                measured = offset.share_outside(limit, run_mean, run_sigma)
-            except ValueError as error:
-                raise BudgetError(f"offset yield at {corner}: {error}") from None
-            rows.append((corner, result["load"], result["systematic_mv"], sigma, predicted,
-                         run_mean, run_sigma, measured))
-    if not rows:
-        raise BudgetError("the sign-off run has no output_error row at a corner of the budget")
+    level = offset.SIGMA_LEVEL
+    for corner, result, lower, upper in error_bounds(results, figures):
+        sigma = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"]) / level
+        run_mean, run_sigma = (upper + lower) / 2, (upper - lower) / (2 * level)
+        try:
+            predicted = offset.share_outside(limit, result["systematic_mv"], sigma)
+            measured = offset.share_outside(limit, run_mean, run_sigma)
+        except ValueError as error:
+            raise BudgetError(f"offset yield at {corner} {load_label(result['load'])}: {error}") from None
+        rows.append((corner, result["load"], result["systematic_mv"], sigma, predicted,
+                     run_mean, run_sigma, measured))
 
     print(f"Offset yield, share of parts within {limit:g} mV at vout (outside, parts per million)", file=out)
     header = ("corner", "load", "mean", "sigma", "within %", "outside", "run mean", "run sigma",
