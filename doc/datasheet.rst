@@ -1,0 +1,252 @@
+Gopal low-dropout regulator
+===========================
+
+Gopal is a capless low-dropout regulator for SKY130. It turns a 1.62 to 1.98 V supply into 1.2 V for loads of 0.05 to 2 mA from -40 to 100 C, within 18 mV untrimmed, with 200 pF of on-chip MIM capacitance as its only output capacitor. It draws 56 uA at no load (typical) and nothing but leakage with en low.
+
+A single-stage error amplifier with an nfet_01v8_lvt pair and a degenerated, cascoded load drives the gate of a 1.5 mm PMOS pass device directly. A Miller capacitor with a nulling resistor sets the dominant pole at the gate. A replica of 1/250 of the pass device adds a load-dependent share to the amplifier's tail, so the loop is fast at full load and stable at light load, and a 7 pF capacitor from the supply drives the gate through a common-gate device, so the gate follows the supply above the loop's bandwidth. The feedback divider is three equal res_high_po units, with fb at two thirds of sense.
+
+::
+
+    vin ───────┬─────────────┬────────────────────┬─────────────┐
+          ┌────┴─────┐  ┌────┴─────┐  gate  ┌─────┴─────┐       │
+    en ─┬►│gopal_bias├─►│ gopal_ea ├───┬───►│gopal_pass ├───────┼──► vout ─┐
+        │ └──────────┘  └─┬──┬──▲──┘   │    └──┬──▲─────┘       │          │ tied at
+        │           ibias │  │  │isense│       │  │ en          │          │ the load
+        └─────────────────┼──┼──┼──────┼───────┼──┘             │          │
+    vref ─────────────────┘  │  └──────┼───────┘                │          │
+                             │         │   ┌───────────┐        │          │
+                             │         └───┤gopal_comp ├────────┘          │
+                             │ fb          └───────────┘                   │
+                             └─────────────── gopal_div ◄────── sense ◄────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - supply
+     - 1.62 to 1.98 V supply, also the source of the pass device
+   * - vss
+     - supply
+     - ground
+   * - en
+     - input
+     - enable, active high, a gate input with no static current
+   * - vref
+     - input
+     - 0.8 V reference, through up to 10 kOhm of source resistance
+   * - vout
+     - output
+     - 1.2 V output, to be loaded by the 200 pF output capacitor
+   * - sense
+     - input
+     - feedback sense, tied to vout at the load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply voltage vin
+     - 1.62
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 100
+     - C
+   * - Load current
+     - 0.05
+     - 2
+     - mA
+   * - Output capacitance, cap_mim_m3_1 at vout
+     - 200
+     -
+     - pF
+   * - Reference vref, source resistance up to 10 kOhm
+     - 0.8
+     - 0.8
+     - V
+   * - en high
+     - 0.8
+     - vin
+     - V
+   * - en low
+     - 0
+     - 0.2
+     - V
+
+The enable input turns the output on when it rises through 0.46 to 0.59 V and off when it falls through 0.44 to 0.56 V over the four corners (enable_threshold bench, ``signoff sim signoff/gopal.toml enable_threshold --corner CORNER --samples 0``, extracted core, no mismatch). The levels above leave at least 0.2 V of margin to those thresholds, which were run without mismatch. en may come from another 1.8 V domain: with en at 1.62 V and vin at 1.98 V the output moves by less than 0.1 mV (row enable_level), since en is restored to full swing on vin inside the IP.
+
+Electrical characteristics
+--------------------------
+
+Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low) and fast_rc_high (ff, 1.62 V, 100 C, res and cap high). Every figure comes from ``signoff run signoff/gopal.toml`` on this revision, with gopal_ea and gopal_div extracted from their layout (capacitance only) and the other blocks as schematics ("extracted core"), unless the source column names another run. Min and max are over the corners, and over 30 mismatch samples where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions and source
+   * - Output error against 1.2 V, no mismatch
+     - -0.27
+     - 0.19
+     - 0.29
+     - mV
+     - 50 uA and 2 mA, four corners
+   * - Output error with mismatch, 3 sigma about the mean
+     - -4.2
+     -
+     - 4.3
+     - mV
+     - 30 samples, 50 uA and 2 mA, typical, slow and fast
+   * - Amplifier input offset, sigma
+     -
+     - 0.72
+     -
+     - mV
+     - 30 samples, typical, 2 mA; 0.64 to 0.67 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
+   * - Dropout at 2 mA, output 1% low
+     -
+     - 115
+     - 223
+     - mV
+     - slow, 100 C and -40 C
+   * - Quiescent current, no load
+     - 46.9
+     - 55.7
+     - 67.5
+     - uA
+     - slow, typical and fast (quiescent bench at each corner)
+   * - Supply current, en low, no load
+     -
+     - 0.003
+     - 0.54
+     - uA
+     - off_state bench at each corner, fast the highest
+   * - Output, en low, no load
+     -
+     - 0.0001
+     - 0.08
+     - mV
+     - off_state bench at each corner
+   * - Phase margin, 50 uA to 2 mA
+     - 51.1
+     -
+     -
+     - deg
+     - four corners, fast at 50 uA the least
+   * - Phase margin, no load
+     - 37.5
+     - 39.4
+     -
+     - deg
+     - four corners
+   * - Gain margin, no load to 2 mA
+     - 8.1
+     -
+     -
+     - dB
+     - four corners, slow at 2 mA the least
+   * - Supply rejection at 10 kHz, 2 mA
+     - 54.0
+     - 62.8
+     -
+     - dB
+     - four corners, and 57.2 dB at fast_rc_high and 100 C
+   * - Supply rejection at 100 kHz, 2 mA
+     - 28.4
+     - 31.8
+     -
+     - dB
+     - four corners
+   * - Undershoot, 50 uA to 2 mA in 1 us
+     -
+     - 81
+     - 105
+     - mV
+     - four corners, fast_rc_high the most
+   * - Output noise, 10 Hz to 1 MHz
+     -
+     - 66
+     - 78
+     - uVrms
+     - 50 uA, four corners (48 uVrms typical at 2 mA)
+   * - Start-up after a supply ramp, to 1%
+     -
+     - 3.3
+     - 4.2
+     - us
+     - ramps of 10 us and 1 ms with en high, four corners
+   * - Start-up after enable, to 1%
+     -
+     - 4.5
+     - 7.6
+     - us
+     - en rising 30 us and 1.09 ms after the supply, four corners
+
+Start-up
+--------
+
+The output settles within 1% of its final value 3 to 8 us after a supply ramp or an enable edge. It overshoots when the supply rises faster than the loop can follow, since the amplifier's output sits at its floor while it has no headroom. The start-up bench prints the peak output of each event (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - typical
+     - slow
+     - fast
+     - fast_rc_high
+   * - Peak over supply ramps of 1 us, 10 us and 1 ms, en high
+     - 1.30 V
+     - 1.35 V
+     - 1.46 V
+     - 1.26 V
+   * - Peak after an enable
+     - 1.26 V
+     - 1.28 V
+     - 1.25 V
+     - 1.23 V
+   * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
+     - 1.52 V
+     - 1.48 V
+     - 1.55 V
+     - 1.50 V
+
+A load that cannot stand 1.55 V for a few microseconds should not see a supply that dips below about 1.45 V. No limit of the specification covers these peaks.
+
+Off state
+---------
+
+With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner (off_state bench). The bias block draws no static current.
+
+No load and steps from no load
+------------------------------
+
+The specified load range starts at 50 uA. Below it the output pole falls under the light-load crossover, but the loop keeps at least 37.5 degrees of margin at no load (row no_load_margin) and the output does not ring (row no_load_ripple, 0 mV at typical). A step from no load to 2 mA in 1 us undershoots more than a step from 50 uA: 127 mV at typical, 109 mV at slow, 138 mV at fast and 165 mV at fast_rc_high (load_step bench, figure no_load_undershoot_mv). The undershoot limit of the specification applies to steps from 50 uA only.
+
+Not characterised
+-----------------
+
+- Only gopal_ea and gopal_div are drawn. gopal_bias, gopal_comp, gopal_pass and the wiring between blocks are schematics with estimated wire loads, and the 200 pF output capacitor and the pass device are not drawn.
+- Extraction is capacitance only. Wire resistance is not extracted.
+- Magic counts the capacitor's top-plate sheet over its bottom plate as 0.3 pF of extra coupling between vin and the feed-forward node, which raises the supply rejection at 10 kHz at the fast corner by up to about 2 dB. The slow corner, which sets the minimum, moved by 0.1 dB.
+- Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
+- Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.
+- Antenna and density rules are not run on the drawn blocks.
