@@ -3,7 +3,7 @@ CONFIG := signoff/gopal.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := regulation dropout loop load_step psrr quiescent noise startup
 
-.PHONY: typical test budget gmid crossings layout plot clean
+.PHONY: typical test budget gmid crossings layout plot plots clean
 
 # the whole regulator at typical, one bench after another
 typical: layout
@@ -25,6 +25,10 @@ layout: $(PYTHON)
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_div.gds doc/gopal_div_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_ea.gds doc/gopal_ea_layout.png
+
+# datasheet curves from the benches, extracted core, into doc/
+plots: layout
+	$(PYTHON) bench/plots.py
 
 # pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
 test: layout budget

@@ -9,8 +9,9 @@ xrig vin endrive vout vout feed gopal_rig
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) @m.xrig.xsink.msky130_fd_pr__nfet_01v8[id]
 tran 20n 700u
+wrdata load_step.dat v(vout) @m.xrig.xsink.msky130_fd_pr__nfet_01v8[id]
 meas tran v_light avg v(vout) from=190u to=200u
 meas tran v_low min v(vout) from=200u to=300u
 meas tran v_high max v(vout) from=300u to=400u

@@ -15,6 +15,7 @@ let vout_op = v(vout)
 echo "vout_op_v = $&vout_op"
 if abs(vout_op - 1.2) < 0.05
   ac dec 20 100 10meg
+  wrdata psrr.dat v(vout)
   meas ac gain_1k find vdb(vout) at=1k
   meas ac gain_10k find vdb(vout) at=10k
   meas ac gain_100k find vdb(vout) at=100k

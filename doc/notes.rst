@@ -187,3 +187,8 @@ Each bench's shortest case was run once outside CI at four crossings of process,
 Dropout is specified at the slow corner only. The fast process at -40 C gives 245 mV, 22 mV more than the slow corner, which the slow-corner row does not see. Noise at ff_hot_low_supply is within 2 uVrms of the stretch bar.
 
 .. include:: crossings.rst
+
+Output rise below the supply range
+----------------------------------
+
+The dropout curve (``signoff sim signoff/gopal.toml dropout --corner slow --at temp=-40,100``, extracted core, doc/gopal_dropout.png) shows that vout still leaves its band upward, not downward. At ss and -40 C it leaves near vin = 1.435 V and peaks at 1.302 V near vin = 1.345 V, which is well above the 1.233 V recorded for the first amplifier under the headroom note. At 100 C it rises steadily to 1.219 V at vin = 1.30 V. Both lie below the specified supply range, and the dropout row is met (223 mV). The cause of the larger peak has not been traced, and nothing has been changed for it.

@@ -101,16 +101,16 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 
     make test
 
-`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make plot` redraws the layout plots in doc/, and `make crossings` runs each bench's shortest case at the four crossings into doc/crossings.rst (outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
+`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make plot` redraws the layout plots in doc/, `make plots` runs the benches into build/plots/ and draws the datasheet curves in doc/, and `make crossings` runs each bench's shortest case at the four crossings into doc/crossings.rst (outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | spice/ | The five leaves and gopal_ldo |
-| bench/ | One ngspice deck a bench, the shared rig and the measurements in measure.py |
+| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py and the datasheet curves in plots.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
 | signoff/ | gopal.toml, gopal_ea.toml, gopal_div.toml, the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
-| doc/ | The design review, the design notes, the crossings table and the layout plots |
+| doc/ | The design review, the design notes, the crossings table, the layout plots and the datasheet curves |
