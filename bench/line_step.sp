@@ -4,6 +4,7 @@ Gopal line_step: vin from 1.62 to 1.98 V and back with 1 us edges at 2 mA
 .include rig.spice
 
 * steps across the whole supply range, so like dropout it ignores {vdd}
+* with no row to give that reason, signoff sim takes it one corner at a time
 vsupply vin 0 pwl(0 0 10u 1.62 200u 1.62 201u 1.98 300u 1.98 301u 1.62 400u 1.62)
 venable endrive 0 pwl(0 0 10u 0 10.01u 1.62 200u 1.62 201u 1.98 300u 1.98 301u 1.62 400u 1.62)
 ifeed 0 feed {iload}
