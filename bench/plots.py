@@ -209,26 +209,25 @@ def plot_steps(times, output, stimulus, edges, stimulus_label, title, out):
     save(figure_, out)
 
 
+def plot_step_run(root, bench, columns, scale, label, caption, names, out):
+    """A step bench at typical: columns give vout's and the stimulus's place in its data."""
+    folder = run_folder(root, bench, bench, "typical")
+    rows = data(folder, f"{bench}.dat")
+    times, vout = real(rows, columns[0])
+    _, stimulus = real(rows, columns[1])
+    shown = ", ".join(f"{label_} {figure(folder, name):.1f} mV" for label_, name in names)
+    plot_steps(times, vout, stimulus * scale, (200e-6, 300e-6), label,
+               f"{bench} bench, typical, {caption}\n{shown}, {NETLIST}", out)
+
+
 def plot_load_step(root, out):
-    folder = run_folder(root, "load_step", "load_step", "typical")
-    rows = data(folder, "load_step.dat")
-    times, vout = real(rows, 0)
-    _, load = real(rows, 1)
-    plot_steps(times, vout, load * 1e3, (200e-6, 300e-6), "load (mA)",
-               f"load_step bench, typical, 50 uA to 2 mA and back in 1 us\n"
-               f"undershoot {figure(folder, 'undershoot_mv'):.1f} mV, "
-               f"overshoot {figure(folder, 'overshoot_mv'):.1f} mV, {NETLIST}", out)
+    plot_step_run(root, "load_step", (0, 1), 1e3, "load (mA)", "50 uA to 2 mA and back in 1 us",
+                  (("undershoot", "undershoot_mv"), ("overshoot", "overshoot_mv")), out)
 
 
 def plot_line_step(root, out):
-    folder = run_folder(root, "line_step", "line_step", "typical")
-    rows = data(folder, "line_step.dat")
-    times, vin = real(rows, 0)
-    _, vout = real(rows, 1)
-    plot_steps(times, vout, vin, (200e-6, 300e-6), "vin (V)",
-               f"line_step bench, typical, 2 mA, vin 1.62 to 1.98 V and back in 1 us\n"
-               f"overshoot {figure(folder, 'line_overshoot_mv'):.1f} mV, "
-               f"undershoot {figure(folder, 'line_undershoot_mv'):.1f} mV, {NETLIST}", out)
+    plot_step_run(root, "line_step", (1, 0), 1.0, "vin (V)", "2 mA, vin 1.62 to 1.98 V and back in 1 us",
+                  (("overshoot", "line_overshoot_mv"), ("undershoot", "line_undershoot_mv")), out)
 
 
 def plot_startup(root, out):
