@@ -192,3 +192,8 @@ Output rise below the supply range
 ----------------------------------
 
 The dropout curve (``signoff sim signoff/gopal.toml dropout --corner slow --at temp=-40,100``, extracted core, doc/gopal_dropout.png) shows that vout still leaves its band upward, not downward. At ss and -40 C it leaves near vin = 1.435 V and peaks at 1.302 V near vin = 1.345 V, which is well above the 1.233 V recorded for the first amplifier under the headroom note. At 100 C it rises steadily to 1.219 V at vin = 1.30 V. Both lie below the specified supply range, and the dropout row is met (223 mV). The cause of the larger peak has not been traced, and nothing has been changed for it.
+
+Line step
+---------
+
+The line_step bench (vin from 1.62 to 1.98 V and back in 1 us at 2 mA, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core) gives an overshoot of 27.6 to 41.8 mV over the four corners, the most at fast_rc_high, and an undershoot of 19.4 to 24.1 mV. On the rising edge vout climbs by 32 mV at typical and stays flat until the edge ends (doc/gopal_line_step.png). The feed-forward device can only give up its 0.5 uA idle current when vin rises, while the edge asks for 7 pF times 0.36 V/us, about 2.5 uA, so the feed-forward saturates on a rising edge and acts in full only on a falling one. Afterwards vout sits about 6 mV low for 5 us while the clamp node discharges, for the same reason as the start-up recovery above. No limit of the specification covers a line step. A larger idle current would shorten both, at the cost of quiescent current, and has not been tried.
