@@ -1,12 +1,13 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/gopal.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := regulation dropout loop load_step psrr quiescent noise startup
+BENCHES := regulation dropout loop load_step psrr quiescent noise startup model
+OSDI := build/model/gopal_ldo.osdi
 
-.PHONY: typical test budget gmid crossings layout plot clean
+.PHONY: typical test budget gmid crossings layout model plot clean
 
 # the whole regulator at typical, one bench after another
-typical: layout
+typical: layout model
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner typical || exit 1; done
 
 $(PYTHON):
@@ -22,12 +23,19 @@ budget: layout
 layout: $(PYTHON)
 	$(PYTHON) layout/gopal_core.py build/layout
 
+# the behavioural model, which the model bench loads into ngspice
+model: $(OSDI)
+
+$(OSDI): model/gopal_ldo.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_div.gds doc/gopal_div_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_ea.gds doc/gopal_ea_layout.png
 
 # pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
-test: layout budget
+test: layout budget model
 	$(PYTHON) -m pytest -q tests
 	@status=0; verdicts=""; mkdir -p build/ci; \
 	for config in $(CONFIGS); do \

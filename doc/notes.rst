@@ -135,6 +135,86 @@ fast_rc_high  9.99 (9.87)               38.9 (39.8)              56.3 (57.4)    
 
 The schematic's figures are in parentheses. The gain margin is least at 2 mA at every corner. The psrr bench at slow and 100 C gives 57.53 dB (56.19 dB on the schematic). At 100 kHz the rejection is 28.68, 34.96 and 28.43 dB at slow, fast and fast_rc_high.
 
+Behavioural model
+-----------------
+
+model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (bench/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist, and then runs the load step of bench/load_step.sp on the model and on the transistors in the same run. Every figure of the bench comes from that run. Nothing is cached between runs.
+
+The model holds these equations:
+
+- The pass device's current is an alpha-power law of the forward and reverse channel charge, ispec (F^alpha - R^alpha)(1 + lambda vsd). F and R are softplus((vsg - vth + dibl vsd)/(slope UT)), with ndrain vsd taken off in R, so one smooth law covers subthreshold, saturation and the triode region of dropout. The replica cascode's bias current, drawn from vout, is a soft ramp above vcb.
+- The pass device's gate-source, gate-drain and drain capacitances are constants taken at full load, where the undershoot peaks.
+- The tail current is the fixed tail plus ratio times the replica current ipass/nrep, limited softly at ilim with sharpness plim.
+- The pair's gm over its tail current is kin0/sqrt(1 + itail/ikin), which follows its move from weak towards strong inversion as the adaptive share grows. Its output current saturates at the tail current as u/(1 + |u|^psat)^(1/psat), with u = kin (beta vsense - vref + vos).
+- Half of the pair's current reaches the gate through the mirror and half through the cascode, each behind its own single pole (tmirror, tcascode).
+- The gate sees the amplifier's output conductance go towards asup vin + vgo, its output capacitance co (with the wire load cwgate of gopal_ldo), and the supply feed-forward, a series cff and gff from vin into the gate.
+- Cc and the nulling resistor rz are in series between gate and vout, and the divider is rdiv from sense with fb at beta of sense.
+- With en low the tail is off, the gate is held at vin and vout is pulled down. The gate is soft-clamped between vfloor and vin so that start-up and dropout stay bounded.
+
+The fit uses these block runs:
+
+============  ====================================================================  ===========================================================
+Run           Circuit                                                               Parameters
+============  ====================================================================  ===========================================================
+div           gopal_div with 1.2 V on sense                                         beta, rdiv
+comp          gopal_comp, AC impedance from 1 kHz to 10 MHz                         rz, cc
+pass_dc       gopal_pass, gate swept 0.2 to 1.5 V against vout 0.6 V to vin         pass law, nrep at full load
+pass_ac       gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cout
+bias          gopal_bias into gopal_ea, from a supply ramp                          ibias, iq
+amp_dc        gopal_ea with its gate held at the full-load voltage, input swept     vos, tail, gm and saturation at 16 isense currents,
+              +/-350 mV at isense from 0 to 30 uA, then the gate swept              from which ifix, ratio, ilim, plim, kin0, ikin, psat
+amp_ac        gopal_ea as in amp_dc, AC on the input, on vin and on the gate        tmirror, tcascode, go, asup, co, cff, gff
+============  ====================================================================  ===========================================================
+
+The amplifier's operating point is set from the pass law, which gives the gate voltage and the replica current at 2 mA and 1.2 V. Its offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. The fit's limits are iteration counts.
+
+Fitted parameters at typical (``signoff run signoff/gopal.toml -j 3``, extracted core, in build/signoff/gopal/spec/model/typical/parameters.txt):
+
+===========  =============  ===========  =============
+Parameter    Value          Parameter    Value
+===========  =============  ===========  =============
+beta         0.6667         ifix         7.24 uA
+rdiv         30.50 kOhm     ratio        1.484
+rz           6.71 kOhm      ilim         21.1 uA
+cc           7.02 pF        plim         8.94
+ispec        5.50 mA        kin0         17.7 /V
+vth          0.947 V        ikin         1.83 uA
+slope        2.97           psat         3.56
+alpha        1.226          vos          -0.016 mV
+lambda       0.586 /V       tmirror      8.33 ns
+dibl         0.0217         go           82.0 nS
+ndrain       1.519          asup         1.410
+nrep         257.9          cff          7.26 pF
+cgs          1.87 pF        gff          11.2 uS
+cgd          0.417 pF       co           0.257 pF
+cout         0.636 pF       iq           11.5 uA
+===========  =============  ===========  =============
+
+The figures of the same run, at typical:
+
+==================================  ===============  ==============
+Figure                              Model            Transistors
+==================================  ===============  ==============
+Undershoot, 0.05 to 2 mA in 1 us    76.95 mV         80.62 mV
+Undershoot error                    4.55 %           (at most 15 %)
+Supply rejection at 10 kHz, 2 mA    53.2 dB          62.8 dB
+Unity-gain frequency at 2 mA        1.45 MHz         1.52 MHz
+Phase margin at 2 mA                102.5 deg        96.5 deg
+Wall clock of the load step         0.53 s           12.5 s
+==================================  ===============  ==============
+
+The model runs the load step 23.6 times faster than the transistors (wall clock of each ngspice run, both with the kit's MIM capacitor and load mirror of the rig). The fit's own block runs take 6.6 s. The transistors' rejection and loop figures are from ``signoff sim signoff/gopal.toml psrr --corner typical`` and ``signoff sim signoff/gopal.toml loop --corner typical --at iload=2m``, not from the model bench. The offset vos is taken from the amplifier at the run's own sample, so a mismatch run of the bench would carry the offset spread into the model. No such run was made, and the model bench was run at typical only.
+
+The project row model_psrr_10k holds the model's rejection at 10 kHz and 2 mA at 45 dB or more at typical. The planted fault tests/faults/miller_capacitor_size.patch sizes the Miller capacitor 95 um square instead of 59 um. In the same sign-off run the fit read cc as 18.1 pF, and the model's rejection fell to 38.4 dB with its crossover at 0.59 MHz, so model_psrr_10k failed. With the fault the model's undershoot was 80.7 mV against 82.0 mV on the transistors.
+
+Failures met while building the model:
+
+- A square-law EKV fit of the pass device with mobility reduction left errors of up to 50% (13% rms) over the sweep and stopped at a threshold of 0.91 V with a slope factor of 2.2. The kit's pfet at l=0.18 has a subthreshold slope near 65 mV per e-fold, and the l=0.18 device's current grows less than quadratically above threshold. The alpha-power law with a drain-induced threshold shift, fitted on arcsinh of the current between vsg of 0.45 and 1.35 V, is within 5% rms. Errors of up to 14% remain at vsd of 0.1 to 0.2 V, and up to 29% at vsd of 0.02 V and high vsg, deep in dropout.
+- The replica cascode's bias current of about 2 uA, drawn from vout, first entered the fit as a constant and distorted the law at low current. It is now a soft ramp in vout, fitted with the law.
+- A tanh fit of the pair over +/-150 mV did not reach the tail's saturation. It extrapolated a tail of 36 uA at full load, and its offset traded against a constant current, so offsets of up to 13 mV were read where the transfer curve crosses zero within 0.1 mV. The sweep is now +/-350 mV, and the offset and gm are read from the zero crossing.
+- bench/measure.py refused the model's loop gain, whose phase was -92 degrees at 1 Hz. The model's loop gain is about 150 dB at 1 mHz against 84 dB at DC on the transistors, and its phase passes -180 degrees below 0.1 Hz, so its DC gain is not that of the circuit. The cause is not yet found. It does not move the crossover, so the model's loop sweep starts at 1 mHz and the bench takes the last fall through 0 dB. Until it is found, the model's DC line and load regulation must not be used.
+- The model's supply rejection at 10 kHz is 53.2 dB against 62.8 dB on the transistors, and 55.2 dB against 67.1 dB at 1 kHz. Forcing asup to 1 raised it only to 55.2 dB at 10 kHz, and feeding the amplifier from gopal_bias instead of a current source moved its supply admittance by 0.1%. The cause is not yet found. The rejection of this design rests on the feed-forward capacitor balancing Cc plus the gate's capacitance to vout within a few percent, so the model's rejection is sensitive to every capacitance of the gate node. The row model_psrr_10k is set against the model's own figure, with 8 dB of margin.
+
 Crossings
 ---------
 

@@ -1,0 +1,147 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gopal_ldo(vin, vss, en, vref, vout, sense);
+    inout vin, vss, en, vref, vout, sense;
+    electrical vin, vss, en, vref, vout, sense;
+    electrical gate, mid, mirror, cascode, ff;
+
+    // divider
+    parameter real rdiv = 30e3 from (0:inf);
+    parameter real beta = 0.6667 from (0:1);
+
+    // error amplifier
+    parameter real vos = 0.0;
+    parameter real kin0 = 15.0 from (0:inf);
+    parameter real ikin = 10e-6 from (0:inf);
+    parameter real psat = 3.0 from [2:inf);
+    parameter real ifix = 8e-6 from [0:inf);
+    parameter real ratio = 1.5 from [0:inf);
+    parameter real nrep = 250.0 from (0:inf);
+    parameter real ilim = 18e-6 from (0:inf);
+    parameter real plim = 2.0 from [1:inf);
+    parameter real go = 1e-8 from (0:inf);
+    parameter real asup = 1.0;
+    parameter real vgo = 0.0;
+    parameter real tmirror = 10e-9 from (0:inf);
+    parameter real tcascode = 1e-9 from (0:inf);
+    parameter real co = 0.1e-12 from [0:inf);
+
+    // supply feed-forward
+    parameter real cff = 7e-12 from [0:inf);
+    parameter real gff = 15e-6 from (0:inf);
+
+    // pass device
+    parameter real ispec = 5e-3 from (0:inf);
+    parameter real vth = 0.95;
+    parameter real slope = 3.0 from (0:inf);
+    parameter real alpha = 1.2 from [1:inf);
+    parameter real lambda = 0.6 from [0:inf);
+    parameter real dibl = 0.02 from [0:inf);
+    parameter real ndrain = 1.5 from (0:inf);
+    parameter real cgs = 1e-12 from [0:inf);
+    parameter real cgd = 0.2e-12 from [0:inf);
+    parameter real cout = 0.1e-12 from [0:inf);
+    parameter real gcb = 3e-6 from [0:inf);
+    parameter real vcb = 0.6;
+
+    // compensation
+    parameter real rz = 6.6e3 from (0:inf);
+    parameter real cc = 7e-12 from (0:inf);
+
+    // supply current and enable
+    parameter real iq = 14e-6 from [0:inf);
+    parameter real ven = 0.6;
+    parameter real ghold = 1e-3 from (0:inf);
+    parameter real goff = 1e-3 from (0:inf);
+
+    // gate range, vin at the top and the cascode's floor at the bottom
+    parameter real vfloor = 0.25;
+    parameter real gclamp = 1e-4 from (0:inf);
+    localparam real vknee = 0.025;
+
+    // scale of the two lag nodes, amperes to volts
+    localparam real rscale = 1e5;
+
+    real on, vsg, vsd, ut, threshold, forward, reverse, ipass;
+    real share, itail, kin, vd, u, half, ione, itwo;
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0)
+                softplus = x + ln(1.0 + exp(-x));
+            else
+                softplus = ln(1.0 + exp(x));
+        end
+    endfunction
+
+    analog begin
+        // enable
+        on = 0.5 * (1.0 + tanh((V(en, vss) - ven) / 0.02));
+
+        // pass device, forward less reverse channel charge in an alpha-power law
+        ut = $vt;
+        vsg = V(vin, gate);
+        vsd = V(vin, vout);
+        threshold = vth - dibl * vsd;
+        forward = softplus((vsg - threshold) / (slope * ut));
+        reverse = softplus((vsg - threshold - ndrain * vsd) / (slope * ut));
+        ipass = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1.0 + lambda * vsd);
+        I(vin, vout) <+ ipass;
+
+        // replica cascode bias, drawn from vout
+        I(vout, vss) <+ gcb * vknee * softplus((V(vout, vss) - vcb) / vknee);
+
+        // pass device capacitances at full load
+        I(vin, gate) <+ cgs * ddt(V(vin, gate));
+        I(gate, vout) <+ cgd * ddt(V(gate, vout));
+        I(vin, vout) <+ cout * ddt(V(vin, vout));
+
+        // adaptive tail, replica share with a soft limit
+        share = ratio * max(ipass, 0.0) / nrep;
+        share = share / pow(1.0 + pow(share / ilim, plim), 1.0 / plim);
+        itail = on * (ifix + share);
+
+        // pair with the divider at inp, gm over tail falling towards strong inversion
+        kin = kin0 / sqrt(1.0 + itail / ikin);
+        vd = beta * V(sense, vss) - V(vref, vss) + vos;
+        u = kin * vd;
+        half = u / pow(1.0 + pow(u * u, psat / 2.0), 1.0 / psat);
+        ione = 0.5 * itail * (1.0 + half);
+        itwo = 0.5 * itail * (1.0 - half);
+
+        // mirror and cascode paths, each a single pole
+        I(mirror, vss) <+ V(mirror, vss) / rscale - ione;
+        I(mirror, vss) <+ tmirror / rscale * ddt(V(mirror, vss));
+        I(cascode, vss) <+ V(cascode, vss) / rscale - itwo;
+        I(cascode, vss) <+ tcascode / rscale * ddt(V(cascode, vss));
+        I(vin, gate) <+ V(mirror, vss) / rscale;
+        I(gate, vss) <+ V(cascode, vss) / rscale;
+
+        // output conductance towards the supply
+        I(vin, gate) <+ go * (asup * V(vin, vss) + vgo - V(gate, vss));
+        I(gate, vss) <+ co * ddt(V(gate, vss));
+
+        // gate range
+        I(gate, vin) <+ gclamp * vknee * softplus(V(gate, vin) / vknee);
+        I(vss, gate) <+ gclamp * vknee * softplus((vfloor - V(gate, vss)) / vknee);
+
+        // supply feed-forward through the common-gate device
+        I(vin, ff) <+ cff * ddt(V(vin, ff));
+        I(ff, gate) <+ gff * V(ff, vss);
+
+        // miller capacitor and nulling resistor
+        I(gate, mid) <+ V(gate, mid) / rz;
+        I(mid, vout) <+ cc * ddt(V(mid, vout));
+
+        // divider
+        I(sense, vss) <+ V(sense, vss) / rdiv;
+
+        // bias, gate hold and output pull-down
+        I(vin, vss) <+ on * iq;
+        I(vin, gate) <+ (1.0 - on) * ghold * V(vin, gate);
+        I(vout, vss) <+ (1.0 - on) * goff * V(vout, vss);
+    end
+endmodule

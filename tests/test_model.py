@@ -1,0 +1,173 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import model  # noqa: E402
+
+UT = 8.617333e-5 * 300.15
+LAW = {"ispec": 5e-3, "vth": 0.95, "slope": 3.0, "alpha": 1.2, "lambda": 0.6, "dibl": 0.02,
+       "ndrain": 1.5, "gcb": 2e-6, "vcb": 0.85}
+
+
+# pass law
+
+def test_pass_law_is_zero_without_drain_voltage_but_for_the_cascode_bias():
+    current = model.pass_current(1.0, 0.0, 1.8, dict(LAW, gcb=0.0), UT)
+    assert current == pytest.approx(0.0, abs=1e-15)
+
+
+def test_pass_law_rises_with_both_voltages():
+    low = model.pass_current(0.8, 0.6, 1.8, LAW, UT)
+    assert model.pass_current(0.9, 0.6, 1.8, LAW, UT) > low
+    assert model.pass_current(0.8, 0.7, 1.8, LAW, UT) > low
+
+
+def test_pass_fit_recovers_a_known_law():
+    vsg, vsd = np.meshgrid(np.arange(0.45, 1.35, 0.02), np.arange(0.02, 1.2, 0.05))
+    vsg, vsd = vsg.ravel(), vsd.ravel()
+    current = model.pass_current(vsg, vsd, 1.8, LAW, UT)
+    law, _ = model.fit_pass(vsg, vsd, current, 1.8, UT)
+    fitted = model.pass_current(vsg, vsd, 1.8, law, UT)
+    large = np.abs(current) > 10e-6
+    assert np.max(np.abs(fitted[large] / current[large] - 1)) < 0.01
+
+
+def test_solve_vsg_inverts_the_law():
+    vsg = model.solve_vsg(2e-3, 0.6, 1.8, LAW, UT)
+    assert model.pass_current(vsg, 0.6, 1.8, LAW, UT) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_solve_vsg_refuses_a_current_out_of_reach():
+    with pytest.raises(model.ModelError):
+        model.solve_vsg(10.0, 0.6, 1.8, LAW, UT)
+
+
+# amplifier
+
+def test_pair_fit_takes_offset_and_gm_from_the_crossing():
+    vd = np.arange(-0.3, 0.3001, 0.005)
+    current = model.pair_current(vd, 20e-6, 5.0, 2e-3, 4.0)
+    pair, _ = model.fit_pair(vd, current)
+    assert pair["offset"] == pytest.approx(2e-3, abs=2e-5)
+    assert pair["gm"] == pytest.approx(100e-6, rel=0.01)
+    assert pair["tail"] == pytest.approx(20e-6, rel=0.02)
+
+
+def test_pair_offset_has_the_sign_of_its_shift():
+    vd = np.arange(-0.3, 0.3001, 0.005)
+    for shift in (3e-3, -3e-3):
+        pair, _ = model.fit_pair(vd, model.pair_current(vd, 20e-6, 5.0, shift, 4.0))
+        assert pair["offset"] == pytest.approx(shift, abs=3e-5)
+
+
+def test_pair_that_never_crosses_zero_fails():
+    vd = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(model.ModelError):
+        model.zero_crossing(vd, np.full(21, 1e-6))
+
+
+def test_tail_fit_recovers_ratio_and_limit():
+    isense = np.arange(0, 31e-6, 2e-6)
+    tail = 8e-6 + model.limited_share(isense, 1.5, 20e-6, 6.0)
+    fitted, _ = model.fit_tail(isense, tail)
+    assert fitted["ifix"] == pytest.approx(8e-6, rel=0.01)
+    assert fitted["ratio"] == pytest.approx(1.5, rel=0.01)
+    assert fitted["ilim"] == pytest.approx(20e-6, rel=0.02)
+
+
+def test_gm_fit_recovers_its_law():
+    tail = np.linspace(8e-6, 30e-6, 12)
+    fitted, _ = model.fit_gm(tail, model.pair_gm(tail, 18.0, 2e-6))
+    assert fitted["kin0"] == pytest.approx(18.0, rel=0.01)
+    assert fitted["ikin"] == pytest.approx(2e-6, rel=0.02)
+
+
+def test_pole_fit_recovers_two_time_constants():
+    freqs = np.logspace(2, 8, 61)
+    measured = model.transconductance(freqs, 1e-4, 20e-9, 2e-9)
+    poles, _ = model.fit_poles(freqs, measured, 1e-4)
+    assert sorted([poles["tmirror"], poles["tcascode"]]) == pytest.approx([2e-9, 20e-9], rel=0.01)
+
+
+def test_supply_fit_recovers_the_feed_forward():
+    freqs = np.logspace(2, 6.3, 44)
+    measured = model.supply_admittance(freqs, 1e-7, 7e-12, 12e-6, 0.2e-12)
+    path, _ = model.fit_supply(freqs, measured)
+    assert path["cff"] == pytest.approx(7e-12, rel=0.01)
+    assert path["gff"] == pytest.approx(12e-6, rel=0.01)
+    assert path["gsup"] == pytest.approx(1e-7, rel=0.01)
+
+
+# compensation
+
+def test_series_rc_from_its_impedance():
+    freqs = np.logspace(3, 7, 41)
+    impedance = 6.6e3 + 1 / (2j * np.pi * freqs * 7e-12)
+    resistance, capacitance = model.series_rc(freqs, impedance)
+    assert resistance == pytest.approx(6.6e3, rel=1e-6)
+    assert capacitance == pytest.approx(7e-12, rel=1e-6)
+
+
+def test_series_rc_refuses_an_inductive_network():
+    freqs = np.logspace(3, 7, 41)
+    with pytest.raises(model.ModelError):
+        model.series_rc(freqs, 100 + 2j * np.pi * freqs * 1e-6)
+
+
+# loop and comparison
+
+def test_crossover_of_a_two_pole_loop():
+    freqs = np.logspace(-3, 9, 241)
+    s = 2j * np.pi * freqs
+    gains = 1e6 / ((1 + s / (2 * np.pi * 1.0)) * (1 + s / (2 * np.pi * 10e6)))
+    figures = model.crossover(freqs, gains)
+    # |T| = 1 where f^2 (1 + (f / 10 MHz)^2) = (1 MHz)^2
+    ugf = math.sqrt((-1 + math.sqrt(1 + 4 * (1e6 / 10e6) ** 2)) / 2) * 10e6
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.atan(ugf / 10e6)), abs=0.5)
+
+
+def test_crossover_with_a_loop_that_stays_above_unity_fails():
+    freqs = np.logspace(0, 3, 31)
+    with pytest.raises(model.ModelError):
+        model.crossover(freqs, np.full(31, 10.0 + 0j))
+
+
+def test_undershoot_error_in_both_orders():
+    assert model.undershoot_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert model.undershoot_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert model.undershoot_error_pct(100.0, 90.0) == pytest.approx(100 / 9)
+
+
+def test_undershoot_error_without_a_transistor_figure_fails():
+    with pytest.raises(model.ModelError):
+        model.undershoot_error_pct(80.0, 0.0)
+    with pytest.raises(model.ModelError):
+        model.undershoot_error_pct(80.0, float("nan"))
+
+
+# decks and logs
+
+def test_stimulus_replaces_the_load_and_drops_the_includes():
+    text = model.stimulus("loop.sp", "2m")
+    assert ".param iload=2m" in text
+    assert ".include" not in text
+    assert "vprobe" in text
+
+
+def test_printed_takes_the_last_value_and_fails_on_a_missing_one():
+    log = "undershoot_mv = 80.1\nundershoot_mv = 81.5\n"
+    assert model.printed(log, "undershoot_mv") == 81.5
+    with pytest.raises(model.ModelError):
+        model.printed(log, "overshoot_mv")
+    with pytest.raises(model.ModelError):
+        model.printed("undershoot_mv = nan?\n", "undershoot_mv")
+
+
+def test_columns_refuses_a_table_of_the_wrong_width():
+    with pytest.raises(model.ModelError):
+        model.columns(np.zeros((4, 5)), 2, complex_values=True)

@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/gopal.toml` on this revision, w
 | Start-up after enable | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
 | Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.4 dB | fast_rc_high | sign-off run, extracted core |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 78.1 uVrms | fast, 50 uA | sign-off run, extracted core |
-| Model undershoot against the transistors | within 15% | not built | | |
+| Model undershoot against the transistors | within 15% | 4.5% (76.95 against 80.62 mV) | typical | sign-off run, model fitted to the extracted core, against the extracted core |
 
 Rows the project adds to its own configuration:
 
@@ -70,6 +70,7 @@ Rows the project adds to its own configuration:
 | Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
 | Output with en low and no load | at most 50 mV | 0.08 mV | fast | sign-off run, extracted core |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
+| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 53.2 dB | typical | sign-off run, model fitted to the extracted core |
 
 The drawn blocks are signed off alone by their own configurations:
 
@@ -91,7 +92,7 @@ Open items, each with its reason, are listed in signoff/pending and printed by e
 
 ## Use
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT (sky130A), GNU make, patch, Python 3 with venv, and the sign-off command `signoff`, which judges every row, and runs DRC, extraction and LVS on the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT (sky130A), GNU make, patch, Python 3 with venv, and the sign-off command `signoff`, which judges every row, and runs DRC, extraction and LVS on the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 Set up and run the whole regulator at typical, printing every bench's figures:
 
@@ -101,16 +102,17 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 
     make test
 
-`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make plot` redraws the layout plots in doc/, and `make crossings` runs each bench's shortest case at the four crossings into doc/crossings.rst (outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
+`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make model` compiles the Verilog-A model into build/model/gopal_ldo.osdi with OpenVAF, `make plot` redraws the layout plots in doc/, and `make crossings` runs each bench's shortest case at the four crossings into doc/crossings.rst (outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | spice/ | The five leaves and gopal_ldo |
-| bench/ | One ngspice deck a bench, the shared rig and the measurements in measure.py |
+| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py and the model's fit in model.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
+| model/ | The Verilog-A model of gopal_ldo, fitted by bench/model.py |
 | signoff/ | gopal.toml, gopal_ea.toml, gopal_div.toml, the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
 | doc/ | The design review, the design notes, the crossings table and the layout plots |
