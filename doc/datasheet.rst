@@ -200,6 +200,11 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - us
      - en rising 30 us and 1.09 ms after the supply, four corners
 
+Line step
+---------
+
+A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41.8 mV over the four corners (32.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 19.4 to 24.1 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core). On a rising edge the supply feed-forward saturates at its 0.5 uA idle current, and the output then sits about 6 mV low for 5 us while it recovers.
+
 Start-up
 --------
 
@@ -236,6 +241,11 @@ Off state
 
 With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner (off_state bench). The bias block draws no static current.
 
+Below the supply range
+----------------------
+
+As vin falls below the specified range at 2 mA, the output rises with vin before it falls. The cause has not been traced. At the slow corner and -40 C the output leaves its 1% band near vin = 1.44 V and peaks at 1.30 V near vin = 1.35 V. At 100 C it rises to 1.22 V at vin = 1.30 V (dropout bench, doc/gopal_dropout.png). The dropout figure above is taken where the output first leaves its band in either direction.
+
 No load and steps from no load
 ------------------------------
 
@@ -250,3 +260,51 @@ Not characterised
 - Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
 - Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.
 - Antenna and density rules are not run on the drawn blocks.
+
+Curves
+------
+
+Each curve is drawn by ``make plots`` (bench/plots.py) from runs of the project's benches through ``signoff sim signoff/gopal.toml``, with gopal_ea and gopal_div extracted and the other blocks as schematics. The script prints the command behind each PNG.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Curve
+     - Run
+   * - .. image:: gopal_psrr.png
+
+       Supply rejection against frequency at 2 mA, typical, slow and fast
+     - ``signoff sim signoff/gopal.toml psrr --corner typical,slow,fast``
+   * - .. image:: gopal_loop.png
+
+       Loop gain and phase at 50 uA and 2 mA, typical
+     - ``signoff sim signoff/gopal.toml loop --corner typical --at iload=50u,2m``
+   * - .. image:: gopal_load_step.png
+
+       Load step from 50 uA to 2 mA and back in 1 us, typical
+     - ``signoff sim signoff/gopal.toml load_step --corner typical``
+   * - .. image:: gopal_line_step.png
+
+       Line step from 1.62 to 1.98 V and back in 1 us at 2 mA, typical
+     - ``signoff sim signoff/gopal.toml line_step --corner typical``
+   * - .. image:: gopal_startup.png
+
+       Start-up on a 10 us supply ramp and on enable, typical
+     - ``signoff sim signoff/gopal.toml startup --corner typical``
+   * - .. image:: gopal_dropout.png
+
+       Output against supply at 2 mA, slow, -40 and 100 C
+     - ``signoff sim signoff/gopal.toml dropout --corner slow --at temp=-40,100``
+   * - .. image:: gopal_output_error.png
+
+       Output error over 30 mismatch samples at 50 uA and 2 mA, typical
+     - ``signoff sim signoff/gopal.toml regulation --corner typical --samples 30 --at iload=50u,2m``
+   * - .. image:: gopal_ea_layout.png
+
+       gopal_ea as drawn, 15,379 um2
+     - ``make plot``
+   * - .. image:: gopal_div_layout.png
+
+       gopal_div as drawn, 1,660 um2
+     - ``make plot``
+
