@@ -244,7 +244,7 @@ With en low the gate of the pass device is held at vin and an nfet pulls vout to
 Below the supply range
 ----------------------
 
-As vin falls below the specified range at 2 mA, the output rises with vin before it falls. The cause has not been traced. At the slow corner and -40 C the output leaves its 1% band near vin = 1.44 V and peaks at 1.30 V near vin = 1.35 V. At 100 C it rises to 1.22 V at vin = 1.30 V (dropout bench, doc/gopal_dropout.png). The dropout figure above is taken where the output first leaves its band in either direction.
+As vin falls below the specified range at 2 mA, the output first rises, then falls with vin. The cause has not been traced. At the slow corner and -40 C the output leaves its 1% band near vin = 1.44 V and peaks at 1.30 V near vin = 1.35 V. At 100 C it rises to 1.22 V at vin = 1.30 V (dropout bench, doc/gopal_dropout.png). The dropout figure above is taken where the output first leaves its band in either direction.
 
 No load and steps from no load
 ------------------------------
