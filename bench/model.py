@@ -106,7 +106,7 @@ def pass_current(vsg, vsd, vdd, law, ut):
     threshold = law["vth"] - law["dibl"] * vsd
     forward = softplus((vsg - threshold) / (law["slope"] * ut))
     reverse = softplus((vsg - threshold - law["ndrain"] * vsd) / (law["slope"] * ut))
-    channel = law["ispec"] * (forward ** law["alpha"] - reverse ** law["alpha"]) * (1 + law["lambda"] * vsd)
+    channel = law["ispec"] * (forward ** law["alpha"] - reverse ** law["alpha"]) * (1 + law["lambda"] * np.abs(vsd))
     return channel - law["gcb"] * KNEE * softplus((vdd - vsd - law["vcb"]) / KNEE)
 
 
@@ -212,21 +212,32 @@ def fit_gm(tail, gm):
     return {"kin0": fit.x[0], "ikin": fit.x[1] * 1e-6}, fit
 
 
-def transconductance(freqs, gm, tmirror, tcascode):
-    """Pair output current per input volt: half through the mirror, half through the cascode."""
+def transconductance(freqs, gm, tmirror, tcascode, cthrough=0.0):
+    """Pair output current per input volt: half through the mirror, half through the cascode,
+    less what the input couples straight into the gate through cthrough."""
     s = 2j * np.pi * np.asarray(freqs)
-    return 0.5 * gm * (1 / (1 + s * tmirror) + 1 / (1 + s * tcascode))
+    return 0.5 * gm * (1 / (1 + s * tmirror) + 1 / (1 + s * tcascode)) + s * cthrough
 
 
 def fit_poles(freqs, measured, gm):
     freqs, measured = np.asarray(freqs), np.asarray(measured)
 
     def residual(p):
-        ratio = transconductance(freqs, gm, 10 ** p[0], 10 ** p[1]) / measured
+        ratio = transconductance(freqs, gm, 10 ** p[0], 10 ** p[1], p[2] * 1e-15) / measured
         return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
-    fit = least_squares(residual, [-7.0, -8.0], bounds=([-11, -11], [-4, -4]), max_nfev=FIT_ITERATIONS)
-    return {"tmirror": 10 ** fit.x[0], "tcascode": 10 ** fit.x[1]}, fit
+    fit = least_squares(residual, [-7.0, -8.0, 0.0], bounds=([-11, -11, -1e4], [-4, -4, 1e4]),
+                        max_nfev=FIT_ITERATIONS)
+    return {"tmirror": 10 ** fit.x[0], "tcascode": 10 ** fit.x[1], "cthrough": fit.x[2] * 1e-15}, fit
+
+
+def divider_pole(freqs, ratio, beta):
+    """Time constant of the divider's tap against its load, from ratio = beta / (1 + s tau)."""
+    omega = 2 * np.pi * np.asarray(freqs)
+    tau = float(np.median((beta / np.asarray(ratio)).imag / omega))
+    if tau <= 0:
+        raise ModelError("the divider's tap does not lag its input")
+    return tau
 
 
 def supply_admittance(freqs, gsup, cff, gff, cpar):
@@ -259,29 +270,6 @@ def series_rc(freqs, impedance):
     if resistance <= 0 or elastance <= 0:
         raise ModelError("the compensation network is not a series RC")
     return resistance, 1 / elastance
-
-
-def crossover(freqs, gains):
-    """Unity-gain frequency and phase margin at the last fall of the loop gain through 0 dB.
-
-    Unlike the transistors' loop bench this does not ask the loop gain to start within 90
-    degrees, since the model's dominant pole can lie below the sweep.
-    """
-    freqs, gains = np.asarray(freqs, dtype=float), np.asarray(gains)
-    if len(freqs) < 2 or len(freqs) != len(gains):
-        raise ModelError("loop data too short or of unequal length")
-    magnitude = 20 * np.log10(np.abs(gains))
-    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
-    if not len(falls):
-        raise ModelError("the loop gain never falls through 0 dB")
-    k = falls[-1]
-    fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-    ugf = 10 ** (np.log10(freqs[k]) + fraction * np.log10(freqs[k + 1] / freqs[k]))
-    phase = np.degrees(np.unwrap(np.angle(gains)))
-    # margin from the phase nearest to -180 modulo 360
-    at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
-    margin = (at_ugf + 180) % 360
-    return {"ugf_hz": float(ugf), "phase_margin_deg": float(margin if margin <= 180 else margin - 360)}
 
 
 def undershoot_error_pct(model_mv, transistor_mv):
@@ -432,6 +420,27 @@ print v(fb) i(vsense)
     return fb / VOUT, VOUT / current
 
 
+def divider_ac_run(sim, vdd, ibias, gate, isense, beta):
+    """The divider's tap loaded by the pair's input and the wire, from 100 kHz to 20 MHz."""
+    sim.run("div_ac", f"""
+xdiv sense fb 0 gopal_div
+cwfb fb 0 {wire_load("cwfb") * 1e15:.6g}f
+xea vin 0 fb inn ibias isense gate gopal_ea
+vsupply vin 0 {vdd}
+iibias vin ibias {ibias:.6g}
+isense vin isense {isense:.6g}
+vgate gate 0 {gate:.6f}
+vinn inn 0 {VREF}
+vsense sense 0 {VOUT} ac 1
+.control
+ac dec 10 100k 20meg
+wrdata div_ac.dat v(fb)
+.endc
+""")
+    freqs, (ratio,) = columns(sim.table("div_ac.dat"), 1, True)
+    return divider_pole(freqs, ratio, beta)
+
+
 # the fit
 
 def wire_load(name):
@@ -480,16 +489,19 @@ def fit_model(sim, vdd, temp):
     (freqs, (gm,)), (_, (supply,)), (_, (output,)) = ac
     if abs(gm[0].real - pairs[nearest]["gm"]) > 0.1 * pairs[nearest]["gm"]:
         raise ModelError(f"ac gm {gm[0].real:.4g} S disagrees with the dc sweep's {pairs[nearest]['gm']:.4g} S")
-    band = freqs < 100e6
+    # up to the gain-margin crossing; above it the pair's response is no longer two poles
+    band = freqs < 30e6
     parameters.update(fit_poles(freqs[band], gm[band], gm[0].real)[0])
+    tau = divider_ac_run(sim, vdd, ibias, full["gate"], full["isense"], beta)
+    parameters["cfb"] = tau / (rdiv * beta * (1 - beta))
     go = -output[0].real
     middle = (freqs > 300e3) & (freqs < 3e6)
     co = float(np.median(-output[middle].imag / (2 * np.pi * freqs[middle])))
     band = freqs < 2e6
     path = fit_supply(freqs[band], supply[band])[0]
     parameters.update(go=go, asup=path["gsup"] / go, vgo=full["gate"] - path["gsup"] / go * vdd,
-                      co=co + wire_load("cwgate"), cff=path["cff"], gff=path["gff"],
-                      cgs=cgs + path["cpar"], cgd=cgd, cout=cout)
+                      co=co + wire_load("cwgate"), cff=path["cff"], gff=path["gff"], csup=path["cpar"],
+                      cgs=cgs, cgd=cgd, cout=cout)
 
     parameters["iq"] = max(isupply - 0.5 * tails[0], 0.0)
     parameters["ven"] = 0.5 * vdd
@@ -518,26 +530,49 @@ nldo vin vss en vref vout sense gopal_fit
 """
 
 
-def model_figures(sim, parameters):
-    card = model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
-    step = sim.run("model_load_step", card + stimulus("load_step.sp"), cells=False, osdi=True)
-    psrr = sim.run("model_psrr", card + stimulus("psrr.sp", "2m"), cells=False, osdi=True)
-    # the model's dominant pole can sit below the deck's 1 Hz start, so the sweep starts lower
-    loop_deck = re.sub(r"(?m)^(\s*ac dec \d+) 1 ", r"\1 1m ", stimulus("loop.sp", "2m"))
-    sim.run("model_loop", card + loop_deck, cells=False, osdi=True)
+def model_loop(sim, card, load):
+    sim.run(f"model_loop_{load}", card + stimulus("loop.sp", load), cells=False, osdi=True)
     freqs, v_return = measure.complex_trace(measure.read_columns(str(sim.folder / "loop_voltage.dat")), 0)
     freqs_i, i_probe = measure.complex_trace(measure.read_columns(str(sim.folder / "loop_current.dat")), 0)
     if freqs != freqs_i:
         raise ModelError("the two injections were swept over different frequencies")
-    loop = crossover(freqs, measure.loop_gain(v_return, [-i for i in i_probe]))
-    return {"undershoot_mv": printed(step, "undershoot_mv"), "overshoot_mv": printed(step, "overshoot_mv"),
-            "psrr_10k_db": printed(psrr, "psrr_10k_db"), "psrr_100k_db": printed(psrr, "psrr_100k_db"),
-            "ugf_hz": loop["ugf_hz"], "phase_margin_deg": loop["phase_margin_deg"]}
+    for name in ("loop_voltage.dat", "loop_current.dat"):
+        (sim.folder / name).replace(sim.folder / f"model_{load}_{name}")
+    return measure.loop_figures(freqs, measure.loop_gain(v_return, [-i for i in i_probe]))
+
+
+def model_figures(sim, parameters):
+    card = model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
+    step = sim.run("model_load_step", card + stimulus("load_step.sp"), cells=False, osdi=True)
+    (sim.folder / "load_step.dat").replace(sim.folder / "model_load_step.dat")
+    psrr = sim.run("model_psrr", card + stimulus("psrr.sp", "2m"), cells=False, osdi=True)
+    (sim.folder / "psrr.dat").replace(sim.folder / "model_psrr.dat")
+    figures = {"undershoot_mv": printed(step, "undershoot_mv"), "overshoot_mv": printed(step, "overshoot_mv")}
+    for name in ("psrr_1k_db", "psrr_10k_db", "psrr_100k_db"):
+        figures[name] = printed(psrr, name)
+    for load, suffix in (("2m", ""), ("50u", "_50u")):
+        loop = model_loop(sim, card, load)
+        for name in ("dc_gain_db", "ugf_hz", "phase_margin_deg", "gain_margin_db"):
+            if name in loop:
+                head, unit = name.rsplit("_", 1)
+                figures[f"{head}{suffix}_{unit}"] = loop[name]
+    return figures
+
+
+def compare_load_steps(folder):
+    """Both vout traces of the load step on the transistors' time points, as wrdata pairs."""
+    model_rows = np.loadtxt(folder / "model_load_step.dat", ndmin=2)
+    transistor_rows = np.loadtxt(folder / "transistor_load_step.dat", ndmin=2)
+    times = transistor_rows[:, 0]
+    model_vout = np.interp(times, model_rows[:, 0], model_rows[:, 1])
+    table = np.column_stack([times, transistor_rows[:, 1], times, model_vout])
+    np.savetxt(folder / "load_step_compare.dat", table, fmt="%.9e")
 
 
 def transistor_undershoot(sim):
     rig = "".join(f'.include "{ROOT / path}"\n' for path in ("spice/gopal_ldo.spice", "bench/rig.spice"))
     log = sim.run("transistor_load_step", rig + stimulus("load_step.sp"))
+    (sim.folder / "load_step.dat").replace(sim.folder / "transistor_load_step.dat")
     return printed(log, "undershoot_mv")
 
 
@@ -558,6 +593,7 @@ def main():
         (folder / "parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
         figures = model_figures(sim, parameters)
         transistors = transistor_undershoot(sim)
+        compare_load_steps(folder)
     except (ModelError, measure.MeasureError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

@@ -4,11 +4,12 @@
 module gopal_ldo(vin, vss, en, vref, vout, sense);
     inout vin, vss, en, vref, vout, sense;
     electrical vin, vss, en, vref, vout, sense;
-    electrical gate, mid, mirror, cascode, ff;
+    electrical fb, gate, mid, mirror, cascode, ff;
 
     // divider
     parameter real rdiv = 30e3 from (0:inf);
     parameter real beta = 0.6667 from (0:1);
+    parameter real cfb = 0.5e-12 from [0:inf);
 
     // error amplifier
     parameter real vos = 0.0;
@@ -25,11 +26,13 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
     parameter real vgo = 0.0;
     parameter real tmirror = 10e-9 from (0:inf);
     parameter real tcascode = 1e-9 from (0:inf);
+    parameter real cthrough = 0.0;
     parameter real co = 0.1e-12 from [0:inf);
 
     // supply feed-forward
     parameter real cff = 7e-12 from [0:inf);
     parameter real gff = 15e-6 from (0:inf);
+    parameter real csup = 0.5e-12;
 
     // pass device
     parameter real ispec = 5e-3 from (0:inf);
@@ -88,7 +91,7 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         threshold = vth - dibl * vsd;
         forward = softplus((vsg - threshold) / (slope * ut));
         reverse = softplus((vsg - threshold - ndrain * vsd) / (slope * ut));
-        ipass = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1.0 + lambda * vsd);
+        ipass = ispec * (pow(forward, alpha) - pow(reverse, alpha)) * (1.0 + lambda * abs(vsd));
         I(vin, vout) <+ ipass;
 
         // replica cascode bias, drawn from vout
@@ -106,7 +109,7 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
 
         // pair with the divider at inp, gm over tail falling towards strong inversion
         kin = kin0 / sqrt(1.0 + itail / ikin);
-        vd = beta * V(sense, vss) - V(vref, vss) + vos;
+        vd = V(fb, vss) - V(vref, vss) + vos;
         u = kin * vd;
         half = u / pow(1.0 + pow(u * u, psat / 2.0), 1.0 / psat);
         ione = 0.5 * itail * (1.0 + half);
@@ -120,8 +123,13 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         I(vin, gate) <+ V(mirror, vss) / rscale;
         I(gate, vss) <+ V(cascode, vss) / rscale;
 
-        // output conductance towards the supply
-        I(vin, gate) <+ go * (asup * V(vin, vss) + vgo - V(gate, vss));
+        // the pair's input capacitances couple fb straight into the gate
+        I(vss, gate) <+ cthrough * ddt(V(fb, vss));
+
+        // output conductance, resting at asup vin + vgo
+        // written on the gate's branch to vss: as a vin-to-gate contribution OpenVAF lost
+        // go from the gate's small-signal conductance, which gave 150 dB of loop gain at DC
+        I(gate, vss) <+ go * (V(gate, vss) - asup * V(vin, vss) - vgo);
         I(gate, vss) <+ co * ddt(V(gate, vss));
 
         // gate range
@@ -132,12 +140,18 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         I(vin, ff) <+ cff * ddt(V(vin, ff));
         I(ff, gate) <+ gff * V(ff, vss);
 
+        // rest of the supply's injection into the gate, measured with the gate held, so a
+        // transcapacitance and not a capacitor that the gate would also see
+        I(vin, gate) <+ csup * ddt(V(vin, vss));
+
         // miller capacitor and nulling resistor
         I(gate, mid) <+ V(gate, mid) / rz;
         I(mid, vout) <+ cc * ddt(V(mid, vout));
 
-        // divider
-        I(sense, vss) <+ V(sense, vss) / rdiv;
+        // divider, its tap loaded by the pair's input
+        I(sense, fb) <+ V(sense, fb) / (rdiv * (1.0 - beta));
+        I(fb, vss) <+ V(fb, vss) / (rdiv * beta);
+        I(fb, vss) <+ cfb * ddt(V(fb, vss));
 
         // bias, gate hold and output pull-down
         I(vin, vss) <+ on * iq;

@@ -93,6 +93,22 @@ def test_pole_fit_recovers_two_time_constants():
     assert sorted([poles["tmirror"], poles["tcascode"]]) == pytest.approx([2e-9, 20e-9], rel=0.01)
 
 
+def test_pole_fit_recovers_the_input_feedthrough():
+    freqs = np.logspace(2, 7.5, 56)
+    measured = model.transconductance(freqs, 1e-4, 15e-9, 8e-9, -100e-15)
+    poles, _ = model.fit_poles(freqs, measured, 1e-4)
+    assert sorted([poles["tmirror"], poles["tcascode"]]) == pytest.approx([8e-9, 15e-9], rel=0.02)
+    assert poles["cthrough"] == pytest.approx(-100e-15, rel=0.02)
+
+
+def test_divider_pole_from_its_lag():
+    freqs = np.logspace(5, 7, 21)
+    tau = model.divider_pole(freqs, 0.6667 / (1 + 2j * np.pi * freqs * 4e-9), 0.6667)
+    assert tau == pytest.approx(4e-9, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.divider_pole(freqs, np.full(21, 0.6667 + 0j), 0.6667)
+
+
 def test_supply_fit_recovers_the_feed_forward():
     freqs = np.logspace(2, 6.3, 44)
     measured = model.supply_admittance(freqs, 1e-7, 7e-12, 12e-6, 0.2e-12)
@@ -118,24 +134,7 @@ def test_series_rc_refuses_an_inductive_network():
         model.series_rc(freqs, 100 + 2j * np.pi * freqs * 1e-6)
 
 
-# loop and comparison
-
-def test_crossover_of_a_two_pole_loop():
-    freqs = np.logspace(-3, 9, 241)
-    s = 2j * np.pi * freqs
-    gains = 1e6 / ((1 + s / (2 * np.pi * 1.0)) * (1 + s / (2 * np.pi * 10e6)))
-    figures = model.crossover(freqs, gains)
-    # |T| = 1 where f^2 (1 + (f / 10 MHz)^2) = (1 MHz)^2
-    ugf = math.sqrt((-1 + math.sqrt(1 + 4 * (1e6 / 10e6) ** 2)) / 2) * 10e6
-    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.01)
-    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.atan(ugf / 10e6)), abs=0.5)
-
-
-def test_crossover_with_a_loop_that_stays_above_unity_fails():
-    freqs = np.logspace(0, 3, 31)
-    with pytest.raises(model.ModelError):
-        model.crossover(freqs, np.full(31, 10.0 + 0j))
-
+# comparison
 
 def test_undershoot_error_in_both_orders():
     assert model.undershoot_error_pct(90.0, 100.0) == pytest.approx(10.0)
@@ -151,6 +150,19 @@ def test_undershoot_error_without_a_transistor_figure_fails():
 
 
 # decks and logs
+
+def test_load_steps_share_the_transistors_time_points(tmp_path):
+    times = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    np.savetxt(tmp_path / "transistor_load_step.dat", np.column_stack([times, [1.2, 1.1, 1.15, 1.2], times, times]))
+    coarse = np.array([0.0, 3e-6])
+    np.savetxt(tmp_path / "model_load_step.dat", np.column_stack([coarse, [1.2, 1.17], coarse, coarse]))
+    model.compare_load_steps(tmp_path)
+    table = np.loadtxt(tmp_path / "load_step_compare.dat")
+    assert table[:, 0] == pytest.approx(times)
+    assert table[:, 2] == pytest.approx(times)
+    assert table[:, 1] == pytest.approx([1.2, 1.1, 1.15, 1.2])
+    assert table[:, 3] == pytest.approx([1.2, 1.19, 1.18, 1.17])
+
 
 def test_stimulus_replaces_the_load_and_drops_the_includes():
     text = model.stimulus("loop.sp", "2m")
