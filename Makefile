@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := regulation dropout loop load_step psrr quiescent noise startup model
 OSDI := build/model/gopal_ldo.osdi
 
-.PHONY: typical test budget gmid crossings layout model plot plots clean
+.PHONY: typical test budget gmid crossings sweeps layout model plot plots clean
 
 # the whole regulator at typical, one bench after another
 typical: layout model
@@ -56,6 +56,10 @@ test: layout budget model
 # each bench's shortest case at the four crossings, outside CI
 crossings: layout
 	$(PYTHON) bench/crossings.py
+
+# line and load sweeps on the model fitted at each corner, outside CI
+sweeps: layout model
+	$(PYTHON) bench/sweeps.py
 
 clean:
 	rm -rf build

@@ -176,6 +176,15 @@ def fit_pair(vd, current):
     return {"tail": tail, "kin": gm / tail, "offset": -crossing, "sharpness": sharpness, "gm": gm}, fit
 
 
+def offset_terms(offsets, gms):
+    """Input offset vos and a fixed current ioff at the gate, offset = vos + ioff / gm, through two points."""
+    (first, second), (gm_first, gm_second) = offsets, gms
+    if gm_first == gm_second:
+        raise ModelError("the two operating points have the same gm")
+    ioff = (first - second) / (1 / gm_first - 1 / gm_second)
+    return {"vos": second - ioff / gm_second, "ioff": ioff}
+
+
 def limited_share(isense, ratio, ilim, plim):
     share = ratio * np.asarray(isense)
     return share / (1 + (share / ilim) ** plim) ** (1 / plim)
@@ -484,7 +493,9 @@ def fit_model(sim, vdd, temp):
     parameters.update(fit_gm(tails, [pair["gm"] for pair in pairs])[0])
     nearest = int(np.argmin(np.abs(sweep - full["isense"])))
     parameters["psat"] = pairs[nearest]["sharpness"]
-    parameters["vos"] = np.interp(full["isense"], sweep, [pair["offset"] for pair in pairs])
+    offsets, gms = [pair["offset"] for pair in pairs], [pair["gm"] for pair in pairs]
+    parameters.update(offset_terms([np.interp(operating[name]["isense"], sweep, offsets) for name in LOADS],
+                                   [np.interp(operating[name]["isense"], sweep, gms) for name in LOADS]))
 
     (freqs, (gm,)), (_, (supply,)), (_, (output,)) = ac
     if abs(gm[0].real - pairs[nearest]["gm"]) > 0.1 * pairs[nearest]["gm"]:

@@ -26,7 +26,6 @@ CORNERS = {
     "fast": "ff, 1.98 V, 100 C",
 }
 NETLIST = "extracted gopal_ea and gopal_div"
-MODEL_DATA = "build/model/load_step_compare.dat"
 
 # each plot's run: bench and signoff sim options
 RUNS = {
@@ -37,6 +36,7 @@ RUNS = {
     "startup": ["startup", "--corner", "typical"],
     "dropout": ["dropout", "--corner", "slow", "--at", "temp=-40,100"],
     "regulation": ["regulation", "--corner", "typical", "--samples", "30", "--at", "iload=50u,2m"],
+    "model": ["model", "--corner", "typical"],
 }
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
@@ -78,12 +78,14 @@ def sample_folders(root, run, bench, corner, **at):
 
 
 def read_figures(folder):
-    """Figures printed as name = number in a run's deck log and post-script log.
+    """Figures printed as name = number in a run's deck log and post-script log, or a command's log.
 
     A figure printed twice is refused, since a failed meas can leave a stale value.
     """
     figures = {}
-    for log in ("run.log", "post.log"):
+    # a deck leaves run.log, a command bench command.log
+    logs = ("command.log",) if os.path.isfile(os.path.join(folder, "command.log")) else ("run.log", "post.log")
+    for log in logs:
         path = os.path.join(folder, log)
         if not os.path.isfile(path):
             if log == "run.log":
@@ -303,22 +305,26 @@ def plot_regulation(root, out):
     save(figure_, out)
 
 
-def plot_model(path, out):
-    """Model against transistors on the load step, from a wrdata file of vout on each, transistors first."""
-    if not os.path.isfile(path):
-        return False
-    rows = data(os.path.dirname(path) or ".", os.path.basename(path))
-    figure_, (axis,) = new_figure()
-    for index, label in ((0, "transistors"), (1, "model")):
-        times, values = real(rows, index)
-        axis.plot(times * 1e6, values, label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("vout (V)")
-    axis.set_title("load step, typical, 50 uA to 2 mA, model against transistors", fontsize=10)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+def plot_model(root, out):
+    """The model bench's load step on the model and on the transistors, 2 us before to 8 us after each edge."""
+    folder = run_folder(root, "model", "model", "typical")
+    rows = data(folder, "load_step_compare.dat")
+    times, transistors = real(rows, 0)
+    _, model = real(rows, 1)
+    figure_, axes = plt.subplots(1, 2, figsize=(6.4, 4.8), dpi=100, sharey=True)
+    for axis, edge in zip(axes, (200e-6, 300e-6)):
+        shown = (times >= edge - 2e-6) & (times <= edge + 8e-6)
+        axis.plot((times[shown] - edge) * 1e6, transistors[shown], label="transistors")
+        axis.plot((times[shown] - edge) * 1e6, model[shown], "--", label="model")
+        axis.set_xlabel(f"time from {edge * 1e6:.0f} us (us)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("vout (V)")
+    axes[0].legend(fontsize=8)
+    figure_.suptitle(f"model bench, typical, 50 uA to 2 mA and back in 1 us\n"
+                     f"undershoot {figure(folder, 'undershoot_mv'):.1f} mV on the model, "
+                     f"{figure(folder, 'transistor_undershoot_mv'):.1f} mV on the transistors\n"
+                     f"transistors with {NETLIST}", fontsize=9)
     save(figure_, out)
-    return True
 
 
 PLOTS = (
@@ -329,6 +335,7 @@ PLOTS = (
     ("startup", "gopal_startup.png", plot_startup),
     ("dropout", "gopal_dropout.png", plot_dropout),
     ("regulation", "gopal_output_error.png", plot_regulation),
+    ("model", "gopal_model_load_step.png", plot_model),
 )
 
 
@@ -337,7 +344,6 @@ def main(argv):
     parser.add_argument("--runs", default="build/plots", help="folder for the signoff sim runs")
     parser.add_argument("--doc", default="doc", help="folder for the PNGs")
     parser.add_argument("--no-sim", action="store_true", help="plot the runs already in --runs")
-    parser.add_argument("--model-data", default=MODEL_DATA)
     options = parser.parse_args(argv[1:])
 
     for run, png, plot in PLOTS:
@@ -357,12 +363,6 @@ def main(argv):
             print(f"plots.py: {png}: {error}", file=sys.stderr)
             return 1
         print(f"{out}: {line}")
-
-    out = os.path.join(options.doc, "gopal_model_load_step.png")
-    if plot_model(options.model_data, out):
-        print(f"{out}: {options.model_data}")
-    else:
-        print(f"skipped {out}: no {options.model_data}")
     return 0
 
 

@@ -13,6 +13,7 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
 
     // error amplifier
     parameter real vos = 0.0;
+    parameter real ioff = 0.0;
     parameter real kin0 = 15.0 from (0:inf);
     parameter real ikin = 10e-6 from (0:inf);
     parameter real psat = 3.0 from [2:inf);
@@ -122,6 +123,9 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         I(cascode, vss) <+ tcascode / rscale * ddt(V(cascode, vss));
         I(vin, gate) <+ V(mirror, vss) / rscale;
         I(gate, vss) <+ V(cascode, vss) / rscale;
+
+        // fixed imbalance of the bias currents returned to the pair's drains, an offset of ioff/gm
+        I(vss, gate) <+ on * ioff;
 
         // the pair's input capacitances couple fb straight into the gate
         I(vss, gate) <+ cthrough * ddt(V(fb, vss));

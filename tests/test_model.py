@@ -70,6 +70,16 @@ def test_pair_that_never_crosses_zero_fails():
         model.zero_crossing(vd, np.full(21, 1e-6))
 
 
+def test_offset_terms_pass_through_both_points_in_either_order():
+    for gms in ((60e-6, 100e-6), (100e-6, 60e-6)):
+        offsets = [-20e-6 + 10e-9 / gm for gm in gms]
+        terms = model.offset_terms(offsets, gms)
+        assert terms["vos"] == pytest.approx(-20e-6)
+        assert terms["ioff"] == pytest.approx(10e-9)
+    with pytest.raises(model.ModelError):
+        model.offset_terms([1e-5, 2e-5], [1e-4, 1e-4])
+
+
 def test_tail_fit_recovers_ratio_and_limit():
     isense = np.arange(0, 31e-6, 2e-6)
     tail = 8e-6 + model.limited_share(isense, 1.5, 20e-6, 6.0)

@@ -79,11 +79,14 @@ def test_falling_part_starts_at_the_plateau_end():
         plots.falling_part(vin, vout, 0)
 
 
-def test_model_plot_only_with_its_file(tmp_path):
-    missing = tmp_path / "none.dat"
-    assert not plots.plot_model(str(missing), str(tmp_path / "model.png"))
-    times = np.linspace(0, 1e-5, 5)
+def test_model_plot_from_its_run(tmp_path):
+    folder = tmp_path / "model" / "spec" / "model" / "typical"
+    folder.mkdir(parents=True)
+    times = np.linspace(190e-6, 330e-6, 141)
     rows = "\n".join(f"{t:e} 1.2 {t:e} 1.19" for t in times)
-    write(tmp_path, "compare.dat", rows + "\n")
-    assert plots.plot_model(str(tmp_path / "compare.dat"), str(tmp_path / "model.png"))
+    write(folder, "load_step_compare.dat", rows + "\n")
+    write(folder, "command.log", "undershoot_mv = 75.3\ntransistor_undershoot_mv = 80.6\n")
+    plots.plot_model(str(tmp_path), str(tmp_path / "model.png"))
     assert (tmp_path / "model.png").stat().st_size > 0
+    with pytest.raises(plots.PlotError):
+        plots.plot_model(str(tmp_path / "none"), str(tmp_path / "none.png"))
