@@ -289,8 +289,9 @@ def plot_random(out, corners, points, path):
     figure, (output, load) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     for name in corners:
         data = np.loadtxt(out / name / "random_steps.dat", ndmin=2)
-        output.plot((data[:, 0] - RANDOM_START) * 1e6, data[:, 3], linewidth=0.7, label=name)
-    times, levels = zip(*points)
+        shown = data[:, 0] >= RANDOM_START - 10e-6
+        output.plot((data[shown, 0] - RANDOM_START) * 1e6, data[shown, 3], linewidth=0.7, label=name)
+    times, levels = zip(*([(-10e-6, points[0][1])] + points))
     load.plot(np.array(times) * 1e6, np.array(levels) * 1e3, "k", linewidth=0.7)
     output.set_ylabel("vout (V)")
     load.set_ylabel("load (mA)")
@@ -334,7 +335,7 @@ def table(header_cells, rows):
 
 
 def report(path, commands, fits, results, transistor, steps):
-    lines = ["Sweeps on the model", "===================", "",
+    lines = ["..", "   Written by bench/sweeps.py (make sweeps) from its own runs; do not edit by hand.", "",
              f"This file is written by ``make sweeps`` (bench/sweeps.py). Every figure below is from the Verilog-A "
              f"model, model/gopal_ldo.va, fitted at each corner by ``{commands['fit']}``, and run in ngspice "
              f"with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data "
@@ -379,8 +380,7 @@ def report(path, commands, fits, results, transistor, steps):
     for name, label in (("line_overshoot_mv", "line step"), ("load_mv_per_ma", "regulation")):
         if name not in transistor:
             failures.append(f"- the transistors' {label} bench gave no figures")
-    lines += ["Failures", "--------", ""]
-    lines += failures + [""] if failures else ["None of the runs failed.", ""]
+    lines += ["Failed runs:", ""] + failures + [""] if failures else ["None of the runs failed.", ""]
     path.write_text("\n".join(lines))
     return not failures
 

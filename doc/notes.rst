@@ -138,17 +138,18 @@ The schematic's figures are in parentheses. The gain margin is least at 2 mA at 
 Behavioural model
 -----------------
 
-model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (bench/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist, and then runs the load step of bench/load_step.sp on the model and on the transistors in the same run. Every figure of the bench comes from that run. Nothing is cached between runs.
+model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (bench/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist. It then runs the load step of bench/load_step.sp on the model and on the transistors in the same run, and the psrr and loop benches (at 50 uA and 2 mA) on the model. Every figure of the bench comes from that run, and nothing is cached between runs. The two load-step traces are written to load_step_compare.dat in the run folder, from which ``make plots`` draws doc/gopal_model_load_step.png.
 
 The model holds these equations:
 
-- The pass device's current is an alpha-power law of the forward and reverse channel charge, ispec (F^alpha - R^alpha)(1 + lambda vsd). F and R are softplus((vsg - vth + dibl vsd)/(slope UT)), with ndrain vsd taken off in R, so one smooth law covers subthreshold, saturation and the triode region of dropout. The replica cascode's bias current, drawn from vout, is a soft ramp above vcb.
+- The pass device's current is an alpha-power law of the forward and reverse channel charge, ispec (F^alpha - R^alpha)(1 + lambda abs(vsd)). F and R are softplus((vsg - vth + dibl vsd)/(slope UT)), with ndrain vsd taken off in R, so one smooth law covers subthreshold, saturation and the triode region of dropout. The replica cascode's bias current, drawn from vout, is a soft ramp above vcb.
 - The pass device's gate-source, gate-drain and drain capacitances are constants taken at full load, where the undershoot peaks.
 - The tail current is the fixed tail plus ratio times the replica current ipass/nrep, limited softly at ilim with sharpness plim.
-- The pair's gm over its tail current is kin0/sqrt(1 + itail/ikin), which follows its move from weak towards strong inversion as the adaptive share grows. Its output current saturates at the tail current as u/(1 + |u|^psat)^(1/psat), with u = kin (beta vsense - vref + vos).
-- Half of the pair's current reaches the gate through the mirror and half through the cascode, each behind its own single pole (tmirror, tcascode).
-- The gate sees the amplifier's output conductance go towards asup vin + vgo, its output capacitance co (with the wire load cwgate of gopal_ldo), and the supply feed-forward, a series cff and gff from vin into the gate.
-- Cc and the nulling resistor rz are in series between gate and vout, and the divider is rdiv from sense with fb at beta of sense.
+- The pair's gm over its tail current is kin0/sqrt(1 + itail/ikin), which follows its move from weak towards strong inversion as the adaptive share grows. Its output current saturates at the tail current as u/(1 + abs(u)^psat)^(1/psat), with u = kin (vfb - vref + vos).
+- Half of the pair's current reaches the gate through the mirror and half through the cascode, each behind its own single pole (tmirror, tcascode). The pair's input capacitances couple fb into the gate through the transcapacitance cthrough, which is negative and acts as a right-half-plane zero.
+- A fixed current ioff enters the gate. It stands for the imbalance of the bias currents returned to the pair's drains, so the input offset is vos + ioff/gm and moves with the adaptive tail.
+- The gate sees the amplifier's output conductance go towards asup vin + vgo, its output capacitance co (with the wire load cwgate of gopal_ldo), and the supply path. The supply path is the feed-forward, a series cff and gff from vin into the gate, and the transcapacitance csup from vin into the gate.
+- Cc and the nulling resistor rz are in series between gate and vout. The divider is rdiv from sense to ground with its tap fb at beta, and cfb loads the tap (the pair's input and the wire cwfb).
 - With en low the tail is off, the gate is held at vin and vout is pulled down. The gate is soft-clamped between vfloor and vin so that start-up and dropout stay bounded.
 
 The fit uses these block runs:
@@ -157,63 +158,85 @@ The fit uses these block runs:
 Run           Circuit                                                               Parameters
 ============  ====================================================================  ===========================================================
 div           gopal_div with 1.2 V on sense                                         beta, rdiv
+div_ac        gopal_div with gopal_ea's inp and cwfb on its tap, AC on sense        cfb
 comp          gopal_comp, AC impedance from 1 kHz to 10 MHz                         rz, cc
 pass_dc       gopal_pass, gate swept 0.2 to 1.5 V against vout 0.6 V to vin         pass law, nrep at full load
 pass_ac       gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cout
 bias          gopal_bias into gopal_ea, from a supply ramp                          ibias, iq
-amp_dc        gopal_ea with its gate held at the full-load voltage, input swept     vos, tail, gm and saturation at 16 isense currents,
-              +/-350 mV at isense from 0 to 30 uA, then the gate swept              from which ifix, ratio, ilim, plim, kin0, ikin, psat
-amp_ac        gopal_ea as in amp_dc, AC on the input, on vin and on the gate        tmirror, tcascode, go, asup, co, cff, gff
+amp_dc        gopal_ea with its gate held at the full-load voltage, input swept     offset, tail, gm and saturation at 16 isense currents,
+              +/-350 mV at isense from 0 to 30 uA, then the gate swept              from which ifix, ratio, ilim, plim, kin0, ikin, psat,
+                                                                                    vos and ioff
+amp_ac        gopal_ea as in amp_dc, AC on the input, on vin and on the gate        tmirror, tcascode, cthrough, go, asup, co, cff, gff, csup
 ============  ====================================================================  ===========================================================
 
-The amplifier's operating point is set from the pass law, which gives the gate voltage and the replica current at 2 mA and 1.2 V. Its offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. The fit's limits are iteration counts.
+The amplifier's operating point is set from the pass law, which gives the gate voltage and the replica current at 50 uA and 2 mA with 1.2 V out. Its offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. vos and ioff are solved so that the offset is exact at the replica currents of both loads. The poles and cthrough are fitted up to 30 MHz, beyond the loop's gain-margin crossing. The fit's limits are iteration counts.
 
-Fitted parameters at typical (``signoff run signoff/gopal.toml -j 3``, extracted core, in build/signoff/gopal/spec/model/typical/parameters.txt):
+Fitted parameters at typical (``signoff sim signoff/gopal.toml model --corner typical``, extracted gopal_ea and gopal_div, in the run's parameters.txt):
 
 ===========  =============  ===========  =============
 Parameter    Value          Parameter    Value
 ===========  =============  ===========  =============
-beta         0.6667         ifix         7.24 uA
-rdiv         30.50 kOhm     ratio        1.484
-rz           6.71 kOhm      ilim         21.1 uA
-cc           7.02 pF        plim         8.94
-ispec        5.50 mA        kin0         17.7 /V
-vth          0.947 V        ikin         1.83 uA
-slope        2.97           psat         3.56
-alpha        1.226          vos          -0.016 mV
-lambda       0.586 /V       tmirror      8.33 ns
-dibl         0.0217         go           82.0 nS
-ndrain       1.519          asup         1.410
-nrep         257.9          cff          7.26 pF
-cgs          1.87 pF        gff          11.2 uS
-cgd          0.417 pF       co           0.257 pF
-cout         0.636 pF       iq           11.5 uA
+beta         0.6667         kin0         17.7 /V
+rdiv         30.50 kOhm     ikin         1.83 uA
+cfb          0.633 pF       psat         3.56
+rz           6.71 kOhm      vos          -0.141 mV
+cc           7.02 pF        ioff         12.6 nA
+ispec        5.50 mA        tmirror      19.8 ns
+vth          0.947 V        tcascode     10.2 ns
+slope        2.97           cthrough     -0.121 pF
+alpha        1.226          go           82.0 nS
+lambda       0.586 /V       asup         1.410
+dibl         0.0217         co           0.257 pF
+ndrain       1.519          cff          7.26 pF
+nrep         257.9          gff          11.2 uS
+cgs          1.39 pF        csup         0.488 pF
+cgd          0.417 pF       ifix         7.24 uA
+cout         0.636 pF       ratio        1.484
+iq           11.5 uA        ilim         21.1 uA
 ===========  =============  ===========  =============
 
-The figures of the same run, at typical:
+The model against the transistors at typical. The model's figures are from the model bench above. The transistors' are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m`` and ``signoff sim signoff/gopal.toml psrr --corner typical --samples 0``, both with extracted gopal_ea and gopal_div, and the undershoot is the model bench's own transistor run.
 
-==================================  ===============  ==============
-Figure                              Model            Transistors
-==================================  ===============  ==============
-Undershoot, 0.05 to 2 mA in 1 us    76.95 mV         80.62 mV
-Undershoot error                    4.55 %           (at most 15 %)
-Supply rejection at 10 kHz, 2 mA    53.2 dB          62.8 dB
-Unity-gain frequency at 2 mA        1.45 MHz         1.52 MHz
-Phase margin at 2 mA                102.5 deg        96.5 deg
-Wall clock of the load step         0.53 s           12.5 s
-==================================  ===============  ==============
+==================================  ===========  ===========
+Figure                              Model        Transistors
+==================================  ===========  ===========
+Undershoot, 0.05 to 2 mA in 1 us    75.3 mV      80.6 mV
+DC loop gain, 2 mA                  83.4 dB      84.4 dB
+Unity-gain frequency, 2 mA          1.44 MHz     1.52 MHz
+Phase margin, 2 mA                  96.9 deg     96.5 deg
+Gain margin, 2 mA                   12.6 dB      10.2 dB
+DC loop gain, 50 uA                 76.0 dB      78.9 dB
+Unity-gain frequency, 50 uA         0.68 MHz     0.70 MHz
+Phase margin, 50 uA                 60.7 deg     55.8 deg
+Gain margin, 50 uA                  29.7 dB      25.9 dB
+Supply rejection, 1 kHz, 2 mA       67.1 dB      67.1 dB
+Supply rejection, 10 kHz, 2 mA      61.8 dB      62.8 dB
+Supply rejection, 100 kHz, 2 mA     31.7 dB      31.8 dB
+Supply rejection, 1 MHz, 2 mA       6.2 dB       6.4 dB
+==================================  ===========  ===========
 
-The model runs the load step 23.6 times faster than the transistors (wall clock of each ngspice run, both with the kit's MIM capacitor and load mirror of the rig). The fit's own block runs take 6.6 s. The transistors' rejection and loop figures are from ``signoff sim signoff/gopal.toml psrr --corner typical`` and ``signoff sim signoff/gopal.toml loop --corner typical --at iload=2m``, not from the model bench. The offset vos is taken from the amplifier at the run's own sample, so a mismatch run of the bench would carry the offset spread into the model. No such run was made, and the model bench was run at typical only.
+The undershoot error is 6.6% at typical (at most 15%). Over frequency, the model's loop gain is within 1 dB of the transistors' up to 10 MHz at 2 mA. Above 10 MHz its phase lags less, by 22 degrees at 20 MHz, so its gain margin is 2.4 dB high. At 50 uA the phase margin is 5 degrees high. The model runs the load step about 20 times faster than the transistors (wall clock of each ngspice run). doc/gopal_model_load_step.png shows both traces from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, the run that ``make plots`` makes. The offset terms are taken from the amplifier at the run's own sample, so a mismatch run of the bench would carry the offset spread into the model. No such run was made.
 
-The project row model_psrr_10k holds the model's rejection at 10 kHz and 2 mA at 45 dB or more at typical. The planted fault tests/faults/miller_capacitor_size.patch sizes the Miller capacitor 95 um square instead of 59 um. In the same sign-off run the fit read cc as 18.1 pF, and the model's rejection fell to 38.4 dB with its crossover at 0.59 MHz, so model_psrr_10k failed. With the fault the model's undershoot was 80.7 mV against 82.0 mV on the transistors.
+The project row model_psrr_10k holds the model's rejection at 10 kHz and 2 mA at 45 dB or more at typical. The planted fault tests/faults/miller_capacitor_size.patch sizes the Miller capacitor 95 um square instead of 59 um, so the feed-forward no longer balances Cc. In ``signoff run signoff/gopal.toml -j 3`` (SIGNOFF PASS, both faults caught) the unfaulted model gave 61.8 dB and an undershoot error of 6.6% at typical. With the fault the model's rejection fell to 38.8 dB with its crossover at 0.59 MHz, so model_psrr_10k failed, and its undershoot was 79.3 mV against 82.0 mV on the transistors.
 
 Failures met while building the model:
 
 - A square-law EKV fit of the pass device with mobility reduction left errors of up to 50% (13% rms) over the sweep and stopped at a threshold of 0.91 V with a slope factor of 2.2. The kit's pfet at l=0.18 has a subthreshold slope near 65 mV per e-fold, and the l=0.18 device's current grows less than quadratically above threshold. The alpha-power law with a drain-induced threshold shift, fitted on arcsinh of the current between vsg of 0.45 and 1.35 V, is within 5% rms. Errors of up to 14% remain at vsd of 0.1 to 0.2 V, and up to 29% at vsd of 0.02 V and high vsg, deep in dropout.
 - The replica cascode's bias current of about 2 uA, drawn from vout, first entered the fit as a constant and distorted the law at low current. It is now a soft ramp in vout, fitted with the law.
 - A tanh fit of the pair over +/-150 mV did not reach the tail's saturation. It extrapolated a tail of 36 uA at full load, and its offset traded against a constant current, so offsets of up to 13 mV were read where the transfer curve crosses zero within 0.1 mV. The sweep is now +/-350 mV, and the offset and gm are read from the zero crossing.
-- bench/measure.py refused the model's loop gain, whose phase was -92 degrees at 1 Hz. The model's loop gain is about 150 dB at 1 mHz against 84 dB at DC on the transistors, and its phase passes -180 degrees below 0.1 Hz, so its DC gain is not that of the circuit. The cause is not yet found. It does not move the crossover, so the model's loop sweep starts at 1 mHz and the bench takes the last fall through 0 dB. Until it is found, the model's DC line and load regulation must not be used.
-- The model's supply rejection at 10 kHz is 53.2 dB against 62.8 dB on the transistors, and 55.2 dB against 67.1 dB at 1 kHz. Forcing asup to 1 raised it only to 55.2 dB at 10 kHz, and feeding the amplifier from gopal_bias instead of a current source moved its supply admittance by 0.1%. The cause is not yet found. The rejection of this design rests on the feed-forward capacitor balancing Cc plus the gate's capacitance to vout within a few percent, so the model's rejection is sensitive to every capacitance of the gate node. The row model_psrr_10k is set against the model's own figure, with 8 dB of margin.
+- The model's loop gain read about 150 dB at 1 mHz against 84 dB on the transistors, with its phase near -180 degrees at DC, so its DC line and load regulation could not be used. The equations were right: evaluated in numpy at the same operating point they give 83.6 dB. The compiled model was not. With vout and sense held, the gate's gain from sense was 106 dB where the equations give 57 dB (gm/go), it hardly changed when go was scaled by 10, and ngspice found that operating point only by its transient fallback after gmin and source stepping failed. The output conductance was written as one contribution from vin into the gate, go (asup vin + vgo - vgate). The same line was right in a small test module, and deleting the negligible top clamp of the gate also restored the gain, so the fault lies in how OpenVAF compiled this module and was not isolated further. Written as a current from the gate to ground, go (vgate - asup vin - vgo), the gate's gain is 819 (58 dB) and the loop gain 83 dB, so it stays in that form. The same run showed a second operating point at vout = 3.5 V, because (1 + lambda vsd) turned negative below vsd = -1.7 V. The law now uses abs(vsd), which leaves the fit unchanged since the sweep has vsd above 0.
+- The supply rejection read 53.2 dB at 10 kHz against 62.8 dB, and 55.2 dB against 67.1 dB at 1 kHz. The low-frequency part was the loop gain above: with the gate conductance restored the model gave 67.0 dB at 1 kHz and 58.9 dB at 10 kHz. The rest came from the supply admittance's direct term csup, 0.49 pF, which the fit had added to cgs. It is measured with the gate held, so it is a transcapacitance from vin into the gate. As a capacitor between vin and gate it carries no current once the feed-forward makes the gate follow vin, so the model lost 0.49 pF of the 7.76 pF that balances Cc plus the gate's other capacitance to vout, and the balance, not the feed-forward, set the rejection at 10 kHz. With csup as a transcapacitance the model gives 61.9 dB.
+- With the DC gain restored, the model's gain margin at 2 mA was 18.2 dB against 10.2 dB, and its undershoot error grew from 4.5% to 10.5%. Two lags were missing. The divider's tap is loaded by the pair's input, about 0.6 pF against 6.8 kOhm, a pole near 38 MHz. The pair's own response had been fitted with two equal poles of 8.3 ns, which missed 14 degrees at 9 MHz, because a negative feedthrough from its input into the gate adds lag at almost flat gain. The tap is now an internal node with cfb, and the pair's poles are fitted with cthrough. The gain margin is 12.6 dB and the undershoot error 6.6%.
+- The model's load regulation on 1 ms ramps was -0.10 mV/mA rising and -0.18 mV/mA falling. The ramps lie above the loop's dominant pole near 100 Hz, so the output impedance's inductive part added its own error. The ramps are now 10 ms. The model then gave -0.153 mV/mA against -0.084 mV/mA on the transistors, because its offset was the one at full load for every load. The pair's offset falls from +0.07 to -0.02 mV as the adaptive tail grows, so vos plus ioff/gm now replaces the constant vos, and the model gives -0.094 mV/mA.
+
+Sweeps
+------
+
+``make sweeps`` (bench/sweeps.py, outside CI) fits the model at typical, slow and fast through the model bench and runs it in ngspice on the rig of the benches: vin ramped from 1.62 to 1.98 V and back in 10 ms at 50 uA and 2 mA, the line step of bench/line_step.sp at both loads, the load ramped from 50 uA to 2 mA and back in 10 ms, and 41 random load steps of 1 us between 50 uA and 2 mA over 1 ms from a PWL drawn with a fixed seed. It writes every figure to doc/sweeps.rst and the random-step run to doc/gopal_sweeps.png. All of them are from the model. Beside the model it runs the transistors' line step and regulation benches at typical (extracted gopal_ea and gopal_div).
+
+At the three corners the model's line regulation is -0.37 to -3.2 mV/V, the most at slow and 50 uA, and its load regulation -0.09 to -0.11 mV/mA. The worst excursion of the random steps is the first step from 50 uA to 2 mA at every corner (64.5 to 80.7 mV, the most at fast), and the worst overshoot is 30 to 36 mV. At typical the model's load regulation is -0.094 mV/mA against -0.084 mV/mA on the transistors. On the line step at 2 mA the model gives 25.8 mV of overshoot and 25.7 mV of undershoot against 32.2 and 20.3 mV on the transistors. The model's feed-forward is linear, so it cannot show the saturation of the common-gate device on a rising edge (see Line step below), and its line transients must be read as a small-signal estimate.
+
+.. include:: sweeps.rst
 
 Crossings
 ---------

@@ -1,5 +1,5 @@
-Sweeps on the model
-===================
+..
+   Written by bench/sweeps.py (make sweeps) from its own runs; do not edit by hand.
 
 This file is written by ``make sweeps`` (bench/sweeps.py). Every figure below is from the Verilog-A model, model/gopal_ldo.va, fitted at each corner by ``signoff sim signoff/gopal.toml model --corner typical,slow,fast -j 1 --out build/sweeps/fit``, and run in ngspice with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data are in build/sweeps/CORNER.
 
@@ -40,8 +40,5 @@ Load regulation             mV/mA  -0.094  -0.0836
 ==========================  =====  ======  ===========
 
 doc/gopal_sweeps.png shows the random load steps at the three corners (model, from the runs above).
-
-Failures
---------
 
 None of the runs failed.

@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/gopal.toml` on this revision, w
 | Start-up after enable | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
 | Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.4 dB | fast_rc_high | sign-off run, extracted core |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 78.1 uVrms | fast, 50 uA | sign-off run, extracted core |
-| Model undershoot against the transistors | within 15% | 4.5% (76.95 against 80.62 mV) | typical | sign-off run, model fitted to the extracted core, against the extracted core |
+| Model undershoot against the transistors | within 15% | 6.6% (75.30 against 80.62 mV) | typical | sign-off run, model fitted to the extracted core, against the extracted core |
 
 Rows the project adds to its own configuration:
 
@@ -70,7 +70,7 @@ Rows the project adds to its own configuration:
 | Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
 | Output with en low and no load | at most 50 mV | 0.08 mV | fast | sign-off run, extracted core |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
-| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 53.2 dB | typical | sign-off run, model fitted to the extracted core |
+| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 61.8 dB (62.8 dB on the transistors) | typical | sign-off run, model fitted to the extracted core |
 
 The drawn blocks are signed off alone by their own configurations:
 
@@ -102,17 +102,17 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 
     make test
 
-`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make model` compiles the Verilog-A model into build/model/gopal_ldo.osdi with OpenVAF, `make plot` redraws the layout plots in doc/, `make plots` runs the benches into build/plots/ and draws the datasheet curves in doc/, and `make crossings` runs each bench's shortest case at the four crossings into doc/crossings.rst (outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
+`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make model` compiles the Verilog-A model into build/model/gopal_ldo.osdi with OpenVAF, `make plot` redraws the layout plots in doc/, `make plots` runs the benches (the model bench too) into build/plots/ and draws the datasheet curves in doc/, `make crossings` runs each bench's shortest case at the four crossings into doc/crossings.rst, and `make sweeps` fits the model at typical, slow and fast and runs its line and load sweeps into doc/sweeps.rst and doc/gopal_sweeps.png (both outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | spice/ | The five leaves and gopal_ldo |
-| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py, the model's fit in model.py and the datasheet curves in plots.py |
+| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py, the model's fit in model.py, its sweeps in sweeps.py and the datasheet curves in plots.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
 | model/ | The Verilog-A model of gopal_ldo, fitted by bench/model.py |
 | signoff/ | gopal.toml, gopal_ea.toml, gopal_div.toml, the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
-| doc/ | The design review, the design notes, the crossings table, the layout plots and the datasheet curves |
+| doc/ | The design review, the design notes, the crossings table, the model's sweeps, the layout plots and the datasheet curves |
