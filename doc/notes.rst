@@ -300,3 +300,8 @@ Line step
 ---------
 
 The line_step bench (vin from 1.62 to 1.98 V and back in 1 us at 2 mA, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core) gives an overshoot of 27.6 to 41.8 mV over the four corners, the most at fast_rc_high, and an undershoot of 19.4 to 24.1 mV. On the rising edge vout climbs by 32 mV at typical and stays flat until the edge ends (doc/gopal_line_step.png). The feed-forward device can only give up its 0.5 uA idle current when vin rises, while the edge asks for 7 pF times 0.36 V/us, about 2.5 uA, so the feed-forward saturates on a rising edge and acts in full only on a falling one. Afterwards vout sits about 6 mV low for 5 us while the clamp node discharges, for the same reason as the start-up recovery above. No limit of the specification covers a line step. A larger idle current would shorten both, at the cost of quiescent current, and has not been tried.
+
+Output lifted by a supply ramp while disabled
+---------------------------------------------
+
+A review of the repairs found that a supply ramp with en low lifted the disabled output to 0.49 V (10 us ramp), 0.67 V (1 us) and 1.27 V (100 ns) at the fast corner. The off_state bench had measured only the settled output. During a ramp enb stayed low, because its only pull-up is the weak first pfet of the enable restore, while en_full followed vin, so both the gate hold and the output pull-down were off while the gate lagged vin. The first cut had driven the gate hold from en directly. Two 7 um MIM capacitors in gopal_bias and in gopal_pass, one from enb to vin and one from en_full to vss, now start the restore in its disabled state. The off_state bench also ramps the supply in 1 us and 100 ns and prints the highest output of its three ramps, judged by the project row off_state_ramp (at most 100 mV). ``signoff sim signoff/gopal.toml off_state --corner fast --samples 0`` gives 78 mV with the capacitors and 1270 mV without them, where the row is missed. Start-up after a ramp and after an enable moved by less than 0.1 us.

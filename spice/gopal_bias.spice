@@ -8,6 +8,12 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xfullp en_full enb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfulln en_full enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* power-on default
+* while vin ramps with en low, the weak first pfet cannot lift enb, so the output
+* was left free; the capacitors start enb at vin and en_full at vss
+xcenb enb vin sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcenf en_full vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * pmos mirror and output copy, 1:1:1
 * w l of 18 um2 for about 1.4 mV of threshold sigma, l=3 for output resistance
 xpa ng pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -40,13 +40,14 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd
 xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * adaptive tail
-* the copy is 1.5 times the replica current, 12 uA at 2 mA; twice gave 6.3 dB of gain margin at slow
+* xsc is 1.5 times xsd, but its drain is the tail near 0.15 V, so the copy runs at
+* about 1.37 times the replica current, 11 uA at 2 mA; twice gave 6.3 dB of gain margin at slow
 xsd sensed sensed vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xsc tail sensed vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * replica limit
 * xlim over xsd copies the xla over xlb stack at 28 times its current, so the replica stops
-* near 12 uA in dropout and start-up, and isense then rises and starves it through its cascode
+* near 10 to 12 uA in dropout and start-up, and isense then rises and starves it through its cascode
 xlim isense lbias sensed vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xrb3 vin srcb3 vss sky130_fd_pr__res_high_po w=0.69 l=125
 xpb3 lbias pbias srcb3 srcb3 sky130_fd_pr__pfet_01v8 w=7.5 l=3 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58

@@ -12,13 +12,13 @@ xrep replica gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * replica cascode
-* holds the replica's drain within a few tens of mV of vout, so the replica and the
-* pass device see the same vds; without it the replica ran at 1/100
+* holds the replica's drain within 0.2 V of vout, so the replica and the pass
+* device see nearly the same vds; without it the replica ran at 1/100
 xrc isense cbias replica replica sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2
 + ad=2.61 as=5.22 pd=18.58 ps=37.16
 
 * cascode bias, one vsg below vout
-* 300 kOhm from about 0.6 V, so 2 uA
+* 300 kOhm, so 0.4 uA at slow and -40 C, where cbias sits near 0.12 V, to 1.2 uA at fast
 xcb cbias cbias vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrcb cbias vss vss sky130_fd_pr__res_high_po w=0.35 l=300
@@ -30,6 +30,12 @@ xenp enb en vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfullp en_full enb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfulln en_full enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-on default
+* while vin ramps with en low, the weak first pfet cannot lift enb, so the output
+* was left free; the capacitors start enb at vin and en_full at vss
+xcenb enb vin sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcenf en_full vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * gate hold while disabled
 * short and narrow: it only has to beat the amplifier's off-state leakage
