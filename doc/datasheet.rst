@@ -110,14 +110,14 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - mV
      - 50 uA and 2 mA, four corners
    * - Output error with mismatch, 3 sigma about the mean
-     - -4.2
+     - -4.9
      -
-     - 4.3
+     - 5.0
      - mV
      - 30 samples, 50 uA and 2 mA, typical, slow and fast
    * - Amplifier input offset, sigma
      -
-     - 0.72
+     - 0.77
      -
      - mV
      - 30 samples, typical, 2 mA; 0.64 to 0.67 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
@@ -190,20 +190,25 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
    * - Start-up after a supply ramp, to 1%
      -
      - 3.3
-     - 4.2
+     - 4.6
      - us
      - ramps of 10 us and 1 ms with en high, four corners
    * - Start-up after enable, to 1%
      -
-     - 4.5
-     - 7.6
+     - 4.6
+     - 7.5
      - us
      - en rising 30 us and 1.09 ms after the supply, four corners
+
+Line and load regulation
+------------------------
+
+The long ramps are run on the behavioural model, fitted to the transistors at each corner (``make sweeps``, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.37 to -1.6 mV/V at 2 mA and by -0.57 to -3.2 mV/V at 50 uA, the most at the slow corner in both. From 50 uA to 2 mA it moves by -0.09 to -0.11 mV/mA. The transistors' regulation bench gives -0.084 mV/mA at typical against the model's -0.094 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the worst undershoot is 64.5 to 80.7 mV and the worst overshoot 30 to 36 mV (model).
 
 Line step
 ---------
 
-A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41.8 mV over the four corners (32.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 19.4 to 24.1 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core). On a rising edge the supply feed-forward saturates at its 0.5 uA idle current, and the output then sits about 6 mV low for 5 us while it recovers.
+A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41.8 mV over the four corners (32.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 19.3 to 24.0 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the same step lifts the output by 188 to 199 mV and lowers it by 99 to 124 mV.
 
 Start-up
 --------
@@ -221,11 +226,11 @@ The output settles within 1% of its final value 3 to 8 us after a supply ramp or
    * - Peak over supply ramps of 1 us, 10 us and 1 ms, en high
      - 1.30 V
      - 1.35 V
-     - 1.46 V
+     - 1.44 V
      - 1.26 V
-   * - Peak after an enable
-     - 1.26 V
-     - 1.28 V
+   * - Peak after an enable 30 us or 1.09 ms after the supply
+     - 1.27 V
+     - 1.30 V
      - 1.25 V
      - 1.23 V
    * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
@@ -239,17 +244,49 @@ A load that cannot stand 1.55 V for a few microseconds should not see a supply t
 Off state
 ---------
 
-With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner (off_state bench). The bias block draws no static current.
+With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner. While the supply ramps up with en low, two small capacitors hold the enable restore in its disabled state, and the output rises by at most 78 mV for ramps of 10 us, 1 us and 100 ns (off_state bench, fast_rc_high). The bias block draws no static current.
 
 Below the supply range
 ----------------------
 
-As vin falls below the specified range at 2 mA, the output first rises, then falls with vin. The cause has not been traced. At the slow corner and -40 C the output leaves its 1% band near vin = 1.44 V and peaks at 1.30 V near vin = 1.35 V. At 100 C it rises to 1.22 V at vin = 1.30 V (dropout bench, doc/gopal_dropout.png). The dropout figure above is taken where the output first leaves its band in either direction.
+As vin falls below the specified range at 2 mA, the output first rises, then falls with vin. The mirror's source-gate voltage of about 1.2 V pins the diode node near vin - 1.2 V, so both pair devices are driven into triode (the diode-side device has 24 mV across it at the peak) and need more drive from fb. This was traced in a review run on the schematic at the slow corner and -40 C. At the slow corner and -40 C the output leaves its 1% band near vin = 1.44 V and peaks at 1.30 V near vin = 1.35 V. At 100 C it rises to 1.22 V at vin = 1.30 V (dropout bench, doc/gopal_dropout.png). The dropout figure above is taken where the output first leaves its band in either direction.
 
 No load and steps from no load
 ------------------------------
 
 The specified load range starts at 50 uA. Below it the output pole falls under the light-load crossover, but the loop keeps at least 37.5 degrees of margin at no load (row no_load_margin) and the output does not ring (row no_load_ripple, 0 mV at typical). A step from no load to 2 mA in 1 us undershoots more than a step from 50 uA: 127 mV at typical, 109 mV at slow, 138 mV at fast and 165 mV at fast_rc_high (load_step bench, figure no_load_undershoot_mv). The undershoot limit of the specification applies to steps from 50 uA only.
+
+Behavioural model
+-----------------
+
+model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at a corner and runs the same load step on the model and on the transistors. At typical (``signoff sim signoff/gopal.toml model --corner typical``, fitted to the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Undershoot, 50 uA to 2 mA in 1 us
+     - 75.3 mV
+     - 80.6 mV
+   * - Supply rejection at 10 kHz, 2 mA
+     - 61.8 dB
+     - 62.8 dB
+   * - Loop gain at DC, 2 mA
+     - 83.4 dB
+     - 84.4 dB
+   * - Unity-gain frequency, 2 mA
+     - 1.44 MHz
+     - 1.52 MHz
+   * - Phase margin, 2 mA
+     - 96.9 deg
+     - 96.5 deg
+   * - Wall clock of the load step
+     - 0.59 s
+     - 12.4 s
+
+The model's pass-device law is within 5% rms of the transistor, with errors of up to 14% at 0.1 to 0.2 V of drain-source voltage and 29% deep in dropout. Its supply feed-forward is linear, so it does not show the saturation on a fast rising supply edge.
 
 Not characterised
 -----------------
@@ -259,6 +296,8 @@ Not characterised
 - Magic counts the capacitor's top-plate sheet over its bottom plate as 0.3 pF of extra coupling between vin and the feed-forward node, which raises the supply rejection at 10 kHz at the fast corner by up to about 2 dB. The slow corner, which sets the minimum, moved by 0.1 dB.
 - Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
 - Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.
+- Line and load regulation and the random load steps are from the model only. The transistors' load regulation was compared at typical only.
+- The model bench runs at typical in sign-off. ``make sweeps`` fits it at slow and fast as well, and no mismatch run of the model was made.
 - Antenna and density rules are not run on the drawn blocks.
 
 Curves
@@ -299,6 +338,14 @@ Each curve is drawn by ``make plots`` (bench/plots.py) from runs of the project'
 
        Output error over 30 mismatch samples at 50 uA and 2 mA, typical
      - ``signoff sim signoff/gopal.toml regulation --corner typical --samples 30 --at iload=50u,2m``
+   * - .. image:: gopal_model_load_step.png
+
+       Load step on the model and on the transistors, typical
+     - ``signoff sim signoff/gopal.toml model --corner typical``
+   * - .. image:: gopal_sweeps.png
+
+       Random load steps on the model, typical, slow and fast
+     - ``make sweeps``
    * - .. image:: gopal_ea_layout.png
 
        gopal_ea as drawn, 15,379 um2

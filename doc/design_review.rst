@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The first allocations of 8.0 and 4.0 mV at vout broke the 1.5 mV offset row.
      - moderate
      - Pair and mirror allocated together at 1.12 mV sigma.
-     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.72 mV from 30 samples at typical, against 0.73 mV from the budget.
+     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.77 mV from 30 samples at typical, against 0.73 mV from the budget.
    * - DR5
      - A dropout deck fed from the corner's supply could not sweep its own supply.
      - moderate
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A start-up fired only by the supply edge passed the first start-up bench, because an ideal load pulled the disabled output below ground and only a 10 us ramp was tried.
      - serious
      - An nfet_01v8 mirror load in every bench, settling printed only when the final value lies within 1.2 V plus or minus 18 mV, supply ramps of 10 us and 1 ms.
-     - startup_supply 4.2 us and startup_enable 7.6 us (slow). The planted fault tests/faults/startup_on_supply_ramp.patch fails startup_enable (caught).
+     - startup_supply 4.6 us and startup_enable 7.5 us (slow). The planted fault tests/faults/startup_on_supply_ramp.patch fails startup_enable (caught).
    * - DR7
      - At no load the output pole fell below the crossover, with 20 to 26 degrees of margin and a risk of ringing.
      - moderate
@@ -76,7 +76,7 @@ Two more cases were found by reading the plan after the first circuit existed. B
      - The start-up bench raised vin with en high and dropped en for only 30 us, so a start-up that acts only on the supply edge could pass while the normal use of the enable pin (vin up for milliseconds with en low, then en high) leaves the regulator off.
      - serious
      - The start-up bench gains a third event: vin ramps with en low from discharged nodes, and en rises 1.09 ms later. It failed on the first circuit, where the amplifier's cascode bias hung on the mirror and stayed off, so vout stayed at 0 V. The cascode bias now has its own line from the tail reference.
-     - startup_late_enable (project row, every corner): 7.6 us at slow. The same event enters startup_enable.
+     - startup_late_enable (project row, every corner): 7.5 us at slow. The same event enters startup_enable.
    * - SR2
      - The 10 kHz rejection was sized cold, but the adaptive share's gm falls as 1/T while the fixed tail's stays, so the hot corner with res and cap high loses the margin.
      - moderate
@@ -121,7 +121,7 @@ The first cut was read as netlists and waveforms and run at the corners and at t
      - A dip of vin to 1.2 V for 10 us and a 1 us power-up lifted vout to 1.50 to 1.64 V, since the gate sits at its floor while the amplifier has no headroom.
      - moderate
      - Not fixed in the circuit. The start-up bench gains a 1 us ramp and the dip, and prints the peak of each event for the datasheet.
-     - startup figures dip_peak_v 1.48 to 1.55 V and supply_peak_v 1.26 to 1.46 V over the four corners (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``). No limit applies.
+     - startup figures dip_peak_v 1.48 to 1.55 V and supply_peak_v 1.26 to 1.44 V over the four corners (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``). No limit applies.
    * - R6
      - A step from no load to 2 mA undershot by 157 mV at fast_rc_high, more than from 50 uA.
      - moderate
@@ -134,3 +134,45 @@ The first cut was read as netlists and waveforms and run at the corners and at t
      - psrr_10k_margin and psrr_10k_hot (at least 43 dB at every corner): 54.0 dB at slow, 57.2 dB at fast_rc_high and 100 C. psrr_100k (stretch): 28.4 dB at fast_rc_high, met. gain_margin (at least 6 dB at every corner and load): 8.1 dB at slow and 2 mA.
 
 The crossings of the review were run again on this revision with ``make crossings``. No row missed at any of them. The table is in the design notes.
+
+Review of the repairs
+---------------------
+
+The repairs to R1, R2, R3 and R7 changed the architecture (a replica cascode, a limiter in the sense path, a supply feed-forward and an enable restore), so they were reviewed again by a reviewer who had no part in them, with decks of the review's own on copies of the netlists. Results now are from the same sign-off run as above unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - RR1
+     - A supply ramp with en low lifted the disabled output to 0.49 V (10 us), 0.67 V (1 us) and 1.27 V (100 ns) at fast, because the enable restore's weak first pfet could not lift enb while vin ramped, so the gate hold and the output pull-down were both off.
+     - moderate
+     - MIM capacitors of 7 um from enb to vin and from en_full to vss in gopal_bias and gopal_pass start the restore disabled.
+     - off_state bench with ramps of 10 us, 1 us and 100 ns, and the project row off_state_ramp (at most 100 mV): 78 mV at fast_rc_high. 1270 mV without the capacitors, where the row is missed (design notes).
+   * - RR2
+     - A supply step of 0.36 V with 100 ns edges overshoots by about 200 mV at 2 mA, since the feed-forward device can only give up its idle current of 0.24 to 0.6 uA on a rising edge.
+     - minor
+     - None in the circuit. The datasheet gives the step with 1 us and 100 ns edges.
+     - line_step figures fast_line_overshoot_mv 188 to 199 mV and fast_line_undershoot_mv 99 to 124 mV over the four corners (``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``). No limit applies.
+   * - RR3
+     - The budget left out the mismatch of the current sources that return current into the amplifier's signal nodes (xnb, xpb0 to xpb4, xffs), about 0.2 mV sigma at the input.
+     - minor
+     - A current-return term in the budget.
+     - See the design notes, "Current returns in the budget".
+   * - RR4
+     - The replica cascode's bias carries 0.38 uA at slow and -40 C, where cbias sits at 0.12 V, not the 2 uA that its comment gave, and the replica's drain sits 73 mV above to 181 mV below vout.
+     - minor
+     - The comments were corrected. The replica ratio stays within 212 to 269.
+     - regulation bench, replica_ratio (``make budget``).
+   * - RR5
+     - A dip held at 0.9 V for 200 us gives a 1.49 V peak, inside the datasheet's range of dip peaks.
+     - minor
+     - None. R5's mechanism.
+     - startup figure dip_peak_v.
+
+Cases that held in the same review: a supply ramp with en already high from another domain (1.62 V), brown-outs to 0 V, 0.7 V and 0.9 V with en high and to 0.5 V with en low, en-low pulses of 100 ns to 5 us at 2 mA, the enable restore's current with en at 0.8 V (0.2 uA more than with en at vin, at fast), the feed-forward node's range on a dip (no junction conducts), 100 mV of supply ripple up to 1 MHz, and the feed-forward capacitor at plus and minus 20% (psrr_10k at least 52.0 dB).

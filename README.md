@@ -44,15 +44,15 @@ The figures below come from `signoff run signoff/gopal.toml` on this revision, w
 |---|---|---|---|---|
 | Output error, typical | within 18 mV | 0.19 mV | typical, 50 uA | sign-off run, extracted core |
 | Output error, every corner | within 18 mV | 0.29 mV | slow, 50 uA | sign-off run, extracted core |
-| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 4.3 mV | slow, 50 uA | sign-off run, extracted core |
-| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.72 mV | typical, 2 mA | sign-off run, extracted core |
+| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 5.0 mV | typical, 50 uA | sign-off run, extracted core |
+| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.77 mV | typical, 2 mA | sign-off run, extracted core |
 | Dropout at 2 mA | at most 250 mV | 223 mV | slow, -40 C | sign-off run, extracted core |
 | Phase margin | at least 45 deg | 51.1 deg | fast, 50 uA | sign-off run, extracted core |
 | Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 105 mV | fast_rc_high | sign-off run, extracted core |
 | Supply rejection at 10 kHz, 2 mA | at least 40 dB | 54.0 dB | slow | sign-off run, extracted core |
 | Quiescent current, no load | at most 80 uA | 55.7 uA | typical | sign-off run, extracted core |
-| Start-up after the supply ramp | at most 50 us | 4.2 us | slow | sign-off run, extracted core |
-| Start-up after enable | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
+| Start-up after the supply ramp | at most 50 us | 4.6 us | slow | sign-off run, extracted core |
+| Start-up after enable | at most 50 us | 7.5 us | slow | sign-off run, extracted core |
 | Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.4 dB | fast_rc_high | sign-off run, extracted core |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 78.1 uVrms | fast, 50 uA | sign-off run, extracted core |
 | Model undershoot against the transistors | within 15% | 6.6% (75.30 against 80.62 mV) | typical | sign-off run, model fitted to the extracted core, against the extracted core |
@@ -67,8 +67,9 @@ Rows the project adds to its own configuration:
 | Gain margin, no load to 2 mA | at least 6 dB | 8.1 dB | slow, 2 mA | sign-off run, extracted core |
 | Supply rejection at 10 kHz, 2 mA, every corner | at least 43 dB | 54.0 dB | slow | sign-off run, extracted core |
 | Supply rejection at 10 kHz, 2 mA, 100 C | at least 43 dB | 57.2 dB | fast_rc_high | sign-off run, extracted core |
-| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
+| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.5 us | slow | sign-off run, extracted core |
 | Output with en low and no load | at most 50 mV | 0.08 mV | fast | sign-off run, extracted core |
+| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 78 mV | fast_rc_high | sign-off run, extracted core |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
 | Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 61.8 dB (62.8 dB on the transistors) | typical | sign-off run, model fitted to the extracted core |
 
@@ -85,8 +86,10 @@ Figures without a limit, for the datasheet (``signoff sim signoff/gopal.toml BEN
 |---|---|---|---|---|
 | Supply current with en low, no load (off_state) | 0.003 uA | 0.002 uA | 0.54 uA | 0.33 uA |
 | Output peak, supply dip to 1.2 V for 10 us (startup) | 1.52 V | 1.48 V | 1.55 V | 1.50 V |
-| Output peak, supply ramps of 1 us to 1 ms (startup) | 1.30 V | 1.35 V | 1.46 V | 1.26 V |
+| Output peak, supply ramps of 1 us to 1 ms (startup) | 1.30 V | 1.35 V | 1.44 V | 1.26 V |
 | Undershoot, 0 to 2 mA in 1 us (load_step) | 127 mV | 109 mV | 138 mV | 165 mV |
+
+The model runs the load step 20.8 times faster than the transistors: 0.59 s against 12.4 s of wall clock, both timed in one run of the model bench at typical (``signoff sim signoff/gopal.toml model --corner typical``). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
 
 Open items, each with its reason, are listed in signoff/pending and printed by every test run. The design notes (doc/notes.rst) record each failure met, and the design review (doc/design_review.rst) each finding with the row that covers it.
 
