@@ -14,7 +14,7 @@ import offset
 SPEC_ERROR_MV = 18.0
 SPEC_OFFSET_MV = 1.5
 
-ALLOCATION_MV = {"pair": 4.5, "mirror": 2.3, "divider": 3.0, "systematic": 2.0}
+ALLOCATION_MV = {"pair": 4.5, "mirror": 2.3, "returns": 2.0, "divider": 3.0, "systematic": 2.0}
 
 LOADS = (50e-6, 2e-3)
 SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
@@ -23,6 +23,10 @@ BETA = 2.0 / 3.0
 TAIL_TYPICAL = 8e-6
 AMPLIFIER_GAIN_DB = 60.0
 C2_TYPICAL = 200e-12
+
+# bias sources that return current into the amplifier's signal nodes, the pfets with their source resistors
+RETURN_SINKS = ("xnb", "xffs")
+RETURN_SOURCES = {"xpb0": "xrb0", "xpb1": "xrb1", "xpb2": "xrb2", "xpb4": "xrb4"}
 
 # plan sizes, used only while their netlists are missing
 
@@ -135,6 +139,10 @@ class Design:
     passes: dict
     cc: dict
     sources: dict
+    tail: dict
+    return_sinks: dict
+    return_sources: dict
+    return_resistors: dict
     cascode: dict = None
 
 
@@ -173,7 +181,23 @@ def read_design(root):
         passes=passes,
         cc=cc,
         sources=sources,
+        tail=device(ea, "xtail", "nfet_01v8", ea_path, mosfet),
+        **read_returns(ea, ea_path),
     )
+
+
+def read_returns(ea, path):
+    """Current-return devices; the budget takes every pbias copy at the current of the diode xpb0."""
+    mosfet = ("w", "l", "nf")
+    sinks = {name: device(ea, name, "nfet_01v8", path, mosfet) for name in RETURN_SINKS}
+    sources = {name: device(ea, name, "pfet_01v8", path, mosfet) for name in RETURN_SOURCES}
+    resistors = {name: device(ea, name, "res_high_po", path, ("w", "l")) for name in RETURN_SOURCES.values()}
+    for name, resistor in RETURN_SOURCES.items():
+        if ea[name].nodes[2:3] != ea[resistor].nodes[1:2]:
+            raise BudgetError(f"{path}: the source of {name} is not on {resistor}")
+        if sources[name] != sources["xpb0"] or resistors[resistor] != resistors["xrb0"]:
+            raise BudgetError(f"{path}: {name} over {resistor} is not a copy of xpb0 over xrb0")
+    return {"return_sinks": sinks, "return_sources": sources, "return_resistors": resistors}
 
 
 # kit passives
@@ -251,8 +275,32 @@ def evaluate(design, tables, corner, load, adaptive, gain_db=AMPLIFIER_GAIN_DB):
     )
     sigma_mirror = offset.mirror_sigma(error, result["gmid_pair"])
 
-    # gain at gate, each side's output resistance raised by its degeneration or cascode
+    # current returns, each from its own threshold (and source resistor) over the pair's gm
     gm_ea = result["gmid_pair"] * branch
+    sink_current = {name: fixed * (size["w"] / size["l"]) / (design.tail["w"] / design.tail["l"])
+                    for name, size in design.return_sinks.items()}
+    errors, gains = {}, {}
+    for name, size in design.return_sinks.items():
+        current = sink_current[name]
+        gm = tables.at("nfet_01v8", corner, size["l"], "gmid", current / size["w"]) * current
+        errors[name] = offset.return_error_sigma(gm, offset.sigma_vt_nfet_01v8(size["w"], size["l"]))
+        gains[name] = gm / gm_ea
+    current = sink_current["xnb"]
+    for name, size in design.return_sources.items():
+        resistor = design.return_resistors[RETURN_SOURCES[name]]
+        body, head = res_high_po(resistor, corner)
+        gm = tables.at("pfet_01v8", corner, size["l"], "gmid", current / size["w"]) * current
+        errors[name] = offset.return_error_sigma(
+            gm, offset.sigma_vt(offset.AVT_PFET_01V8, size["w"], size["l"]), current, gm * (body + head),
+            offset.sigma_resistor(resistor["w"], resistor["l"], body, head))
+        gains[name] = gm / (1 + gm * (body + head)) / gm_ea
+    returns = {name: offset.return_sigma(error, gm_ea) for name, error in errors.items()}
+    sigma_returns = offset.returns_sigma(*returns.values())
+    result["i_return"] = current
+    result["returns"] = returns
+    result["return_gains"] = gains
+
+    # gain at gate, each side's output resistance raised by its degeneration or cascode
     pair_gds = gm_ea / tables.at("nfet_01v8_lvt", corner, design.pair["xinn"]["l"], "gmgds",
                                   branch / design.pair["xinn"]["w"])
     if design.cascode:
@@ -277,11 +325,12 @@ def evaluate(design, tables, corner, load, adaptive, gain_db=AMPLIFIER_GAIN_DB):
     level = offset.SIGMA_LEVEL
     result["pair_mv"] = 1e3 * offset.at_vout(sigma_pair, level)
     result["mirror_mv"] = 1e3 * offset.at_vout(sigma_mirror, level)
+    result["returns_mv"] = 1e3 * offset.at_vout(sigma_returns, level)
     result["divider_mv"] = 1e3 * sigma_divider * level
     result["systematic_mv"] = 1e3 * systematic
-    result["total_mv"] = offset.total_error(result["pair_mv"], result["mirror_mv"], result["divider_mv"],
-                                            result["systematic_mv"])
-    result["offset_mv"] = 1e3 * math.hypot(sigma_pair, sigma_mirror)
+    result["total_mv"] = offset.total_error(result["pair_mv"], result["mirror_mv"], result["returns_mv"],
+                                            result["divider_mv"], result["systematic_mv"])
+    result["offset_mv"] = 1e3 * offset.random_sum(sigma_pair, sigma_mirror, sigma_returns)
 
     # loop
     gm_pass = tables.at("pfet_01v8", corner, design.passes["l"], "gmid", i_pass / width) * i_pass
@@ -296,11 +345,11 @@ def evaluate(design, tables, corner, load, adaptive, gain_db=AMPLIFIER_GAIN_DB):
 
 def allocation_misses(allocation=ALLOCATION_MV):
     misses = []
-    sigma = offset.amplifier_sigma(allocation["pair"], allocation["mirror"])
+    sigma = offset.amplifier_sigma(allocation["pair"], allocation["mirror"], allocation["returns"])
     if sigma > SPEC_OFFSET_MV:
         misses.append(f"allocation gives {sigma:.2f} mV offset sigma, over the specification's {SPEC_OFFSET_MV} mV")
-    total = offset.total_error(allocation["pair"], allocation["mirror"], allocation["divider"],
-                               allocation["systematic"])
+    total = offset.total_error(allocation["pair"], allocation["mirror"], allocation["returns"],
+                               allocation["divider"], allocation["systematic"])
     if total > SPEC_ERROR_MV:
         misses.append(f"allocation totals {total:.1f} mV, over the specification's {SPEC_ERROR_MV} mV")
     return misses
@@ -309,6 +358,7 @@ def allocation_misses(allocation=ALLOCATION_MV):
 TERMS = (
     ("pair", "pair threshold mismatch", ""),
     ("mirror", "mirror current error", ", gm/ID tables"),
+    ("returns", "current returns", ", gm/ID tables"),
     ("divider", "divider ratio matching", ""),
     ("systematic", "loop gain and load regulation", ", tables"),
 )
@@ -325,7 +375,7 @@ def report(design, tables, adaptive, gain_db=AMPLIFIER_GAIN_DB, out=None):
     misses = allocation_misses()
     allocation = ALLOCATION_MV
     allocation_total = offset.total_error(*(allocation[key] for key, _, _ in TERMS))
-    allocation_sigma = offset.amplifier_sigma(allocation["pair"], allocation["mirror"])
+    allocation_sigma = offset.amplifier_sigma(allocation["pair"], allocation["mirror"], allocation["returns"])
 
     print("Error budget at vout, mV at 3 sigma (offset sigma at the input, mV)", file=out)
     print("Schematic sizes, the worse of 50 uA and 2 mA at each corner, "
@@ -364,6 +414,18 @@ def report(design, tables, adaptive, gain_db=AMPLIFIER_GAIN_DB, out=None):
                   f"{result['tail'] * 1e6:13.2f}"
                   f"{result['gmid_pair']:13.1f}{result['gmid_mirror']:13.1f}{result['gm_r']:13.2f}"
                   f"{result['gain_db']:13.1f}{result['i_divider'] * 1e6:13.1f}", file=out)
+
+    print("", file=out)
+    print("Current returns, input offset per mV of each device's threshold (mV/mV), one sigma of the term (mV)",
+          file=out)
+    names = list(results["typical"][0]["returns"])
+    header = ("corner", "load", "return uA") + tuple(names) + ("sigma",)
+    print("".join(f"{name:>10}" for name in header), file=out)
+    for corner in PASSIVES:
+        for result in results[corner]:
+            gains = "".join(f"{result['return_gains'][name]:10.4f}" for name in names)
+            print(f"{corner:>10}{load_label(result['load']):>10}{result['i_return'] * 1e6:10.3f}{gains}"
+                  f"{result['returns_mv'] / offset.at_vout(1.0, offset.SIGMA_LEVEL):10.3f}", file=out)
 
     print("", file=out)
     print("Loop, gm and C1 from the tables at each corner", file=out)
@@ -492,7 +554,8 @@ def compare(results, figures, out=None):
     out = out or sys.stdout
     rows = []
     for corner, result, lower, upper in error_bounds(results, figures):
-        predicted = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"])
+        predicted = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["returns_mv"],
+                                      result["divider_mv"])
         rows.append((corner, result["load"], predicted, (upper - lower) / 2, result["total_mv"],
                      max(abs(lower), abs(upper))))
     offsets = [(corner, result["load"], result["offset_mv"], figures[key])
@@ -528,7 +591,8 @@ def offset_yield(results, figures, limit=SPEC_ERROR_MV, out=None):
     rows = []
     level = offset.SIGMA_LEVEL
     for corner, result, lower, upper in error_bounds(results, figures):
-        sigma = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["divider_mv"]) / level
+        sigma = offset.random_sum(result["pair_mv"], result["mirror_mv"], result["returns_mv"],
+                                  result["divider_mv"]) / level
         run_mean, run_sigma = (upper + lower) / 2, (upper - lower) / (2 * level)
         try:
             predicted = offset.share_outside(limit, result["systematic_mv"], sigma)

@@ -8,12 +8,23 @@ SIGMA_LEVEL = 3.0
 # kit mismatch coefficients, sigma of one device
 AVT_NFET_01V8_LVT = 5.46e-3  # V um
 AVT_PFET_01V8 = 5.86e-3  # V um
+# The kit's nfet_01v8 scales its mismatch draw by its geometry factor below (1.10 at w=2 l=4), unlike the
+# other two. Taken from the kit's model and checked on 600 devices of w=2 l=4 (1.28 mV against 1.31 mV).
+AVT_NFET_01V8 = 3.356e-3  # V um
 A_RES_HIGH_PO_BODY = 2.06e-2  # relative, um
 A_RES_HIGH_PO_HEAD = 6.3e-2  # relative, over sqrt(w in um)
 
 
 def sigma_vt(coefficient, width, length):
     return coefficient / math.sqrt(width * length)
+
+
+def nfet_01v8_geometry(width, length):
+    return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+
+
+def sigma_vt_nfet_01v8(width, length):
+    return nfet_01v8_geometry(width, length) * sigma_vt(AVT_NFET_01V8, width, length)
 
 
 def sigma_resistor(width, length, body, head):
@@ -76,6 +87,25 @@ def mirror_sigma(error_sigma, gmid_pair):
     return error_sigma / gmid_pair
 
 
+def return_error_sigma(gm, sigma_vt_device, current=0.0, gm_r=0.0, sigma_r=0.0):
+    """Current error of one bias source that returns current into a signal node, in A.
+
+    A source resistor R divides the threshold term by 1 + gm R, and its own mismatch moves the current
+    by gm R / (1 + gm R) of its relative error.
+    """
+    return math.hypot(gm * sigma_vt_device, gm_r * current * sigma_r) / (1.0 + gm_r)
+
+
+def return_sigma(error_sigma, gm_pair):
+    return error_sigma / gm_pair
+
+
+# Every return is taken as an independent draw that moves the pair's balance once. That is conservative
+# where a shared source moves copies on both sides of the pair, whose errors then partly cancel.
+def returns_sigma(*sigmas):
+    return math.sqrt(sum(sigma ** 2 for sigma in sigmas))
+
+
 def divider_sigma(r_top, r_bottom1, r_bottom2, sigma_top, sigma_bottom1, sigma_bottom2, vref=VREF):
     bottom = r_bottom1 + r_bottom2
     return vref * r_top / bottom * math.sqrt(
@@ -96,13 +126,13 @@ def random_sum(*terms):
     return math.sqrt(sum(term ** 2 for term in terms))
 
 
-def total_error(pair, mirror, divider, systematic):
-    return random_sum(pair, mirror, divider) + systematic
+def total_error(pair, mirror, returns, divider, systematic):
+    return random_sum(pair, mirror, returns, divider) + systematic
 
 
-def amplifier_sigma(pair_at_vout, mirror_at_vout, level=SIGMA_LEVEL):
-    """Amplifier input offset sigma from the pair and mirror terms given at vout."""
-    return random_sum(pair_at_vout, mirror_at_vout) / (VOUT_PER_INPUT * level)
+def amplifier_sigma(pair_at_vout, mirror_at_vout, returns_at_vout, level=SIGMA_LEVEL):
+    """Amplifier input offset sigma from the pair, mirror and current-return terms given at vout."""
+    return random_sum(pair_at_vout, mirror_at_vout, returns_at_vout) / (VOUT_PER_INPUT * level)
 
 
 # yield

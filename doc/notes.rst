@@ -305,3 +305,26 @@ Output lifted by a supply ramp while disabled
 ---------------------------------------------
 
 A review of the repairs found that a supply ramp with en low lifted the disabled output to 0.49 V (10 us ramp), 0.67 V (1 us) and 1.27 V (100 ns) at the fast corner. The off_state bench had measured only the settled output. During a ramp enb stayed low, because its only pull-up is the weak first pfet of the enable restore, while en_full followed vin, so both the gate hold and the output pull-down were off while the gate lagged vin. The first cut had driven the gate hold from en directly. Two 7 um MIM capacitors in gopal_bias and in gopal_pass, one from enb to vin and one from en_full to vss, now start the restore in its disabled state. The off_state bench also ramps the supply in 1 us and 100 ns and prints the highest output of its three ramps, judged by the project row off_state_ramp (at most 100 mV). ``signoff sim signoff/gopal.toml off_state --corner fast --samples 0`` gives 78 mV with the capacitors and 1270 mV without them, where the row is missed. Start-up after a ramp and after an enable moved by less than 0.1 us.
+
+Current returns in the budget
+-----------------------------
+
+A review of the budget (RR3) found that it had pair, mirror, divider and systematic terms only, while gopal_ea returns bias current into its signal nodes. xnb sets the pbias line through the diode xpb0, whose copies xpb1 (into cascode, and through xcd into diode), xpb2 and xpb4 (into drain) each return 0.5 uA at typical, and xffs sets the feed-forward device's 0.5 uA, which xpb4 returns. A threshold error in any of these moves the pair's balance. The review measured the input-referred sensitivities at typical and 2 mA on the schematic, each gate shifted by 1 mV: 0.069 for xffs, 0.070 for xnb, 0.045 to 0.050 for xpb0, xpb1, xpb2 and xpb4, 0.004 for xcd and 0.0015 for xff.
+
+The budget now has a current-return term. Each return adds sigma_in = gm_eff sigma_VT / gm_pair at the input, with gm_eff = gm / (1 + gm R) for a pfet over its source resistor, whose own mismatch adds gm R / (1 + gm R) of its relative error to the current. The currents are the fixed tail scaled by W/L against xtail at each corner, and gm comes from the gm/ID tables. The returns are summed in rss as independent draws, which is conservative where a shared source (xnb, xpb0) moves copies on both sides of the pair. The cascodes xcd and xff move no current of their own and are left out, and so is xpb3, which feeds the replica limit. The term enters the offset sigma and the random sum at vout with an allocation of 2.0 mV, so the allocations total 8.2 mV and 1.21 mV of offset sigma against the limits of 18 and 1.5 mV.
+
+The tables had no pfet_01v8 at l=3, so ``Tables.at`` interpolated gm/ID in log L between l=2 and l=4. ``make gmid`` now sweeps l=3 as well. The interpolated value was 0.6% low (15.81 against 15.90 at typical and 0.067 uA/um).
+
+The kit draws nfet_01v8 mismatch as 3.356 mV um over the root of the area, times the subckt's geometry factor (1.103 at w=2 l=4), so a w=2 l=4 device has 1.31 mV. A deck of 200 diode-connected devices at 0.5 uA, run three times with seeds 7 to 9 from the tt_mm library (build/returns/avt/avt.sp, not kept in the repository), gave 1.28 mV for nfet_01v8 w=2 l=4 and 1.17 mV for pfet_01v8 w=7.5 l=3, against 1.31 and 1.23 mV from the kit's coefficients. The review's 40-sample pair figure of 2.25 mV (1.59 mV a device) is above both, and the budget takes the kit's coefficient.
+
+Against the review's measured sensitivities the term is conservative. At typical and 2 mA it gives 0.089 for xnb and xffs and 0.054 for each pbias source. Its one-sigma input figure is 0.18 to 0.25 mV at 2 mA and 0.34 to 0.36 mV at 50 uA, where the pair's gm is lower, which is 1.53 to 1.62 mV at 3 sigma at vout. Figures from ``make budget`` and ``.venv/bin/python budget/budget.py --tables build/gmid --adaptive build/budget/sim --signoff /work/main/build/signoff/gopal/spec/values.csv``, schematic sizes, beside the sign-off run's mismatch rows (30 samples, schematic):
+
+=============================================  ===============  ===============  ================
+Figure                                         Without returns  With returns     Sign-off run
+=============================================  ===============  ===============  ================
+offset sigma at typical and 2 mA (mV)          0.73             0.76             0.77
+random sum at vout, 3 sigma (mV)               3.76 to 3.95     3.85 to 4.27     4.31 to 4.81
+total with the systematic term at vout (mV)    4.01 to 4.33     4.09 to 4.64     -4.85 to 4.99
+=============================================  ===============  ===============  ================
+
+The run's spread is half the distance between its 3-sigma bounds at each corner and load, and its total is the larger bound. The budget's random sum now reads 0.87 to 0.91 of the run's spread, up from 0.82 to 0.87.

@@ -21,8 +21,8 @@ SHARES = {(corner, load): {"replica_ratio": 250.0, "adaptive": SHARE}
 class FlatTables:
     """Stand-in for the sweeps: fixed gm/ID per device type and a 100 mV per e-fold gate voltage."""
 
-    def __init__(self, gmid_pair=20.0, gmid_pfet=15.0, intrinsic_gain=1e4):
-        self.gmid = {"nfet_01v8_lvt": gmid_pair, "pfet_01v8": gmid_pfet}
+    def __init__(self, gmid_pair=20.0, gmid_pfet=15.0, intrinsic_gain=1e4, gmid_nfet=25.0):
+        self.gmid = {"nfet_01v8_lvt": gmid_pair, "pfet_01v8": gmid_pfet, "nfet_01v8": gmid_nfet}
         self.intrinsic_gain = intrinsic_gain
 
     def at(self, device, corner, length, column, id_per_width):
@@ -81,6 +81,31 @@ def test_mirror_resistor_term_weight():
     assert error == pytest.approx(0.9 / 1.9 * 0.01, rel=1e-12)
 
 
+def test_return_of_10_us_over_a_100_us_pair():
+    error = offset.return_error_sigma(10e-6, 1e-3)
+    assert error == pytest.approx(10e-9, rel=1e-12)
+    assert offset.return_sigma(error, 100e-6) == pytest.approx(0.1e-3, rel=1e-12)
+
+
+def test_degenerated_return():
+    # gm R of 1 halves the threshold term, and R's 1 % moves 0.5 uA by half of 1 %
+    assert offset.return_error_sigma(10e-6, 1e-3, 0.5e-6, 1.0) == pytest.approx(5e-9, rel=1e-12)
+    error = offset.return_error_sigma(10e-6, 1e-3, 0.5e-6, 1.0, 0.01)
+    assert error == pytest.approx(math.hypot(5e-9, 2.5e-9), rel=1e-12)
+    assert offset.return_sigma(error, 100e-6) == pytest.approx(0.0559e-3, rel=1e-3)
+
+
+def test_returns_add_in_rss():
+    assert offset.returns_sigma(0.3e-3, 0.4e-3) == pytest.approx(0.5e-3, rel=1e-12)
+
+
+def test_nfet_01v8_threshold_sigma_takes_the_kit_geometry_factor():
+    # 3.356 mV um over sqrt(8 um2), times 1.008, 1.0875 and 1.006
+    assert offset.nfet_01v8_geometry(2, 4) == pytest.approx(1.1028, rel=1e-4)
+    assert offset.sigma_vt_nfet_01v8(2, 4) == pytest.approx(1.3085e-3, rel=1e-4)
+    assert offset.nfet_01v8_geometry(1e6, 1e6) == pytest.approx(0.965 * 0.992 * 0.999, rel=1e-6)
+
+
 def test_divider_gives_0p49_v_times_unit_sigma():
     assert offset.divider_sigma(1e4, 1e4, 1e4, 0.002, 0.002, 0.002) == pytest.approx(0.49 * 0.002, rel=0.001)
     assert offset.divider_shift(1e4, 1e4, 1e4, 0.002, 0.0, 0.0) == pytest.approx(0.8e-3, rel=1e-12)
@@ -101,16 +126,22 @@ def test_load_regulation():
 # allocation check
 
 def test_old_allocation_is_rejected():
-    assert offset.amplifier_sigma(8.0, 4.0) == pytest.approx(1.988, abs=0.002)
-    old = {"pair": 8.0, "mirror": 4.0, "divider": 3.0, "systematic": 2.0}
+    assert offset.amplifier_sigma(8.0, 4.0, 0.0) == pytest.approx(1.988, abs=0.002)
+    old = {"pair": 8.0, "mirror": 4.0, "returns": 0.0, "divider": 3.0, "systematic": 2.0}
     misses = budget.allocation_misses(old)
     assert len(misses) == 1 and "offset sigma" in misses[0]
 
 
-def test_plan_allocation_passes():
-    assert offset.amplifier_sigma(4.5, 2.3) == pytest.approx(1.123, abs=0.002)
-    assert offset.total_error(4.5, 2.3, 3.0, 2.0) == pytest.approx(7.9, abs=0.05)
+def test_allocation_with_returns_passes():
+    assert offset.amplifier_sigma(4.5, 2.3, 2.0) == pytest.approx(1.208, abs=0.001)
+    assert offset.total_error(4.5, 2.3, 2.0, 3.0, 2.0) == pytest.approx(8.2, abs=0.05)
     assert budget.allocation_misses() == []
+
+
+def test_allocation_of_returns_counts_in_the_offset():
+    generous = dict(budget.ALLOCATION_MV, returns=4.5)
+    misses = budget.allocation_misses(generous)
+    assert len(misses) == 1 and "offset sigma" in misses[0]
 
 
 # kit passives, against ngspice at tt and 27 C (hh and ll for the capacitor)
@@ -202,6 +233,42 @@ def test_missing_instance_fails():
         budget.read_design(CASES / "missing_xmo")
 
 
+def test_return_devices_are_read():
+    design = budget.read_design(CASES / "design")
+    assert design.return_sinks["xffs"] == {"w": 2.0, "l": 4.0, "nf": 1.0}
+    assert set(design.return_sources) == {"xpb0", "xpb1", "xpb2", "xpb4"}
+    assert design.return_resistors["xrb4"] == {"w": 0.69, "l": 125.0}
+
+
+def edited_design(tmp_path, old, new):
+    shutil.copytree(CASES / "design", tmp_path / "design")
+    path = tmp_path / "design" / "spice" / "gopal_ea.spice"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return tmp_path / "design"
+
+
+@pytest.mark.parametrize("line", ["xpb4 drain pbias", "xffs ffs ibias", "xrb2 vin srcb2"])
+def test_missing_return_device_fails(tmp_path, line):
+    root = edited_design(tmp_path, line, "* " + line)
+    with pytest.raises(budget.BudgetError, match=f"{line.split()[0]} not found"):
+        budget.read_design(root)
+
+
+def test_return_off_its_resistor_fails(tmp_path):
+    root = edited_design(tmp_path, "xpb2 drain pbias srcb2 srcb2", "xpb2 drain pbias srcb1 srcb1")
+    with pytest.raises(budget.BudgetError, match="source of xpb2 is not on xrb2"):
+        budget.read_design(root)
+
+
+def test_return_unlike_xpb0_fails(tmp_path):
+    root = edited_design(tmp_path, "xpb1 cascode pbias srcb1 srcb1 sky130_fd_pr__pfet_01v8 w=7.5",
+                         "xpb1 cascode pbias srcb1 srcb1 sky130_fd_pr__pfet_01v8 w=15")
+    with pytest.raises(budget.BudgetError, match="xpb1 over xrb1 is not a copy of xpb0"):
+        budget.read_design(root)
+
+
 def test_multiplier_fails():
     with pytest.raises(budget.BudgetError, match="xro has m="):
         budget.read_design(CASES / "multiplied")
@@ -263,7 +330,8 @@ def test_budget_terms_from_sizes():
     threshold = 15.0 * math.sqrt(2) * 5.86e-3 / math.sqrt(150) / (1 + gm_r)
     resistor = gm_r / (1 + gm_r) * math.sqrt(2) * 0.4905e-2
     assert result["mirror_mv"] == pytest.approx(1e3 * 4.5 * math.hypot(threshold, resistor) / 20.0, rel=0.002)
-    assert result["offset_mv"] == pytest.approx(math.hypot(result["pair_mv"], result["mirror_mv"]) / 4.5, rel=1e-9)
+    assert result["offset_mv"] == pytest.approx(
+        offset.random_sum(result["pair_mv"], result["mirror_mv"], result["returns_mv"]) / 4.5, rel=1e-9)
     assert result["gain_db"] == pytest.approx(20 * math.log10(20.0 / (0.002 + 0.0015 / (1 + gm_r))), rel=0.001)
 
     assert result["tail"] == pytest.approx(8e-6 + SHARE, rel=1e-12)
@@ -271,6 +339,33 @@ def test_budget_terms_from_sizes():
     assert result["x_hz"] == pytest.approx(20.0 * branch * (2 / 3) / (2 * math.pi * 12.028e-12), rel=1e-4)
     gm_pass = 15.0 * (2e-3 + result["i_divider"])
     assert result["p2_hz"] == pytest.approx(gm_pass / (2 * math.pi * 200e-12 * (1 + 2e-12 / 12.028e-12)), rel=1e-4)
+
+
+def test_current_returns_from_sizes():
+    design = budget.read_design(CASES / "design")
+    result = budget.evaluate(design, FlatTables(), "typical", 2e-3, SHARE)
+    gm_pair = 20.0 * 8e-6
+
+    # xnb and xffs at 1/16 of the 8 uA tail, gm/ID 25, 1.3085 mV each
+    assert result["i_return"] == pytest.approx(0.5e-6, rel=1e-12)
+    sink = 25.0 * 0.5e-6 * 1.3085e-3 / gm_pair
+
+    # the pbias copies at gm/ID 15 over 59.4 kOhm at 27 C, 1.2354 mV each, resistors 0.226 %
+    gm_r = 15.0 * 0.5e-6 * 59397.0
+    threshold = 15.0 * 0.5e-6 * 1.2354e-3
+    resistor = gm_r * 0.5e-6 * 0.2262e-2
+    source = math.hypot(threshold, resistor) / (1 + gm_r) / gm_pair
+    assert result["return_gains"]["xpb2"] == pytest.approx(15.0 * 0.5e-6 / (1 + gm_r) / gm_pair, rel=0.001)
+    assert result["returns"]["xnb"] == pytest.approx(sink, rel=0.001)
+    assert result["returns"]["xpb4"] == pytest.approx(source, rel=0.002)
+    assert result["returns_mv"] == pytest.approx(1e3 * 4.5 * math.sqrt(2 * sink ** 2 + 4 * source ** 2), rel=0.002)
+
+
+def test_current_returns_fall_with_the_pair_gm():
+    design = budget.read_design(CASES / "design")
+    low = budget.evaluate(design, FlatTables(gmid_pair=20.0), "typical", 2e-3, SHARE)
+    high = budget.evaluate(design, FlatTables(gmid_pair=40.0), "typical", 2e-3, SHARE)
+    assert low["returns_mv"] / high["returns_mv"] == pytest.approx(2.0, rel=1e-12)
 
 
 def test_systematic_term_takes_the_lower_gain():
@@ -431,7 +526,7 @@ def test_compare_with_known_spread_in_either_order(tmp_path, order):
     corner, load, predicted, spread, total, worst = rows[0]
     assert (corner, load, spread, worst) == ("typical", 50e-6, 4.0, 5.0)
     assert predicted == pytest.approx(offset.random_sum(*(results["typical"][0][key + "_mv"]
-                                                         for key in ("pair", "mirror", "divider"))))
+                                                         for key in ("pair", "mirror", "returns", "divider"))))
     assert offsets == [("typical", 2e-3, results["typical"][1]["offset_mv"], [0.8])]
 
 
