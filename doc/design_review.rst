@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The first allocations of 8.0 and 4.0 mV at vout broke the 1.5 mV offset row.
      - moderate
      - Pair and mirror allocated together at 1.12 mV sigma.
-     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.77 mV from 30 samples at typical, against 0.73 mV from the budget.
+     - tests/test_budget.py rejects the old allocation (passes). offset_sigma: 0.77 mV from 30 samples at typical, against 0.76 mV from the budget, which now includes the current returns (RR3).
    * - DR5
      - A dropout deck fed from the corner's supply could not sweep its own supply.
      - moderate
@@ -162,8 +162,8 @@ The repairs to R1, R2, R3 and R7 changed the architecture (a replica cascode, a 
    * - RR3
      - The budget left out the mismatch of the current sources that return current into the amplifier's signal nodes (xnb, xpb0 to xpb4, xffs), about 0.2 mV sigma at the input.
      - minor
-     - A current-return term in the budget.
-     - See the design notes, "Current returns in the budget".
+     - A current-return term in the budget, one device at a time, gm_eff sigma_VT over the pair's gm, with the kit's mismatch coefficients and a 2.0 mV allocation.
+     - ``make budget``: the term is 0.18 to 0.25 mV sigma at the input at 2 mA. The budget's offset sigma is 0.76 mV against 0.77 mV from the sign-off run's 30 samples at typical (design notes, "Current returns in the budget").
    * - RR4
      - The replica cascode's bias carries 0.38 uA at slow and -40 C, where cbias sits at 0.12 V, not the 2 uA that its comment gave, and the replica's drain sits 73 mV above to 181 mV below vout.
      - minor
