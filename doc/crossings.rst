@@ -98,12 +98,12 @@
    * - startup
      - ss_hot_rc_high
      - as in the deck
-     - supply_settle_us 4.3595, enable_settle_us 4.4589, late_enable_settle_us 4.4589, supply_peak_v 1.2519, dip_peak_v 1.4757
+     - supply_settle_us 4.3516, enable_settle_us 4.488, late_enable_settle_us 4.488, supply_peak_v 1.2519, dip_peak_v 1.4757
      - none
    * - off_state
      - ss_hot_rc_high
      - as in the deck
-     - off_vout_mv 0.0028341, off_iq_ua 0.017311
+     - off_vout_mv 0.0028337, off_iq_ua 0.017137
      - none
    * - regulation
      - ss_cold_rc_low
@@ -168,7 +168,7 @@
    * - load_step
      - ss_cold_rc_low
      - as in the deck
-     - undershoot_mv 56.975, no_load_undershoot_mv 89.239
+     - undershoot_mv 57.35, no_load_undershoot_mv 89.239
      - none
    * - psrr
      - ss_cold_rc_low
@@ -178,7 +178,7 @@
    * - psrr
      - ss_cold_rc_low
      - temp=100
-     - psrr_10k_db 57.625, psrr_100k_db 33.911
+     - psrr_10k_db 57.626, psrr_100k_db 33.911
      - none
    * - quiescent
      - ss_cold_rc_low
@@ -193,12 +193,12 @@
    * - startup
      - ss_cold_rc_low
      - as in the deck
-     - supply_settle_us 3.8859, enable_settle_us 5.6054, late_enable_settle_us 5.6054, supply_peak_v 1.3471, dip_peak_v 1.4535
+     - supply_settle_us 3.8083, enable_settle_us 5.589, late_enable_settle_us 5.589, supply_peak_v 1.3471, dip_peak_v 1.4535
      - none
    * - off_state
      - ss_cold_rc_low
      - as in the deck
-     - off_vout_mv 3.9899e-06, off_iq_ua 0.0012401
+     - off_vout_mv 3.9896e-06, off_iq_ua 0.0012389
      - none
    * - regulation
      - ff_hot_low_supply
@@ -288,12 +288,12 @@
    * - startup
      - ff_hot_low_supply
      - as in the deck
-     - supply_settle_us 3.9634, enable_settle_us 3.4346, late_enable_settle_us 3.4346, supply_peak_v 1.2615, dip_peak_v 1.4622
+     - supply_settle_us 3.9258, enable_settle_us 3.4284, late_enable_settle_us 3.4284, supply_peak_v 1.2615, dip_peak_v 1.4622
      - none
    * - off_state
      - ff_hot_low_supply
      - as in the deck
-     - off_vout_mv 0.058631, off_iq_ua 0.33053
+     - off_vout_mv 0.058631, off_iq_ua 0.33041
      - none
    * - regulation
      - ff_cold_high_supply
@@ -358,7 +358,7 @@
    * - load_step
      - ff_cold_high_supply
      - as in the deck
-     - undershoot_mv 55.105, no_load_undershoot_mv 86.691
+     - undershoot_mv 55.172, no_load_undershoot_mv 86.691
      - none
    * - psrr
      - ff_cold_high_supply
@@ -368,7 +368,7 @@
    * - psrr
      - ff_cold_high_supply
      - temp=100
-     - psrr_10k_db 64.685, psrr_100k_db 34.96
+     - psrr_10k_db 64.686, psrr_100k_db 34.96
      - none
    * - quiescent
      - ff_cold_high_supply
@@ -383,49 +383,49 @@
    * - startup
      - ff_cold_high_supply
      - as in the deck
-     - supply_settle_us 1.9893, enable_settle_us 4.128, late_enable_settle_us 4.128, supply_peak_v 1.3618, dip_peak_v 1.5474
+     - supply_settle_us 1.9118, enable_settle_us 4.1446, late_enable_settle_us 4.1446, supply_peak_v 1.3618, dip_peak_v 1.5471
      - none
    * - off_state
      - ff_cold_high_supply
      - as in the deck
-     - off_vout_mv 0.00014782, off_iq_ua 0.0026776
+     - off_vout_mv 0.00014782, off_iq_ua 0.0026779
      - none
 
 Commands:
 
-- ``signoff sim bench/crossings.toml regulation --corner ss_hot_rc_high --samples 0 -j 3 --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml loop --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml load_step --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml psrr --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml quiescent --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml noise --corner ss_hot_rc_high --samples 0 -j 3 --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml off_state --corner ss_hot_rc_high --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml regulation --corner ss_cold_rc_low --samples 0 -j 3 --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml loop --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml load_step --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml psrr --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml quiescent --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml noise --corner ss_cold_rc_low --samples 0 -j 3 --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml off_state --corner ss_cold_rc_low --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml regulation --corner ff_hot_low_supply --samples 0 -j 3 --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml loop --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml load_step --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml psrr --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml quiescent --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml noise --corner ff_hot_low_supply --samples 0 -j 3 --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml off_state --corner ff_hot_low_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml regulation --corner ff_cold_high_supply --samples 0 -j 3 --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ff_cold_high_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml loop --corner ff_cold_high_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml load_step --corner ff_cold_high_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml psrr --corner ff_cold_high_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml quiescent --corner ff_cold_high_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml noise --corner ff_cold_high_supply --samples 0 -j 3 --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply --samples 0 -j 3``
-- ``signoff sim bench/crossings.toml off_state --corner ff_cold_high_supply --samples 0 -j 3``
+- ``signoff sim bench/crossings.toml regulation --corner ss_hot_rc_high --samples 0 -j 4 --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml loop --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml load_step --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml psrr --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml quiescent --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml noise --corner ss_hot_rc_high --samples 0 -j 4 --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml off_state --corner ss_hot_rc_high --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml regulation --corner ss_cold_rc_low --samples 0 -j 4 --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml loop --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml load_step --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml psrr --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml quiescent --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml noise --corner ss_cold_rc_low --samples 0 -j 4 --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml off_state --corner ss_cold_rc_low --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml regulation --corner ff_hot_low_supply --samples 0 -j 4 --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml loop --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml load_step --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml psrr --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml quiescent --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml noise --corner ff_hot_low_supply --samples 0 -j 4 --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml off_state --corner ff_hot_low_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml regulation --corner ff_cold_high_supply --samples 0 -j 4 --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ff_cold_high_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml loop --corner ff_cold_high_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml load_step --corner ff_cold_high_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml psrr --corner ff_cold_high_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml quiescent --corner ff_cold_high_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml noise --corner ff_cold_high_supply --samples 0 -j 4 --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply --samples 0 -j 4``
+- ``signoff sim bench/crossings.toml off_state --corner ff_cold_high_supply --samples 0 -j 4``

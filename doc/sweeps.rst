@@ -35,7 +35,7 @@ The transistors at typical beside the model, extracted gopal_ea and gopal_div. T
 Figure                      Unit   Model   Transistors
 ==========================  =====  ======  ===========
 Line step overshoot, 2 mA   mV     25.8    32.2
-Line step undershoot, 2 mA  mV     25.7    20.3
+Line step undershoot, 2 mA  mV     25.7    20.2
 Load regulation             mV/mA  -0.094  -0.0836
 ==========================  =====  ======  ===========
 
