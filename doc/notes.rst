@@ -229,6 +229,8 @@ Failures met while building the model:
 - With the DC gain restored, the model's gain margin at 2 mA was 18.2 dB against 10.2 dB, and its undershoot error grew from 4.5% to 10.5%. Two lags were missing. The divider's tap is loaded by the pair's input, about 0.6 pF against 6.8 kOhm, a pole near 38 MHz. The pair's own response had been fitted with two equal poles of 8.3 ns, which missed 14 degrees at 9 MHz, because a negative feedthrough from its input into the gate adds lag at almost flat gain. The tap is now an internal node with cfb, and the pair's poles are fitted with cthrough. The gain margin is 12.6 dB and the undershoot error 6.6%.
 - The model's load regulation on 1 ms ramps was -0.10 mV/mA rising and -0.18 mV/mA falling. The ramps lie above the loop's dominant pole near 100 Hz, so the output impedance's inductive part added its own error. The ramps are now 10 ms. The model then gave -0.153 mV/mA against -0.084 mV/mA on the transistors, because its offset was the one at full load for every load. The pair's offset falls from +0.07 to -0.02 mV as the adaptive tail grows, so vos plus ioff/gm now replaces the constant vos, and the model gives -0.094 mV/mA.
 
+The row model_undershoot was shown to fail on a wrong model once. On a copy of bench/model.py whose model card halves the fitted pair transconductance kin0, ``signoff sim signoff/gopal.toml model --corner typical --samples 0`` gave an undershoot of 95.2 mV on the model against 80.6 mV on the transistors, an error of 18.0%, and the row was missed. Halving the fitted Cc instead gave only 8.9%, so the undershoot is set by the amplifier's transconductance more than by the Miller capacitor.
+
 Sweeps
 ------
 
