@@ -330,3 +330,9 @@ total with the systematic term at vout (mV)    4.01 to 4.33     4.09 to 4.64    
 =============================================  ===============  ===============  ================
 
 The run's spread is half the distance between its 3-sigma bounds at each corner and load, and its total is the larger bound. The budget's random sum now reads 0.87 to 0.91 of the run's spread, up from 0.82 to 0.87.
+
+Rows of the drawn blocks shown to fail
+--------------------------------------
+
+Each row of the two block configurations was run once on a copy of its schematic with a fault it guards against (``signoff sim signoff/gopal_ea.toml ea_offset --corner slow,fast --samples 30 --schematic`` and ``signoff sim signoff/gopal_div.toml divider --corner slow,fast --samples 30 --schematic``). With the pair shrunk from w=20 l=8 to w=2 l=1, the offset sigma was 3.77 mV at fast, and ea_offset_sigma and ea_offset_extremes were missed. With the divider's units shrunk from w=2.85 l=88 to w=0.35 l=2, the error's 3-sigma bounds were -62.3 and +52.9 mV at slow, and divider_error and divider_error_extremes were missed.
+
