@@ -32,31 +32,35 @@ class ModelError(Exception):
 # ngspice
 
 class Simulator:
+    title = "Gopal model fit"
+
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.seconds = {}
 
-    def run(self, name, body, cells=True, osdi=False):
+    def run(self, name, body, cells=True, osdi=False, card=""):
         """Run one deck in the folder and return its log; any ngspice error fails the fit."""
         includes = [f'.include "{self.header}"']
         if cells:
             includes.append(f'.include "{self.netlist}"')
+        if card:
+            includes.append(card.strip())
         control = ".control\nset num_threads=1\n"
         if osdi:
             control += f"pre_osdi {OSDI}\n"
         if ".control" in body:
             body = body.replace(".control\n", control, 1)
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"Gopal model fit: {name}\n" + "\n".join(includes) + "\n" + body.strip() + "\n.end\n")
+        deck.write_text(f"{self.title}: {name}\n" + "\n".join(includes) + "\n" + body.strip() + "\n.end\n")
         start = time.perf_counter()
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         self.seconds[name] = time.perf_counter() - start
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         if done.returncode != 0 or ERROR_LINE.search(log):
-            raise ModelError(f"ngspice failed on {name}.sp, see {name}.log")
+            raise ModelError(f"ngspice failed on {self.folder.name}/{name}.sp, see {name}.log")
         return log
 
     def table(self, name):
@@ -353,13 +357,19 @@ wrdata pass_drain.dat i(vdrain)
     return total - cgd, cgd, cout
 
 
+def amplifier_sources(vdd, ibias, gate, isense, ac=False):
+    """Supply, bias, sense current and held gate of gopal_ea at the full-load operating point."""
+    small = " ac 0" if ac else ""
+    return (f"vsupply vin 0 {vdd}{small}\n"
+            f"iibias vin ibias {ibias:.6g}\n"
+            f"isense vin isense {isense:.6g}\n"
+            f"vgate gate 0 {gate:.6f}{small}")
+
+
 def amplifier_runs(sim, vdd, ibias, gate, isense):
     sim.run("amp_dc", f"""
 xea vin 0 inp inn ibias isense gate gopal_ea
-vsupply vin 0 {vdd}
-iibias vin ibias {ibias:.6g}
-isense vin isense {isense:.6g}
-vgate gate 0 {gate:.6f}
+{amplifier_sources(vdd, ibias, gate, isense)}
 vinp inp 0 {VREF}
 vinn inn 0 {VREF}
 .control
@@ -379,10 +389,7 @@ wrdata amp_output.dat i(vgate)
 
     sim.run("amp_ac", f"""
 xea vin 0 inp inn ibias isense gate gopal_ea
-vsupply vin 0 {vdd} ac 0
-iibias vin ibias {ibias:.6g}
-isense vin isense {isense:.6g}
-vgate gate 0 {gate:.6f} ac 0
+{amplifier_sources(vdd, ibias, gate, isense, ac=True)}
 vinp inp 0 {VREF} ac 1
 vinn inn 0 {VREF}
 .control
@@ -435,10 +442,7 @@ def divider_ac_run(sim, vdd, ibias, gate, isense, beta):
 xdiv sense fb 0 gopal_div
 cwfb fb 0 {wire_load("cwfb") * 1e15:.6g}f
 xea vin 0 fb inn ibias isense gate gopal_ea
-vsupply vin 0 {vdd}
-iibias vin ibias {ibias:.6g}
-isense vin isense {isense:.6g}
-vgate gate 0 {gate:.6f}
+{amplifier_sources(vdd, ibias, gate, isense)}
 vinn inn 0 {VREF}
 vsense sense 0 {VOUT} ac 1
 .control

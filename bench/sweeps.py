@@ -197,32 +197,18 @@ def transistor_run(out, relative, bench, at, suffixes, names):
     return shlex.join(command), figures
 
 
-class Corner:
+class Corner(model.Simulator):
+    title = "Gopal sweeps"
+
     def __init__(self, name, fit_folder, parameters, out):
+        super().__init__(out / name, fit_folder / "header.spice", None)
         self.name = name
-        self.folder = out / name
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        self.header = fit_folder / "header.spice"
         self.card = model.model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
 
     def deck(self, name, body):
-        control = f".control\nset num_threads=1\npre_osdi {model.OSDI}\n"
-        body = body.replace(".control\n", control, 1)
-        path = self.folder / f"{name}.sp"
-        path.write_text(f"Gopal sweeps: {name}\n.include \"{self.header}\"\n{self.card}{body.strip()}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or model.ERROR_LINE.search(text):
-            raise SweepError(f"ngspice failed on {self.folder.name}/{name}.sp")
-        return text
-
-    def table(self, name):
-        path = self.folder / name
-        if not path.is_file():
-            raise SweepError(f"{self.folder.name}/{name} was not written")
-        return np.loadtxt(path, ndmin=2)
+        return self.run(name, body, cells=False, osdi=True, card=self.card)
 
 
 def line_regulation(corner, load):
