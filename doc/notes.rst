@@ -77,7 +77,7 @@ In that run the row divider_error passed, but signoff noted that the resistors w
 Replica and adaptive tail
 -------------------------
 
-In the first cut the replica's drain sat on the diode-connected isense node, 1.18 V below vin, while the pass device's drain sat at vout, 0.6 V below vin. The replica ran at about 1/100 of the pass device instead of 1/250, the copy device was in triode, and the limiter's triode resistance set the full-load tail. A pfet cascode now holds the replica's drain near vout. Its gate is one vsg of a small pfet below vout, biased by 2 uA from a resistor. The limiter is now a device in series with the sense diode, biased from a small stack (xla over xlb) so that the two conduct up to about 28 times the stack's current. In normal operation it drops little, and in dropout and start-up it stops the replica near 12 uA, since isense then rises and starves the replica through its cascode. ``make budget``, which runs the regulation bench at 50 uA and 2 mA at each corner, gives a replica ratio of 212 to 269 and an adaptive share of 10.1 to 11.4 uA at 2 mA (schematic).
+In the first cut the replica's drain sat on the diode-connected isense node, 1.18 V below vin, while the pass device's drain sat at vout, 0.6 V below vin. The replica ran at about 1/100 of the pass device instead of 1/250, the copy device was in triode, and the limiter's triode resistance set the full-load tail. A pfet cascode now holds the replica's drain near vout. Its gate is one vsg of a small pfet below vout, biased by 2 uA from a resistor. The limiter is now a device in series with the sense diode, biased from a small stack (xla over xlb) so that the two conduct up to about 28 times the stack's current. In normal operation it drops little, and in dropout and start-up it stops the replica near 12 uA, since isense then rises and starves the replica through its cascode. ``make budget``, which runs the regulation bench at 50 uA and 2 mA at each corner, gives a replica ratio of 212 to 269 and an adaptive share of 10.1 to 11.4 uA at 2 mA (schematic). On a copy with the replica's drain back on isense, bypassing the cascode, ``signoff sim signoff/gopal.toml regulation --corner typical --samples 0 --at iload=50u,2m`` (extracted core) printed a replica ratio of 143 at 50 uA and 179 at 2 mA, against 225 and 258 with the cascode.
 
 With the copy at twice the replica current, the gain margin at slow and 2 mA was 6.3 dB (loop bench, ``signoff sim signoff/gopal.toml loop --corner slow --samples 0``), which left no room for the extracted amplifier. The copy was cut to 1.5 times the replica, which gives 7.7 dB there. The project row gain_margin now holds 6 dB at every corner and at every load from 0 to 2 mA. On a copy with the copy device at four times the replica (xsc w=160 nf=16), the same run gives 4.2 dB, and gain_margin is missed while phase_margin still reads 105 degrees.
 

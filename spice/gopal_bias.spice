@@ -9,8 +9,8 @@ xfullp en_full enb vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xfulln en_full enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-on default
-* while vin ramps with en low, the weak first pfet cannot lift enb, so the output
-* was left free; the capacitors start enb at vin and en_full at vss
+* while vin ramps with en low, the weak first pfet cannot lift enb, which left the
+* disable switches off; the capacitors start enb at vin and en_full at vss
 xcenb enb vin sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcenf en_full vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

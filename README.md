@@ -31,7 +31,7 @@ A single-stage error amplifier drives the gate of a PMOS pass device directly. I
 
 All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and gopal_div are drawn by layout/gopal_core.py (`make layout`), and every sign-off run simulates their extracted netlists (capacitance only). The other leaves hold estimated wire loads as explicit capacitors.
 
-| Drawn block | Area | Matching | Plot |
+| Drawn block | Area, from the layout (`signoff run` of its configuration) | Matching | Plot |
 |---|---|---|---|
 | gopal_ea | 15,379 um2 | pair in common centroid with dummies, mirror xmd xmo xmd, source and bias resistors interdigitated with dummies, sense diode and copy interdigitated | doc/gopal_ea_layout.png |
 | gopal_div | 1,660 um2 | three unit resistors with a dummy at each end | doc/gopal_div_layout.png |
