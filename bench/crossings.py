@@ -1,34 +1,53 @@
 #!/usr/bin/env python3
-"""Each bench's shortest case at the crossings, run outside CI; writes doc/crossings.rst."""
+"""Each bench's shortest case at every corner and crossing, run outside CI; writes doc/crossings.rst."""
 
 import argparse
+import concurrent.futures
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "bench/crossings.toml"
-CROSSINGS = ("ss_hot_rc_high", "ss_cold_rc_low", "ff_hot_low_supply", "ff_cold_high_supply")
 
 # bench, its shortest case, the figures kept
 CASES = (
     ("regulation", ["--at", "iload=50u,2m"], ("error_mv", "pair_vds_mv")),
     ("dropout", [], ("dropout_mv",)),
-    ("loop", [], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
+    ("loop", ["--at", "iload=0,50u,2m"], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
+    ("inner_loop", ["--at", "iload=50u,1m,2m"], ("inner_loop_gain",)),
     ("load_step", [], ("undershoot_mv", "no_load_undershoot_mv")),
     ("psrr", [], ("psrr_10k_db", "psrr_100k_db")),
+    ("line_step", [], ("line_overshoot_mv", "line_undershoot_mv")),
     ("quiescent", [], ("iq_ua", "ripple_mv")),
     ("noise", ["--at", "iload=50u"], ("noise_uvrms",)),
     ("startup", [], ("supply_settle_us", "enable_settle_us", "late_enable_settle_us", "supply_peak_v", "dip_peak_v")),
-    ("off_state", [], ("off_vout_mv", "off_iq_ua")),
+    ("off_state", [], ("off_vout_mv", "off_iq_ua", "off_ramp_peak_mv")),
+    ("enable_threshold", [], ("en_on_v", "en_off_v")),
 )
 
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*)(?: mismatch)?: (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
+ROW_VALUE = re.compile(r"^(met|missed)[^:]*: (-?[0-9.]+(?:e[-+]?\d+)?) ?(\S*) \(([^)]*)\) at (\S+)(.*?)(?:;|$)")
+BOUND = re.compile(r"at (least|most) (-?[0-9.]+(?:e[-+]?\d+)?)")
 
 
 class CrossingError(Exception):
     pass
+
+
+def corners(path=CONFIG):
+    """Corner names of a configuration and of every file it includes, the included ones first."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such configuration")
+    data = tomllib.loads(path.read_text())
+    names = []
+    include = data.get("include")
+    for included in ([include] if isinstance(include, str) else include or []):
+        names += corners(included)
+    return names + [corner["name"] for corner in data.get("corner", [])]
 
 
 def parse(output, bench):
@@ -48,8 +67,48 @@ def parse(output, bench):
     return figures, rows
 
 
-def run(bench, extra, corner, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs)] + extra
+def row_values(output):
+    """Each row's worst value in one signoff sim: name, verdict, value, unit, margin to its nearest bound, case."""
+    found = []
+    for line in output.splitlines():
+        match = ROW.match(line)
+        if not match:
+            continue
+        value = ROW_VALUE.match(match.group(2))
+        if not value:
+            # a row that gave no value is a miss of its own, with no figure to compare
+            found.append((match.group(1), match.group(2).split(":")[0], None, "", None, ""))
+            continue
+        verdict, number, unit, bounds, corner, case = value.groups()
+        number = float(number)
+        margins = [number - float(limit) if kind == "least" else float(limit) - number
+                   for kind, limit in BOUND.findall(bounds)]
+        if not margins:
+            raise CrossingError(f"row {match.group(1)}: no bound in '{bounds}'")
+        found.append((match.group(1), verdict, number, unit, min(margins), f"{corner}{case}".strip()))
+    return found
+
+
+def worst_rows(records, ci_corners):
+    """For each row, its least margin over every run, where it fell, and whether that corner is in CI."""
+    worst = {}
+    for name, verdict, value, unit, margin, case in records:
+        if name not in worst or margin is None or (worst[name][3] is not None and margin < worst[name][3]):
+            worst[name] = (verdict, value, unit, margin, case)
+    table = []
+    for name in sorted(worst):
+        verdict, value, unit, margin, case = worst[name]
+        corner = case.split()[0] if case else ""
+        table.append((name, verdict, value, unit, case, corner in ci_corners))
+    return table
+
+
+def run(bench, extra, corner, jobs, schematic=False):
+    out = Path("build/crossings") / corner / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(jobs),
+               "--out", str(out)] + extra
+    if schematic:
+        command.append("--schematic")
     done = subprocess.run(command, capture_output=True, text=True)
     # a missed row exits 1 too, and is what the table is for; anything else is an error
     missed = any(ROW.match(line) and ", missed" in line for line in done.stdout.splitlines())
@@ -58,39 +117,56 @@ def run(bench, extra, corner, jobs):
     return " ".join(command), done.stdout
 
 
-def table(records):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Crossing", "     - Case",
-             "     - Figures", "     - Rows missed"]
-    for bench, corner, case, values, missed in records:
-        lines += [f"   * - {bench}", f"     - {corner}", f"     - {case or 'as in the deck'}",
-                  f"     - {values}", f"     - {missed or 'none'}"]
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("doc/crossings.rst"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs of one bench at a time")
+    parser.add_argument("--corners", type=int, default=3, help="corners at a time")
+    parser.add_argument("--schematic", action="store_true", help="every block as its schematic, while a layout is out of date")
     arguments = parser.parse_args(argv)
-    records, commands = [], []
+    records, values, commands = [], [], []
+
+    def one_corner(corner):
+        return [(bench, keep) + run(bench, extra, corner, arguments.jobs, arguments.schematic)
+                for bench, extra, keep in CASES]
+
     try:
-        for corner in CROSSINGS:
-            for bench, extra, keep in CASES:
-                command, output = run(bench, extra, corner, arguments.jobs)
+        ci_corners = set(corners("signoff/gopal.toml"))
+        names = corners()
+        # corners side by side, each bench in its own output folder
+        with concurrent.futures.ThreadPoolExecutor(arguments.corners) as pool:
+            results = list(pool.map(one_corner, names))
+        for corner, runs in zip(names, results):
+            for bench, keep, command, output in runs:
                 commands.append(command)
                 figures, rows = parse(output, bench)
+                values += row_values(output)
                 missed = ", ".join(sorted({name for name, verdict in rows if not verdict.startswith("met")}))
-                for case, values in figures:
-                    shown = ", ".join(f"{name} {values[name]}" for name in keep if name in values)
-                    records.append((bench, corner, case, shown or "none of its figures printed", missed))
+                for case, printed in figures:
+                    shown = ", ".join(f"{name} {printed[name]}" for name in keep if name in printed)
+                    records.append((bench, corner, case or "as in the deck", shown or "none of its figures printed",
+                                    missed or "none"))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
+    worst = [(name, verdict, "none" if value is None else f"{value:g} {unit}".strip(), case,
+              "yes" if in_ci else "no") for name, verdict, value, unit, case, in_ci in worst_rows(values, ci_corners)]
     text = ("..\n   Written by bench/crossings.py (make crossings) from signoff sim runs on the netlists that\n"
-            "   signoff/gopal.toml names; do not edit by hand.\n\n" + table(records) + "\nCommands:\n\n"
-            + "".join(f"- ``{command}``\n" for command in commands))
+            "   signoff/gopal.toml names; do not edit by hand.\n\n"
+            "Worst case of each row over every corner below, and whether its corner runs in CI:\n\n"
+            + list_table(("Row", "Verdict", "Worst", "Where", "In CI"), worst)
+            + "\nEvery case:\n\n"
+            + list_table(("Bench", "Corner", "Case", "Figures", "Rows missed"), records)
+            + "\nCommands:\n\n" + "".join(f"- ``{command}``\n" for command in commands))
     arguments.out.write_text(text)
-    print(f"crossings: {len(records)} cases written to {arguments.out}")
+    print(f"crossings: {len(records)} cases at {len(corners())} corners written to {arguments.out}")
     return 0
 
 

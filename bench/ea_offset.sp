@@ -1,6 +1,7 @@
 Gopal amplifier offset: the amplifier alone, closed through the pass device and a divider
 .param iload=50u
 .param ibias_feed=2u
+.include ../spice/gopal_cout.spice
 
 vsupply vin 0 pwl(0 0 10u {vdd})
 
@@ -23,7 +24,10 @@ xreplica isense gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1
 
 * miller capacitor and nulling resistor
 xnull gate mid 0 sky130_fd_pr__res_high_po w=1 l=19.5
-xmiller mid vout sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xmiller_1 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xmiller_2 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xmiller_3 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xmiller_4 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * divider, fb at two thirds of vout
 xtop vout fb 0 sky130_fd_pr__res_high_po w=2.85 l=88
@@ -34,7 +38,7 @@ xbottom2 tap 0 0 sky130_fd_pr__res_high_po w=2.85 l=88
 iload 0 load {iload}
 xdiode load load 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=63.8 pd=205.8 ps=226.4
 xsink vout load 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=63.8 pd=205.8 ps=226.4
-xcout vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+xcout vout 0 gopal_cout
 
 .control
 set num_threads=1

@@ -130,6 +130,44 @@ def device(instances, name, model, path, keys):
     return sizes
 
 
+def series_resistor(instances, name, path):
+    """A res_high_po written as one bar or as pieces name_1, name_2, ... in series.
+
+    Returns its width, total length and number of pieces, and its two end nodes.
+    """
+    numbered = sorted((int(key.rsplit("_", 1)[1]), key) for key in instances if re.fullmatch(rf"{name}_\d+", key))
+    if not numbered:
+        size = device(instances, name, "res_high_po", path, ("w", "l"))
+        return dict(size, pieces=1), instances[name].nodes[:2]
+    if name in instances:
+        raise BudgetError(f"{path}: {name} is written both whole and in pieces")
+    if [index for index, _ in numbered] != list(range(1, len(numbered) + 1)):
+        raise BudgetError(f"{path}: the pieces of {name} are not numbered from 1 without a gap")
+    sizes = [device(instances, key, "res_high_po", path, ("w", "l")) for _, key in numbered]
+    if any(size["w"] != sizes[0]["w"] for size in sizes):
+        raise BudgetError(f"{path}: the pieces of {name} differ in width")
+    nodes = [instances[key].nodes for _, key in numbered]
+    for (_, key), first, second in zip(numbered[1:], nodes, nodes[1:]):
+        if first[1] != second[0]:
+            raise BudgetError(f"{path}: {key} does not continue {name} in series")
+    size = {"w": sizes[0]["w"], "l": sum(size["l"] for size in sizes), "pieces": len(sizes)}
+    return size, [nodes[0][0], nodes[-1][1]]
+
+
+def capacitor_units(instances, name, path):
+    """A cap_mim_m3_1 written as one plate or as equal units name_1, name_2, ... in parallel."""
+    keys = sorted(key for key in instances if re.fullmatch(rf"{name}_\d+", key))
+    if not keys:
+        return dict(device(instances, name, "cap_mim_m3_1", path, ("w", "l")), units=1)
+    if name in instances:
+        raise BudgetError(f"{path}: {name} is written both whole and in units")
+    sizes = [device(instances, key, "cap_mim_m3_1", path, ("w", "l")) for key in keys]
+    if any(size != sizes[0] or instances[key].nodes[:2] != instances[keys[0]].nodes[:2]
+           for key, size in zip(keys, sizes)):
+        raise BudgetError(f"{path}: the units of {name} are not equal plates between the same nodes")
+    return dict(sizes[0], units=len(keys))
+
+
 @dataclass
 class Design:
     pair: dict
@@ -159,7 +197,7 @@ def read_design(root):
     comp_path = root / "spice" / "gopal_comp.spice"
     pass_cell = read_subckt(pass_path, "gopal_pass")
     passes = device(pass_cell, "xpass", "pfet_01v8", pass_path, mosfet)
-    cc = device(read_subckt(comp_path, "gopal_comp"), "xcc", "cap_mim_m3_1", comp_path, plate)
+    cc = capacitor_units(read_subckt(comp_path, "gopal_comp"), "xcc", comp_path)
     sources = {"pass": "Pass device from spice/gopal_pass.spice", "cc": "Cc from spice/gopal_comp.spice"}
 
     # the output side reaches gate directly or through the cascode xcas
@@ -176,7 +214,7 @@ def read_design(root):
         cascode=cascode,
         pair={name: device(ea, name, "nfet_01v8_lvt", ea_path, mosfet) for name in ("xinp", "xinn")},
         mirror={name: device(ea, name, "pfet_01v8", ea_path, mosfet) for name in ("xmd", "xmo")},
-        resistors={name: device(ea, name, "res_high_po", ea_path, plate) for name in ("xrd", "xro")},
+        resistors={name: series_resistor(ea, name, ea_path)[0] for name in ("xrd", "xro")},
         divider={name: device(div, name, "res_high_po", div_path, plate) for name in ("xtop", "xbot1", "xbot2")},
         passes=passes,
         cc=cc,
@@ -191,9 +229,10 @@ def read_returns(ea, path):
     mosfet = ("w", "l", "nf")
     sinks = {name: device(ea, name, "nfet_01v8", path, mosfet) for name in RETURN_SINKS}
     sources = {name: device(ea, name, "pfet_01v8", path, mosfet) for name in RETURN_SOURCES}
-    resistors = {name: device(ea, name, "res_high_po", path, ("w", "l")) for name in RETURN_SOURCES.values()}
+    chains = {name: series_resistor(ea, name, path) for name in RETURN_SOURCES.values()}
+    resistors = {name: size for name, (size, _) in chains.items()}
     for name, resistor in RETURN_SOURCES.items():
-        if ea[name].nodes[2:3] != ea[resistor].nodes[1:2]:
+        if ea[name].nodes[2:3] != chains[resistor][1][1:2]:
             raise BudgetError(f"{path}: the source of {name} is not on {resistor}")
         if sources[name] != sources["xpb0"] or resistors[resistor] != resistors["xrb0"]:
             raise BudgetError(f"{path}: {name} over {resistor} is not a copy of xpb0 over xrb0")
@@ -209,14 +248,15 @@ def res_high_po(size, corner):
     width_effective = size["w"] - 0.001 + POLY_CD[setting["process"]] * 2e6
     width_effective -= 0.0672 * max(0.69 - size["w"], 0.0)
     rise = setting["temp"] - RES_TNOM
-    body = RES_SHEET[res] * (size["l"] + 0.247) / width_effective * (1 + RES_TC1 * rise + RES_TC2 * rise ** 2)
-    head = RES_HEAD * RES_HEAD_FACTOR[res] / (width_effective + 0.1558)
+    pieces = size.get("pieces", 1)
+    body = RES_SHEET[res] * (size["l"] + 0.247 * pieces) / width_effective * (1 + RES_TC1 * rise + RES_TC2 * rise ** 2)
+    head = pieces * RES_HEAD * RES_HEAD_FACTOR[res] / (width_effective + 0.1558)
     return body, head
 
 
 def cap_mim(size, corner):
     cap = PASSIVES[corner]["cap"]
-    return MIM_AREA[cap] * (size["w"] + MIM_EDGE[cap]) * (size["l"] + MIM_EDGE[cap])
+    return size.get("units", 1) * MIM_AREA[cap] * (size["w"] + MIM_EDGE[cap]) * (size["l"] + MIM_EDGE[cap])
 
 
 def bias_scale(corner):
@@ -268,7 +308,8 @@ def evaluate(design, tables, corner, load, adaptive, gain_db=AMPLIFIER_GAIN_DB):
     result["gmid_mirror"] = sum(gmid_mirror.values()) / 2
     error = offset.mirror_error_sigma(
         *(offset.sigma_vt(offset.AVT_PFET_01V8, size["w"], size["l"]) for size in design.mirror.values()),
-        *(offset.sigma_resistor(design.resistors[name]["w"], design.resistors[name]["l"], *source[name])
+        *(offset.sigma_resistor(design.resistors[name]["w"], design.resistors[name]["l"], *source[name],
+                                design.resistors[name]["pieces"])
           for name in ("xrd", "xro")),
         result["gmid_mirror"],
         result["gm_r"],
@@ -292,7 +333,7 @@ def evaluate(design, tables, corner, load, adaptive, gain_db=AMPLIFIER_GAIN_DB):
         gm = tables.at("pfet_01v8", corner, size["l"], "gmid", current / size["w"]) * current
         errors[name] = offset.return_error_sigma(
             gm, offset.sigma_vt(offset.AVT_PFET_01V8, size["w"], size["l"]), current, gm * (body + head),
-            offset.sigma_resistor(resistor["w"], resistor["l"], body, head))
+            offset.sigma_resistor(resistor["w"], resistor["l"], body, head, resistor["pieces"]))
         gains[name] = gm / (1 + gm * (body + head)) / gm_ea
     returns = {name: offset.return_sigma(error, gm_ea) for name, error in errors.items()}
     sigma_returns = offset.returns_sigma(*returns.values())

@@ -27,11 +27,14 @@ def sigma_vt_nfet_01v8(width, length):
     return nfet_01v8_geometry(width, length) * sigma_vt(AVT_NFET_01V8, width, length)
 
 
-def sigma_resistor(width, length, body, head):
-    """Relative sigma of one res_high_po, body and contact head weighted by their share of R."""
+def sigma_resistor(width, length, body, head, pieces=1):
+    """Relative sigma of a res_high_po in series pieces, body and contact heads weighted by their share of R.
+
+    Each piece's heads draw on their own, so the heads' sum varies as one head over sqrt(pieces).
+    """
     total = body + head
     body_term = body / total * A_RES_HIGH_PO_BODY / math.sqrt(width * length)
-    head_term = head / total * A_RES_HIGH_PO_HEAD / math.sqrt(width)
+    head_term = head / total * A_RES_HIGH_PO_HEAD / math.sqrt(width * pieces)
     return math.hypot(body_term, head_term)
 
 

@@ -216,7 +216,7 @@ def test_missing_table_fails(tmp_path):
 def test_design_is_read():
     design = budget.read_design(CASES / "design")
     assert design.pair["xinn"] == {"w": 16.0, "l": 4.0, "nf": 2.0}
-    assert design.resistors["xrd"] == {"w": 1.0, "l": 22.0}
+    assert design.resistors["xrd"] == {"w": 1.0, "l": 22.0, "pieces": 1}
     assert design.divider["xbot2"] == {"w": 2.85, "l": 88.0}
     assert design.passes == {"w": 2000.0, "l": 0.15, "nf": 1.0}
 
@@ -237,7 +237,62 @@ def test_return_devices_are_read():
     design = budget.read_design(CASES / "design")
     assert design.return_sinks["xffs"] == {"w": 2.0, "l": 4.0, "nf": 1.0}
     assert set(design.return_sources) == {"xpb0", "xpb1", "xpb2", "xpb4"}
-    assert design.return_resistors["xrb4"] == {"w": 0.69, "l": 125.0}
+    assert design.return_resistors["xrb4"] == {"w": 0.69, "l": 125.0, "pieces": 1}
+
+
+def test_resistor_in_pieces_adds_a_head_a_piece():
+    # the kit's model gives two w=2.85 l=32 pieces 1.97% more than one l=64 bar (res low, 27 C),
+    # and four w=0.69 l=31.25 pieces 2.71% more than one l=125 bar
+    whole = sum(budget.res_high_po({"w": 2.85, "l": 64.0, "pieces": 1}, "typical"))
+    halves = sum(budget.res_high_po({"w": 2.85, "l": 64.0, "pieces": 2}, "typical"))
+    assert halves / whole == pytest.approx(1.0197, abs=0.001)
+    whole = sum(budget.res_high_po({"w": 0.69, "l": 125.0, "pieces": 1}, "typical"))
+    quarters = sum(budget.res_high_po({"w": 0.69, "l": 125.0, "pieces": 4}, "typical"))
+    assert quarters / whole == pytest.approx(1.0271, abs=0.001)
+
+
+def test_heads_in_pieces_vary_less_each():
+    body, head = budget.res_high_po({"w": 2.85, "l": 64.0, "pieces": 2}, "typical")
+    one = offset.sigma_resistor(2.85, 64.0, 0.0, head, 1)
+    two = offset.sigma_resistor(2.85, 64.0, 0.0, head, 2)
+    assert one / two == pytest.approx(2 ** 0.5, rel=1e-9)
+
+
+PIECES = """xrd_1 vin srcd_1 vss sky130_fd_pr__res_high_po w=1 l=11
+xrd_2 srcd_1 srcd vss sky130_fd_pr__res_high_po w=1 l=11"""
+
+
+def test_resistor_pieces_are_read(tmp_path):
+    root = edited_design(tmp_path, "xrd vin srcd vss sky130_fd_pr__res_high_po w=1 l=22", PIECES)
+    assert budget.read_design(root).resistors["xrd"] == {"w": 1.0, "l": 22.0, "pieces": 2}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xrd_2 srcd_1 srcd", "xrd_2 srcd_9 srcd", "xrd_2 does not continue xrd in series"),
+    ("srcd vss sky130_fd_pr__res_high_po w=1", "srcd vss sky130_fd_pr__res_high_po w=2", "pieces of xrd differ in width"),
+    ("xrd_2 ", "xrd_3 ", "not numbered from 1 without a gap"),
+])
+def test_broken_resistor_pieces_fail(tmp_path, old, new, message):
+    assert old in PIECES
+    root = edited_design(tmp_path, "xrd vin srcd vss sky130_fd_pr__res_high_po w=1 l=22", PIECES.replace(old, new))
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.read_design(root)
+
+
+def test_capacitor_units_are_read_and_counted(tmp_path):
+    shutil.copytree(CASES / "design", tmp_path / "design")
+    path = tmp_path / "design" / "spice" / "gopal_comp.spice"
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("xcc "))
+    units = "\n".join(line.replace("xcc ", f"xcc_{index} ", 1) for index in range(1, 5))
+    path.write_text(text.replace(line, units))
+    cc = budget.read_design(tmp_path / "design").cc
+    assert cc["units"] == 4
+    single = dict(cc, units=1)
+    assert budget.cap_mim(cc, "slow") == pytest.approx(4 * budget.cap_mim(single, "slow"), rel=1e-12)
+    path.write_text(text.replace(line, units.replace("xcc_4 mid", "xcc_4 gate", 1)))
+    with pytest.raises(budget.BudgetError, match="units of xcc are not equal plates"):
+        budget.read_design(tmp_path / "design")
 
 
 def edited_design(tmp_path, old, new):
