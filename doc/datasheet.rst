@@ -120,7 +120,7 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - 0.77
      -
      - mV
-     - 30 samples, typical, 2 mA; 0.64 to 0.67 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
+     - 30 samples, typical, 2 mA; 0.70 to 0.77 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
    * - Dropout at 2 mA, output 1% low
      -
      - 115
@@ -348,7 +348,7 @@ Each curve is drawn by ``make plots`` (bench/plots.py) from runs of the project'
      - ``make sweeps``
    * - .. image:: gopal_ea_layout.png
 
-       gopal_ea as drawn, 15,379 um2
+       gopal_ea as drawn, 15,588 um2
      - ``make plot``
    * - .. image:: gopal_div_layout.png
 

@@ -100,30 +100,43 @@ gopal_ea is drawn by ``gopal_ea()`` in layout/gopal_core.py in four rows, each i
 
 The matching order is written in the script beside each row:
 
-- The pair is common-centroid with a dummy at each end (dummy xinp xinn xinn xinp dummy), and the mirror is xmd xmo xmd.
+- The pair is common-centroid with a dummy at each end (dummy xinp xinn xinn xinp dummy). The mirror is xmd xmo xmd, with xmd in two halves of 8 fingers around the 16 of xmo, every finger 15 um wide.
 - The sense diode xsd and the copy xsc share one strip of ten fingers on the same gate, with drain columns in the order xsc xsd xsc xsd xsc, so both centroids sit at the strip's middle.
 - xffs stands beside xnb, since xpb4 returns the current of one and xpb0 carries the other.
 - The mirror's source resistors are interdigitated in two pieces each (dummy xrd xro xro xrd dummy). The five bias resistors are in four pieces of 31.25 um each, xrb0 to xrb4 forward, backward, forward and backward, with a dummy at each end. Every joint adds one contact head, 0.9% of a bias resistor, alike on all five.
 
-The capacitor is a 59 um square of capm on a met3 plate that carries vin, with a full met4 sheet over the capm joined to it by a 29 by 29 array of via3 on a 2 um pitch. The met4 sheet carries ffs down to a met3 island, 1.5 um clear of the plate, and a via2 row onto the ffs track of the third channel. ffs then reaches the first channel by a met1 column beyond the channel joins. Magic extracts the device as sky130_fd_pr__cap_mim_m3_1 with w=59 l=59, ffs on capm and vin on met3, in the schematic's order. lbias runs from the third row to the adaptive section on a third column at the left, beside pbias and vss.
+The capacitor is four capm units of 29.5 um in two rows of two, 0.84 um apart, on one met3 plate of 60.12 um that carries vin. Each unit has a met4 sheet of its own size over it, joined to it by a 15 by 15 array of via3 on a 2 um pitch, and 4 um met4 straps across the gaps join the four sheets. The lower left sheet carries ffs down to a met3 island, 1.5 um clear of the plate, and a via2 row onto the ffs track of the third channel. ffs then reaches the first channel by a met1 column beyond the channel joins. Magic extracts four sky130_fd_pr__cap_mim_m3_1 devices of w=29.5 l=29.5, ffs on capm and vin on met3, in the schematic's order. lbias runs from the third row to the adaptive section on a third column at the left, beside pbias and vss.
 
-The layout's bounding box is 15,379 um2 (``signoff run signoff/gopal_ea.toml -j 3``). The capacitor and its plate take 3,500 um2 of it, in the space that stood empty beside the bias resistors, which raises the cell's height to 135 um. Extraction gives 991 fF of coupling capacitance in all. Of that, 296 fF lies between ffs and vin (see below), and 60 fF between the plate and vss.
+The current draw follows the schematic in which the mirror moved to l=1 (16 fingers of 15 um on each side, where it had 8 fingers at l=2), xcd to w=3, the 7 pF capacitor to four units, and the resistors to the pieces already drawn. Before the redraw, ``signoff extract signoff/gopal_ea.toml gopal_ea`` failed LVS on the sizes of xmd, xmo and xcd alone. It did not flag the single 59 um plate against the four units, because netgen merges parallel capacitors into one of the same total area, so the unit array shows only in the extracted device list.
 
-The first draw of this version passed DRC in Magic and KLayout and matched in LVS on its first ``signoff run``. Offset figures from that run, on the extracted layout, 30 samples at each corner:
+The first draw of the array, with 2 um straps, failed Magic's DRC with 8 errors of met4.5a, two beside each strap, while KLayout's deck passed. Magic's rule looks at the met4 within 0.4 um of met4 wider than 3 um, and a 2 um strap across a 0.84 um gap holds two such pieces only 0.04 um apart, which the rule reads as a spacing violation. The straps are now 4 um wide, so they count as wide metal themselves, and both checkers pass.
+
+The layout's bounding box is 114.6 by 136.0 um, 15,588 um2 (``signoff run signoff/gopal_ea.toml -j 3``), against 15,379 um2 before. The capacitor and its plate take 3,614 um2 of it, in the space beside the bias resistors. Extraction gives 1,080 fF of coupling capacitance in all (991 fF before). Of that, 306 fF lies between ffs and vin (see below), and 62 fF between vin and vss.
+
+That run ended SIGNOFF PASS, with no DRC error in Magic or KLayout and LVS matching 50 devices and 7 ports. Offset figures from it, on the extracted layout, 30 samples at each corner:
 
 ========  ===========  ===========
 Corner    Mean (mV)    Sigma (mV)
 ========  ===========  ===========
-typical   0.31         0.65
-slow      0.39         0.64
-fast      0.39         0.67
+typical   0.18         0.73
+slow      0.14         0.70
+fast      0.38         0.77
 ========  ===========  ===========
 
-The earlier version of the amplifier, with the old adaptive tail and the fixed limit device, read a sigma of 0.80 mV at typical in the same run. A 30-sample sigma has a spread of about 13%, and the extracted netlist gives each finger and resistor piece its own draw, so a change in the device list hands the same seeds to other devices. The two figures are therefore not a measure of the layout.
+The previous draw, with the mirror at l=2, read 0.64 to 0.67 mV, and the version before it 0.80 mV at typical. A 30-sample sigma has a spread of about 13%, and the extracted netlist gives each finger and resistor piece its own draw, so a change in the device list hands the same seeds to other devices. The figures are therefore not a measure of the layout.
 
-Magic counts the met4 sheet over the met3 plate as a plate capacitance of 84 aF/um2, although the capm between them is at the met4 potential and shields it. The extracted netlist therefore carries 296 fF from ffs to vin beside the 7 pF device, 4% more feed-forward than the schematic. Drawing met4 as 0.5 um straps over the via3 columns did not help, since the straps' edges added 70 aF/um of fringe to met3 and the count only fell to 264 fF, so the full sheet was kept. The feed-forward's rejection at 10 kHz is sensitive to this at the fast corner. On a copy of the schematic with the capacitor enlarged by the same 0.3 pF (w = l = 60.23 um), psrr_10k at fast rose from 60.5 to 62.5 dB, and at fast_rc_high from 55.7 to 56.6 dB. The slow corner, which is the worst, moved by 0.1 dB.
+The schematic lists the resistors in the pieces that are drawn. Magic extracts each piece as the kit's fixed-width device with l equal to the drawn poly resistor length, and the kit maps that device onto sky130_fd_pr__res_high_po at the same w and l. Schematic and extraction therefore agree exactly, where design review S8 found the extraction 1.9% (xrd, xro) and 2.7% (xrb0 to xrb4) high against the single bars of the old schematic. The values below are from ngspice at typical and 27 C with the sign-off header and mismatch off, 0.1 V across each piece:
 
-With gopal_ea's layout key in signoff/gopal.toml, the whole regulator was simulated at the corners below with the extracted amplifier and divider (``signoff sim signoff/gopal.toml loop --corner CORNER --samples 0 -j 3``, and the same for psrr), and with every block's schematic (the same commands with ``--schematic``):
+============  ========================  ====================================  =========================
+Resistor      Schematic                 Extracted                             Resistance, both (kOhm)
+============  ========================  ====================================  =========================
+xrd, xro      2 pieces, w=2.85 l=32     2 of res_high_po_2p85, l=32           7.576
+xrb0 to xrb4  4 pieces, w=0.69 l=31.25  4 of res_high_po_0p69, l=31.25        60.97
+============  ========================  ====================================  =========================
+
+Magic's sky130A.tech places capm outside the metal3 and metal4 planes, so it counts every met4 sheet over the met3 plate as a plate capacitance of 84 aF/um2, although the capm between them is at the met4 potential and shields the plate. The extracted netlist therefore carries 306 fF from ffs to vin beside the four units, 4% more feed-forward than the schematic. That is 76 fF a unit, close to the 79 fF that design review S8 found on a kit-drawn 30 um unit, and the single 59 um plate gave 296 fF. The count follows the capm area, which the split keeps, and the four sheets have twice the edge of one. With the single plate, drawing met4 as 0.5 um straps over the via3 columns did not help, since the straps' edges added 70 aF/um of fringe to met3 and the count only fell to 264 fF, so full sheets are kept. The feed-forward's rejection at 10 kHz is sensitive to this at the fast corner. On a copy of the schematic with the capacitor enlarged by 0.3 pF (w = l = 60.23 um), psrr_10k at fast rose from 60.5 to 62.5 dB, and at fast_rc_high from 55.7 to 56.6 dB. The slow corner, which is the worst, moved by 0.1 dB.
+
+On the previous draw (mirror at l=2, one 59 um plate), with gopal_ea's layout key in signoff/gopal.toml, the whole regulator was simulated at the corners below with the extracted amplifier and divider (``signoff sim signoff/gopal.toml loop --corner CORNER --samples 0 -j 3``, and the same for psrr), and with every block's schematic (the same commands with ``--schematic``):
 
 ============  ========================  =======================  =====================  ===================
 Corner        Gain margin at 2 mA (dB)  Margin at no load (deg)  Margin at 50 uA (deg)  psrr at 10 kHz (dB)
@@ -133,7 +146,7 @@ fast          12.60 (12.42)             37.5 (38.4)              51.1 (52.3)    
 fast_rc_high  9.99 (9.87)               38.9 (39.8)              56.3 (57.4)            57.23 (55.65)
 ============  ========================  =======================  =====================  ===================
 
-The schematic's figures are in parentheses. The gain margin is least at 2 mA at every corner. The psrr bench at slow and 100 C gives 57.53 dB (56.19 dB on the schematic). At 100 kHz the rejection is 28.68, 34.96 and 28.43 dB at slow, fast and fast_rc_high.
+The schematic's figures are in parentheses. The gain margin is least at 2 mA at every corner. The psrr bench at slow and 100 C gives 57.53 dB (56.19 dB on the schematic). At 100 kHz the rejection is 28.68, 34.96 and 28.43 dB at slow, fast and fast_rc_high. These runs have not been repeated on the current draw.
 
 Behavioural model
 -----------------

@@ -409,25 +409,47 @@ def adaptive_tail(cell, x, top):
     return group(cell, x, 0.0, devices, "n")
 
 
-# feed-forward capacitor, vin on the met3 plate and ffs on the capm plate through met4
-CAP_SIDE = 59.0
+# feed-forward capacitor, four units in two rows of two on one met3 plate that carries vin,
+# each unit's capm under its own met4 sheet, the sheets joined by met4 straps and carrying ffs
+CAP_UNIT = 29.5
+CAP_GAP = 0.84
+CAP_STRAP = 4.0
 PLATE = 0.14
 CAP_VIA_PITCH = 2.0
 CAP_ISLAND_GAP = 1.5
 
 
-def feed_forward_capacitor(cell, x, y, channel):
-    """The 7 pF MIM capacitor from (x, y), joined to the vin and ffs tracks of channel below it."""
-    plate = box(cell, MET3, x, y, x + CAP_SIDE + 2 * PLATE, y + CAP_SIDE + 2 * PLATE)
-    capm = box(cell, CAPM, *grow(plate, -PLATE))
+def capacitor_unit(cell, x, y):
+    capm = box(cell, CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT)
     box(cell, MET4, *capm)
-    count = int((CAP_SIDE - 0.6) // CAP_VIA_PITCH) + 1
-    first = capm[0] + (CAP_SIDE - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
+    count = int((CAP_UNIT - 0.6) // CAP_VIA_PITCH) + 1
+    margin = (CAP_UNIT - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
     for column in range(count):
         for row in range(count):
-            vx = first + column * CAP_VIA_PITCH
-            vy = capm[1] + (first - capm[0]) + row * CAP_VIA_PITCH
+            vx = x + margin + column * CAP_VIA_PITCH
+            vy = y + margin + row * CAP_VIA_PITCH
             box(cell, VIA3, vx, vy, vx + 0.2, vy + 0.2)
+    return capm
+
+
+def feed_forward_capacitor(cell, x, y, channel):
+    """The 7 pF of MIM units from (x, y), joined to the vin and ffs tracks of channel below it."""
+    side = 2 * CAP_UNIT + CAP_GAP
+    plate = box(cell, MET3, x, y, x + side + 2 * PLATE, y + side + 2 * PLATE)
+    pitch = CAP_UNIT + CAP_GAP
+    units = [capacitor_unit(cell, x + PLATE + column * pitch, y + PLATE + row * pitch)
+             for row in range(2) for column in range(2)]
+
+    # straps across the gaps, left to right in each row, then bottom to top in each column
+    # the straps are over 3 um wide because a narrower one leaves two pieces of Magic's wide-metal
+    # halo 0.04 um apart in the gap, which its met4.5a reads as a spacing error
+    middle = (CAP_UNIT - CAP_STRAP) / 2
+    for left, right in ((0, 1), (2, 3)):
+        low = units[left][1] + middle
+        box(cell, MET4, units[left][2], low, units[right][0], low + CAP_STRAP)
+    for lower, upper in ((0, 2), (1, 3)):
+        low = units[lower][0] + middle
+        box(cell, MET4, low, units[lower][3], low + CAP_STRAP, units[upper][1])
 
     # vin: the plate reaches down to its track
     vin_y = channel.y[("upper", "vin")]
@@ -441,7 +463,7 @@ def feed_forward_capacitor(cell, x, y, channel):
         raise ValueError("ffs island too close to the capacitor")
     box(cell, MET3, *island)
     via2_row(cell, channel, (island[0], ffs_y - 0.16, island[2], ffs_y + 0.16), "ffs")
-    landing = box(cell, MET4, island[0], island[1] + 0.3, island[2], capm[1] + 1.0)
+    landing = box(cell, MET4, island[0], island[1] + 0.3, island[2], units[0][1] + 1.0)
     cuts(cell, VIA3, (island[0], island[1] + 0.3, island[2], island[3]), 0.2, 0.2, 0.07)
     return plate, landing
 
@@ -479,7 +501,7 @@ def gopal_ea():
     amplifier = [
         lambda c, x, y: strip(c, x, row, 10.0, 8.0, pair_nets, pair_gates, "nlvt"),
         lambda c, x, y: device(c, x, row, "nlvt", "gate", "cascode", "drain", 8.0, 2.0, 8),
-        lambda c, x, y: device(c, x, row, "nlvt", "cascode", "cascode", "diode", 2.0, 2.0, 1),
+        lambda c, x, y: device(c, x, row, "nlvt", "cascode", "cascode", "diode", 3.0, 2.0, 1),
         lambda c, x, y: device(c, x, row, "nlvt", "gate", "ibias", "ffs", 4.0, 2.0, 1),
     ]
     amplifier_terminals, amplifier_ring = group(cell, left, row, amplifier, "nlvt")
@@ -488,6 +510,7 @@ def gopal_ea():
     second = Channel(amplifier_ring[3], ["vss", "inp", "inn", "diode", "drain", "gate", "cascode"], down)
 
     # mirror, each side in its own well on its own source, matching order: xmd xmo xmd
+    # xmd in two halves of 8 fingers around the 16 of xmo, 15 um fingers
     # the five pbias sources first, each in its own well: xpb0 to xpb4
     row = second.top + 0.18 + RING + RING_SPACE + BAR_GAP + BAR
     x = left
@@ -498,9 +521,9 @@ def gopal_ea():
         for source, drain in bias_drains
     ]
     wells += [
-        ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 2.0, 4, "bottom")]),
-        ("srco", [lambda c, x, y: device(c, x, row, "p", "gate", "diode", "srco", 15.0, 2.0, 8, "bottom")]),
-        ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 2.0, 4, "bottom")]),
+        ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 1.0, 8, "bottom")]),
+        ("srco", [lambda c, x, y: device(c, x, row, "p", "gate", "diode", "srco", 15.0, 1.0, 16, "bottom")]),
+        ("srcd", [lambda c, x, y: device(c, x, row, "p", "diode", "diode", "srcd", 15.0, 1.0, 8, "bottom")]),
     ]
     load_top = 0.0
     for net, devices in wells:

@@ -33,7 +33,7 @@ All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and go
 
 | Drawn block | Area, from the layout (`signoff run` of its configuration) | Matching | Plot |
 |---|---|---|---|
-| gopal_ea | 15,379 um2 | pair in common centroid with dummies, mirror xmd xmo xmd, source and bias resistors interdigitated with dummies, sense diode and copy interdigitated | doc/gopal_ea_layout.png |
+| gopal_ea | 15,588 um2 | pair in common centroid with dummies, mirror xmd xmo xmd, source and bias resistors interdigitated with dummies, sense diode and copy interdigitated | doc/gopal_ea_layout.png |
 | gopal_div | 1,660 um2 | three unit resistors with a dummy at each end | doc/gopal_div_layout.png |
 
 ## Results
@@ -77,7 +77,7 @@ The drawn blocks are signed off alone by their own configurations:
 
 | Configuration | Row | Limit | Result | From |
 |---|---|---|---|---|
-| signoff/gopal_ea.toml | Amplifier offset sigma, alone, 30 samples at typical, slow and fast | at most 1.5 mV | 0.67 mV (fast) | sign-off run, extracted |
+| signoff/gopal_ea.toml | Amplifier offset sigma, alone, 30 samples at typical, slow and fast | at most 1.5 mV | 0.77 mV (fast) | sign-off run, extracted |
 | signoff/gopal_div.toml | Divider ratio error at vout, 3 sigma of 30 samples at typical, slow and fast | within 18 mV | -2.53 to +2.20 mV | sign-off run, extracted |
 
 Figures without a limit, for the datasheet (``signoff sim signoff/gopal.toml BENCH --corner CORNER --samples 0`` at each corner, extracted core):
