@@ -1,6 +1,6 @@
 .subckt gopal_ea vin vss inp inn ibias isense gate
 
-* mirror source resistors, 7.4 kOhm, near 25 mV at 3.5 uA
+* mirror source resistors, 7.6 kOhm, near 27 mV at 3.5 uA
 * 182 um2 each, so their mismatch stays below the mirror's at gm R near 1;
 * two pieces each, as drawn, since every piece adds its own contact heads
 xrd_1 vin srcd_1 vss sky130_fd_pr__res_high_po w=2.85 l=32
