@@ -349,3 +349,33 @@ Rows of the drawn blocks shown to fail
 
 Each row of the two block configurations was run once on a copy of its schematic with a fault it guards against (``signoff sim signoff/gopal_ea.toml ea_offset --corner slow,fast --samples 30 --schematic`` and ``signoff sim signoff/gopal_div.toml divider --corner slow,fast --samples 30 --schematic``). With the pair shrunk from w=20 l=8 to w=2 l=1, the offset sigma was 3.77 mV at fast, and ea_offset_sigma and ea_offset_extremes were missed. With the divider's units shrunk from w=2.85 l=88 to w=0.35 l=2, the error's 3-sigma bounds were -62.3 and +52.9 mV at slow, and divider_error and divider_error_extremes were missed.
 
+
+Pair headroom at the sf corner
+------------------------------
+
+At sf, 1.62 V and -40 C with res and cap low, the signed-off design gave psrr_10k 38.5 dB on the extracted core (``signoff sim build/skew/skew.toml psrr --corner sf_cold_low --samples 0``, a copy of gopal.toml with that corner added), and 39.2 dB on the schematic. The slow pfets raise the mirror's VSG to about 1.20 V, and the fast nfets lower the pair's VGS, so the tail rises to 0.18 V. The diode-side pair device then had 189 mV across it at 2 mA with a vdsat of 122 mV, and its gm/gds was 43 against 208 at typical (operating point of the regulation deck at 2 mA, schematic). Its current moved with its drain voltage, so the offset moved with vin and the rejection fell to the DC line rejection.
+
+Balancing the pair's drains was tried first, by widening xcd so that the output side's drain sits at the diode node's voltage at 2 mA. With xcd at 4 um psrr_10k rose to 48.1 dB, but the adaptive tail's own loop (next section) turned to a gain of -4.0 at 2 mA, and with xcd at 8 um psrr_10k fell to 27.4 dB with a loop gain of -13. Near its knee the pair's balance is too sensitive for a trim of one device.
+
+The mirror is now l=1 at the same area (w=240, W/L of 240), which holds its VSG near 1.15 V at sf and -40 C (a one-device deck at 8.6 uA gave 1.201 V at w=120 l=2 and 1.153 V at w=120 l=1). At w=150 l=1 the budget's mirror term was 2.65 mV at fast against its 2.3 mV allocation (``make budget`` failed), so the width went to 240 um, which gives 2.14 mV. xcd is now 3 um, which holds the two drains within a few mV at full load. The diode-side device has 248 mV at sf, 1.62 V, -40 C and 2 mA (schematic), and psrr_10k there is 63.5 dB with the amplifier extracted (``signoff sim signoff/gopal.toml psrr --corner sf_cold_rc_low --samples 0``).
+
+The extra headroom also moved the dropout at slow and -40 C from 208 to 141 mV (dropout bench, schematic), since the amplifier now keeps its gain down to a lower supply.
+
+The adaptive tail's own loop
+----------------------------
+
+The replica's current feeds the copy xsc, which adds to the pair's tail. A change of tail current reaches the gate through any imbalance of the pair, and the gate sets the replica's current, so the path gate, replica, sense diode, copy, tail, pair, gate is a loop of its own, which the outer loop hides in steady state. At sf, 1.62 V and -40 C its gain exceeded 1 at 2 mA, the loop bench saw a broken outer loop that started at -178 degrees, and bench/measure.py refused it (phase_margin, gain_margin and no_load_margin not measured at 1.5 and 2 mA).
+
+bench/inner_loop.sp measures that loop's DC gain. A 1 GH inductor from vout to sense and 1 F from sense to ground keep the outer loop closed for the operating point and open above a few mHz. A test current into the sense diode's node, xea.sensed, sees the node's own impedance Z0 times 1/(1 - L), where L is the inner loop's gain. Above the gate's pole the loop has fallen away, so the bench takes L = 1 - Z(100 kHz)/Z(0.1 Hz) and prints the phase of Z(100 kHz) beside it, which stays within 2.1 degrees of zero. The project row inner_loop holds L between -0.5 and 0.5 at every load from 0 to 2 mA and every corner, since a strongly negative gain also upsets the balance that the rejection relies on.
+
+On the signed-off amplifier the bench gives L = 1.42 at sf, 1.62 V, -40 C and 2 mA with the amplifier extracted, and 1.24 on the schematic (``signoff sim signoff/gopal.toml inner_loop --corner sf_cold_rc_low --samples 0 --schematic --at iload=0,50u,300u,1m,2m`` with the earlier gopal_ea.spice in place), so the row is missed. With xsc halved on that copy, L is 0.59 and the row is still missed. With the mirror at l=1 and xcd at 3 um, L lies between -0.09 and 0.33 over typical, slow, fast, fast_rc_high, sf_cold_rc_low, fs_hot_high_supply_rc_low and fs_hot_low_supply_rc_high at 0 to 2 mA (schematic), and between -0.09 and 0.09 at sf_cold_rc_low with the amplifier extracted.
+
+Dropout below 1.3 V
+-------------------
+
+At fs, 1.62 V, 100 C with res and cap high, the dropout bench reported that vout never left its 1% band, since its sweep stopped at vin = 1.3 V and the dropout there is under 100 mV. The sweep now runs to 1.0 V at the same 1 mV/us. The same corner gives 25 mV (schematic), and the slow corner at 100 C, which left the band inside the old sweep only on the extracted core, gives 37 mV.
+
+Passives written as drawn
+-------------------------
+
+The Miller and feed-forward capacitors were single 59 um plates and the benches' 200 pF a single 316 um plate, while the kit's cap_mim_m3_1 stops at 30 um. Each 7 pF capacitor is now four units of 29.5 um in parallel (xcc_1 to xcc_4, xcff_1 to xcff_4), and the 200 pF is spice/gopal_cout.spice, 110 units of 30 um that spice/gopal_cout.py writes. The kit's model has no edge term, so four units of 29.5 um hold 0.5% more than one plate of 59 um, and 110 units of 30 um 200.0 pF against 199.9 pF. The rig and the amplifier's offset bench use gopal_cout, and signoff/gopal.toml lists it as a cell. The budget reads a resistor written in pieces (xrd_1, xrd_2) as one resistor with a head a piece, and a capacitor written in units as their sum, with known-answer tests against the kit's model. The Miller capacitor's planted fault now adds six units, which gives 17.5 pF.
