@@ -18,13 +18,14 @@ CASES = (
     ("loop", ["--at", "iload=0,50u,2m"], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
     ("inner_loop", ["--at", "iload=50u,1m,2m"], ("inner_loop_gain",)),
     ("load_step", [], ("undershoot_mv", "no_load_undershoot_mv")),
-    ("psrr", [], ("psrr_10k_db", "psrr_100k_db")),
+    ("psrr", [], ("psrr_10k_db", "psrr_100k_db", "psrr_peak_db", "psrr_peak_hz")),
     ("line_step", [], ("line_overshoot_mv", "line_undershoot_mv")),
     ("quiescent", [], ("iq_ua", "ripple_mv")),
     ("noise", ["--at", "iload=50u"], ("noise_uvrms",)),
     ("startup", [], ("supply_settle_us", "enable_settle_us", "late_enable_settle_us", "supply_peak_v", "dip_peak_v")),
     ("off_state", [], ("off_vout_mv", "off_iq_ua", "off_ramp_peak_mv")),
     ("enable_threshold", [], ("en_on_v", "en_off_v")),
+    ("enable_pulse", [], ("pulse_50n_dip_mv", "pulse_200n_dip_mv", "pulse_1u_dip_mv")),
 )
 
 RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*)(?: mismatch)?: (.*)$")
