@@ -36,7 +36,7 @@ plot: layout
 
 # datasheet curves from the benches, extracted core, into doc/
 plots: layout
-	$(PYTHON) bench/plots.py
+	$(PYTHON) doc/plots.py
 
 # pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
 test: layout budget model
@@ -59,7 +59,7 @@ crossings: layout
 
 # line and load sweeps on the model fitted at each corner, outside CI
 sweeps: layout model
-	$(PYTHON) bench/sweeps.py
+	$(PYTHON) model/sweeps.py
 
 clean:
 	rm -rf build

@@ -303,7 +303,7 @@ Not characterised
 Curves
 ------
 
-Each curve is drawn by ``make plots`` (bench/plots.py) from runs of the project's benches through ``signoff sim signoff/gopal.toml``, with gopal_ea and gopal_div extracted and the other blocks as schematics. The script prints the command behind each PNG.
+Each curve is drawn by ``make plots`` (doc/plots.py) from runs of the project's benches through ``signoff sim signoff/gopal.toml``, with gopal_ea and gopal_div extracted and the other blocks as schematics. The script prints the command behind each PNG.
 
 .. list-table::
    :header-rows: 1

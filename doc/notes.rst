@@ -138,7 +138,7 @@ The schematic's figures are in parentheses. The gain margin is least at 2 mA at 
 Behavioural model
 -----------------
 
-model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (bench/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist. It then runs the load step of bench/load_step.sp on the model and on the transistors in the same run, and the psrr and loop benches (at 50 uA and 2 mA) on the model. Every figure of the bench comes from that run, and nothing is cached between runs. The two load-step traces are written to load_step_compare.dat in the run folder, from which ``make plots`` draws doc/gopal_model_load_step.png.
+model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (model/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist. It then runs the load step of bench/load_step.sp on the model and on the transistors in the same run, and the psrr and loop benches (at 50 uA and 2 mA) on the model. Every figure of the bench comes from that run, and nothing is cached between runs. The two load-step traces are written to load_step_compare.dat in the run folder, from which ``make plots`` draws doc/gopal_model_load_step.png.
 
 The model holds these equations:
 
@@ -234,7 +234,7 @@ The row model_undershoot was shown to fail on a wrong model once. On a copy of b
 Sweeps
 ------
 
-``make sweeps`` (bench/sweeps.py, outside CI) fits the model at typical, slow and fast through the model bench and runs it in ngspice on the rig of the benches: vin ramped from 1.62 to 1.98 V and back in 10 ms at 50 uA and 2 mA, the line step of bench/line_step.sp at both loads, the load ramped from 50 uA to 2 mA and back in 10 ms, and 41 random load steps of 1 us between 50 uA and 2 mA over 1 ms from a PWL drawn with a fixed seed. It writes every figure to doc/sweeps.rst and the random-step run to doc/gopal_sweeps.png. All of them are from the model. Beside the model it runs the transistors' line step and regulation benches at typical (extracted gopal_ea and gopal_div).
+``make sweeps`` (model/sweeps.py, outside CI) fits the model at typical, slow and fast through the model bench and runs it in ngspice on the rig of the benches: vin ramped from 1.62 to 1.98 V and back in 10 ms at 50 uA and 2 mA, the line step of bench/line_step.sp at both loads, the load ramped from 50 uA to 2 mA and back in 10 ms, and 41 random load steps of 1 us between 50 uA and 2 mA over 1 ms from a PWL drawn with a fixed seed. It writes every figure to doc/sweeps.rst and the random-step run to doc/gopal_sweeps.png. All of them are from the model. Beside the model it runs the transistors' line step and regulation benches at typical (extracted gopal_ea and gopal_div).
 
 At the three corners the model's line regulation is -0.37 to -3.2 mV/V, the most at slow and 50 uA, and its load regulation -0.09 to -0.11 mV/mA. The worst excursion of the random steps is the first step from 50 uA to 2 mA at every corner (64.5 to 80.7 mV, the most at fast), and the worst overshoot is 30 to 36 mV. At typical the model's load regulation is -0.094 mV/mA against -0.084 mV/mA on the transistors. On the line step at 2 mA the model gives 25.8 mV of overshoot and 25.7 mV of undershoot against 32.2 and 20.3 mV on the transistors. The model's feed-forward is linear, so it cannot show the saturation of the common-gate device on a rising edge (see Line step below), and its line transients must be read as a small-signal estimate.
 

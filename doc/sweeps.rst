@@ -1,7 +1,7 @@
 ..
-   Written by bench/sweeps.py (make sweeps) from its own runs; do not edit by hand.
+   Written by model/sweeps.py (make sweeps) from its own runs; do not edit by hand.
 
-This file is written by ``make sweeps`` (bench/sweeps.py). Every figure below is from the Verilog-A model, model/gopal_ldo.va, fitted at each corner by ``signoff sim signoff/gopal.toml model --corner typical,slow,fast -j 1 --out build/sweeps/fit``, and run in ngspice with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data are in build/sweeps/CORNER.
+This file is written by ``make sweeps`` (model/sweeps.py). Every figure below is from the Verilog-A model, model/gopal_ldo.va, fitted at each corner by ``signoff sim signoff/gopal.toml model --corner typical,slow,fast -j 1 --out build/sweeps/fit``, and run in ngspice with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data are in build/sweeps/CORNER.
 
 Stimuli:
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
 import model  # noqa: E402
 
 CONFIG = "signoff/gopal.toml"
@@ -321,8 +321,8 @@ def table(header_cells, rows):
 
 
 def report(path, commands, fits, results, transistor, steps):
-    lines = ["..", "   Written by bench/sweeps.py (make sweeps) from its own runs; do not edit by hand.", "",
-             f"This file is written by ``make sweeps`` (bench/sweeps.py). Every figure below is from the Verilog-A "
+    lines = ["..", "   Written by model/sweeps.py (make sweeps) from its own runs; do not edit by hand.", "",
+             f"This file is written by ``make sweeps`` (model/sweeps.py). Every figure below is from the Verilog-A "
              f"model, model/gopal_ldo.va, fitted at each corner by ``{commands['fit']}``, and run in ngspice "
              f"with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data "
              f"are in build/sweeps/CORNER.", ""]

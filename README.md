@@ -112,10 +112,10 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 | Path | Contents |
 |---|---|
 | spice/ | The five leaves and gopal_ldo |
-| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py, the model's fit in model.py, its sweeps in sweeps.py and the datasheet curves in plots.py |
+| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py and the crossings in crossings.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
-| model/ | The Verilog-A model of gopal_ldo, fitted by bench/model.py |
+| model/ | The Verilog-A model of gopal_ldo, its fit and command bench in model.py and its sweeps in sweeps.py |
 | signoff/ | gopal.toml, gopal_ea.toml, gopal_div.toml, the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
-| doc/ | The design review, the design notes, the crossings table, the model's sweeps, the layout plots and the datasheet curves |
+| doc/ | The datasheet, the design review, the design notes, the crossings table, the model's sweeps, the layout plots, and the datasheet curves with their script plots.py |
