@@ -13,6 +13,8 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
 
     // error amplifier
     parameter real vos = 0.0;
+    parameter real vos_sigma = 0.0 from [0:inf);
+    parameter real vos_draw = 0.0;
     parameter real ioff = 0.0;
     parameter real kin0 = 15.0 from (0:inf);
     parameter real ikin = 10e-6 from (0:inf);
@@ -59,8 +61,9 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
     parameter real ghold = 1e-3 from (0:inf);
     parameter real goff = 1e-3 from (0:inf);
 
-    // gate range, vin at the top and the cascode's floor at the bottom
-    parameter real vfloor = 0.25;
+    // gate range, vtop below vin at the top and the cascode's floor at the bottom
+    parameter real vfloor = 0.15;
+    parameter real vtop = 0.15;
     parameter real gclamp = 1e-4 from (0:inf);
     localparam real vknee = 0.025;
 
@@ -110,7 +113,8 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
 
         // pair with the divider at inp, gm over tail falling towards strong inversion
         kin = kin0 / sqrt(1.0 + itail / ikin);
-        vd = V(fb, vss) - V(vref, vss) + vos;
+        // offset with its random part, vos_draw standard deviations of the mismatch spread
+        vd = V(fb, vss) - V(vref, vss) + vos + vos_draw * vos_sigma;
         u = kin * vd;
         half = u / pow(1.0 + pow(u * u, psat / 2.0), 1.0 / psat);
         ione = 0.5 * itail * (1.0 + half);
@@ -137,7 +141,7 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         I(gate, vss) <+ co * ddt(V(gate, vss));
 
         // gate range
-        I(gate, vin) <+ gclamp * vknee * softplus(V(gate, vin) / vknee);
+        I(gate, vin) <+ gclamp * vknee * softplus((V(gate, vin) + vtop) / vknee);
         I(vss, gate) <+ gclamp * vknee * softplus((vfloor - V(gate, vss)) / vknee);
 
         // supply feed-forward through the common-gate device

@@ -19,8 +19,11 @@ import measure  # noqa: E402
 OSDI = ROOT / "build" / "model" / "gopal_ldo.osdi"
 VREF = 0.8
 VOUT = 1.2
+EN_LOW = 0.8
 LOADS = {"light": 50e-6, "full": 2e-3}
 FIT_ITERATIONS = 200
+OFFSET_SAMPLES = 30
+OFFSET_LOAD = "2m"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector"
                         r"|unable to open|could not find", re.I | re.M)
 
@@ -34,15 +37,22 @@ class ModelError(Exception):
 class Simulator:
     title = "Gopal model fit"
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, sample_header=None):
         self.folder = Path(folder)
         self.header = header
+        self.sample_header = sample_header or header
         self.netlist = netlist
         self.seconds = {}
 
-    def run(self, name, body, cells=True, osdi=False, card=""):
-        """Run one deck in the folder and return its log; any ngspice error fails the fit."""
-        includes = [f'.include "{self.header}"']
+    def run(self, name, body, cells=True, osdi=False, card="", header=None, sample=False):
+        """Run one deck in the folder and return its log; any ngspice error fails the fit.
+
+        Block runs take the nominal header; runs of the whole regulator, on the model or on the
+        transistors, take the sample's own with sample set.
+        """
+        if header is None:
+            header = self.sample_header if sample else self.header
+        includes = [f'.include "{header}"']
         if cells:
             includes.append(f'.include "{self.netlist}"')
         if card:
@@ -71,6 +81,40 @@ class Simulator:
         if data.size == 0:
             raise ModelError(f"{name} is empty")
         return data
+
+
+# sign-off header
+
+MISMATCH_SWITCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)(\d+)", re.M | re.I)
+SEED_LINE = re.compile(r"^(\.option\s+seed\s*=\s*)(\d+)", re.M | re.I)
+
+
+def is_mismatch_sample(header):
+    found = MISMATCH_SWITCH.search(header)
+    if not found:
+        raise ModelError("the header has no MC_MM_SWITCH line")
+    return found[2] != "0"
+
+
+def with_mismatch(header, switch, seed=None):
+    """The header with the kit's mismatch switched on or off, and with another seed if one is given."""
+    if not MISMATCH_SWITCH.search(header):
+        raise ModelError("the header has no MC_MM_SWITCH line")
+    header = MISMATCH_SWITCH.sub(lambda match: f"{match[1]}{int(switch)}", header, count=1)
+    if seed is not None:
+        if not SEED_LINE.search(header):
+            raise ModelError("the header has no .option seed line")
+        header = SEED_LINE.sub(lambda match: f"{match[1]}{seed}", header, count=1)
+    return header
+
+
+def offset_draw(header, seed):
+    """A fixed standard-normal draw for a mismatch sample, and none for a nominal run."""
+    if not is_mismatch_sample(header):
+        return 0.0
+    if seed is None:
+        raise ModelError("a mismatch sample without SIGNOFF_SEED")
+    return float(np.random.default_rng(seed).standard_normal())
 
 
 def printed(log, name):
@@ -291,6 +335,70 @@ def undershoot_error_pct(model_mv, transistor_mv):
     return abs(model_mv - transistor_mv) / transistor_mv * 100
 
 
+def clamp_current(gate, edge, conductance):
+    """A soft clamp that sets in past its edge and then grows with the conductance."""
+    return conductance * KNEE * softplus((np.asarray(gate) - edge) / KNEE)
+
+
+def fit_floor(gate, sink):
+    """Edge and conductance of the gate's floor from the amplifier's sink current with its input driven low.
+
+    The clamp of the model is the share of the full sink current that the amplifier loses near its floor.
+    """
+    gate, sink = np.asarray(gate), np.asarray(sink)
+    plateau = float(np.interp(0.5 * (gate[0] + gate[-1]), gate, sink))
+    if plateau <= 0:
+        raise ModelError("the amplifier does not sink current with its input driven low")
+    lost = plateau - sink
+    used = (sink < 0.97 * plateau) & (sink > -0.2 * plateau) & (gate < 0.5 * (gate[0] + gate[-1]))
+    if used.sum() < 3:
+        raise ModelError("the amplifier's sink current does not fall near its floor")
+
+    def residual(p):
+        return (clamp_current(-gate[used], -p[0], p[1] * 1e-6) - lost[used]) / plateau
+
+    fit = least_squares(residual, [0.2, 100.0], bounds=([-0.5, 1.0], [1.5, 1e4]), max_nfev=FIT_ITERATIONS,
+                        x_scale="jac")
+    return {"vfloor": fit.x[0], "gclamp": fit.x[1] * 1e-6}, fit
+
+
+def fit_top(gate, source, vdd, gclamp):
+    """Headroom below vin at which the amplifier's source current, input driven high, starts to fall."""
+    gate, source = np.asarray(gate), np.asarray(source)
+    plateau = float(np.interp(vdd - 0.5, gate, source))
+    if plateau <= 0:
+        raise ModelError("the amplifier does not source current with its input driven high")
+    lost = plateau - source
+    used = (gate > vdd - 0.5) & (source < 0.97 * plateau)
+    if used.sum() < 3:
+        raise ModelError("the amplifier's source current does not fall near vin")
+
+    def residual(p):
+        return (clamp_current(gate[used] - vdd, -p[0], gclamp) - lost[used]) / plateau
+
+    fit = least_squares(residual, [0.1], bounds=([-0.5], [1.0]), max_nfev=FIT_ITERATIONS, x_scale="jac")
+    return {"vtop": fit.x[0]}, fit
+
+
+def slope_at_zero(voltage, current, span):
+    """Conductance of a switch from a line through its current over the first span of voltage."""
+    voltage, current = np.abs(np.asarray(voltage)), np.abs(np.asarray(current))
+    used = voltage <= span
+    if used.sum() < 3:
+        raise ModelError("too few points for a switch's conductance")
+    conductance = float(np.polyfit(voltage[used], current[used], 1)[0])
+    if conductance <= 0:
+        raise ModelError("the switch does not conduct")
+    return conductance
+
+
+def sample_sigma(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ModelError("a sigma needs two or more finite samples")
+    return float(np.std(values, ddof=1))
+
+
 # block runs
 
 def bias_run(sim):
@@ -375,8 +483,13 @@ vinn inn 0 {VREF}
 .control
 dc vinp {VREF - 0.35} {VREF + 0.35} 0.005 isense 0 30u 2u
 wrdata amp_pair.dat i(vgate)
-dc vgate 0.4 {vdd - 0.2:.3f} 0.01
-wrdata amp_output.dat i(vgate)
+alter isense dc={isense:.6g}
+alter vinp dc={VREF - 0.35}
+dc vgate 0 {vdd:.3f} 0.01
+wrdata amp_floor.dat i(vgate)
+alter vinp dc={VREF + 0.35}
+dc vgate 0 {vdd:.3f} 0.01
+wrdata amp_top.dat i(vgate)
 .endc
 """)
     pair = sim.table("amp_pair.dat")
@@ -385,7 +498,10 @@ wrdata amp_output.dat i(vgate)
     if len(inputs) % len(sweep):
         raise ModelError("amp_pair.dat does not hold whole sweeps")
     inputs, current = inputs.reshape(len(sweep), -1), current.reshape(len(sweep), -1)
-    output = columns(sim.table("amp_output.dat"), 1)
+    floor_gate, (floor_current,) = columns(sim.table("amp_floor.dat"), 1)
+    top_gate, (top_current,) = columns(sim.table("amp_top.dat"), 1)
+    # i(vgate) is negative where the amplifier sinks the gate
+    output = (floor_gate, -floor_current, top_gate, top_current)
 
     sim.run("amp_ac", f"""
 xea vin 0 inp inn ibias isense gate gopal_ea
@@ -407,6 +523,38 @@ wrdata amp_output_ac.dat i(vgate)
 """)
     return (sweep, inputs - VREF, current), output, [columns(sim.table(name), 1, True)
                                                     for name in ("amp_gm.dat", "amp_supply.dat", "amp_output_ac.dat")]
+
+
+def pass_off_run(sim, vdd):
+    """Gate hold and output pull-down of gopal_pass with en low, each swept from its held level."""
+    sim.run("pass_off", f"""
+xpass vin 0 0 gate vout isense gopal_pass
+vsupply vin 0 {vdd}
+vgate gate 0 {vdd}
+vdrain vout 0 0
+vsense isense 0 0.55
+.control
+dc vgate {vdd - 0.1:.3f} {vdd} 0.005
+wrdata pass_hold.dat i(vgate)
+dc vdrain 0 0.1 0.005
+wrdata pass_off.dat i(vdrain)
+.endc
+""")
+    gate, (hold,) = columns(sim.table("pass_hold.dat"), 1)
+    drain, (off,) = columns(sim.table("pass_off.dat"), 1)
+    return {"ghold": slope_at_zero(vdd - gate, hold, 0.05), "goff": slope_at_zero(drain, off, 0.05)}
+
+
+def offset_mismatch_run(sim, samples, load):
+    """Input offset of gopal_ea on its own offset bench, one run a seed with the kit's mismatch on."""
+    base = Path(sim.sample_header).read_text()
+    offsets = []
+    for seed in range(1, samples + 1):
+        header = sim.folder / f"mismatch_{seed}.spice"
+        header.write_text(with_mismatch(base, True, seed))
+        log = sim.run(f"ea_offset_{seed}", stimulus("ea_offset.sp", load), header=header)
+        offsets.append(printed(log, "offset_mv") * 1e-3)
+    return np.array(offsets)
 
 
 def compensation_run(sim):
@@ -490,7 +638,7 @@ def fit_model(sim, vdd, temp):
     cgs, cgd, cout = pass_capacitance(sim, vdd, full["gate"])
 
     ibias, isupply = bias_run(sim)
-    (sweep, inputs, currents), _, ac = amplifier_runs(sim, vdd, ibias, full["gate"], full["isense"])
+    (sweep, inputs, currents), gate_range, ac = amplifier_runs(sim, vdd, ibias, full["gate"], full["isense"])
     pairs = [fit_pair(x, y)[0] for x, y in zip(inputs, currents)]
     tails = np.array([pair["tail"] for pair in pairs])
     parameters.update(fit_tail(sweep, tails)[0])
@@ -519,7 +667,15 @@ def fit_model(sim, vdd, temp):
                       cgs=cgs, cgd=cgd, cout=cout)
 
     parameters["iq"] = max(isupply - 0.5 * tails[0], 0.0)
-    parameters["ven"] = 0.5 * vdd
+
+    floor_gate, sink, top_gate, source = gate_range
+    parameters.update(fit_floor(floor_gate, sink)[0])
+    parameters.update(fit_top(top_gate, source, vdd, parameters["gclamp"])[0])
+    parameters.update(pass_off_run(sim, vdd))
+
+    offsets = offset_mismatch_run(sim, OFFSET_SAMPLES, OFFSET_LOAD)
+    parameters["vos_sigma"] = sample_sigma(offsets)
+    operating["offset_mean"] = float(np.mean(offsets))
     return parameters, operating
 
 
@@ -546,7 +702,7 @@ nldo vin vss en vref vout sense gopal_fit
 
 
 def model_loop(sim, card, load):
-    sim.run(f"model_loop_{load}", card + stimulus("loop.sp", load), cells=False, osdi=True)
+    sim.run(f"model_loop_{load}", card + stimulus("loop.sp", load), cells=False, osdi=True, sample=True)
     freqs, v_return = measure.complex_trace(measure.read_columns(str(sim.folder / "loop_voltage.dat")), 0)
     freqs_i, i_probe = measure.complex_trace(measure.read_columns(str(sim.folder / "loop_current.dat")), 0)
     if freqs != freqs_i:
@@ -556,13 +712,65 @@ def model_loop(sim, card, load):
     return measure.loop_figures(freqs, measure.loop_gain(v_return, [-i for i in i_probe]))
 
 
+def transistor_rig():
+    return "".join(f'.include "{ROOT / path}"\n' for path in ("spice/gopal_ldo.spice", "bench/rig.spice"))
+
+
+def model_rig(parameters):
+    return model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
+
+
+def enable_thresholds(log):
+    return printed(log, "en_on_v"), printed(log, "en_off_v")
+
+
+def fit_enable(sim, parameters):
+    """ven such that the model's rising and falling thresholds straddle the transistors' as theirs do.
+
+    The model turns on a little above ven, where the gate hold has let go, so ven is first set to the
+    transistors' mean threshold and then moved once by the model's own error.
+    """
+    log = sim.run("transistor_enable", transistor_rig() + stimulus("enable_threshold.sp"), sample=True)
+    transistors = enable_thresholds(log)
+    target = 0.5 * sum(transistors)
+
+    parameters["ven"] = target
+    log = sim.run("model_enable_first", model_rig(parameters) + stimulus("enable_threshold.sp"),
+                  cells=False, osdi=True, sample=True)
+    parameters["ven"] += target - 0.5 * sum(enable_thresholds(log))
+
+    log = sim.run("model_enable", model_rig(parameters) + stimulus("enable_threshold.sp"),
+                  cells=False, osdi=True, sample=True)
+    return enable_thresholds(log), transistors
+
+
+def enable_low_deck():
+    """The rig at 2 mA with en held at its lowest high level from the end of the supply ramp."""
+    return f"""
+vsupply vin 0 pwl(0 0 10u {{vdd}})
+venable endrive 0 pwl(0 0 10u 0 10.01u {EN_LOW})
+ifeed 0 feed 2m
+xrig vin endrive vout vout feed gopal_rig
+
+.control
+save v(vout)
+tran 100n 200u
+meas tran vout_end avg v(vout) from=180u to=200u
+let en_low_drive_error_mv = (vout_end - {VOUT}) * 1000
+echo "en_low_drive_error_mv = $&en_low_drive_error_mv"
+.endc
+"""
+
+
 def model_figures(sim, parameters):
-    card = model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
-    step = sim.run("model_load_step", card + stimulus("load_step.sp"), cells=False, osdi=True)
+    card = model_rig(parameters)
+    low = sim.run("model_enable_low", card + enable_low_deck(), cells=False, osdi=True, sample=True)
+    step = sim.run("model_load_step", card + stimulus("load_step.sp"), cells=False, osdi=True, sample=True)
     (sim.folder / "load_step.dat").replace(sim.folder / "model_load_step.dat")
-    psrr = sim.run("model_psrr", card + stimulus("psrr.sp", "2m"), cells=False, osdi=True)
+    psrr = sim.run("model_psrr", card + stimulus("psrr.sp", "2m"), cells=False, osdi=True, sample=True)
     (sim.folder / "psrr.dat").replace(sim.folder / "model_psrr.dat")
-    figures = {"undershoot_mv": printed(step, "undershoot_mv"), "overshoot_mv": printed(step, "overshoot_mv")}
+    figures = {"undershoot_mv": printed(step, "undershoot_mv"), "overshoot_mv": printed(step, "overshoot_mv"),
+               "en_low_drive_error_mv": printed(low, "en_low_drive_error_mv")}
     for name in ("psrr_1k_db", "psrr_10k_db", "psrr_100k_db"):
         figures[name] = printed(psrr, name)
     for load, suffix in (("2m", ""), ("50u", "_50u")):
@@ -584,11 +792,14 @@ def compare_load_steps(folder):
     np.savetxt(folder / "load_step_compare.dat", table, fmt="%.9e")
 
 
-def transistor_undershoot(sim):
-    rig = "".join(f'.include "{ROOT / path}"\n' for path in ("spice/gopal_ldo.spice", "bench/rig.spice"))
-    log = sim.run("transistor_load_step", rig + stimulus("load_step.sp"))
+def transistor_figures(sim):
+    step = sim.run("transistor_load_step", transistor_rig() + stimulus("load_step.sp"), sample=True)
     (sim.folder / "load_step.dat").replace(sim.folder / "transistor_load_step.dat")
-    return printed(log, "undershoot_mv")
+    psrr = sim.run("transistor_psrr", transistor_rig() + stimulus("psrr.sp", "2m"), sample=True)
+    (sim.folder / "psrr.dat").replace(sim.folder / "transistor_psrr.dat")
+    low = sim.run("transistor_enable_low", transistor_rig() + enable_low_deck(), sample=True)
+    return {"undershoot_mv": printed(step, "undershoot_mv"), "psrr_10k_db": printed(psrr, "psrr_10k_db"),
+            "en_low_drive_error_mv": printed(low, "en_low_drive_error_mv")}
 
 
 def main():
@@ -596,32 +807,57 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        # empty in a nominal run
+        seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
     except (KeyError, ValueError) as error:
         print(f"model.py: needs the sign-off environment ({error})", file=sys.stderr)
         return 2
     if not OSDI.is_file():
         print(f"model.py: {OSDI} is missing; run make model", file=sys.stderr)
         return 1
-    sim = Simulator(folder, header, netlist)
     try:
+        # a mismatch sample fits the nominal blocks and draws the model's offset from the fitted sigma
+        sample = Path(header).read_text()
+        fit_header = header
+        if is_mismatch_sample(sample):
+            fit_header = folder / "nominal.spice"
+            fit_header.write_text(with_mismatch(sample, False))
+        sim = Simulator(folder, fit_header, netlist, sample_header=header)
+
         parameters, operating = fit_model(sim, vdd, temp)
+        parameters["vos_draw"] = offset_draw(sample, seed)
+        enable, transistor_enable = fit_enable(sim, parameters)
         (folder / "parameters.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in parameters.items()))
         figures = model_figures(sim, parameters)
-        transistors = transistor_undershoot(sim)
+        transistors = transistor_figures(sim)
         compare_load_steps(folder)
-    except (ModelError, measure.MeasureError) as error:
+    except (ModelError, measure.MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
+    # parameters in SI units, under their names in the model
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"offset_mean_mv = {operating['offset_mean'] * 1e3:.4g}")
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"transistor_undershoot_mv = {transistors:.6g}")
-    print(f"undershoot_error_pct = {undershoot_error_pct(figures['undershoot_mv'], transistors):.4g}")
+    for name, value in transistors.items():
+        print(f"transistor_{name} = {value:.6g}")
+    print(f"undershoot_error_pct = {undershoot_error_pct(figures['undershoot_mv'], transistors['undershoot_mv']):.4g}")
+    print(f"psrr_10k_error_db = {figures['psrr_10k_db'] - transistors['psrr_10k_db']:.4g}")
+    for name, model_value, transistor_value in zip(("en_on", "en_off"), enable, transistor_enable):
+        print(f"{name}_v = {model_value:.4g}")
+        print(f"transistor_{name}_v = {transistor_value:.4g}")
+        print(f"{name}_error_mv = {(model_value - transistor_value) * 1e3:.3g}")
+
     model_seconds, transistor_seconds = sim.seconds["model_load_step"], sim.seconds["transistor_load_step"]
     print(f"model_seconds = {model_seconds:.4g}")
     print(f"transistor_seconds = {transistor_seconds:.4g}")
     print(f"speedup = {transistor_seconds / model_seconds:.4g}")
-    print(f"fit_seconds = {sum(sim.seconds.values()) - model_seconds - transistor_seconds:.4g}")
+    fit_seconds = sum(seconds for name, seconds in sim.seconds.items()
+                      if not name.startswith(("model_", "transistor_")))
+    print(f"fit_seconds = {fit_seconds:.4g}")
     return 0
 
 
