@@ -138,7 +138,7 @@ The schematic's figures are in parentheses. The gain margin is least at 2 mA at 
 Behavioural model
 -----------------
 
-model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (model/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist. It then runs the load step of bench/load_step.sp on the model and on the transistors in the same run, and the psrr and loop benches (at 50 uA and 2 mA) on the model. Every figure of the bench comes from that run, and nothing is cached between runs. The two load-step traces are written to load_step_compare.dat in the run folder, from which ``make plots`` draws doc/gopal_model_load_step.png.
+model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the same ports. ``make model`` compiles it with OpenVAF into build/model/gopal_ldo.osdi. The command bench ``model`` (model/model.py) fits its parameters to block runs of the leaves at the corner, through the sign-off header and netlist. It then runs the load step of bench/load_step.sp, the psrr bench at 2 mA and a start-up with en held at 0.8 V and 2 mA on the model and on the transistors in the same run, and the loop bench (at 50 uA and 2 mA) on the model. Every figure of the bench comes from that run, and nothing is cached between runs. The two load-step traces are written to load_step_compare.dat in the run folder, from which ``make plots`` draws doc/gopal_model_load_step.png.
 
 The model holds these equations:
 
@@ -148,59 +148,66 @@ The model holds these equations:
 - The pair's gm over its tail current is kin0/sqrt(1 + itail/ikin), which follows its move from weak towards strong inversion as the adaptive share grows. Its output current saturates at the tail current as u/(1 + abs(u)^psat)^(1/psat), with u = kin (vfb - vref + vos).
 - Half of the pair's current reaches the gate through the mirror and half through the cascode, each behind its own single pole (tmirror, tcascode). The pair's input capacitances couple fb into the gate through the transcapacitance cthrough, which is negative and acts as a right-half-plane zero.
 - A fixed current ioff enters the gate. It stands for the imbalance of the bias currents returned to the pair's drains, so the input offset is vos + ioff/gm and moves with the adaptive tail.
+- The random part of the offset is vos_draw vos_sigma, added to vos. vos_sigma is the amplifier's offset sigma at the corner, and vos_draw is a standard-normal draw, 0 in a nominal run.
 - The gate sees the amplifier's output conductance go towards asup vin + vgo, its output capacitance co (with the wire load cwgate of gopal_ldo), and the supply path. The supply path is the feed-forward, a series cff and gff from vin into the gate, and the transcapacitance csup from vin into the gate.
 - Cc and the nulling resistor rz are in series between gate and vout. The divider is rdiv from sense to ground with its tap fb at beta, and cfb loads the tap (the pair's input and the wire cwfb).
-- With en low the tail is off, the gate is held at vin and vout is pulled down. The gate is soft-clamped between vfloor and vin so that start-up and dropout stay bounded.
+- The enable is a smooth step of 20 mV width at ven. With en low the tail is off, the gate is held towards vin through ghold, and vout is pulled down through goff.
+- The gate is soft-clamped with the conductance gclamp below vfloor and above vin - vtop, where the amplifier's cascode and mirror run out of headroom, so start-up and dropout stay bounded.
 
 The fit uses these block runs:
 
-============  ====================================================================  ===========================================================
+============  ====================================================================  =========================================================
 Run           Circuit                                                               Parameters
-============  ====================================================================  ===========================================================
+============  ====================================================================  =========================================================
 div           gopal_div with 1.2 V on sense                                         beta, rdiv
 div_ac        gopal_div with gopal_ea's inp and cwfb on its tap, AC on sense        cfb
 comp          gopal_comp, AC impedance from 1 kHz to 10 MHz                         rz, cc
 pass_dc       gopal_pass, gate swept 0.2 to 1.5 V against vout 0.6 V to vin         pass law, nrep at full load
 pass_ac       gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cout
+pass_off      gopal_pass with en low, gate swept 100 mV below vin and vout          ghold and goff, each a line through its first 50 mV
+              swept 0 to 100 mV
 bias          gopal_bias into gopal_ea, from a supply ramp                          ibias, iq
 amp_dc        gopal_ea with its gate held at the full-load voltage, input swept     offset, tail, gm and saturation at 16 isense currents,
-              +/-350 mV at isense from 0 to 30 uA, then the gate swept              from which ifix, ratio, ilim, plim, kin0, ikin, psat,
-                                                                                    vos and ioff
+              +/-350 mV at isense from 0 to 30 uA, then the gate swept from 0 to    from which ifix, ratio, ilim, plim, kin0, ikin, psat,
+              vin with the input 350 mV low and 350 mV high                         vos and ioff; vfloor and gclamp from the sink current's
+                                                                                    fall near ground, vtop from the source current's fall
+                                                                                    near vin
 amp_ac        gopal_ea as in amp_dc, AC on the input, on vin and on the gate        tmirror, tcascode, cthrough, go, asup, co, cff, gff, csup
-============  ====================================================================  ===========================================================
+ea_offset_N   bench/ea_offset.sp at 2 mA with the kit's mismatch on, seeds 1 to 30  vos_sigma, the sample sigma of the 30 offsets
+model_enable  bench/enable_threshold.sp on the transistors (transistor_enable),     ven
+              then twice on the model
+============  ====================================================================  =========================================================
 
 The amplifier's operating point is set from the pass law, which gives the gate voltage and the replica current at 50 uA and 2 mA with 1.2 V out. Its offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. vos and ioff are solved so that the offset is exact at the replica currents of both loads. The poles and cthrough are fitted up to 30 MHz, beyond the loop's gain-margin crossing. The fit's limits are iteration counts.
 
-Fitted parameters at typical (``signoff sim signoff/gopal.toml model --corner typical``, extracted gopal_ea and gopal_div, in the run's parameters.txt):
+Fitted parameters at typical (``signoff sim build/skew.toml model --corner typical --samples 0``, extracted gopal_ea and gopal_div, in the run's parameters.txt, which the bench also prints as figures under the same names in SI units):
 
-===========  =============  ===========  =============
-Parameter    Value          Parameter    Value
-===========  =============  ===========  =============
-beta         0.6667         kin0         17.7 /V
-rdiv         30.50 kOhm     ikin         1.83 uA
-cfb          0.633 pF       psat         3.56
-rz           6.71 kOhm      vos          -0.141 mV
-cc           7.02 pF        ioff         12.6 nA
-ispec        5.50 mA        tmirror      19.8 ns
-vth          0.947 V        tcascode     10.2 ns
-slope        2.97           cthrough     -0.121 pF
-alpha        1.226          go           82.0 nS
-lambda       0.586 /V       asup         1.410
-dibl         0.0217         co           0.257 pF
-ndrain       1.519          cff          7.26 pF
-nrep         257.9          gff          11.2 uS
-cgs          1.39 pF        csup         0.488 pF
-cgd          0.417 pF       ifix         7.24 uA
-cout         0.636 pF       ratio        1.484
-iq           11.5 uA        ilim         21.1 uA
-===========  =============  ===========  =============
+=========  ==========  =========  ==========  =========  ==========
+Parameter  Value       Parameter  Value       Parameter  Value
+=========  ==========  =========  ==========  =========  ==========
+beta       0.6667      cgs        1.39 pF     cthrough   -0.121 pF
+rdiv       30.50 kOhm  cgd        0.417 pF    go         82.0 nS
+cfb        0.633 pF    cout       0.636 pF    asup       1.410
+rz         6.71 kOhm   ifix       7.24 uA     vgo        -1.604 V
+cc         7.02 pF     ratio      1.484       co         0.257 pF
+ispec      5.50 mA     ilim       21.1 uA     cff        7.26 pF
+vth        0.947 V     plim       8.94        gff        11.2 uS
+slope      2.97        kin0       17.7 /V     csup       0.488 pF
+alpha      1.226       ikin       1.83 uA     iq         11.5 uA
+lambda     0.586 /V    psat       3.56        ven        0.493 V
+dibl       0.0217      vos        -0.141 mV   ghold      1.16 mS
+ndrain     1.519       ioff       12.6 nA     goff       5.06 mS
+gcb        2.21 uS     vos_sigma  0.659 mV    vfloor     0.152 V
+vcb        0.855 V     tmirror    19.8 ns     vtop       0.166 V
+nrep       257.9       tcascode   10.2 ns     gclamp     122 uS
+=========  ==========  =========  ==========  =========  ==========
 
-The model against the transistors at typical. The model's figures are from the model bench above. The transistors' are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m`` and ``signoff sim signoff/gopal.toml psrr --corner typical --samples 0``, both with extracted gopal_ea and gopal_div, and the undershoot is the model bench's own transistor run.
+The model against the transistors at typical. The model's figures are from the model bench above. The transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m`` and their rejection at 1 kHz, 100 kHz and 1 MHz from ``signoff sim signoff/gopal.toml psrr --corner typical --samples 0``, both with extracted gopal_ea and gopal_div. The undershoot, the rejection at 10 kHz, the enable thresholds and the output with en at 0.8 V are the model bench's own transistor runs.
 
 ==================================  ===========  ===========
 Figure                              Model        Transistors
 ==================================  ===========  ===========
-Undershoot, 0.05 to 2 mA in 1 us    75.3 mV      80.6 mV
+Undershoot, 0.05 to 2 mA in 1 us    75.0 mV      80.6 mV
 DC loop gain, 2 mA                  83.4 dB      84.4 dB
 Unity-gain frequency, 2 mA          1.44 MHz     1.52 MHz
 Phase margin, 2 mA                  96.9 deg     96.5 deg
@@ -213,11 +220,16 @@ Supply rejection, 1 kHz, 2 mA       67.1 dB      67.1 dB
 Supply rejection, 10 kHz, 2 mA      61.8 dB      62.8 dB
 Supply rejection, 100 kHz, 2 mA     31.7 dB      31.8 dB
 Supply rejection, 1 MHz, 2 mA       6.2 dB       6.4 dB
+Enable on, en rising                0.566 V      0.562 V
+Enable off, en falling              0.536 V      0.540 V
+Output error, en at 0.8 V, 2 mA     0.02 mV      0.02 mV
 ==================================  ===========  ===========
 
-The undershoot error is 6.6% at typical (at most 15%). Over frequency, the model's loop gain is within 1 dB of the transistors' up to 10 MHz at 2 mA. Above 10 MHz its phase lags less, by 22 degrees at 20 MHz, so its gain margin is 2.4 dB high. At 50 uA the phase margin is 5 degrees high. The model runs the load step about 20 times faster than the transistors (wall clock of each ngspice run). doc/gopal_model_load_step.png shows both traces from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, the run that ``make plots`` makes. The offset terms are taken from the amplifier at the run's own sample, so a mismatch run of the bench would carry the offset spread into the model. No such run was made.
+The undershoot error is 6.9% at typical (at most 15%). Over frequency, the model's loop gain is within 1 dB of the transistors' up to 10 MHz at 2 mA. Above 10 MHz its phase lags less, by 22 degrees at 20 MHz, so its gain margin is 2.4 dB high. At 50 uA the phase margin is 5 degrees high. The model runs the load step about 20 times faster than the transistors (wall clock of each ngspice run). doc/gopal_model_load_step.png shows both traces from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, the run that ``make plots`` makes.
 
 The project row model_psrr_10k holds the model's rejection at 10 kHz and 2 mA at 45 dB or more at typical. The planted fault tests/faults/miller_capacitor_size.patch sizes the Miller capacitor 95 um square instead of 59 um, so the feed-forward no longer balances Cc. In ``signoff run signoff/gopal.toml -j 3`` (SIGNOFF PASS, both faults caught) the unfaulted model gave 61.8 dB and an undershoot error of 6.6% at typical. With the fault the model's rejection fell to 38.8 dB with its crossover at 0.59 MHz, so model_psrr_10k failed, and its undershoot was 79.3 mV against 82.0 mV on the transistors.
+
+The enable threshold, the gate's range, the hold and pull-down conductances and the offset spread are fitted as well (design review S6), and the model is held against the transistors at every corner (S7). Both are described under "Model at every corner" below.
 
 Failures met while building the model:
 
@@ -231,12 +243,65 @@ Failures met while building the model:
 
 The row model_undershoot was shown to fail on a wrong model once. On a copy of bench/model.py whose model card halves the fitted pair transconductance kin0, ``signoff sim signoff/gopal.toml model --corner typical --samples 0`` gave an undershoot of 95.2 mV on the model against 80.6 mV on the transistors, an error of 18.0%, and the row was missed. Halving the fitted Cc instead gave only 8.9%, so the undershoot is set by the amplifier's transconductance more than by the Miller capacitor.
 
+Model at every corner
+---------------------
+
+The design review (S6) found that the model's enable threshold was typed as half the supply, 0.9 V at typical and 0.99 V at fast, while the transistors turn on near 0.56 V. With en held at 0.8 V and 2 mA the transistors regulated and the model's output stayed at 0 V. The gate's floor and clamp conductance and the hold and pull-down conductances were typed defaults too, and the model's offset carried no spread. The model bench now fits all of them at the corner, and runs a start-up with en held at 0.8 V and 2 mA (enable_low_deck in model/model.py) on the model and on the transistors.
+
+The enable threshold comes from bench/enable_threshold.sp, run on the transistors at the corner. ven is first set to the mean of their rising and falling thresholds. The model turns on about 70 mV above ven, where the gate hold has let go, so the same deck is run on the model and ven is moved once by the model's own error. The model has no hysteresis. Its two thresholds lie about 30 mV apart only because the deck takes the rising one at vout = 1.188 V and the falling one at 0.6 V, so each is off by half the difference between that gap and the transistors' hysteresis, at most 12.2 mV (slow).
+
+The gate's range comes from two more sweeps of gopal_ea in amp_dc, with the gate swept from 0 V to vin and the input held 350 mV below and above vref. At typical the sink current falls from 18 uA to half near 0.07 V and to zero near 0.015 V, and the source current falls from 19 uA to zero over the last 0.2 V below vin. The model's clamps are fitted to the current that the amplifier loses there. The top clamp had sat at vin, so the new parameter vtop moves it below vin, and it shares gclamp with the floor. Both fits stay within 7% of the full current at typical. ghold and goff are the slopes of gopal_pass's hold and pull-down currents over their first 50 mV with en low. The transistors saturate (0.57 mA for the hold at 0.8 V, 1.9 mA for the pull-down at 1.2 V) and the model's conductances do not, so the model discharges vout faster than the transistors after en falls.
+
+The offset spread comes from a mismatch run of the amplifier inside the bench. In a nominal run $SIGNOFF_HEADER holds ``.param MC_MM_SWITCH=0`` and ``.option seed=1``. In sample N of a row with samples, the run deck under build/signoff/ (for example build/signoff/gopal_ea.sim.ea_offset/spec/ea_offset/typical_sample_2/run.sp) holds ``MC_MM_SWITCH=1`` and ``seed=N`` with the rest unchanged. The bench therefore writes 30 copies of its header with the switch on and seeds 1 to 30, and runs bench/ea_offset.sp at 2 mA with each. With the load changed to 50 uA, seeds 1 and 2 gave 0.6266 and 0.1342 mV at typical, the same as samples 1 and 2 of ``signoff sim signoff/gopal_ea.toml ea_offset --corner typical --samples 2``. vos_sigma is the sample sigma of the 30 offsets, 0.63 to 0.69 mV over the five corners. The locked row offset_sigma reads 0.77 mV at typical on the regulation bench, where every block has its mismatch.
+
+When the bench runs as a mismatch sample (the header's switch at 1), it fits the blocks from a copy of the header with the switch off, so that every parameter but the offset is nominal, and sets vos_draw to a standard-normal draw seeded with SIGNOFF_SEED. The whole-regulator runs of the model and of the transistors take the sample's own header. SIGNOFF_SEED is empty in a nominal run, and vos_draw is 0 there. In ``signoff sim build/skew.toml model --corner typical --samples 2 -j 2`` vos_draw was 0.346 and 0.189, and the output error with en at 0.8 V was -0.32 and -0.17 mV on the model against -0.35 and -0.58 mV on the transistors. The bench takes about 85 s a corner.
+
+The model against the transistors at every corner, from ``signoff sim build/skew.toml model --corner CORNER --samples 0`` with extracted gopal_ea and gopal_div. build/skew.toml includes signoff/gopal.toml and adds sf_cold_low (sf, 1.62 V, -40 C, res and cap low). The output at en 0.8 V is given against 1.2 V at 2 mA.
+
+=================================  ==============  ==============  ==============  ==============  ==============
+Figure                             typical         slow            fast            fast_rc_high    sf_cold_low
+=================================  ==============  ==============  ==============  ==============  ==============
+Undershoot, model (mV)             75.0            64.5            80.7            93.3            56.2
+Undershoot, transistors (mV)       80.6            66.5            91.1            104.7           57.1
+Undershoot error (%)               6.9             3.1             11.4            10.8            1.6
+psrr at 10 kHz, model (dB)         61.8            54.0            62.3            56.6            38.1
+psrr at 10 kHz, transistors (dB)   62.8            54.0            64.7            57.2            38.5
+psrr error (dB)                    -1.00           +0.04           -2.37           -0.68           -0.46
+Enable on, model (V)               0.566           0.587           0.526           0.467           0.498
+Enable on, transistors (V)         0.562           0.599           0.523           0.465           0.502
+Enable off, model (V)              0.536           0.559           0.494           0.436           0.471
+Enable off, transistors (V)        0.540           0.547           0.496           0.438           0.467
+Output at en 0.8 V, model (mV)     0.02            0.09            0.00            0.20            0.52
+Same, transistors (mV)             0.02            0.10            -0.27           -0.12           0.52
+ven (V)                            0.493           0.512           0.455           0.397           0.426
+vfloor (V)                         0.152           0.103           0.220           0.197           0.100
+vtop (V)                           0.166           0.118           0.209           0.187           0.098
+gclamp (uS)                        122             149             102             103             175
+ghold (mS)                         1.16            0.91            1.37            1.13            0.90
+goff (mS)                          5.06            5.00            4.88            4.17            5.76
+vos_sigma (mV)                     0.659           0.631           0.693           0.670           0.672
+=================================  ==============  ==============  ==============  ==============  ==============
+
+Three project rows hold these figures: model_undershoot_corners holds the undershoot error within 15% at slow and fast beside the locked row at typical, model_psrr_10k_error holds the model's rejection at 10 kHz within 3 dB of the transistors' at every corner, and model_enable_low holds the model's output within 18 mV of 1.2 V with en at 0.8 V and 2 mA at every corner. At sf_cold_low the model follows the transistors' flat rejection near 38 dB (design review S1), with asup at 10.5 against 1.4 at typical.
+
+Each row was shown to fail once:
+
+- model_enable_low, on the bench with ven typed as half the supply: ``signoff sim build/skew.toml model --corner typical,fast --samples 0 -j 2`` gave -1200.0 mV at typical and -1199.96 mV at fast, and the row was missed.
+- model_undershoot_corners, on a copy of model/model.py that halves the fitted kin0 before the model runs: ``signoff sim build/skew.toml model --corner slow,fast --samples 0 -j 2`` gave 80.0 against 66.5 mV at slow (20.3%) and 103.5 against 91.1 mV at fast (13.6%), and the row was missed at slow. The same run missed model_psrr_10k_error (-6.0 dB at slow, -8.4 dB at fast).
+- model_psrr_10k_error, on a copy that sets csup to 0: ``signoff sim build/skew.toml model --corner typical --samples 0`` gave 59.0 against 62.8 dB, an error of -3.8 dB, and the row was missed, while model_psrr_10k (at least 45 dB) and model_undershoot (6.6%) were met.
+
+Limits of this fit:
+
+- The model still reads 11.4% low at fast and 10.8% low at fast_rc_high. The two traces agree within 3 mV 0.1 us into the edge and again from 0.3 us on, and part only at the sharp minimum 0.2 us into the edge (80.6 against 91.1 mV at fast). The cause has not been traced.
+- At fast the gm law runs into its bound (kin0 at 100 /V, ikin 0.04 uA), where it reduces to a gm that follows the root of the tail current. It stays within 3% of the pair's gm over the sweep. At sf_cold_low alpha sits at its lower bound of 1, and at fast and fast_rc_high gcb falls to zero.
+- The enable is a smooth step without hysteresis, and the hold and pull-down are linear.
+
 Sweeps
 ------
 
 ``make sweeps`` (model/sweeps.py, outside CI) fits the model at typical, slow and fast through the model bench and runs it in ngspice on the rig of the benches: vin ramped from 1.62 to 1.98 V and back in 10 ms at 50 uA and 2 mA, the line step of bench/line_step.sp at both loads, the load ramped from 50 uA to 2 mA and back in 10 ms, and 41 random load steps of 1 us between 50 uA and 2 mA over 1 ms from a PWL drawn with a fixed seed. It writes every figure to doc/sweeps.rst and the random-step run to doc/gopal_sweeps.png. All of them are from the model. Beside the model it runs the transistors' line step and regulation benches at typical (extracted gopal_ea and gopal_div).
 
-At the three corners the model's line regulation is -0.37 to -3.2 mV/V, the most at slow and 50 uA, and its load regulation -0.09 to -0.11 mV/mA. The worst excursion of the random steps is the first step from 50 uA to 2 mA at every corner (64.5 to 80.7 mV, the most at fast), and the worst overshoot is 30 to 36 mV. At typical the model's load regulation is -0.094 mV/mA against -0.084 mV/mA on the transistors. On the line step at 2 mA the model gives 25.8 mV of overshoot and 25.7 mV of undershoot against 32.2 and 20.3 mV on the transistors. The model's feed-forward is linear, so it cannot show the saturation of the common-gate device on a rising edge (see Line step below), and its line transients must be read as a small-signal estimate.
+At the three corners the model's line regulation is -0.37 to -3.2 mV/V, the most at slow and 50 uA, and its load regulation -0.09 to -0.11 mV/mA. The worst excursion of the random steps is the first step from 50 uA to 2 mA at every corner (64.5 to 80.7 mV, the most at fast), and the worst overshoot is 30 to 36 mV. The transistors undershoot more on the same step (66.5, 80.6 and 91.1 mV at slow, typical and fast, the model bench's transistor runs), which the datasheet quotes. At typical the model's load regulation is -0.094 mV/mA against -0.084 mV/mA on the transistors. On the line step at 2 mA the model gives 25.8 mV of overshoot and 25.7 mV of undershoot against 32.2 and 20.3 mV on the transistors. The model's feed-forward is linear, so it cannot show the saturation of the common-gate device on a rising edge (see Line step below), and its line transients must be read as a small-signal estimate.
 
 .. include:: sweeps.rst
 

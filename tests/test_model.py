@@ -193,3 +193,91 @@ def test_printed_takes_the_last_value_and_fails_on_a_missing_one():
 def test_columns_refuses_a_table_of_the_wrong_width():
     with pytest.raises(model.ModelError):
         model.columns(np.zeros((4, 5)), 2, complex_values=True)
+
+
+# sign-off header
+
+HEADER = """* typical
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /pdk/parameters_fet_tt.spice
+.option seed=1
+.temp 27
+"""
+
+
+def test_mismatch_switch_and_seed_are_replaced_alone():
+    text = model.with_mismatch(HEADER, True, 17)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".option seed=17\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert model.is_mismatch_sample(text)
+    assert not model.is_mismatch_sample(model.with_mismatch(text, False))
+
+
+def test_header_without_the_switch_or_seed_fails():
+    with pytest.raises(model.ModelError):
+        model.with_mismatch(HEADER.replace("MC_MM_SWITCH", "OTHER"), True)
+    with pytest.raises(model.ModelError):
+        model.with_mismatch(HEADER.replace(".option seed=1\n", ""), True, 3)
+    with pytest.raises(model.ModelError):
+        model.is_mismatch_sample(".temp 27\n")
+
+
+def test_offset_draw_only_in_a_mismatch_sample():
+    assert model.offset_draw(HEADER, 5) == 0.0
+    sample = model.with_mismatch(HEADER, True, 5)
+    assert model.offset_draw(sample, 5) == model.offset_draw(sample, 5)
+    assert model.offset_draw(sample, 5) != model.offset_draw(sample, 6)
+    with pytest.raises(model.ModelError):
+        model.offset_draw(sample, None)
+
+
+def test_sample_sigma_needs_finite_samples():
+    assert model.sample_sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2.0))
+    with pytest.raises(model.ModelError):
+        model.sample_sigma([1.0])
+    with pytest.raises(model.ModelError):
+        model.sample_sigma([1.0, float("nan")])
+
+
+# gate range and switches
+
+def test_floor_fit_recovers_a_known_clamp():
+    gate = np.arange(0.0, 1.8001, 0.01)
+    sink = 18e-6 - model.clamp_current(-gate, -0.15, 120e-6)
+    floor, _ = model.fit_floor(gate, sink)
+    assert floor["vfloor"] == pytest.approx(0.15, abs=1e-3)
+    assert floor["gclamp"] == pytest.approx(120e-6, rel=0.01)
+
+
+def test_top_fit_recovers_its_headroom():
+    gate = np.arange(0.0, 1.8001, 0.01)
+    source = 19e-6 - model.clamp_current(gate - 1.8, -0.17, 120e-6)
+    top, _ = model.fit_top(gate, source, 1.8, 120e-6)
+    assert top["vtop"] == pytest.approx(0.17, abs=1e-3)
+
+
+def test_range_fits_refuse_an_amplifier_that_does_not_drive():
+    gate = np.arange(0.0, 1.8001, 0.01)
+    with pytest.raises(model.ModelError):
+        model.fit_floor(gate, np.full(gate.shape, -1e-6))
+    with pytest.raises(model.ModelError):
+        model.fit_floor(gate, np.full(gate.shape, 18e-6))
+    with pytest.raises(model.ModelError):
+        model.fit_top(gate, np.full(gate.shape, 19e-6), 1.8, 120e-6)
+
+
+def test_switch_conductance_from_its_first_millivolts():
+    voltage = np.arange(0.0, 0.1001, 0.005)
+    current = -1e-3 * voltage / (1 + voltage / 0.2)
+    assert model.slope_at_zero(voltage, current, 0.01) == pytest.approx(1e-3, rel=0.05)
+    with pytest.raises(model.ModelError):
+        model.slope_at_zero(voltage, np.zeros_like(voltage), 0.05)
+
+
+def test_enable_low_deck_holds_en_below_the_supply():
+    deck = model.enable_low_deck()
+    assert f"{model.EN_LOW}" in deck
+    assert "en_low_drive_error_mv" in deck
+    assert ".include" not in deck
