@@ -203,7 +203,7 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
 Line and load regulation
 ------------------------
 
-The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps``, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.37 to -1.6 mV/V at 2 mA and by -0.57 to -3.2 mV/V at 50 uA, the most at the slow corner in both. From 50 uA to 2 mA it moves by -0.09 to -0.11 mV/mA. The transistors' regulation bench gives -0.084 mV/mA at typical against the model's -0.094 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 64.5 to 80.7 mV, at the first step from 50 uA, and its worst overshoot 30 to 36 mV (``make sweeps``). The model reads 3 to 11% low on that step, so the transistors' step is the figure to design against: 66.5 to 104.7 mV of undershoot from 50 uA to 2 mA and 63.2 to 94.9 mV of overshoot on the step back over the four corners, the most at fast_rc_high (the model bench's transistor run of the load_step deck, ``signoff sim build/skew.toml model --corner CORNER --samples 0``, extracted core). The random steps were not run on the transistors.
+The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps``, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.37 to -1.6 mV/V at 2 mA and by -0.57 to -3.2 mV/V at 50 uA, the most at the slow corner in both. From 50 uA to 2 mA it moves by -0.09 to -0.11 mV/mA. The transistors' regulation bench gives -0.084 mV/mA at typical against the model's -0.094 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 64.5 to 80.7 mV, at the first step from 50 uA, and its worst overshoot 30 to 36 mV (``make sweeps``). The model reads 3 to 11% low on that step, so the transistors' step is the figure to design against: 66.5 to 104.7 mV of undershoot from 50 uA to 2 mA and 63.2 to 94.9 mV of overshoot on the step back over the four corners, the most at fast_rc_high (the model bench's transistor run of the load_step deck, ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0``, extracted core). The random steps were not run on the transistors.
 
 Line step
 ---------
@@ -259,7 +259,7 @@ The specified load range starts at 50 uA. Below it the output pole falls under t
 Behavioural model
 -----------------
 
-model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at each corner, then runs the same load step, supply rejection, enable ramp and start-up with en at 0.8 V on the model and on the transistors. At typical (``signoff sim build/skew.toml model --corner typical --samples 0``, fitted to the extracted core; the transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m``):
+model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at each corner, then runs the same load step, supply rejection, enable ramp and start-up with en at 0.8 V on the model and on the transistors. The figures below are at typical, from ``signoff sim signoff/gopal.toml model --corner typical --samples 0`` with the model fitted to the extracted core, and the transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m``.
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +292,8 @@ model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for sys
      - 0.02 mV
      - 0.02 mV
    * - Wall clock of the load step
-     - 1.37 s
-     - 22.0 s
+     - 1.29 s
+     - 26.4 s
 
 Over the four corners the model's undershoot is 3.1 to 11.4% below the transistors' (the most at fast) and its rejection at 10 kHz is 2.4 dB below theirs at worst (fast), so the transistor figures of this datasheet are the ones to design against. The model's input offset is vos + vos_draw vos_sigma. vos_sigma is the amplifier's offset sigma from 30 seeded mismatch runs at the corner (0.66 mV at typical, 0.63 to 0.69 mV over the four corners), and a system simulation sets vos_draw to a standard-normal draw in each sample. The model's enable is a smooth step without hysteresis, within 12.2 mV of the transistors' thresholds.
 

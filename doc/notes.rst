@@ -180,7 +180,7 @@ model_enable  bench/enable_threshold.sp on the transistors (transistor_enable), 
 
 The amplifier's operating point is set from the pass law, which gives the gate voltage and the replica current at 50 uA and 2 mA with 1.2 V out. Its offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. vos and ioff are solved so that the offset is exact at the replica currents of both loads. The poles and cthrough are fitted up to 30 MHz, beyond the loop's gain-margin crossing. The fit's limits are iteration counts.
 
-Fitted parameters at typical (``signoff sim build/skew.toml model --corner typical --samples 0``, extracted gopal_ea and gopal_div, in the run's parameters.txt, which the bench also prints as figures under the same names in SI units):
+Fitted parameters at typical (``signoff sim signoff/gopal.toml model --corner typical --samples 0``, extracted gopal_ea and gopal_div, in the run's parameters.txt, which the bench also prints as figures under the same names in SI units):
 
 =========  ==========  =========  ==========  =========  ==========
 Parameter  Value       Parameter  Value       Parameter  Value
@@ -256,7 +256,7 @@ The offset spread comes from a mismatch run of the amplifier inside the bench. I
 
 When the bench runs as a mismatch sample (the header's switch at 1), it fits the blocks from a copy of the header with the switch off, so that every parameter but the offset is nominal, and sets vos_draw to a standard-normal draw seeded with SIGNOFF_SEED. The whole-regulator runs of the model and of the transistors take the sample's own header. SIGNOFF_SEED is empty in a nominal run, and vos_draw is 0 there. In ``signoff sim build/skew.toml model --corner typical --samples 2 -j 2`` vos_draw was 0.346 and 0.189, and the output error with en at 0.8 V was -0.32 and -0.17 mV on the model against -0.35 and -0.58 mV on the transistors. The bench takes about 85 s a corner.
 
-The model against the transistors at every corner, from ``signoff sim build/skew.toml model --corner CORNER --samples 0`` with extracted gopal_ea and gopal_div. build/skew.toml includes signoff/gopal.toml and adds sf_cold_low (sf, 1.62 V, -40 C, res and cap low). The output at en 0.8 V is given against 1.2 V at 2 mA.
+The model against the transistors at every corner, from ``signoff sim build/skew.toml model --corner CORNER --samples 0`` with extracted gopal_ea and gopal_div. build/skew.toml includes signoff/gopal.toml and adds sf_cold_low (sf, 1.62 V, -40 C, res and cap low). ``signoff sim signoff/gopal.toml model --corner typical,slow,fast,fast_rc_high --samples 0 -j 2`` gave the same figures at the four corners that it holds. The output at en 0.8 V is given against 1.2 V at 2 mA.
 
 =================================  ==============  ==============  ==============  ==============  ==============
 Figure                             typical         slow            fast            fast_rc_high    sf_cold_low
