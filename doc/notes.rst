@@ -225,7 +225,7 @@ Enable off, en falling              0.536 V      0.540 V
 Output error, en at 0.8 V, 2 mA     0.02 mV      0.02 mV
 ==================================  ===========  ===========
 
-The undershoot error is 6.9% at typical (at most 15%). Over frequency, the model's loop gain is within 1 dB of the transistors' up to 10 MHz at 2 mA. Above 10 MHz its phase lags less, by 22 degrees at 20 MHz, so its gain margin is 2.4 dB high. At 50 uA the phase margin is 5 degrees high. The model runs the load step about 20 times faster than the transistors (wall clock of each ngspice run). doc/gopal_model_load_step.png shows both traces from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, the run that ``make plots`` makes.
+The undershoot error is 6.9% at typical (at most 15%). Over frequency, the model's loop gain is within 1 dB of the transistors' up to 10 MHz at 2 mA. Above 10 MHz its phase lags less, by 22 degrees at 20 MHz, so its gain margin is 2.4 dB high. At 50 uA the phase margin is 5 degrees high. The model runs the load step about 20 times faster than the transistors (wall clock of each ngspice run). doc/gopal_model_load_step.png shows both traces. ``make plots`` draws it from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, and this revision's plot was drawn by plot_model of doc/plots.py from the typical run of ``signoff sim signoff/gopal.toml model --corner typical,slow,fast,fast_rc_high --samples 0 -j 2``.
 
 The project row model_psrr_10k holds the model's rejection at 10 kHz and 2 mA at 45 dB or more at typical. The planted fault tests/faults/miller_capacitor_size.patch sizes the Miller capacitor 95 um square instead of 59 um, so the feed-forward no longer balances Cc. In ``signoff run signoff/gopal.toml -j 3`` (SIGNOFF PASS, both faults caught) the unfaulted model gave 61.8 dB and an undershoot error of 6.6% at typical. With the fault the model's rejection fell to 38.8 dB with its crossover at 0.59 MHz, so model_psrr_10k failed, and its undershoot was 79.3 mV against 82.0 mV on the transistors.
 
