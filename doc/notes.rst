@@ -292,7 +292,7 @@ Each row was shown to fail once:
 
 Limits of this fit:
 
-- The model still reads 11.4% low at fast and 10.8% low at fast_rc_high. The two traces agree within 3 mV 0.1 us into the edge and again from 0.3 us on, and part only at the sharp minimum 0.2 us into the edge (80.6 against 91.1 mV at fast). The cause has not been traced.
+- The model still reads 11.4% low at fast and 10.8% low at fast_rc_high. The two traces agree within 3 mV 0.1 us into the edge and again from 0.3 us on, and part only at the sharp minimum 0.2 us into the edge (80.6 against 91.1 mV at fast). The cause has not been traced. On the model alone at fast, scaling one fitted parameter at a time moved the undershoot from 80.7 mV to 89.1 mV with cgs times 1.5, 88.2 mV with kin0 times 0.8, 86.8 mV with tcascode times 3, 86.7 mV with co times 3 and 85.8 mV with ifix times 0.7. Every amplifier parameter is taken with the gate held at its full-load voltage, while at fast and 50 uA the gate sits only 0.42 V below vin, so the amplifier at light load is the first place to look.
 - At fast the gm law runs into its bound (kin0 at 100 /V, ikin 0.04 uA), where it reduces to a gm that follows the root of the tail current. It stays within 3% of the pair's gm over the sweep. At sf_cold_low alpha sits at its lower bound of 1, and at fast and fast_rc_high gcb falls to zero.
 - The enable is a smooth step without hysteresis, and the hold and pull-down are linear.
 
