@@ -286,9 +286,9 @@ Three project rows hold these figures: model_undershoot_corners holds the unders
 
 Each row was shown to fail once:
 
-- model_enable_low, on the bench with ven typed as half the supply: ``signoff sim build/skew.toml model --corner typical,fast --samples 0 -j 2`` gave -1200.0 mV at typical and -1199.96 mV at fast, and the row was missed.
-- model_undershoot_corners, on a copy of model/model.py that halves the fitted kin0 before the model runs: ``signoff sim build/skew.toml model --corner slow,fast --samples 0 -j 2`` gave 80.0 against 66.5 mV at slow (20.3%) and 103.5 against 91.1 mV at fast (13.6%), and the row was missed at slow. The same run missed model_psrr_10k_error (-6.0 dB at slow, -8.4 dB at fast).
-- model_psrr_10k_error, on a copy that sets csup to 0: ``signoff sim build/skew.toml model --corner typical --samples 0`` gave 59.0 against 62.8 dB, an error of -3.8 dB, and the row was missed, while model_psrr_10k (at least 45 dB) and model_undershoot (6.6%) were met.
+- model_enable_low, on the bench with the new figure and ven still typed as half the supply: ``signoff sim build/skew.toml model --corner typical,fast --samples 0 -j 2`` gave -1200.0 mV at typical and -1199.96 mV at fast, and the row was missed.
+- model_undershoot_corners, with model/model.py changed for the run (and restored after it) to halve the fitted kin0 before the model runs: ``signoff sim build/skew.toml model --corner slow,fast --samples 0 -j 2`` gave 80.0 against 66.5 mV at slow (20.3%) and 103.5 against 91.1 mV at fast (13.6%), and the row was missed at slow. The same run missed model_psrr_10k_error (-6.0 dB at slow, -8.4 dB at fast).
+- model_psrr_10k_error, with model/model.py changed in the same way to set csup to 0: ``signoff sim build/skew.toml model --corner typical --samples 0`` gave 59.0 against 62.8 dB, an error of -3.8 dB, and the row was missed, while model_psrr_10k (at least 45 dB) and model_undershoot (6.6%) were met.
 
 Limits of this fit:
 
