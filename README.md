@@ -72,6 +72,9 @@ Rows the project adds to its own configuration:
 | Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 78 mV | fast_rc_high | sign-off run, extracted core |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
 | Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 61.8 dB (62.8 dB on the transistors) | typical | sign-off run, model fitted to the extracted core |
+| Model undershoot against the transistors, slow and fast | within 15% | 11.4% (80.7 against 91.1 mV) | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
+| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -2.4 dB | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
+| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | 0.5 mV | sf_cold_low | `signoff sim` of the model bench at each corner and at sf_cold_low, model fitted to the extracted core |
 
 The drawn blocks are signed off alone by their own configurations:
 
@@ -112,10 +115,10 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 | Path | Contents |
 |---|---|
 | spice/ | The five leaves and gopal_ldo |
-| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py, the model's fit in model.py, its sweeps in sweeps.py and the datasheet curves in plots.py |
+| bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py and the crossings in crossings.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
-| model/ | The Verilog-A model of gopal_ldo, fitted by bench/model.py |
+| model/ | The Verilog-A model of gopal_ldo, its fit and command bench in model.py and its sweeps in sweeps.py |
 | signoff/ | gopal.toml, gopal_ea.toml, gopal_div.toml, the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
-| doc/ | The design review, the design notes, the crossings table, the model's sweeps, the layout plots and the datasheet curves |
+| doc/ | The datasheet, the design review, the design notes, the crossings table, the model's sweeps, the layout plots, and the datasheet curves with their script plots.py |
