@@ -15,7 +15,7 @@ CONFIG = "bench/crossings.toml"
 CASES = (
     ("regulation", ["--at", "iload=50u,2m"], ("error_mv", "pair_vds_mv")),
     ("dropout", [], ("dropout_mv",)),
-    ("loop", ["--at", "iload=0,50u,2m"], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
+    ("loop", [], ("phase_margin_deg", "gain_margin_db", "ugf_hz")),
     ("inner_loop", ["--at", "iload=50u,1m,2m"], ("inner_loop_gain",)),
     ("load_step", [], ("undershoot_mv", "no_load_undershoot_mv")),
     ("psrr", [], ("psrr_10k_db", "psrr_100k_db", "psrr_peak_db", "psrr_peak_hz")),
@@ -135,28 +135,38 @@ def main(argv=None):
     records, values, commands = [], [], []
 
     def one_corner(corner):
-        return [(bench, keep) + run(bench, extra, corner, arguments.jobs, arguments.schematic)
-                for bench, extra, keep in CASES]
+        runs = []
+        for bench, extra, keep in CASES:
+            try:
+                runs.append((bench, keep) + run(bench, extra, corner, arguments.jobs, arguments.schematic))
+            except CrossingError as error:
+                runs.append((bench, keep, None, str(error)))
+        return runs
 
-    try:
-        ci_corners = set(corners("signoff/gopal.toml"))
-        names = corners()
-        # corners side by side, each bench in its own output folder
-        with concurrent.futures.ThreadPoolExecutor(arguments.corners) as pool:
-            results = list(pool.map(one_corner, names))
-        for corner, runs in zip(names, results):
-            for bench, keep, command, output in runs:
+    ci_corners = set(corners("signoff/gopal.toml"))
+    names = corners()
+    # corners side by side, each bench in its own output folder
+    with concurrent.futures.ThreadPoolExecutor(arguments.corners) as pool:
+        results = list(pool.map(one_corner, names))
+    failures = []
+    for corner, runs in zip(names, results):
+        for bench, keep, command, output in runs:
+            try:
+                if command is None:
+                    raise CrossingError(output)
                 commands.append(command)
                 figures, rows = parse(output, bench)
                 values += row_values(output)
-                missed = ", ".join(sorted({name for name, verdict in rows if not verdict.startswith("met")}))
-                for case, printed in figures:
-                    shown = ", ".join(f"{name} {printed[name]}" for name in keep if name in printed)
-                    records.append((bench, corner, case or "as in the deck", shown or "none of its figures printed",
-                                    missed or "none"))
-    except CrossingError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        return 1
+            except CrossingError as error:
+                # a run that failed stands in the table as a failure, and the command fails at the end
+                failures.append(str(error))
+                records.append((bench, corner, "", f"run failed: {error}", "not judged"))
+                continue
+            missed = ", ".join(sorted({name for name, verdict in rows if not verdict.startswith("met")}))
+            for case, printed in figures:
+                shown = ", ".join(f"{name} {printed[name]}" for name in keep if name in printed)
+                records.append((bench, corner, case or "as in the deck", shown or "none of its figures printed",
+                                missed or "none"))
     worst = [(name, verdict, "none" if value is None else f"{value:g} {unit}".strip(), case,
               "yes" if in_ci else "no") for name, verdict, value, unit, case, in_ci in worst_rows(values, ci_corners)]
     text = ("..\n   Written by bench/crossings.py (make crossings) from signoff sim runs on the netlists that\n"
@@ -167,8 +177,10 @@ def main(argv=None):
             + list_table(("Bench", "Corner", "Case", "Figures", "Rows missed"), records)
             + "\nCommands:\n\n" + "".join(f"- ``{command}``\n" for command in commands))
     arguments.out.write_text(text)
-    print(f"crossings: {len(records)} cases at {len(corners())} corners written to {arguments.out}")
-    return 0
+    print(f"crossings: {len(records)} cases at {len(names)} corners written to {arguments.out}")
+    for failure in failures:
+        print(f"crossings: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -717,7 +717,9 @@ def transistor_rig():
 
 
 def model_rig(parameters):
-    return model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
+    # the rig's 200 pF is gopal_cout, which the model decks take from its schematic
+    return model_card(parameters) + "".join(f'.include "{ROOT / path}"\n'
+                                            for path in ("spice/gopal_cout.spice", "bench/rig.spice"))
 
 
 def enable_thresholds(log):

@@ -205,7 +205,7 @@ class Corner(model.Simulator):
         self.name = name
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        self.card = model.model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
+        self.card = model.model_rig(parameters)
 
     def deck(self, name, body):
         return self.run(name, body, cells=False, osdi=True, card=self.card)

@@ -89,3 +89,17 @@ def test_corners_follow_includes():
     assert "sf_cold_rc_low" in names and "fs_hot_high_supply_rc_high" in names
     with pytest.raises(crossings.CrossingError):
         crossings.corners("signoff/nokit.toml")
+
+
+def test_a_failed_run_is_written_and_fails_the_command(monkeypatch, tmp_path):
+    def fake(bench, extra, corner, jobs, schematic=False):
+        if bench == "psrr" and corner == "fast":
+            raise crossings.CrossingError("psrr at fast exited 2")
+        return "cmd", f"{bench} {corner}: x_mv=1.0\nrow {bench}_row, met on the schematic: 1.0 mV (at most 2) at {corner}\n"
+
+    monkeypatch.setattr(crossings, "run", fake)
+    out = tmp_path / "crossings.rst"
+    assert crossings.main(["--out", str(out), "--corners", "2"]) == 1
+    text = out.read_text()
+    assert "run failed: psrr at fast exited 2" in text
+    assert "loop_row" in text
