@@ -431,7 +431,7 @@ The adaptive tail's own loop
 
 The replica's current feeds the copy xsc, which adds to the pair's tail. A change of tail current reaches the gate through any imbalance of the pair, and the gate sets the replica's current, so the path gate, replica, sense diode, copy, tail, pair, gate is a loop of its own, which the outer loop hides in steady state. At sf, 1.62 V and -40 C its gain exceeded 1 at 2 mA, the loop bench saw a broken outer loop that started at -178 degrees, and bench/measure.py refused it (phase_margin, gain_margin and no_load_margin not measured at 1.5 and 2 mA).
 
-bench/inner_loop.sp measures that loop's DC gain. A 1 GH inductor from vout to sense and 1 F from sense to ground keep the outer loop closed for the operating point and open above a few mHz. A test current into the sense diode's node, xea.sensed, sees the node's own impedance Z0 times 1/(1 - L), where L is the inner loop's gain. Above the gate's pole the loop has fallen away, so the bench takes L = 1 - Z(100 kHz)/Z(0.1 Hz) and prints the phase of Z(100 kHz) beside it, which stays within 2.1 degrees of zero. The project row inner_loop holds L between -0.5 and 0.5 at every load from 0 to 2 mA and every corner, since a strongly negative gain also upsets the balance that the rejection relies on.
+bench/inner_loop.sp measures that loop's DC gain. A 1 GH inductor from vout to sense and 1 F from sense to ground keep the outer loop closed for the operating point and open above a few mHz. A test current into the sense diode's node, xea.sensed, sees the node's own impedance Z0 times 1/(1 - L), where L is the inner loop's gain. Above the gate's pole the loop has fallen away, so the bench takes L = 1 - Re(Z(100 kHz)/Z(0.1 Hz)) and prints the phase of Z(100 kHz) beside it. That phase is the node's own capacitance, and it stays within 7.1 degrees of zero (at no load, in ``signoff run signoff/gopal.toml``), which moves L by at most 0.015. The project row inner_loop holds L between -0.5 and 0.5 at every load from 0 to 2 mA and every corner, since a strongly negative gain also upsets the balance that the rejection relies on.
 
 On the signed-off amplifier the bench gives L = 1.42 at sf, 1.62 V, -40 C and 2 mA with the amplifier extracted, and 1.24 on the schematic (``signoff sim signoff/gopal.toml inner_loop --corner sf_cold_rc_low --samples 0 --schematic --at iload=0,50u,300u,1m,2m`` with the earlier gopal_ea.spice in place), so the row is missed. With xsc halved on that copy, L is 0.59 and the row is still missed. With the mirror at l=1 and xcd at 3 um, L lies between -0.09 and 0.33 over typical, slow, fast, fast_rc_high, sf_cold_rc_low, fs_hot_high_supply_rc_low and fs_hot_low_supply_rc_high at 0 to 2 mA (schematic), and between -0.09 and 0.09 at sf_cold_rc_low with the amplifier extracted.
 
