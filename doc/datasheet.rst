@@ -259,7 +259,7 @@ The specified load range starts at 50 uA. Below it the output pole falls under t
 Behavioural model
 -----------------
 
-model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at each corner, then runs the same load step, supply rejection, enable ramp and start-up with en at 0.8 V on the model and on the transistors. The figures below are at typical, from ``signoff sim signoff/gopal.toml model --corner typical --samples 0`` with the model fitted to the extracted core, and the transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m``.
+model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at each corner, then runs the same load step, supply rejection, enable ramp and start-up with en at 0.8 V on the model and on the transistors. The figures below are at typical, from ``signoff sim signoff/gopal.toml model --corner typical --samples 0 -j 2`` with the model fitted to the extracted core, and the transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m -j 2``.
 
 .. list-table::
    :header-rows: 1
@@ -268,20 +268,26 @@ model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for sys
      - Model
      - Transistors
    * - Undershoot, 50 uA to 2 mA in 1 us
-     - 75.0 mV
-     - 80.6 mV
+     - 80.5 mV
+     - 81.7 mV
+   * - Overshoot, 2 mA to 50 uA in 1 us
+     - 77.2 mV
+     - 74.5 mV
    * - Supply rejection at 10 kHz, 2 mA
-     - 61.8 dB
-     - 62.8 dB
+     - 65.2 dB
+     - 65.2 dB
    * - Loop gain at DC, 2 mA
-     - 83.4 dB
-     - 84.4 dB
+     - 76.7 dB
+     - 78.3 dB
    * - Unity-gain frequency, 2 mA
-     - 1.44 MHz
-     - 1.52 MHz
+     - 1.50 MHz
+     - 1.51 MHz
    * - Phase margin, 2 mA
-     - 96.9 deg
+     - 98.3 deg
      - 96.5 deg
+   * - Phase margin, 50 uA
+     - 57.1 deg
+     - 56.0 deg
    * - Enable threshold, en rising
      - 0.566 V
      - 0.562 V
@@ -289,15 +295,39 @@ model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for sys
      - 0.536 V
      - 0.540 V
    * - Output error with en at 0.8 V, 2 mA
-     - 0.02 mV
-     - 0.02 mV
+     - -0.01 mV
+     - -0.01 mV
    * - Wall clock of the load step
-     - 1.29 s
-     - 26.4 s
+     - 1.73 s
+     - 29.0 s
 
-Over the four corners the model's undershoot is 3.1 to 11.4% below the transistors' (the most at fast) and its rejection at 10 kHz is 2.4 dB below theirs at worst (fast), so the transistor figures of this datasheet are the ones to design against. The model's input offset is vos + vos_draw vos_sigma. vos_sigma is the amplifier's offset sigma from 30 seeded mismatch runs at the corner (0.66 mV at typical, 0.63 to 0.69 mV over the four corners), and a system simulation sets vos_draw to a standard-normal draw in each sample. The model's enable is a smooth step without hysteresis, within 12.2 mV of the transistors' thresholds.
+The same bench at each of the five corners (``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``) gives:
 
-The model's pass-device law is within 5% rms of the transistor, with errors of up to 14% at 0.1 to 0.2 V of drain-source voltage and 29% deep in dropout. Its supply feed-forward is linear, so it does not show the saturation on a fast rising supply edge.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model against transistors, over the five corners
+     - Worst corner
+   * - Undershoot error
+     - -2.1% to +2.4%
+     - fast (below), sf_cold_rc_low (above)
+   * - Overshoot error
+     - +3.3% to +6.5%
+     - slow
+   * - Supply rejection at 10 kHz, model less transistors
+     - -0.42 to +0.26 dB
+     - fast
+   * - Enable thresholds
+     - within 12.1 mV
+     - slow
+   * - Output with en at 0.8 V, 2 mA
+     - within 0.03 mV of the transistors'
+     - fast
+
+The transistor figures of this datasheet remain the ones to design against. The model's input offset is vos + vos_draw vos_sigma. vos_sigma is the amplifier's offset sigma from 30 seeded mismatch runs at the corner (0.69 mV at typical, 0.65 to 0.74 mV over the five corners), and a system simulation sets vos_draw to a standard-normal draw in each sample. The model's enable is a smooth step without hysteresis.
+
+The model's pass-device law is fitted with ten times the weight in the regulation window (vin from 1.62 to 1.98 V, vout within 100 mV of 1.2 V, half the light load to twice the full load), where it is within 1.7% rms and 3.9% at worst of the transistor. Over the whole sweep above 1 uA it is within 5.6 to 9.2% rms, with errors of up to 25% at 0.1 to 0.2 V of drain-source voltage and 44% deep in dropout, so the model is not meant for dropout. Its supply feed-forward is linear, so it does not show the saturation on a fast rising supply edge.
 
 Not characterised
 -----------------

@@ -156,10 +156,11 @@ model/gopal_ldo.va is a continuous-time Verilog-A model of gopal_ldo with the sa
 The model holds these equations:
 
 - The pass device's current is an alpha-power law of the forward and reverse channel charge, ispec (F^alpha - R^alpha)(1 + lambda abs(vsd)). F and R are softplus((vsg - vth + dibl vsd)/(slope UT)), with ndrain vsd taken off in R, so one smooth law covers subthreshold, saturation and the triode region of dropout. The replica cascode's bias current, drawn from vout, is a soft ramp above vcb.
-- The pass device's gate-source, gate-drain and drain capacitances are constants taken at full load, where the undershoot peaks.
+- The pass device's gate capacitance to vin steps as a tanh from cgs_light at the light-load drive vsg_light to cgs at the full-load drive vsg_full, and is written as a charge. The gate-drain capacitance cgd is the gate's current for a drive on vout. The drain's current for a drive on the gate, cdg, is several times larger in saturation, so cdg - cgd is a transcapacitance from the gate into vout. cdg, cgd and the drain capacitance cout are taken at full load.
+- The gate hold, off, leaks ileak (exp(vsg/vleak) - 1) from vin into the gate.
 - The tail current is the fixed tail plus ratio times the replica current ipass/nrep, limited softly at ilim with sharpness plim.
 - The pair's gm over its tail current is kin0/sqrt(1 + itail/ikin), which follows its move from weak towards strong inversion as the adaptive share grows. Its output current saturates at the tail current as u/(1 + abs(u)^psat)^(1/psat), with u = kin (vfb - vref + vos).
-- Half of the pair's current reaches the gate through the mirror and half through the cascode, each behind its own single pole (tmirror, tcascode). The pair's input capacitances couple fb into the gate through the transcapacitance cthrough, which is negative and acts as a right-half-plane zero.
+- Half of the pair's current reaches the gate through the mirror and half through the cascode, each behind its own single pole. The time constants are tmirror and tcascode at the full-load tail tail_full, and grow as (tail_full/itail)^pmirror and (tail_full/itail)^pcascode below it. The pair's input capacitances couple fb into the gate through the transcapacitance cthrough, which is negative and acts as a right-half-plane zero.
 - A fixed current ioff enters the gate. It stands for the imbalance of the bias currents returned to the pair's drains, so the input offset is vos + ioff/gm and moves with the adaptive tail.
 - The random part of the offset is vos_draw vos_sigma, added to vos. vos_sigma is the amplifier's offset sigma at the corner, and vos_draw is a standard-normal draw, 0 in a nominal run.
 - The gate sees the amplifier's output conductance go towards asup vin + vgo, its output capacitance co (with the wire load cwgate of gopal_ldo), and the supply path. The supply path is the feed-forward, a series cff and gff from vin into the gate, and the transcapacitance csup from vin into the gate.
@@ -175,8 +176,11 @@ Run           Circuit                                                           
 div           gopal_div with 1.2 V on sense                                         beta, rdiv
 div_ac        gopal_div with gopal_ea's inp and cwfb on its tap, AC on sense        cfb
 comp          gopal_comp, AC impedance from 1 kHz to 10 MHz                         rz, cc
-pass_dc       gopal_pass, gate swept 0.2 to 1.5 V against vout 0.6 V to vin         pass law, nrep at full load
-pass_ac       gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cout
+pass_dc       gopal_pass, gate swept 0.3 to 1.6 V below vin against vout 0.6 V     operating points at 50 uA and 2 mA, pass law, nrep
+              to vin
+pass_ac       gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cdg, cout
+pass_ac_light the same at the light-load gate voltage                               cgs_light
+pass_leak     gopal_pass, gate swept 20 mV about its full-load voltage              ileak, vleak
 pass_off      gopal_pass with en low, gate swept 100 mV below vin and vout          ghold and goff, each a line through its first 50 mV
               swept 0 to 100 mV
 bias          gopal_bias into gopal_ea, from a supply ramp                          ibias, iq
@@ -185,60 +189,65 @@ amp_dc        gopal_ea with its gate held at the full-load voltage, input swept 
               vin with the input 350 mV low and 350 mV high                         vos and ioff; vfloor and gclamp from the sink current's
                                                                                     fall near ground, vtop from the source current's fall
                                                                                     near vin
-amp_ac        gopal_ea as in amp_dc, AC on the input, on vin and on the gate        tmirror, tcascode, cthrough, go, asup, co, cff, gff, csup
+amp_ac        gopal_ea as in amp_dc but fed by gopal_bias, AC on the input, on vin  tmirror, tcascode, cthrough, go, asup, co, cff, gff,
+              and on the gate, then AC on the input at the light-load gate and      csup; tail_full, pmirror, pcascode
+              isense
 ea_offset_N   bench/ea_offset.sp at 2 mA with the kit's mismatch on, seeds 1 to 30  vos_sigma, the sample sigma of the 30 offsets
 model_enable  bench/enable_threshold.sp on the transistors (transistor_enable),     ven
               then twice on the model
 ============  ====================================================================  =========================================================
 
-The amplifier's operating point is set from the pass law, which gives the gate voltage and the replica current at 50 uA and 2 mA with 1.2 V out. Its offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. vos and ioff are solved so that the offset is exact at the replica currents of both loads. The poles and cthrough are fitted up to 30 MHz, beyond the loop's gain-margin crossing. The fit's limits are iteration counts.
+The operating points come from pass_dc's row at vout = 1.2 V, which gives the gate voltage and the replica current at 50 uA and 2 mA, each with the divider's current added. The pass law is fitted from 50 mV below the light-load drive (or from 0.45 V, whichever is lower) to 1.35 V of vsg, and the points of the regulation window weigh ten times more: vsd from 0.32 to 0.88 V (the supply range with vout within 100 mV) and currents from half the light load to twice the full load. The amplifier's offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. vos and ioff are solved so that the offset is exact at the replica currents of both loads. The poles and cthrough are fitted up to 30 MHz, beyond the loop's gain-margin crossing, at both loads. pmirror and pcascode are the exponents through the two fits against the tail law's currents, kept within 0 and 2. co is the median of the gate's capacitance from 1 to 100 kHz. ileak and vleak meet the gate current and its slope at the full-load drive, with vleak kept within 0.2 and 10 V. The fit's limits are iteration counts.
 
 Fitted parameters at typical (``signoff sim signoff/gopal.toml model --corner typical --samples 0``, extracted gopal_ea and gopal_div, in the run's parameters.txt, which the bench also prints as figures under the same names in SI units):
 
-=========  ==========  =========  ==========  =========  ==========
-Parameter  Value       Parameter  Value       Parameter  Value
-=========  ==========  =========  ==========  =========  ==========
-beta       0.6667      cgs        1.39 pF     cthrough   -0.121 pF
-rdiv       30.50 kOhm  cgd        0.417 pF    go         82.0 nS
-cfb        0.633 pF    cout       0.636 pF    asup       1.410
-rz         6.71 kOhm   ifix       7.24 uA     vgo        -1.604 V
-cc         7.02 pF     ratio      1.484       co         0.257 pF
-ispec      5.50 mA     ilim       21.1 uA     cff        7.26 pF
-vth        0.947 V     plim       8.94        gff        11.2 uS
-slope      2.97        kin0       17.7 /V     csup       0.488 pF
-alpha      1.226       ikin       1.83 uA     iq         11.5 uA
-lambda     0.586 /V    psat       3.56        ven        0.493 V
-dibl       0.0217      vos        -0.141 mV   ghold      1.16 mS
-ndrain     1.519       ioff       12.6 nA     goff       5.06 mS
-gcb        2.21 uS     vos_sigma  0.659 mV    vfloor     0.152 V
-vcb        0.855 V     tmirror    19.8 ns     vtop       0.166 V
-nrep       257.9       tcascode   10.2 ns     gclamp     122 uS
-=========  ==========  =========  ==========  =========  ==========
+===========  ===========  ===========  ===========  ===========  ===========
+Parameter    Value        Parameter    Value        Parameter    Value
+===========  ===========  ===========  ===========  ===========  ===========
+beta         0.6667       cgs_light    1.354 pF     pmirror      0.4585
+rdiv         30.50 kOhm   vsg_light    0.661 V      pcascode     1.019
+rz           6.71 kOhm    vsg_full     0.865 V      cfb          0.629 pF
+cc           7.06 pF      ileak        4.2 pA       go           178.2 nS
+ispec        6.72 mA      vleak        0.378 V      asup         1.149
+vth          0.966 V      ifix         7.28 uA      vgo          -1.133 V
+slope        2.443        ratio        1.486        co           0.498 pF
+alpha        1.002        ilim         21.5 uA      cff          7.39 pF
+lambda       0.488 /V     plim         8.864        gff          11.6 uS
+dibl         0.02731      kin0         17.8 /V      csup         0.554 pF
+ndrain       1.531        ikin         1.80 uA      iq           11.5 uA
+gcb          2.52 uS      psat         3.568        vfloor       0.151 V
+vcb          1.025 V      vos          -0.336 mV    gclamp       122 uS
+nrep         257.7        ioff         33.8 nA      vtop         0.157 V
+cgs          1.716 pF     tmirror      20.6 ns      ghold        1.16 mS
+cgd          0.085 pF     tcascode     9.2 ns       goff         5.06 mS
+cdg          0.417 pF     cthrough     -0.114 pF    vos_sigma    0.694 mV
+cout         0.551 pF     tail_full    19.1 uA      ven          0.493 V
+===========  ===========  ===========  ===========  ===========  ===========
 
-The model against the transistors at typical. The model's figures are from the model bench above. The transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m`` and their rejection at 1 kHz, 100 kHz and 1 MHz from ``signoff sim signoff/gopal.toml psrr --corner typical --samples 0``, both with extracted gopal_ea and gopal_div. The undershoot, the rejection at 10 kHz, the enable thresholds and the output with en at 0.8 V are the model bench's own transistor runs.
+The model against the transistors at typical. The model's figures are from the model bench above. The transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m -j 2``, with extracted gopal_ea and gopal_div. The undershoot and overshoot, the rejection, the enable thresholds and the output with en at 0.8 V are the model bench's own transistor runs.
 
 ==================================  ===========  ===========
 Figure                              Model        Transistors
 ==================================  ===========  ===========
-Undershoot, 0.05 to 2 mA in 1 us    75.0 mV      80.6 mV
-DC loop gain, 2 mA                  83.4 dB      84.4 dB
-Unity-gain frequency, 2 mA          1.44 MHz     1.52 MHz
-Phase margin, 2 mA                  96.9 deg     96.5 deg
-Gain margin, 2 mA                   12.6 dB      10.2 dB
-DC loop gain, 50 uA                 76.0 dB      78.9 dB
-Unity-gain frequency, 50 uA         0.68 MHz     0.70 MHz
-Phase margin, 50 uA                 60.7 deg     55.8 deg
-Gain margin, 50 uA                  29.7 dB      25.9 dB
-Supply rejection, 1 kHz, 2 mA       67.1 dB      67.1 dB
-Supply rejection, 10 kHz, 2 mA      61.8 dB      62.8 dB
-Supply rejection, 100 kHz, 2 mA     31.7 dB      31.8 dB
-Supply rejection, 1 MHz, 2 mA       6.2 dB       6.4 dB
+Undershoot, 0.05 to 2 mA in 1 us    80.5 mV      81.7 mV
+Overshoot, 2 to 0.05 mA in 1 us     77.2 mV      74.5 mV
+DC loop gain, 2 mA                  76.7 dB      78.3 dB
+Unity-gain frequency, 2 mA          1.50 MHz     1.51 MHz
+Phase margin, 2 mA                  98.3 deg     96.5 deg
+Gain margin, 2 mA                   10.2 dB      10.2 dB
+DC loop gain, 50 uA                 69.0 dB      72.5 dB
+Unity-gain frequency, 50 uA         0.69 MHz     0.69 MHz
+Phase margin, 50 uA                 57.1 deg     56.0 deg
+Gain margin, 50 uA                  25.5 dB      26.0 dB
+Supply rejection, 1 kHz, 2 mA       71.8 dB      71.7 dB
+Supply rejection, 10 kHz, 2 mA      65.2 dB      65.2 dB
+Supply rejection, 100 kHz, 2 mA     32.1 dB      31.8 dB
 Enable on, en rising                0.566 V      0.562 V
 Enable off, en falling              0.536 V      0.540 V
-Output error, en at 0.8 V, 2 mA     0.02 mV      0.02 mV
+Output error, en at 0.8 V, 2 mA     -0.01 mV     -0.01 mV
 ==================================  ===========  ===========
 
-The undershoot error is 6.9% at typical (at most 15%). Over frequency, the model's loop gain is within 1 dB of the transistors' up to 10 MHz at 2 mA. Above 10 MHz its phase lags less, by 22 degrees at 20 MHz, so its gain margin is 2.4 dB high. At 50 uA the phase margin is 5 degrees high. The model runs the load step about 20 times faster than the transistors (wall clock of each ngspice run). doc/gopal_model_load_step.png shows both traces. ``make plots`` draws it from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, and this revision's plot was drawn by plot_model of doc/plots.py from the typical run of ``signoff sim signoff/gopal.toml model --corner typical,slow,fast,fast_rc_high --samples 0 -j 2``.
+The undershoot error is 1.5% at typical (at most 15%). The overshoot on the step back reads 3.5% high, and the DC loop gain 1.6 dB (2 mA) and 3.4 dB (50 uA) low. At fast, against ``signoff sim signoff/gopal.toml loop --corner fast --samples 0 --at iload=50u,2m -j 2``, the model's loop gain is within 0.3 dB of the transistors' from 10 kHz to 10 MHz at both loads, and its phase within 3 degrees up to 3 MHz. At 10 MHz and 2 mA it lags 7 degrees less. The model runs the load step 15 to 24 times faster than the transistors (wall clock of each ngspice run), and the fit takes about 75 s a corner. doc/gopal_model_load_step.png shows both traces. ``make plots`` draws it from ``signoff sim signoff/gopal.toml model --corner typical -j 2 --out build/plots/model``, and the plot in this revision predates the refit below.
 
 The project row model_psrr_10k holds the model's rejection at 10 kHz and 2 mA at 45 dB or more at typical. The planted fault tests/faults/miller_capacitor_size.patch sizes the Miller capacitor 95 um square instead of 59 um, so the feed-forward no longer balances Cc. In ``signoff run signoff/gopal.toml -j 3`` (SIGNOFF PASS, both faults caught) the unfaulted model gave 61.8 dB and an undershoot error of 6.6% at typical. With the fault the model's rejection fell to 38.8 dB with its crossover at 0.59 MHz, so model_psrr_10k failed, and its undershoot was 79.3 mV against 82.0 mV on the transistors.
 
@@ -269,7 +278,7 @@ The offset spread comes from a mismatch run of the amplifier inside the bench. I
 
 When the bench runs as a mismatch sample (the header's switch at 1), it fits the blocks from a copy of the header with the switch off, so that every parameter but the offset is nominal, and sets vos_draw to a standard-normal draw seeded with SIGNOFF_SEED. The whole-regulator runs of the model and of the transistors take the sample's own header. SIGNOFF_SEED is empty in a nominal run, and vos_draw is 0 there. In ``signoff sim build/skew.toml model --corner typical --samples 2 -j 2`` vos_draw was 0.346 and 0.189, and the output error with en at 0.8 V was -0.32 and -0.17 mV on the model against -0.35 and -0.58 mV on the transistors. The bench takes about 85 s a corner.
 
-The model against the transistors at every corner, from ``signoff sim build/skew.toml model --corner CORNER --samples 0`` with extracted gopal_ea and gopal_div. build/skew.toml includes signoff/gopal.toml and adds sf_cold_low (sf, 1.62 V, -40 C, res and cap low). ``signoff sim signoff/gopal.toml model --corner typical,slow,fast,fast_rc_high --samples 0 -j 2`` gave the same figures at the four corners that it holds. The output at en 0.8 V is given against 1.2 V at 2 mA.
+The model against the transistors at every corner before the mirror change (the current figures are under "Model after the mirror change" below), from ``signoff sim build/skew.toml model --corner CORNER --samples 0`` with extracted gopal_ea and gopal_div. build/skew.toml includes signoff/gopal.toml and adds sf_cold_low (sf, 1.62 V, -40 C, res and cap low). ``signoff sim signoff/gopal.toml model --corner typical,slow,fast,fast_rc_high --samples 0 -j 2`` gave the same figures at the four corners that it holds. The output at en 0.8 V is given against 1.2 V at 2 mA.
 
 =================================  ==============  ==============  ==============  ==============  ==============
 Figure                             typical         slow            fast            fast_rc_high    sf_cold_low
@@ -303,10 +312,100 @@ Each row was shown to fail once:
 - model_undershoot_corners, with model/model.py changed for the run (and restored after it) to halve the fitted kin0 before the model runs: ``signoff sim build/skew.toml model --corner slow,fast --samples 0 -j 2`` gave 80.0 against 66.5 mV at slow (20.3%) and 103.5 against 91.1 mV at fast (13.6%), and the row was missed at slow. The same run missed model_psrr_10k_error (-6.0 dB at slow, -8.4 dB at fast).
 - model_psrr_10k_error, with model/model.py changed in the same way to set csup to 0: ``signoff sim build/skew.toml model --corner typical --samples 0`` gave 59.0 against 62.8 dB, an error of -3.8 dB, and the row was missed, while model_psrr_10k (at least 45 dB) and model_undershoot (6.6%) were met.
 
-Limits of this fit:
+Model after the mirror change
+-----------------------------
 
-- The model still reads 11.4% low at fast and 10.8% low at fast_rc_high. The two traces agree within 3 mV 0.1 us into the edge and again from 0.3 us on, and part only at the sharp minimum 0.2 us into the edge (80.6 against 91.1 mV at fast). The cause has not been traced. On the model alone at fast, scaling one fitted parameter at a time moved the undershoot from 80.7 mV to 89.1 mV with cgs times 1.5, 88.2 mV with kin0 times 0.8, 86.8 mV with tcascode times 3, 86.7 mV with co times 3 and 85.8 mV with ifix times 0.7. Every amplifier parameter is taken with the gate held at its full-load voltage, while at fast and 50 uA the gate sits only 0.42 V below vin, so the amplifier at light load is the first place to look.
-- At fast the gm law runs into its bound (kin0 at 100 /V, ikin 0.04 uA), where it reduces to a gm that follows the root of the tail current. It stays within 3% of the pair's gm over the sweep. At sf_cold_low alpha sits at its lower bound of 1, and at fast and fast_rc_high gcb falls to zero.
+With the mirror moved to l=1 w=240 and xcd to w=3, and with sf_cold_rc_low in CI, the sign-off run on main (``signoff run signoff/gopal.toml -j 4``) missed model_psrr_10k_error at fast. The model's rejection at 10 kHz and 2 mA read 0.1 to 3.2 dB below the transistors' at the five corners, and its undershoot 1.0 to 11.0% below theirs, the most at fast and fast_rc_high. ``signoff sim signoff/gopal.toml model --corner fast --samples 0 -j 2`` on this branch gave the same -3.23 dB and 11.0% (81.9 against 92.0 mV). The causes below were found at fast on decks run by hand in that run's folder, and each fix was then run at all five corners with ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+At 10 kHz the gate must follow vin, 1.065 V per volt at fast since the pass device's gds is 6.5% of its gm, and the charge for it comes from the feed-forward and the amplifier. The rejection is set by what the pair has to make up, about 7% of the Miller capacitor's current, so every capacitance on the gate counts. A copy of gopal_ldo with a zero-volt source in each block's gate lead, run on the psrr stimulus, gave every block's current into the gate. The amplifier's current agreed within 0.3% with its block runs at the fit's operating point, while gopal_pass took 0.19 pF of gate current per volt of vin where the model's capacitances took 0.50 pF. Four faults of the fit were found:
+
+- cgd was taken from the drain's current with the gate driven (0.39 pF at fast). In saturation that is cdg, while the gate's current with the drain driven is 0.075 pF. cgd now comes from the gate's current, cgs is the gate's total less cgd, and cdg - cgd is a transcapacitance from the gate into vout. On the model's psrr deck of the fast run, with the card edited by hand, this alone moved the rejection at 10 kHz from 63.3 to 66.5 dB, against 66.6 dB on the transistors.
+- The gate hold (xhold), off, leaks 17 nA from vin into the gate at fast and 100 C, with a slope of 40 nS. That conductance is a sixth of what sets the rejection at DC, where the model read 2.0 dB low. It is now ileak and vleak, which meet the current and its slope at the full-load drive (12 nA and 0.74 V at fast, 4 pA at typical).
+- amp_ac fed the amplifier an ideal ibias, while gopal_bias's output rises by 0.21 uA per volt of vin at fast and moves the gate current by 0.75 nA/V. amp_ac now runs gopal_ea fed by gopal_bias, and fails if the operating point's ibias differs by more than 1% from the bias run's start-up.
+- co was the median from 0.3 to 3 MHz, 0.31 pF at fast, while the gate's capacitance is 0.35 pF below 30 kHz. It is now the median from 1 to 100 kHz. The 0.04 pF is under 1% of the Miller capacitor.
+
+With the four fixes (run v1 in the table below) the error was within 0.25 dB at typical, fast and fast_rc_high, but +1.61 dB at slow and +1.35 dB at sf_cold_rc_low. There the amplifier had been run at the gate voltage where the fitted law carries 2 mA, 3.8 mV from the sweep's own at slow and 2.9 mV from the regulator's, so the replica current was 5% high. The amplifier's supply residual at DC, the difference between its supply conductance and its output conductance times the gate's swing, is a few percent of either. At sf_cold_rc_low it read 3.18 x 10^-8 A/V at the law's operating point against 3.74 x 10^-8 A/V at the regulator's own. The operating points now come from pass_dc's row at 1.2 V out (run v2).
+
+Undershoot
+~~~~~~~~~~
+
+After run v2 the undershoot error was 1.7, 1.9, 7.4, 6.8 and 4.3% at typical, slow, fast, fast_rc_high and sf_cold_rc_low. The transistors' load step was run by hand at fast and slow with the gate, the replica current and the adaptive tail's copy node saved, beside the model's with its internal gate node, and the traces were compared through the first 0.3 us of the edge. Three causes were found:
+
+- At fast the light-load drive is 0.417 V, below the 0.45 V where the law's fit began. There the law's gm/ID was 14.2 against 12.9 /V, so the model's pass device gained current faster as the gate fell and vout dipped less. At slow and sf_cold_rc_low the kit's gm/ID rises from 19.3 to 20.2 /V between the two loads where the law's falls, so the law ran from 7% high at light load to 6% low at full load.
+- The amplifier's poles slow down at light load, since each is a device's gm on its own node. At fast tmirror and tcascode are 22.0 and 22.0 ns at 50 uA against 17.6 and 10.1 ns at 2 mA. The cascode's time constant grows nearly as 1/itail (pcascode 1.01 to 1.13 over the corners) and the mirror's more slowly (pmirror 0.29 to 0.57).
+- The pass device's gate capacitance grows by a quarter from light to full load (1.34 to 1.68 pF at fast, 1.42 to 1.78 pF at slow), and the model held the full-load value, which slowed the gate in the first 100 ns of the edge.
+
+The law's range now reaches 50 mV below the light-load drive, and the regulation window weighs ten times more in its fit. Both poles take exponents from a second fit at the light-load point, and the gate's capacitance steps from cgs_light to cgs between the two drives. Neither refinement helps alone, since each exposes an error of the law. The undershoot at fast and slow, from the model's load-step deck of the run folder with its card edited by hand unless the row names a bench run (the hand runs weighted a narrower window, vsd from 0.1 V below to 0.3 V above its nominal value, and fitted the law in numpy from the same pass_dc sweep):
+
+========================================================================  ==========  ==========
+Model                                                                     fast (mV)   slow (mV)
+========================================================================  ==========  ==========
+Transistors                                                               92.0        67.7
+Run v2                                                                    85.1        69.0
+Law's range extended                                                      88.1
+Law's range extended, poles with the tail (run v3)                        91.9        73.2
+The same with each pole on its own branch's current instead of the tail  90.9        72.2
+Law's range extended, poles with the tail, gate capacitance with vsg      81.9        70.5
+Weighted law                                                              90.9        65.9
+Weighted law, poles with the tail                                         94.8        70.7
+Weighted law, gate capacitance with vsg                                   87.5        63.4
+Weighted law, poles with the tail, gate capacitance with vsg (final)      90.0        68.7
+========================================================================  ==========  ==========
+
+In the hand runs with all three, the model's gate stayed within 1.5 mV of the transistors' through the edge at both corners (91.3 and 68.0 mV). Run v3 met every row too (undershoot error 0.1 to 10.2%), but read 8.1% high at slow and 10.2% at sf_cold_rc_low.
+
+The model against the transistors at the five corners, from ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2`` with extracted gopal_ea and gopal_div, one corner after another (run folders under build/signoff/gopal.sim.model/spec/model/). The rejection error is the model's less the transistors'. Every model row was met at every corner.
+
+=================================  ========  ========  ========  ============  ==============
+Figure                             typical   slow      fast      fast_rc_high  sf_cold_rc_low
+=================================  ========  ========  ========  ============  ==============
+Undershoot, model (mV)             80.5      68.7      90.0      104.1         59.6
+Undershoot, transistors (mV)       81.7      67.7      92.0      105.5         58.3
+Undershoot error (%)               1.5       1.4       2.1       1.3           2.4
+Overshoot, model (mV)              77.2      68.2      84.4      99.4          57.5
+Overshoot, transistors (mV)        74.5      64.0      81.7      95.9          54.3
+psrr at 1 kHz, model (dB)          71.8      88.8      74.4      76.0          65.9
+psrr at 1 kHz, transistors (dB)    71.7      93.4      74.0      76.4          66.1
+psrr at 10 kHz, model (dB)         65.23     67.20     66.13     62.20         63.46
+psrr at 10 kHz, transistors (dB)   65.20     66.94     66.55     62.45         63.45
+psrr error at 10 kHz (dB)          +0.03     +0.26     -0.42     -0.25         +0.01
+psrr at 100 kHz, model (dB)        32.1      29.4      35.0      28.7          36.0
+psrr at 100 kHz, transistors (dB)  31.8      28.9      34.9      28.4          35.3
+Enable on, model (V)               0.566     0.587     0.526     0.467         0.499
+Enable on, transistors (V)         0.562     0.599     0.523     0.465         0.502
+Enable off, model (V)              0.536     0.559     0.494     0.436         0.470
+Enable off, transistors (V)        0.540     0.547     0.496     0.438         0.467
+Output at en 0.8 V, model (mV)     -0.01     -0.07     -0.19     -0.12         0.00
+Same, transistors (mV)             -0.01     -0.07     -0.16     -0.12         0.00
+Phase margin, model, 2 mA (deg)    98.3      103.0     94.2      100.7         94.8
+Phase margin, model, 50 uA (deg)   57.1      62.8      53.2      57.3          57.5
+Gain margin, model, 2 mA (dB)      10.2      7.8       12.6      10.3          10.8
+=================================  ========  ========  ========  ============  ==============
+
+The rejection error at 10 kHz after each step (run v1 is the four fixes of the fit, v2 adds the operating points from the sweep, v3 the law's range and the poles):
+
+=====================  ========  ========  ========  ============  ==============
+Run                    typical   slow      fast      fast_rc_high  sf_cold_rc_low
+=====================  ========  ========  ========  ============  ==============
+main, sign-off         -1.70     -1.12     -3.23     -2.15         -0.09
+v1                     +0.07     +1.61     -0.23     +0.05         +1.35
+v2                     +0.03     +0.22     -0.21     +0.09         +0.04
+v3                     +0.03     +0.22     -0.26     +0.01         +0.04
+final                  +0.03     +0.26     -0.42     -0.25         +0.01
+=====================  ========  ========  ========  ============  ==============
+
+From 3 kHz to 10 MHz the model's vout/vin stays within 0.65 dB of the transistors' at every corner but slow, where it reads 2.0 dB high at 3 kHz (the transistors reject 84 dB there), and its phase stays within 10 degrees. At fast the transistors' loop bench at 50 uA gives 51.7 degrees against the model's 53.2, where the model read 55.6 before its poles followed the tail.
+
+Limits of the fit:
+
+- Outside the regulation window the law is worse than before: up to 25% off at vsd of 0.1 to 0.2 V and up to 44% below 0.1 V (16 to 19% rms), against 14% and 29% before. Inside the window it is within 1.7% rms and 3.9% at worst at every corner. alpha sits at its lower bound of 1 at slow and sf_cold_rc_low.
+- At slow the rejection below 1 kHz is a near cancellation (93.4 dB at 1 kHz on the transistors), and the model gives 88.8 dB.
+- The DC loop gain is 1.6 to 3.4 dB low at typical and fast, and the overshoot on the step back 3.3 to 6.5% high at every corner.
+- The capacitances other than the gate's own, the output conductance and the supply path are taken at full load only.
+- At fast the gm law runs into its bound (kin0 at 100 /V, ikin 0.04 uA), where it reduces to a gm that follows the root of the tail current. It stays within 3% of the pair's gm over the sweep.
 - The enable is a smooth step without hysteresis, and the hold and pull-down are linear.
 
 Sweeps

@@ -29,6 +29,9 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
     parameter real vgo = 0.0;
     parameter real tmirror = 10e-9 from (0:inf);
     parameter real tcascode = 1e-9 from (0:inf);
+    parameter real tail_full = 20e-6 from (0:inf);
+    parameter real pmirror = 0.0 from [0:2];
+    parameter real pcascode = 0.0 from [0:2];
     parameter real cthrough = 0.0;
     parameter real co = 0.1e-12 from [0:inf);
 
@@ -46,8 +49,14 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
     parameter real dibl = 0.02 from [0:inf);
     parameter real ndrain = 1.5 from (0:inf);
     parameter real cgs = 1e-12 from [0:inf);
-    parameter real cgd = 0.2e-12 from [0:inf);
+    parameter real cgs_light = 1e-12 from [0:inf);
+    parameter real vsg_full = 0.7 from (0:inf);
+    parameter real vsg_light = 0.5 from (0:vsg_full);
+    parameter real cgd = 0.1e-12 from [0:inf);
+    parameter real cdg = 0.4e-12 from [0:inf);
     parameter real cout = 0.1e-12 from [0:inf);
+    parameter real ileak = 1e-12 from [0:inf);
+    parameter real vleak = 1.0 from (0:inf);
     parameter real gcb = 3e-6 from [0:inf);
     parameter real vcb = 0.6;
 
@@ -71,7 +80,7 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
     localparam real rscale = 1e5;
 
     real on, vsg, vsd, ut, threshold, forward, reverse, ipass;
-    real share, itail, kin, vd, u, half, ione, itwo;
+    real share, itail, load, kin, vd, u, half, ione, itwo;
 
     analog function real softplus;
         input x;
@@ -81,6 +90,20 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
                 softplus = x + ln(1.0 + exp(-x));
             else
                 softplus = ln(1.0 + exp(x));
+        end
+    endfunction
+
+    // charge of a capacitance that steps as a tanh from clow at vlow to chigh at vhigh
+    analog function real gate_charge;
+        input v, clow, chigh, vlow, vhigh;
+        real v, clow, chigh, vlow, vhigh;
+        real width, step, x;
+        begin
+            width = 0.5 * (vhigh - vlow);
+            step = (chigh - clow) / tanh(1.0);
+            x = (v - 0.5 * (vlow + vhigh)) / width;
+            gate_charge = (clow - 0.5 * step * (1.0 - tanh(1.0))) * v
+                          + 0.5 * step * (v + width * (abs(x) + ln(1.0 + exp(-2.0 * abs(x))) - ln(2.0)));
         end
     endfunction
 
@@ -101,10 +124,16 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         // replica cascode bias, drawn from vout
         I(vout, vss) <+ gcb * vknee * softplus((V(vout, vss) - vcb) / vknee);
 
-        // pass device capacitances at full load
-        I(vin, gate) <+ cgs * ddt(V(vin, gate));
+        // pass device capacitances, the gate's own from light to full load and the rest at full load
+        // in saturation the drain's charge follows the gate (cdg) far more than the gate's
+        // follows the drain (cgd), so the difference is a transcapacitance into vout
+        I(vin, gate) <+ ddt(gate_charge(V(vin, gate), cgs_light, cgs, vsg_light, vsg_full));
         I(gate, vout) <+ cgd * ddt(V(gate, vout));
+        I(vin, vout) <+ (cdg - cgd) * ddt(V(gate, vin));
         I(vin, vout) <+ cout * ddt(V(vin, vout));
+
+        // leakage of the gate hold, off, from vin into the gate
+        I(vin, gate) <+ ileak * (exp(V(vin, gate) / vleak) - 1.0);
 
         // adaptive tail, replica share with a soft limit
         share = ratio * max(ipass, 0.0) / nrep;
@@ -120,10 +149,12 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         ione = 0.5 * itail * (1.0 + half);
         itwo = 0.5 * itail * (1.0 - half);
 
-        // mirror and cascode paths, each a single pole
-        I(mirror, vss) <+ V(mirror, vss) / rscale - ione;
+        // mirror and cascode paths, each a single pole that slows as the tail falls below its full-load
+        // current; the conductance is scaled, not the capacitance, so the charge stays linear
+        load = max(itail, 0.05 * tail_full) / tail_full;
+        I(mirror, vss) <+ (V(mirror, vss) / rscale - ione) * pow(load, pmirror);
         I(mirror, vss) <+ tmirror / rscale * ddt(V(mirror, vss));
-        I(cascode, vss) <+ V(cascode, vss) / rscale - itwo;
+        I(cascode, vss) <+ (V(cascode, vss) / rscale - itwo) * pow(load, pcascode);
         I(cascode, vss) <+ tcascode / rscale * ddt(V(cascode, vss));
         I(vin, gate) <+ V(mirror, vss) / rscale;
         I(gate, vss) <+ V(cascode, vss) / rscale;

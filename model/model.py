@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -21,6 +21,8 @@ VREF = 0.8
 VOUT = 1.2
 EN_LOW = 0.8
 LOADS = {"light": 50e-6, "full": 2e-3}
+SUPPLY = (1.62, 1.98)
+WINDOW_WEIGHT = 10.0
 FIT_ITERATIONS = 200
 OFFSET_SAMPLES = 30
 OFFSET_LOAD = "2m"
@@ -158,15 +160,16 @@ def pass_current(vsg, vsd, vdd, law, ut):
     return channel - law["gcb"] * KNEE * softplus((vdd - vsd - law["vcb"]) / KNEE)
 
 
-def fit_pass(vsg, vsd, current, vdd, ut):
+def fit_pass(vsg, vsd, current, vdd, ut, weight=None):
     """The pass law by least squares on arcsinh of the current, which is logarithmic above 1 uA."""
     vsg, vsd, current = map(np.asarray, (vsg, vsd, current))
+    weight = np.ones(vsg.shape) if weight is None else np.asarray(weight)
 
     def law(p):
         return dict(zip(PASS_NAMES, [math.exp(p[0]), *p[1:7], p[7] * 1e-6, p[8]]))
 
     def residual(p):
-        return np.arcsinh(pass_current(vsg, vsd, vdd, law(p), ut) / 1e-6) - np.arcsinh(current / 1e-6)
+        return weight * (np.arcsinh(pass_current(vsg, vsd, vdd, law(p), ut) / 1e-6) - np.arcsinh(current / 1e-6))
 
     start = [math.log(1e-5), 0.5, 2.0, 1.3, 0.2, 0.05, 1.0, 3.3, 0.6]
     lower = [math.log(1e-9), 0.0, 1.0, 1.0, 0.0, 0.0, 0.2, 0.0, 0.0]
@@ -175,19 +178,18 @@ def fit_pass(vsg, vsd, current, vdd, ut):
     return law(fit.x), fit
 
 
-def solve_vsg(target, vsd, vdd, law, ut, low=0.0, high=1.8):
-    """Source-gate voltage at which the fitted pass law delivers the target current."""
-    def current(vsg):
-        return pass_current(vsg, vsd, vdd, law, ut)
-    if not current(low) < target < current(high):
-        raise ModelError(f"the pass law does not reach {target * 1e3:.3g} mA")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if current(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+def row_vsg(vsg, current, target):
+    """Source-gate voltage at which one drain row of the pass sweep carries the target current,
+    interpolated in the logarithm of the current."""
+    vsg, current = np.asarray(vsg), np.asarray(current)
+    order = np.argsort(vsg)
+    vsg, current = vsg[order], current[order]
+    used = current > 0
+    if not used.any() or not current[used].min() < target < current[used].max():
+        raise ModelError(f"the pass sweep does not reach {target * 1e3:.3g} mA")
+    if np.any(np.diff(current[used]) <= 0):
+        raise ModelError("the pass current does not rise with its source-gate voltage")
+    return float(np.interp(math.log(target), np.log(current[used]), vsg[used]))
 
 
 def pair_current(vd, tail, kin, offset, sharpness):
@@ -286,6 +288,13 @@ def fit_poles(freqs, measured, gm):
     fit = least_squares(residual, [-7.0, -8.0, 0.0], bounds=([-11, -11, -1e4], [-4, -4, 1e4]),
                         max_nfev=FIT_ITERATIONS)
     return {"tmirror": 10 ** fit.x[0], "tcascode": 10 ** fit.x[1], "cthrough": fit.x[2] * 1e-15}, fit
+
+
+def pole_exponent(full, light, tail_full, tail_light, highest=2.0):
+    """p of a time constant that grows as (tail_full / tail)^p, through its values at full and light load."""
+    if not tail_full > tail_light > 0:
+        raise ModelError("the tail at full load is not above the one at light load")
+    return float(np.clip(math.log(light / full) / math.log(tail_full / tail_light), 0.0, highest))
 
 
 def divider_pole(freqs, ratio, beta):
@@ -421,7 +430,7 @@ meas tran isupply avg i(vsupply) from=90u to=100u
     return printed(log, "ibias"), -printed(log, "isupply")
 
 
-def pass_run(sim, vdd, ut):
+def pass_run(sim, vdd):
     sim.run("pass_dc", f"""
 xpass vin 0 vin gate vout isense gopal_pass
 vsupply vin 0 {vdd}
@@ -434,14 +443,13 @@ wrdata pass_dc.dat v(vout) i(vdrain) i(vsense)
 .endc
 """)
     gate, (drain, current, replica) = columns(sim.table("pass_dc.dat"), 3)
-    vsg, vsd = vdd - gate, vdd - drain
-    used = (vsg > 0.45) & (vsg < 1.35)
-    law, fit = fit_pass(vsg[used], vsd[used], current[used], vdd, ut)
-    return law, fit, (vsg, vsd, current, replica)
+    return vdd - gate, vdd - drain, current, replica
 
 
-def pass_capacitance(sim, vdd, gate):
-    sim.run("pass_ac", f"""
+def pass_capacitance(sim, vdd, gate, name="pass_ac"):
+    """Capacitances of gopal_pass at the gate voltage given. cgd is the gate's current for a drive on the drain
+    and cdg the drain's for a drive on the gate, several times cgd in saturation."""
+    sim.run(name, f"""
 xpass vin 0 vin gate vout isense gopal_pass
 vsupply vin 0 {vdd}
 vgate gate 0 {gate:.6f} ac 1
@@ -449,32 +457,74 @@ vdrain vout 0 {VOUT}
 vsense isense 0 0.55
 .control
 ac dec 5 10k 1meg
-wrdata pass_gate.dat i(vgate) i(vdrain)
+wrdata {name}_gate.dat i(vgate) i(vdrain)
 alter @vgate[acmag] = 0
 alter @vdrain[acmag] = 1
 ac dec 5 10k 1meg
-wrdata pass_drain.dat i(vdrain)
+wrdata {name}_drain.dat i(vgate) i(vdrain)
 .endc
 """)
-    freqs, (gate_current, drain_current) = columns(sim.table("pass_gate.dat"), 2, True)
+    freqs, (gate_self, drain_from_gate) = columns(sim.table(f"{name}_gate.dat"), 2, True)
     omega = 2 * np.pi * freqs
-    total = float(np.median(-gate_current.imag / omega))
-    cgd = float(np.median(drain_current.imag / omega))
-    freqs, (drain_self,) = columns(sim.table("pass_drain.dat"), 1, True)
-    cout = float(np.median(-drain_self.imag / (2 * np.pi * freqs)))
-    return total - cgd, cgd, cout
+    total = float(np.median(-gate_self.imag / omega))
+    cdg = float(np.median(drain_from_gate.imag / omega))
+    freqs, (gate_from_drain, drain_self) = columns(sim.table(f"{name}_drain.dat"), 2, True)
+    omega = 2 * np.pi * freqs
+    cgd = float(np.median(gate_from_drain.imag / omega))
+    drain_total = float(np.median(-drain_self.imag / omega))
+    return {"cgs": total - cgd, "cgd": cgd, "cdg": cdg, "cout": drain_total - cgd}
 
 
-def amplifier_sources(vdd, ibias, gate, isense, ac=False):
+def leakage_law(vsg, current, slope, lowest=0.2, highest=10.0):
+    """ileak and vleak of ileak (exp(vsg/vleak) - 1) through a current and its slope at one source-gate voltage.
+
+    Beyond its bounds vleak stops, and only the current is met. A gate without measurable leakage gets none.
+    """
+    if not (current > 0 and slope > 0 and vsg > 0):
+        return {"ileak": 0.0, "vleak": 1.0}
+
+    def mismatch(vleak):
+        return vleak * -math.expm1(-vsg / vleak) - current / slope
+
+    if mismatch(lowest) >= 0:
+        vleak = lowest
+    elif mismatch(highest) <= 0:
+        vleak = highest
+    else:
+        vleak = brentq(mismatch, lowest, highest, xtol=1e-6)
+    return {"ileak": current / math.expm1(vsg / vleak), "vleak": vleak}
+
+
+def gate_leakage(sim, vdd, gate):
+    """Leakage of gopal_pass's gate at the gate voltage given, from the gate hold that en keeps off."""
+    sim.run("pass_leak", f"""
+xpass vin 0 vin gate vout isense gopal_pass
+vsupply vin 0 {vdd}
+vgate gate 0 {gate:.6f}
+vdrain vout 0 {VOUT}
+vsense isense 0 0.55
+.control
+dc vgate {gate - 0.02:.6f} {gate + 0.02:.6f} 0.005
+wrdata pass_leak.dat i(vgate)
+.endc
+""")
+    swept, (current,) = columns(sim.table("pass_leak.dat"), 1)
+    # i(vgate) is the current that leaves the gate, so from vin into the gate
+    slope, value = np.polyfit(vdd - swept, current, 1)
+    return leakage_law(vdd - gate, float(slope * (vdd - gate) + value), float(slope))
+
+
+def amplifier_sources(vdd, ibias, gate, isense):
     """Supply, bias, sense current and held gate of gopal_ea at the full-load operating point."""
-    small = " ac 0" if ac else ""
-    return (f"vsupply vin 0 {vdd}{small}\n"
+    return (f"vsupply vin 0 {vdd}\n"
             f"iibias vin ibias {ibias:.6g}\n"
             f"isense vin isense {isense:.6g}\n"
-            f"vgate gate 0 {gate:.6f}{small}")
+            f"vgate gate 0 {gate:.6f}")
 
 
-def amplifier_runs(sim, vdd, ibias, gate, isense):
+def amplifier_runs(sim, vdd, ibias, full, light):
+    """DC sweeps and AC runs of gopal_ea at the full-load operating point, and its gm at the light-load one."""
+    gate, isense = full["gate"], full["isense"]
     sim.run("amp_dc", f"""
 xea vin 0 inp inn ibias isense gate gopal_ea
 {amplifier_sources(vdd, ibias, gate, isense)}
@@ -503,12 +553,19 @@ wrdata amp_top.dat i(vgate)
     # i(vgate) is negative where the amplifier sinks the gate
     output = (floor_gate, -floor_current, top_gate, top_current)
 
-    sim.run("amp_ac", f"""
+    # gopal_bias feeds the amplifier here, so that the supply path holds the bias current's own rise with vin
+    log = sim.run("amp_ac", f"""
 xea vin 0 inp inn ibias isense gate gopal_ea
-{amplifier_sources(vdd, ibias, gate, isense, ac=True)}
+xbias vin 0 vin bias gopal_bias
+vibias bias ibias 0
+vsupply vin 0 {vdd} ac 0
+isense vin isense {isense:.6g}
+vgate gate 0 {gate:.6f} ac 0
 vinp inp 0 {VREF} ac 1
 vinn inn 0 {VREF}
 .control
+op
+print i(vibias)
 ac dec 10 100 300meg
 wrdata amp_gm.dat i(vgate)
 alter @vinp[acmag] = 0
@@ -519,10 +576,18 @@ alter @vsupply[acmag] = 0
 alter @vgate[acmag] = 1
 ac dec 10 100 300meg
 wrdata amp_output_ac.dat i(vgate)
+alter @vgate[acmag] = 0
+alter vgate dc={light["gate"]:.6f}
+alter isense dc={light["isense"]:.6g}
+alter @vinp[acmag] = 1
+ac dec 10 100 300meg
+wrdata amp_gm_light.dat i(vgate)
 .endc
 """)
-    return (sweep, inputs - VREF, current), output, [columns(sim.table(name), 1, True)
-                                                    for name in ("amp_gm.dat", "amp_supply.dat", "amp_output_ac.dat")]
+    if abs(printed(log, r"i\(vibias\)") / ibias - 1) > 0.01:
+        raise ModelError("gopal_bias's operating point in amp_ac is not the one of its start-up")
+    names = ("amp_gm.dat", "amp_supply.dat", "amp_output_ac.dat", "amp_gm_light.dat")
+    return (sweep, inputs - VREF, current), output, [columns(sim.table(name), 1, True) for name in names]
 
 
 def pass_off_run(sim, vdd):
@@ -621,24 +686,42 @@ def fit_model(sim, vdd, temp):
     parameters.update(beta=beta, rdiv=rdiv)
     parameters["rz"], parameters["cc"] = compensation_run(sim)
 
-    law, _, (vsg, vsd, current, replica) = pass_run(sim, vdd, ut)
-    parameters.update(law)
+    vsg, vsd, current, replica = pass_run(sim, vdd)
+    # operating points from the sweep, not the law, since the amplifier's supply rejection at DC is a small
+    # difference of terms that move with the gate voltage and the replica current
     operating = {}
+    row = np.abs(vsd - (vdd - VOUT)) < 1e-3
+    order = np.argsort(vsg[row])
+    row_source_gate, row_current, row_replica = vsg[row][order], current[row][order], replica[row][order]
     for name, load in LOADS.items():
-        source_gate = solve_vsg(load + VOUT / rdiv, vdd - VOUT, vdd, law, ut)
-        row = np.abs(vsd - (vdd - VOUT)) < 1e-3
-        order = np.argsort(vsg[row])
-        pass_total = np.interp(source_gate, vsg[row][order], current[row][order])
-        sense = np.interp(source_gate, vsg[row][order], replica[row][order])
+        source_gate = row_vsg(row_source_gate, row_current, load + VOUT / rdiv)
+        pass_total = np.interp(source_gate, row_source_gate, row_current)
+        sense = np.interp(source_gate, row_source_gate, row_replica)
         operating[name] = {"gate": vdd - source_gate, "isense": sense, "nrep": pass_total / sense}
-    full = operating["full"]
+    full, light = operating["full"], operating["light"]
+
+    # the range reaches 50 mV below the light-load drive, under 0.45 V at the fast corner, where the step's
+    # undershoot starts. The law cannot follow the kit's gm/ID through moderate inversion at every bias, so
+    # the window that regulation uses (supply range, vout within 100 mV, half the light load to twice the
+    # full load) weighs ten times more than triode and strong inversion.
+    lowest = min(0.45, vdd - light["gate"] - 0.05)
+    used = (vsg > lowest) & (vsg < 1.35)
+    light_current, full_current = (LOADS[name] + VOUT / rdiv for name in ("light", "full"))
+    window = ((vsd > SUPPLY[0] - VOUT - 0.1) & (vsd < SUPPLY[1] - VOUT + 0.1)
+              & (current > 0.5 * light_current) & (current < 2 * full_current))
+    weight = np.where(window[used], WINDOW_WEIGHT, 1.0)
+    parameters.update(fit_pass(vsg[used], vsd[used], current[used], vdd, ut, weight)[0])
     parameters["nrep"] = full["nrep"]
 
-    # the step's undershoot peaks once the pass device carries the full load
-    cgs, cgd, cout = pass_capacitance(sim, vdd, full["gate"])
+    # capacitances at full load, where the undershoot peaks, and the gate's own also at light load, since it
+    # grows by a quarter as the channel leaves weak inversion
+    parameters.update(pass_capacitance(sim, vdd, full["gate"]))
+    parameters.update(cgs_light=pass_capacitance(sim, vdd, light["gate"], "pass_ac_light")["cgs"],
+                      vsg_light=vdd - light["gate"], vsg_full=vdd - full["gate"])
+    parameters.update(gate_leakage(sim, vdd, full["gate"]))
 
     ibias, isupply = bias_run(sim)
-    (sweep, inputs, currents), gate_range, ac = amplifier_runs(sim, vdd, ibias, full["gate"], full["isense"])
+    (sweep, inputs, currents), gate_range, ac = amplifier_runs(sim, vdd, ibias, full, light)
     pairs = [fit_pair(x, y)[0] for x, y in zip(inputs, currents)]
     tails = np.array([pair["tail"] for pair in pairs])
     parameters.update(fit_tail(sweep, tails)[0])
@@ -649,22 +732,30 @@ def fit_model(sim, vdd, temp):
     parameters.update(offset_terms([np.interp(operating[name]["isense"], sweep, offsets) for name in LOADS],
                                    [np.interp(operating[name]["isense"], sweep, gms) for name in LOADS]))
 
-    (freqs, (gm,)), (_, (supply,)), (_, (output,)) = ac
+    (freqs, (gm,)), (_, (supply,)), (_, (output,)), (_, (gm_light,)) = ac
     if abs(gm[0].real - pairs[nearest]["gm"]) > 0.1 * pairs[nearest]["gm"]:
         raise ModelError(f"ac gm {gm[0].real:.4g} S disagrees with the dc sweep's {pairs[nearest]['gm']:.4g} S")
     # up to the gain-margin crossing; above it the pair's response is no longer two poles
     band = freqs < 30e6
-    parameters.update(fit_poles(freqs[band], gm[band], gm[0].real)[0])
+    poles = fit_poles(freqs[band], gm[band], gm[0].real)[0]
+    # both poles slow down as the tail falls, so each gets an exponent from its light-load fit
+    poles_light = fit_poles(freqs[band], gm_light[band], gm_light[0].real)[0]
+    tail_full, tail_light = (parameters["ifix"] + limited_share(operating[name]["isense"], parameters["ratio"],
+                                                                 parameters["ilim"], parameters["plim"])
+                             for name in ("full", "light"))
+    parameters.update(poles, tail_full=tail_full,
+                      pmirror=pole_exponent(poles["tmirror"], poles_light["tmirror"], tail_full, tail_light),
+                      pcascode=pole_exponent(poles["tcascode"], poles_light["tcascode"], tail_full, tail_light))
     tau = divider_ac_run(sim, vdd, ibias, full["gate"], full["isense"], beta)
     parameters["cfb"] = tau / (rdiv * beta * (1 - beta))
     go = -output[0].real
-    middle = (freqs > 300e3) & (freqs < 3e6)
-    co = float(np.median(-output[middle].imag / (2 * np.pi * freqs[middle])))
+    # the gate's capacitance where the supply rejection is set; it falls by a tenth towards the crossover
+    low = (freqs > 1e3) & (freqs < 100e3)
+    co = float(np.median(-output[low].imag / (2 * np.pi * freqs[low])))
     band = freqs < 2e6
     path = fit_supply(freqs[band], supply[band])[0]
     parameters.update(go=go, asup=path["gsup"] / go, vgo=full["gate"] - path["gsup"] / go * vdd,
-                      co=co + wire_load("cwgate"), cff=path["cff"], gff=path["gff"], csup=path["cpar"],
-                      cgs=cgs, cgd=cgd, cout=cout)
+                      co=co + wire_load("cwgate"), cff=path["cff"], gff=path["gff"], csup=path["cpar"])
 
     parameters["iq"] = max(isupply - 0.5 * tails[0], 0.0)
 

@@ -36,14 +36,17 @@ def test_pass_fit_recovers_a_known_law():
     assert np.max(np.abs(fitted[large] / current[large] - 1)) < 0.01
 
 
-def test_solve_vsg_inverts_the_law():
-    vsg = model.solve_vsg(2e-3, 0.6, 1.8, LAW, UT)
-    assert model.pass_current(vsg, 0.6, 1.8, LAW, UT) == pytest.approx(2e-3, rel=1e-6)
+def test_row_vsg_interpolates_an_exponential_row():
+    vsg = np.arange(0.3, 1.0, 0.01)
+    current = 1e-7 * np.exp(vsg / 0.04)
+    target = 1e-7 * math.exp(0.6234 / 0.04)
+    assert model.row_vsg(vsg[::-1], current[::-1], target) == pytest.approx(0.6234, abs=1e-6)
 
 
-def test_solve_vsg_refuses_a_current_out_of_reach():
+def test_row_vsg_refuses_a_current_out_of_reach():
+    vsg = np.arange(0.3, 1.0, 0.01)
     with pytest.raises(model.ModelError):
-        model.solve_vsg(10.0, 0.6, 1.8, LAW, UT)
+        model.row_vsg(vsg, 1e-6 * vsg, 1e-3)
 
 
 # amplifier
@@ -109,6 +112,14 @@ def test_pole_fit_recovers_the_input_feedthrough():
     poles, _ = model.fit_poles(freqs, measured, 1e-4)
     assert sorted([poles["tmirror"], poles["tcascode"]]) == pytest.approx([8e-9, 15e-9], rel=0.02)
     assert poles["cthrough"] == pytest.approx(-100e-15, rel=0.02)
+
+
+def test_pole_exponent_through_both_loads_and_within_its_bounds():
+    assert model.pole_exponent(10e-9, 20e-9, 20e-6, 10e-6) == pytest.approx(1.0)
+    assert model.pole_exponent(10e-9, 8e-9, 20e-6, 10e-6) == 0.0
+    assert model.pole_exponent(10e-9, 1e-6, 20e-6, 10e-6) == 2.0
+    with pytest.raises(model.ModelError):
+        model.pole_exponent(10e-9, 20e-9, 10e-6, 20e-6)
 
 
 def test_divider_pole_from_its_lag():
@@ -274,6 +285,23 @@ def test_switch_conductance_from_its_first_millivolts():
     assert model.slope_at_zero(voltage, current, 0.01) == pytest.approx(1e-3, rel=0.05)
     with pytest.raises(model.ModelError):
         model.slope_at_zero(voltage, np.zeros_like(voltage), 0.05)
+
+
+def test_leakage_law_meets_current_and_slope():
+    vsg, ileak, vleak = 0.66, 5e-9, 0.45
+    current = ileak * math.expm1(vsg / vleak)
+    slope = ileak / vleak * math.exp(vsg / vleak)
+    law = model.leakage_law(vsg, current, slope)
+    assert law["ileak"] == pytest.approx(ileak, rel=1e-4)
+    assert law["vleak"] == pytest.approx(vleak, rel=1e-4)
+
+
+def test_leakage_law_keeps_its_bounds_and_its_current():
+    for slope in (1e-6, 1e-9):
+        law = model.leakage_law(0.66, 1e-9, slope)
+        assert 0.2 <= law["vleak"] <= 10.0
+        assert law["ileak"] * math.expm1(0.66 / law["vleak"]) == pytest.approx(1e-9)
+    assert model.leakage_law(0.66, -1e-15, 1e-12)["ileak"] == 0.0
 
 
 def test_enable_low_deck_holds_en_below_the_supply():

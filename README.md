@@ -72,9 +72,9 @@ Rows the project adds to its own configuration:
 | Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 78 mV | fast_rc_high | sign-off run, extracted core |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
 | Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 61.8 dB (62.8 dB on the transistors) | typical | sign-off run, model fitted to the extracted core |
-| Model undershoot against the transistors, slow and fast | within 15% | 11.4% (80.7 against 91.1 mV) | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
-| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -2.4 dB | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
-| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | 0.5 mV | sf_cold_low | `signoff sim` of the model bench at each corner and at sf_cold_low, model fitted to the extracted core |
+| Model undershoot against the transistors, slow and fast | within 15% | 2.1% (90.0 against 92.0 mV) | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
+| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.42 dB | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
+| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -0.19 mV | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
 
 The drawn blocks are signed off alone by their own configurations:
 
