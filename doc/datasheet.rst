@@ -203,7 +203,7 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
 Line and load regulation
 ------------------------
 
-The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps``, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.37 to -1.6 mV/V at 2 mA and by -0.57 to -3.2 mV/V at 50 uA, the most at the slow corner in both. From 50 uA to 2 mA it moves by -0.09 to -0.11 mV/mA. The transistors' regulation bench gives -0.084 mV/mA at typical against the model's -0.094 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 64.5 to 80.7 mV, at the first step from 50 uA, and its worst overshoot 30 to 36 mV (``make sweeps``). The model reads 3 to 11% low on that step, so the transistors' step is the figure to design against: 66.5 to 104.7 mV of undershoot from 50 uA to 2 mA and 63.2 to 94.9 mV of overshoot on the step back over the four corners, the most at fast_rc_high (the model bench's transistor run of the load_step deck, ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0``, extracted core). The random steps were not run on the transistors.
+The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps``, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.03 to -0.25 mV/V at 2 mA and by -0.08 to -0.43 mV/V at 50 uA, the most at typical and the least at slow in both. From 50 uA to 2 mA it moves by -0.09 to -0.25 mV/mA, the most at fast. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.7 to 90.0 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The model is within 2.4% of the transistors on that step and reads 3.3 to 6.5% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 54.3 to 95.9 mV of overshoot on the step back over the five corners, the most at fast_rc_high (the model bench's transistor run of the load_step deck, ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``, extracted core). The random steps were not run on the transistors.
 
 Line step
 ---------

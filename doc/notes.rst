@@ -413,7 +413,7 @@ Sweeps
 
 ``make sweeps`` (model/sweeps.py, outside CI) fits the model at typical, slow and fast through the model bench and runs it in ngspice on the rig of the benches: vin ramped from 1.62 to 1.98 V and back in 10 ms at 50 uA and 2 mA, the line step of bench/line_step.sp at both loads, the load ramped from 50 uA to 2 mA and back in 10 ms, and 41 random load steps of 1 us between 50 uA and 2 mA over 1 ms from a PWL drawn with a fixed seed. It writes every figure to doc/sweeps.rst and the random-step run to doc/gopal_sweeps.png. All of them are from the model. Beside the model it runs the transistors' line step and regulation benches at typical (extracted gopal_ea and gopal_div).
 
-At the three corners the model's line regulation is -0.37 to -3.2 mV/V, the most at slow and 50 uA, and its load regulation -0.09 to -0.11 mV/mA. The worst excursion of the random steps is the first step from 50 uA to 2 mA at every corner (64.5 to 80.7 mV, the most at fast), and the worst overshoot is 30 to 36 mV. The transistors undershoot more on the same step (66.5, 80.6 and 91.1 mV at slow, typical and fast, the model bench's transistor runs), which the datasheet quotes. At typical the model's load regulation is -0.094 mV/mA against -0.084 mV/mA on the transistors. On the line step at 2 mA the model gives 25.8 mV of overshoot and 25.7 mV of undershoot against 32.2 and 20.3 mV on the transistors. The model's feed-forward is linear, so it cannot show the saturation of the common-gate device on a rising edge (see Line step below), and its line transients must be read as a small-signal estimate.
+At the three corners the model's line regulation is -0.03 to -0.43 mV/V, the most at typical and 50 uA, and its load regulation -0.09 to -0.25 mV/mA, the most at fast. The worst excursion of the random steps is the first step from 50 uA to 2 mA at every corner (68.7 to 90.0 mV, the most at fast), and the worst overshoot is 30 to 38 mV. The transistors undershoot 67.7, 81.7 and 92.0 mV on the same step at slow, typical and fast (the model bench's transistor runs), which the datasheet quotes. At typical the model's load regulation is -0.165 mV/mA against -0.172 mV/mA on the transistors. On the line step at 2 mA the model gives 25.1 mV of overshoot and 25.0 mV of undershoot against 32.6 and 20.3 mV on the transistors. The previous sweeps, before the mirror change and the refit, gave -3.2 mV/V at slow and 50 uA. At slow the transistors' rejection at low frequency is a near cancellation (95.8 dB at 100 Hz and 2 mA, 0.016 mV/V), and the refitted model gives -0.03 mV/V at 2 mA and -0.08 mV/V at 50 uA. The model's feed-forward is linear, so it cannot show the saturation of the common-gate device on a rising edge (see Line step below), and its line transients must be read as a small-signal estimate.
 
 .. include:: sweeps.rst
 

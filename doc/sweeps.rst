@@ -10,33 +10,33 @@ Stimuli:
 - Load regulation: the load from 50 uA to 2 mA in 10 ms and back at the corner's supply, the slope of vout against the load mirror's current.
 - Random load steps: 41 steps of 1 us between 50 uA and 2 mA over 1 ms, levels and dwell times (4 to 40 us) drawn with seed 20240611. Undershoot and overshoot are taken against vout over the 10 us before the first step, and their times are from the start of the steps.
 
-===================================  =====  =======  ======  =======
-Figure                               Unit   typical  slow    fast
-===================================  =====  =======  ======  =======
-Line regulation, vin rising, 50 uA   mV/V   -0.736   -3.17   -0.573
-Line regulation, vin falling, 50 uA  mV/V   -0.736   -3.17   -0.573
-Line regulation, vin rising, 2 mA    mV/V   -0.436   -1.58   -0.374
-Line regulation, vin falling, 2 mA   mV/V   -0.436   -1.58   -0.374
-Line step overshoot, 50 uA           mV     45       54.8    37.7
-Line step undershoot, 50 uA          mV     46.9     58.6    38.8
-Line step overshoot, 2 mA            mV     25.8     27.7    23.4
-Line step undershoot, 2 mA           mV     25.7     27.6    23.4
-Load regulation, load rising         mV/mA  -0.0882  -0.099  -0.0901
-Load regulation, load falling        mV/mA  -0.0997  -0.11   -0.101
-Random steps, worst undershoot       mV     75.3     64.5    80.7
-Random steps, its time               us     11       11      11
-Random steps, worst overshoot        mV     34.1     30      36.1
-Random steps, its time               us     52.5     52.5    52.5
-===================================  =====  =======  ======  =======
+===================================  =====  =======  =======  ======
+Figure                               Unit   typical  slow     fast
+===================================  =====  =======  =======  ======
+Line regulation, vin rising, 50 uA   mV/V   -0.434   -0.0772  -0.288
+Line regulation, vin falling, 50 uA  mV/V   -0.434   -0.0771  -0.288
+Line regulation, vin rising, 2 mA    mV/V   -0.253   -0.0338  -0.18
+Line regulation, vin falling, 2 mA   mV/V   -0.253   -0.0337  -0.18
+Line step overshoot, 50 uA           mV     45.1     55.3     37.5
+Line step undershoot, 50 uA          mV     47       59.6     38.4
+Line step overshoot, 2 mA            mV     25.1     27.5     22.8
+Line step undershoot, 2 mA           mV     25       27.5     22.7
+Load regulation, load rising         mV/mA  -0.159   -0.0858  -0.238
+Load regulation, load falling        mV/mA  -0.171   -0.0968  -0.25
+Random steps, worst undershoot       mV     80.5     68.7     90
+Random steps, its time               us     11       11       11
+Random steps, worst overshoot        mV     34.4     30.1     37.9
+Random steps, its time               us     52.5     52.5     52.5
+===================================  =====  =======  =======  ======
 
 The transistors at typical beside the model, extracted gopal_ea and gopal_div. The line step is from ``signoff sim signoff/gopal.toml line_step --corner typical --samples 0 -j 1 --out build/sweeps/line_step``. The transistors' load regulation is the change of the regulation bench's output error from 50 uA to 2 mA, from ``signoff sim signoff/gopal.toml regulation --corner typical --samples 0 -j 1 --out build/sweeps/regulation --at iload=50u,2m``, and the model's is the mean of its two ramps.
 
 ==========================  =====  ======  ===========
 Figure                      Unit   Model   Transistors
 ==========================  =====  ======  ===========
-Line step overshoot, 2 mA   mV     25.8    32.2
-Line step undershoot, 2 mA  mV     25.7    20.2
-Load regulation             mV/mA  -0.094  -0.0836
+Line step overshoot, 2 mA   mV     25.1    32.6
+Line step undershoot, 2 mA  mV     25      20.3
+Load regulation             mV/mA  -0.165  -0.172
 ==========================  =====  ======  ===========
 
 doc/gopal_sweeps.png shows the random load steps at the three corners (model, from the runs above).
