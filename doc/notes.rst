@@ -170,32 +170,32 @@ The model holds these equations:
 
 The fit uses these block runs:
 
-============  ====================================================================  =========================================================
-Run           Circuit                                                               Parameters
-============  ====================================================================  =========================================================
-div           gopal_div with 1.2 V on sense                                         beta, rdiv
-div_ac        gopal_div with gopal_ea's inp and cwfb on its tap, AC on sense        cfb
-comp          gopal_comp, AC impedance from 1 kHz to 10 MHz                         rz, cc
-pass_dc       gopal_pass, gate swept 0.3 to 1.6 V below vin against vout 0.6 V     operating points at 50 uA and 2 mA, pass law, nrep
-              to vin
-pass_ac       gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cdg, cout
-pass_ac_light the same at the light-load gate voltage                               cgs_light
-pass_leak     gopal_pass, gate swept 20 mV about its full-load voltage              ileak, vleak
-pass_off      gopal_pass with en low, gate swept 100 mV below vin and vout          ghold and goff, each a line through its first 50 mV
-              swept 0 to 100 mV
-bias          gopal_bias into gopal_ea, from a supply ramp                          ibias, iq
-amp_dc        gopal_ea with its gate held at the full-load voltage, input swept     offset, tail, gm and saturation at 16 isense currents,
-              +/-350 mV at isense from 0 to 30 uA, then the gate swept from 0 to    from which ifix, ratio, ilim, plim, kin0, ikin, psat,
-              vin with the input 350 mV low and 350 mV high                         vos and ioff; vfloor and gclamp from the sink current's
-                                                                                    fall near ground, vtop from the source current's fall
-                                                                                    near vin
-amp_ac        gopal_ea as in amp_dc but fed by gopal_bias, AC on the input, on vin  tmirror, tcascode, cthrough, go, asup, co, cff, gff,
-              and on the gate, then AC on the input at the light-load gate and      csup; tail_full, pmirror, pcascode
-              isense
-ea_offset_N   bench/ea_offset.sp at 2 mA with the kit's mismatch on, seeds 1 to 30  vos_sigma, the sample sigma of the 30 offsets
-model_enable  bench/enable_threshold.sp on the transistors (transistor_enable),     ven
-              then twice on the model
-============  ====================================================================  =========================================================
+==============  ====================================================================  =========================================================
+Run             Circuit                                                               Parameters
+==============  ====================================================================  =========================================================
+div             gopal_div with 1.2 V on sense                                         beta, rdiv
+div_ac          gopal_div with gopal_ea's inp and cwfb on its tap, AC on sense        cfb
+comp            gopal_comp, AC impedance from 1 kHz to 10 MHz                         rz, cc
+pass_dc         gopal_pass, gate swept 0.3 to 1.6 V below vin against vout 0.6 V      operating points at 50 uA and 2 mA, pass law, nrep
+                to vin
+pass_ac         gopal_pass at the full-load gate voltage, AC on gate and on vout      cgs, cgd, cdg, cout
+pass_ac_light   the same at the light-load gate voltage                               cgs_light
+pass_leak       gopal_pass, gate swept 20 mV about its full-load voltage              ileak, vleak
+pass_off        gopal_pass with en low, gate swept 100 mV below vin and vout          ghold and goff, each a line through its first 50 mV
+                swept 0 to 100 mV
+bias            gopal_bias into gopal_ea, from a supply ramp                          ibias, iq
+amp_dc          gopal_ea with its gate held at the full-load voltage, input swept     offset, tail, gm and saturation at 16 isense currents,
+                +/-350 mV at isense from 0 to 30 uA, then the gate swept from 0 to    from which ifix, ratio, ilim, plim, kin0, ikin, psat,
+                vin with the input 350 mV low and 350 mV high                         vos and ioff; vfloor and gclamp from the sink current's
+                                                                                      fall near ground, vtop from the source current's fall
+                                                                                      near vin
+amp_ac          gopal_ea as in amp_dc but fed by gopal_bias, AC on the input, on vin  tmirror, tcascode, cthrough, go, asup, co, cff, gff,
+                and on the gate, then AC on the input at the light-load gate and      csup; tail_full, pmirror, pcascode
+                isense
+ea_offset_N     bench/ea_offset.sp at 2 mA with the kit's mismatch on, seeds 1 to 30  vos_sigma, the sample sigma of the 30 offsets
+model_enable    bench/enable_threshold.sp on the transistors (transistor_enable),     ven
+                then twice on the model
+==============  ====================================================================  =========================================================
 
 The operating points come from pass_dc's row at vout = 1.2 V, which gives the gate voltage and the replica current at 50 uA and 2 mA, each with the divider's current added. The pass law is fitted from 50 mV below the light-load drive (or from 0.45 V, whichever is lower) to 1.35 V of vsg, and the points of the regulation window weigh ten times more: vsd from 0.32 to 0.88 V (the supply range with vout within 100 mV) and currents from half the light load to twice the full load. The amplifier's offset and gm come from the zero crossing of its transfer curve, and only the tail and the sharpness of the saturation are fitted. vos and ioff are solved so that the offset is exact at the replica currents of both loads. The poles and cthrough are fitted up to 30 MHz, beyond the loop's gain-margin crossing, at both loads. pmirror and pcascode are the exponents through the two fits against the tail law's currents, kept within 0 and 2. co is the median of the gate's capacitance from 1 to 100 kHz. ileak and vleak meet the gate current and its slope at the full-load drive, with vleak kept within 0.2 and 10 V. The fit's limits are iteration counts.
 
@@ -315,7 +315,7 @@ Each row was shown to fail once:
 Model after the mirror change
 -----------------------------
 
-With the mirror moved to l=1 w=240 and xcd to w=3, and with sf_cold_rc_low in CI, the sign-off run on main (``signoff run signoff/gopal.toml -j 4``) missed model_psrr_10k_error at fast. The model's rejection at 10 kHz and 2 mA read 0.1 to 3.2 dB below the transistors' at the five corners, and its undershoot 1.0 to 11.0% below theirs, the most at fast and fast_rc_high. ``signoff sim signoff/gopal.toml model --corner fast --samples 0 -j 2`` on this branch gave the same -3.23 dB and 11.0% (81.9 against 92.0 mV). The causes below were found at fast on decks run by hand in that run's folder, and each fix was then run at all five corners with ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``.
+With the mirror moved to l=1 w=240 and xcd to w=3, and with sf_cold_rc_low in CI, the sign-off run on main (``signoff run signoff/gopal.toml -j 4``) missed model_psrr_10k_error at fast. The model's rejection at 10 kHz and 2 mA read 0.1 to 3.2 dB below the transistors' at the five corners, and its undershoot 1.0 to 11.0% off theirs, the most at fast and fast_rc_high. ``signoff sim signoff/gopal.toml model --corner fast --samples 0 -j 2`` on this branch gave the same -3.23 dB and 11.0% (81.9 against 92.0 mV). The causes below were found at fast on decks run by hand in that run's folder, and each fix was then run at all five corners with ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -327,7 +327,7 @@ At 10 kHz the gate must follow vin, 1.065 V per volt at fast since the pass devi
 - amp_ac fed the amplifier an ideal ibias, while gopal_bias's output rises by 0.21 uA per volt of vin at fast and moves the gate current by 0.75 nA/V. amp_ac now runs gopal_ea fed by gopal_bias, and fails if the operating point's ibias differs by more than 1% from the bias run's start-up.
 - co was the median from 0.3 to 3 MHz, 0.31 pF at fast, while the gate's capacitance is 0.35 pF below 30 kHz. It is now the median from 1 to 100 kHz. The 0.04 pF is under 1% of the Miller capacitor.
 
-With the four fixes (run v1 in the table below) the error was within 0.25 dB at typical, fast and fast_rc_high, but +1.61 dB at slow and +1.35 dB at sf_cold_rc_low. There the amplifier had been run at the gate voltage where the fitted law carries 2 mA, 3.8 mV from the sweep's own at slow and 2.9 mV from the regulator's, so the replica current was 5% high. The amplifier's supply residual at DC, the difference between its supply conductance and its output conductance times the gate's swing, is a few percent of either. At sf_cold_rc_low it read 3.18 x 10^-8 A/V at the law's operating point against 3.74 x 10^-8 A/V at the regulator's own. The operating points now come from pass_dc's row at 1.2 V out (run v2).
+With the four fixes (run v1 in the table below) the error was within 0.25 dB at typical, fast and fast_rc_high, but +1.61 dB at slow and +1.35 dB at sf_cold_rc_low. There the amplifier had been run at the gate voltage where the fitted law carries 2 mA, 3.8 mV from the sweep's own at slow and 2.9 mV from the regulator's, so the replica current was 5% high. The amplifier's supply residual at DC, the difference between its supply conductance and its output conductance times the gate's swing, is 1 to 15% of either. At sf_cold_rc_low it read 3.18 x 10^-8 A/V at the law's operating point against 3.74 x 10^-8 A/V at the regulator's own. The operating points now come from pass_dc's row at 1.2 V out (run v2).
 
 Undershoot
 ~~~~~~~~~~
@@ -338,22 +338,22 @@ After run v2 the undershoot error was 1.7, 1.9, 7.4, 6.8 and 4.3% at typical, sl
 - The amplifier's poles slow down at light load, since each is a device's gm on its own node. At fast tmirror and tcascode are 22.0 and 22.0 ns at 50 uA against 17.6 and 10.1 ns at 2 mA. The cascode's time constant grows nearly as 1/itail (pcascode 1.01 to 1.13 over the corners) and the mirror's more slowly (pmirror 0.29 to 0.57).
 - The pass device's gate capacitance grows by a quarter from light to full load (1.34 to 1.68 pF at fast, 1.42 to 1.78 pF at slow), and the model held the full-load value, which slowed the gate in the first 100 ns of the edge.
 
-The law's range now reaches 50 mV below the light-load drive, and the regulation window weighs ten times more in its fit. Both poles take exponents from a second fit at the light-load point, and the gate's capacitance steps from cgs_light to cgs between the two drives. Neither refinement helps alone, since each exposes an error of the law. The undershoot at fast and slow, from the model's load-step deck of the run folder with its card edited by hand unless the row names a bench run (the hand runs weighted a narrower window, vsd from 0.1 V below to 0.3 V above its nominal value, and fitted the law in numpy from the same pass_dc sweep):
+The law's range now reaches 50 mV below the light-load drive, and the regulation window weighs ten times more in its fit. Both poles take exponents from a second fit at the light-load point, and the gate's capacitance steps from cgs_light to cgs between the two drives. With the weighted law either refinement alone moves the undershoot 3 to 5 mV away from the transistors', and the two together bring it back. The undershoot at fast and slow, from the model's load-step deck of the run folder with its card edited by hand unless the row names a bench run (the hand runs weighted a narrower window, vsd from 0.1 V below to 0.3 V above its nominal value and currents from 30 uA to 4 mA, and fitted the law in numpy from the same pass_dc sweep):
 
-========================================================================  ==========  ==========
-Model                                                                     fast (mV)   slow (mV)
-========================================================================  ==========  ==========
-Transistors                                                               92.0        67.7
-Run v2                                                                    85.1        69.0
-Law's range extended                                                      88.1
-Law's range extended, poles with the tail (run v3)                        91.9        73.2
-The same with each pole on its own branch's current instead of the tail  90.9        72.2
-Law's range extended, poles with the tail, gate capacitance with vsg      81.9        70.5
-Weighted law                                                              90.9        65.9
-Weighted law, poles with the tail                                         94.8        70.7
-Weighted law, gate capacitance with vsg                                   87.5        63.4
-Weighted law, poles with the tail, gate capacitance with vsg (final)      90.0        68.7
-========================================================================  ==========  ==========
+====================================================================  ==========  ==========
+Model                                                                 fast (mV)   slow (mV)
+====================================================================  ==========  ==========
+Transistors                                                           92.0        67.7
+Run v2                                                                85.1        69.0
+Law's range extended                                                  88.1
+Law's range extended, poles with the tail (run v3)                    91.9        73.2
+The same with each pole on its own branch's current, not the tail     90.9        72.2
+Law's range extended, poles with the tail, gate capacitance with vsg  81.9        70.5
+Weighted law                                                          90.9        65.9
+Weighted law, poles with the tail                                     94.8        70.7
+Weighted law, gate capacitance with vsg                               87.5        63.4
+Weighted law, poles with the tail, gate capacitance with vsg (final)  90.0        68.7
+====================================================================  ==========  ==========
 
 In the hand runs with all three, the model's gate stayed within 1.5 mV of the transistors' through the edge at both corners (91.3 and 68.0 mV). Run v3 met every row too (undershoot error 0.1 to 10.2%), but read 8.1% high at slow and 10.2% at sf_cold_rc_low.
 
