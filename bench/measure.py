@@ -12,6 +12,7 @@ SETTLE_BAND = 0.01
 FINAL_AFTER = 150e-6
 LATE_ENABLE = 1e-3
 DIP_LEVEL = 0.9
+FAST_EDGE = 0.5e-6
 
 
 class MeasureError(Exception):
@@ -155,7 +156,8 @@ def startup_events(times, vin, enable):
     supply's recovery is complete. An enable that comes 1 ms or more after a ramp
     made with en low is a late enable, the case where a start-up fired by the
     supply edge has long gone. A dip is vin falling below DIP_LEVEL of its full
-    value after the ramp, and the event starts once vin is back.
+    value after the ramp, and the event starts once vin is back. A dip whose
+    falling edge is shorter than FAST_EDGE is a fast dip, which has no limit.
     """
     full = max(vin)
     if full <= 0:
@@ -182,7 +184,8 @@ def startup_events(times, vin, enable):
             if back is None:
                 raise MeasureError(f"vin dips at {times[k]:.6g} s and never recovers")
             if high[back]:
-                events.append(("dip", times[left], times[back]))
+                kind = "fast_dip" if dip_edge(times, vin, left, back) < FAST_EDGE else "dip"
+                events.append((kind, times[left], times[back]))
             k = back
         k += 1
 
@@ -191,6 +194,22 @@ def startup_events(times, vin, enable):
         end = min((t for t in closes if t > start), default=times[-1])
         result.append((kind, cause, start, end))
     return result
+
+
+def dip_edge(times, vin, left, back):
+    """Time vin takes from its full value down to within 1% of its lowest in the dip."""
+    bottom = min(vin[left:back])
+    floor = next(j for j in range(left, back) if vin[j] <= bottom + 0.01 * vin[left])
+    return times[floor] - times[left]
+
+
+def ramp_label(times, vin):
+    """The supply ramp's duration to one significant digit, as 1us, 10us or 1ms."""
+    full = max(vin)
+    duration = float(f"{next(t for t, v in zip(times, vin) if v >= 0.999 * full):.1g}")
+    if duration >= 1e-3:
+        return f"{duration * 1e3:g}ms"
+    return f"{duration * 1e6:g}us"
 
 
 def peak(times, values, start, end):
@@ -212,8 +231,9 @@ def worst(settles):
 def startup_figures(rows):
     if len(rows[0]) % 6:
         raise MeasureError("startup data must hold vin, en and vout for each device")
-    settles = {"supply": [], "enable": [], "late_enable": [], "dip": []}
+    settles = {"supply": [], "enable": [], "late_enable": [], "dip": [], "fast_dip": []}
     peaks = {kind: [] for kind in settles}
+    ramp_peaks = {}
     for device in range(len(rows[0]) // 6):
         times, vin = real_trace(rows, 3 * device)
         _, enable = real_trace(rows, 3 * device + 1)
@@ -221,13 +241,17 @@ def startup_figures(rows):
         for kind, cause, start, end in startup_events(times, vin, enable):
             settle = settle_time(times, vout, start, end)
             settles[kind].append(settle)
-            peaks[kind].append(peak(times, vout, cause, end))
+            highest = peak(times, vout, cause, end)
+            peaks[kind].append(highest)
             if kind == "late_enable":
                 settles["enable"].append(settle)
+            if kind == "supply":
+                ramp_peaks.setdefault(ramp_label(times, vin), []).append(highest)
     figures = {}
     for kind, name in (("supply", "supply_settle_us"), ("enable", "enable_settle_us"),
-                       ("late_enable", "late_enable_settle_us"), ("dip", "dip_settle_us")):
-        if kind == "dip" and not settles[kind]:
+                       ("late_enable", "late_enable_settle_us"), ("dip", "dip_settle_us"),
+                       ("fast_dip", "fast_dip_settle_us")):
+        if kind in ("dip", "fast_dip") and not settles[kind]:
             continue
         value = worst(settles[kind])
         if value is not None:
@@ -235,6 +259,12 @@ def startup_figures(rows):
     for kind, values in peaks.items():
         if values:
             figures[f"{kind}_peak_v"] = max(values)
+    for label, values in ramp_peaks.items():
+        figures[f"ramp_{label}_peak_v"] = max(values)
+
+    # every event but the fast dip, whose edges lie outside the specified 1 us
+    limited = [value for kind, values in peaks.items() if kind != "fast_dip" for value in values]
+    figures["event_peak_v"] = max(limited)
     return figures
 
 

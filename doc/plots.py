@@ -34,6 +34,7 @@ RUNS = {
     "load_step": ["load_step", "--corner", "typical"],
     "line_step": ["line_step", "--corner", "typical"],
     "startup": ["startup", "--corner", "typical"],
+    "short": ["short", "--corner", "typical"],
     "dropout": ["dropout", "--corner", "slow", "--at", "temp=-40,100"],
     "regulation": ["regulation", "--corner", "typical", "--samples", "30", "--at", "iload=50u,2m"],
     "model": ["model", "--corner", "typical"],
@@ -266,6 +267,45 @@ def plot_startup(root, out):
     save(figure_, out)
 
 
+def plot_protection(root, out):
+    figure_, (short, dip) = new_figure(2, sharex=False)
+
+    # the short, its current on a second axis
+    folder = run_folder(root, "short", "short", "typical")
+    rows = data(folder, "short.dat")
+    times, vout = real(rows, 0)
+    _, supply = real(rows, 1)
+    shown = (times >= 90e-6) & (times <= 230e-6)
+    short.plot(times[shown] * 1e6, vout[shown], label="vout")
+    current = short.twinx()
+    current.plot(times[shown] * 1e6, -supply[shown] * 1e3, "C1", label="supply current")
+    current.set_ylabel("supply current (mA)")
+    short.set_xlabel("time (us)")
+    short.set_ylabel("vout (V)")
+    short.set_title(f"short bench, typical, 50 uA, 1 Ohm from 100 to 200 us\n"
+                    f"{figure(folder, 'short_ma'):.2f} mA during the short, "
+                    f"peak {figure(folder, 'short_release_peak_v'):.3f} V after release", fontsize=9)
+
+    # the dips, first device at 800 us and fourth at 600 us
+    folder = run_folder(root, "startup", "startup", "typical")
+    rows = data(folder, "startup.dat")
+    for device, edge, label in ((3, 600e-6, "1 us edges"), (0, 800e-6, "200 ns edges")):
+        times, vin = real(rows, 3 * device)
+        _, vout = real(rows, 3 * device + 2)
+        shown = (times >= edge - 2e-6) & (times <= edge + 20e-6)
+        line, = dip.plot((times[shown] - edge) * 1e6, vout[shown], label=f"vout, {label}")
+        dip.plot((times[shown] - edge) * 1e6, vin[shown], color=line.get_color(), linestyle=":", linewidth=0.8)
+    dip.set_xlabel("time from the dip (us)")
+    dip.set_ylabel("vin (dotted), vout (V)")
+    dip.set_title(f"startup bench, typical, 50 uA, vin to 1.2 V for 10 us, peak "
+                  f"{figure(folder, 'dip_peak_v'):.3f} V and {figure(folder, 'fast_dip_peak_v'):.3f} V",
+                  fontsize=9)
+    for axis in (short, dip):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8, loc="lower right")
+    save(figure_, out)
+
+
 def plot_dropout(root, out):
     figure_, (axis,) = new_figure()
     # signoff names these runs by the float it was given
@@ -333,6 +373,7 @@ PLOTS = (
     ("load_step", "gopal_load_step.png", plot_load_step),
     ("line_step", "gopal_line_step.png", plot_line_step),
     ("startup", "gopal_startup.png", plot_startup),
+    ("short", "gopal_protection.png", plot_protection),
     ("dropout", "gopal_dropout.png", plot_dropout),
     ("regulation", "gopal_output_error.png", plot_regulation),
     ("model", "gopal_model_load_step.png", plot_model),

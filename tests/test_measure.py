@@ -148,23 +148,24 @@ def test_enable_soon_after_the_ramp_is_not_late():
     assert kinds == ["enable"]
 
 
-def dip_trace(overshoot, recover=True):
+def dip_trace(overshoot, recover=True, edge=1e-6):
     times = list(np.arange(0, 1.4e-3, 0.1e-6))
+    low, back = 600e-6 + edge, 610e-6 + edge
     vin, vout = [], []
     for t in times:
         if t < 1e-6:
             supply = 1.8 * t / 1e-6
-        elif 600e-6 <= t < 601e-6:
-            supply = 1.8 - 0.6 * (t - 600e-6) / 1e-6
-        elif 601e-6 <= t < 611e-6 or (t >= 611e-6 and not recover):
+        elif 600e-6 <= t < low:
+            supply = 1.8 - 0.6 * (t - 600e-6) / edge
+        elif low <= t < back or (t >= back and not recover):
             supply = 1.2
-        elif 611e-6 <= t < 612e-6:
-            supply = 1.2 + 0.6 * (t - 611e-6) / 1e-6
+        elif back <= t < back + edge:
+            supply = 1.2 + 0.6 * (t - back) / edge
         else:
             supply = 1.8
         output = min(supply, 1.2 * (1 - math.exp(-max(t - 1e-6, 0) / 2e-6)))
-        if t >= 612e-6:
-            output = 1.2 + overshoot * math.exp(-(t - 612e-6) / 3e-6)
+        if t >= back + edge:
+            output = 1.2 + overshoot * math.exp(-(t - back - edge) / 3e-6)
         vin.append(supply)
         vout.append(output)
     return [[t, v, t, 1.8, t, o] for t, v, o in zip(times, vin, vout)]
@@ -187,6 +188,21 @@ def test_dip_peak_is_the_worst_device_in_either_order(order):
     first, second = (dip_trace(overshoot) for overshoot in order)
     rows = [one + two for one, two in zip(first, second)]
     assert measure.startup_figures(with_enable_events(rows))["dip_peak_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_fast_dip_is_a_figure_outside_the_event_peak():
+    rows = [one + two for one, two in zip(dip_trace(0.05), dip_trace(0.4, edge=0.2e-6))]
+    figures = measure.startup_figures(with_enable_events(rows))
+    assert figures["fast_dip_peak_v"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["dip_peak_v"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["event_peak_v"] == pytest.approx(1.25, abs=1e-3)
+
+
+def test_ramp_peaks_are_named_by_duration():
+    figures = measure.startup_figures(with_enable_events(dip_trace(0.1)))
+    assert figures["ramp_10us_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["ramp_1us_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["event_peak_v"] == pytest.approx(1.3, abs=1e-3)
 
 
 def test_dip_without_recovery_fails():
