@@ -133,6 +133,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs of one bench at a time")
     parser.add_argument("--corners", type=int, default=3, help="corners at a time")
     parser.add_argument("--schematic", action="store_true", help="every block as its schematic, while a layout is out of date")
+    parser.add_argument("--with-ci", action="store_true", help="run the corners of signoff/gopal.toml too")
     arguments = parser.parse_args(argv)
     records, values, commands = [], [], []
 
@@ -146,7 +147,7 @@ def main(argv=None):
         return runs
 
     ci_corners = set(corners("signoff/gopal.toml"))
-    names = corners()
+    names = [name for name in corners() if arguments.with_ci or name not in ci_corners]
     # corners side by side, each bench in its own output folder
     with concurrent.futures.ThreadPoolExecutor(arguments.corners) as pool:
         results = list(pool.map(one_corner, names))
@@ -173,7 +174,8 @@ def main(argv=None):
               "yes" if in_ci else "no") for name, verdict, value, unit, case, in_ci in worst_rows(values, ci_corners)]
     text = ("..\n   Written by bench/crossings.py (make crossings) from signoff sim runs on the netlists that\n"
             "   signoff/gopal.toml names; do not edit by hand.\n\n"
-            "Worst case of each row over every corner below, and whether its corner runs in CI:\n\n"
+            f"Worst case of each row over the corners below{' and the CI corners' if arguments.with_ci else ''}, "
+            "and whether its corner runs in CI:\n\n"
             + list_table(("Row", "Verdict", "Worst", "Where", "In CI"), worst)
             + "\nEvery case:\n\n"
             + list_table(("Bench", "Corner", "Case", "Figures", "Rows missed"), records)

@@ -99,7 +99,7 @@ def test_a_failed_run_is_written_and_fails_the_command(monkeypatch, tmp_path):
 
     monkeypatch.setattr(crossings, "run", fake)
     out = tmp_path / "crossings.rst"
-    assert crossings.main(["--out", str(out), "--corners", "2"]) == 1
+    assert crossings.main(["--out", str(out), "--corners", "2", "--with-ci"]) == 1
     text = out.read_text()
     assert "run failed: psrr at fast exited 2" in text
     assert "loop_row" in text
