@@ -53,7 +53,7 @@ test: layout budget model
 	echo; echo "verdicts:"; printf "$$verdicts"; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# each bench's shortest case at the four crossings, outside CI
+# each bench's shortest case at the sixteen corners outside CI (sf, fs and the crossings)
 crossings: layout
 	$(PYTHON) bench/crossings.py
 
