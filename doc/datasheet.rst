@@ -91,7 +91,7 @@ The enable input turns the output on when it rises through 0.46 to 0.59 V and of
 Electrical characteristics
 --------------------------
 
-Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low) and fast_rc_high (ff, 1.62 V, 100 C, res and cap high). Every figure comes from ``signoff run signoff/gopal.toml`` on this revision, with gopal_ea and gopal_div extracted from their layout (capacitance only) and the other blocks as schematics ("extracted core"), unless the source column names another run. Min and max are over the corners, and over 30 mismatch samples where the row says so.
+Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low). The other skewed corners and crossings are run by ``make crossings`` into doc/crossings.rst. Every figure comes from ``signoff run signoff/gopal.toml`` on this revision, with gopal_ea and gopal_div extracted from their layout (capacitance only) and the other blocks as schematics ("extracted core"), unless the source column names another run. Min and max are over the corners, and over 30 mismatch samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -104,15 +104,15 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - Unit
      - Conditions and source
    * - Output error against 1.2 V, no mismatch
-     - -0.27
-     - 0.19
-     - 0.29
+     - -0.16
+     - 0.33
+     - 0.48
      - mV
-     - 50 uA and 2 mA, four corners
+     - 50 uA and 2 mA, five corners
    * - Output error with mismatch, 3 sigma about the mean
-     - -4.9
+     - -4.93
      -
-     - 5.0
+     - 4.95
      - mV
      - 30 samples, 50 uA and 2 mA, typical, slow and fast
    * - Amplifier input offset, sigma
@@ -123,8 +123,8 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - 30 samples, typical, 2 mA; 0.70 to 0.77 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
    * - Dropout at 2 mA, output 1% low
      -
-     - 115
-     - 223
+     - 43
+     - 120
      - mV
      - slow, 100 C and -40 C
    * - Quiescent current, no load
@@ -132,7 +132,7 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - 55.7
      - 67.5
      - uA
-     - slow, typical and fast (quiescent bench at each corner)
+     - slow, typical and fast (quiescent bench at each corner, on the previous revision; 55.7 uA at typical in this one)
    * - Supply current, en low, no load
      -
      - 0.003
@@ -146,59 +146,59 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - mV
      - off_state bench at each corner
    * - Phase margin, 50 uA to 2 mA
-     - 51.1
+     - 51.7
      -
      -
      - deg
-     - four corners, fast at 50 uA the least
+     - five corners, fast at 50 uA the least
    * - Phase margin, no load
-     - 37.5
-     - 39.4
+     - 38.1
+     - 40.7
      -
      - deg
      - four corners
    * - Gain margin, no load to 2 mA
-     - 8.1
+     - 7.1
      -
      -
      - dB
-     - four corners, slow at 2 mA the least
+     - five corners at 1.62 and 1.98 V, slow at 2 mA and 1.98 V the least
    * - Supply rejection at 10 kHz, 2 mA
-     - 54.0
-     - 62.8
+     - 62.5
+     - 65.2
      -
      - dB
-     - four corners, and 57.2 dB at fast_rc_high and 100 C
+     - five corners, fast_rc_high the least, and 62.4 dB at slow and 100 C
    * - Supply rejection at 100 kHz, 2 mA
      - 28.4
-     - 31.8
+     - 31.6
      -
      - dB
      - four corners
    * - Undershoot, 50 uA to 2 mA in 1 us
      -
      - 81
-     - 105
+     - 106
      - mV
-     - four corners, fast_rc_high the most
+     - five corners, fast_rc_high the most
    * - Output noise, 10 Hz to 1 MHz
      -
      - 66
      - 78
      - uVrms
-     - 50 uA, four corners (48 uVrms typical at 2 mA)
+     - 50 uA, five corners (48 uVrms typical at 2 mA)
    * - Start-up after a supply ramp, to 1%
      -
      - 3.3
      - 4.6
      - us
-     - ramps of 10 us and 1 ms with en high, four corners
+     - ramps of 10 us and 1 ms with en high, five corners
    * - Start-up after enable, to 1%
      -
      - 4.6
-     - 7.5
+     - 7.6
      - us
-     - en rising 30 us and 1.09 ms after the supply, four corners
+     - en rising 30 us and 1.09 ms after the supply, five corners
 
 Line and load regulation
 ------------------------
@@ -213,7 +213,7 @@ A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41
 Start-up
 --------
 
-The output settles within 1% of its final value 3 to 8 us after a supply ramp or an enable edge. It overshoots when the supply rises faster than the loop can follow, since the amplifier's output sits at its floor while it has no headroom. The start-up bench prints the peak output of each event (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``, extracted core):
+The output settles within 1% of its final value 2.4 to 7.6 us after a supply ramp or an enable edge. It overshoots when the supply rises faster than the loop can follow, since the amplifier's output sits at its floor while it has no headroom. The start-up bench prints the peak output of each event (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -223,33 +223,52 @@ The output settles within 1% of its final value 3 to 8 us after a supply ramp or
      - slow
      - fast
      - fast_rc_high
-   * - Peak over supply ramps of 1 us, 10 us and 1 ms, en high
+     - sf_cold_rc_low
+   * - Peak over supply ramps of 10 us with en high, and of 1 us and 1 ms with en on vin at 1 mA
+     - 1.22 V
+     - 1.25 V
+     - 1.39 V
+     - 1.21 V
      - 1.30 V
-     - 1.35 V
-     - 1.44 V
-     - 1.26 V
    * - Peak after an enable 30 us or 1.09 ms after the supply
      - 1.27 V
-     - 1.30 V
+     - 1.29 V
      - 1.25 V
      - 1.23 V
+     - 1.33 V
    * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
-     - 1.52 V
-     - 1.48 V
-     - 1.55 V
-     - 1.50 V
+     - 1.40 V
+     - 1.36 V
+     - 1.45 V
+     - 1.41 V
+     - 1.32 V
+   * - The same dip with 200 ns edges
+     - 1.64 V
+     - 1.49 V
+     - 1.79 V
+     - 1.60 V
+     - 1.45 V
 
-A load that cannot stand 1.55 V for a few microseconds should not see a supply that dips below about 1.45 V. No limit of the specification covers these peaks.
+A load that cannot stand 1.8 V for a few microseconds should not see a supply that dips below about 1.45 V. The project's row event_peak (at most 1.30 V over the first three events) is not met and stands in signoff/pending, with the protection described below.
+
+Protection
+----------
+
+The regulator has no current limit. With the output shorted to vss through 1 Ohm the supply carries 115 mA (slow and sf_cold_rc_low) to 306 mA (fast), and when the short is released the output rises to 1.62 to 1.98 V before the loop recovers (short bench, ``signoff sim signoff/gopal.toml short --corner CORNER --samples 0``). The supply and output wiring of the integrating chip must stand that current, or the load must not short the output. A current limit with a slope limit and a headroom clamp was designed and withdrawn, because it gave the loop a second operating point, slowed start-up to 38.7 us and raised the dropout at slow and 100 C to 230 mV (design review P1 to P4).
+
+The enable input has no filter. A low pulse of 50 ns on en does not move the output, a pulse of 200 ns turns the output off at the fast corner and not at the slow one, and a pulse of 1 us or more turns it off at both (enable_pulse bench, ``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0``, fast and slow, schematic). en must therefore be held free of low glitches longer than 50 ns while the output is needed.
+
+Above the loop's bandwidth the supply reaches the output through the pass device and the feed-forward. At 2 mA the rejection is least near 11 to 16 MHz, where the supply is amplified by 2.8 to 7.3 dB (the most at slow), so supply noise in that band reaches the clock rail larger (psrr bench figure psrr_peak_db at the five corners). The gain margin is least at full load, 7.1 dB at slow and 1.98 V (row gain_margin).
 
 Off state
 ---------
 
-With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner. While the supply ramps up with en low, two small capacitors hold the enable restore in its disabled state, and the output rises by at most 78 mV for ramps of 10 us, 1 us and 100 ns (off_state bench, fast_rc_high). The bias block draws no static current.
+With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner (previous revision). While the supply ramps up with en low, two small capacitors hold the enable restore in its disabled state, and the output rises by at most 60 mV for ramps of 10 us, 1 us and 100 ns over the five corners (off_state bench, fast_rc_high the most), and by 69 mV at fs, 1.98 V, 100 C, res and cap low (``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0``). The bias block draws no static current.
 
 Below the supply range
 ----------------------
 
-As vin falls below the specified range at 2 mA, the output first rises, then falls with vin. The mirror's source-gate voltage of about 1.2 V pins the diode node near vin - 1.2 V, so both pair devices are driven into triode (the diode-side device has 24 mV across it at the peak) and need more drive from fb. This was traced in a review run on the schematic at the slow corner and -40 C. At the slow corner and -40 C the output leaves its 1% band near vin = 1.44 V and peaks at 1.30 V near vin = 1.35 V. At 100 C it rises to 1.22 V at vin = 1.30 V (dropout bench, doc/gopal_dropout.png). The dropout figure above is taken where the output first leaves its band in either direction.
+As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 120 mV of headroom at -40 C and at 43 mV at 100 C (dropout bench, ``signoff run signoff/gopal.toml``). With the mirror at its earlier length the amplifier lost its headroom first and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids. The dropout figure above is taken where the output first leaves its band in either direction.
 
 No load and steps from no load
 ------------------------------
@@ -340,6 +359,8 @@ Not characterised
 - Line and load regulation and the random load steps are from the model only. The transistors' load regulation was compared at typical only.
 - The model bench runs at every corner in sign-off, without mismatch. Its offset spread is a draw from the amplifier's sigma and not the offset of the transistors' own sample, and no row runs the model with samples.
 - Antenna and density rules are not run on the drawn blocks.
+- Sign-off holds five corners. The other skewed process corners (sf and fs at -40 C and 1.62 V and at 100 C at both supply ends, with res and cap low and high) and the crossings are run by ``make crossings`` outside CI, and doc/crossings.rst gives each row's worst case there.
+- The curves of this datasheet (doc/*.png from ``make plots``) were not redrawn on this revision.
 
 Curves
 ------

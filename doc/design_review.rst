@@ -176,3 +176,100 @@ The repairs to R1, R2, R3 and R7 changed the architecture (a replica cascode, a 
      - startup figure dip_peak_v.
 
 Cases that held in the same review: a supply ramp with en already high from another domain (1.62 V), brown-outs to 0 V, 0.7 V and 0.9 V with en high and to 0.5 V with en low, en-low pulses of 100 ns to 5 us at 2 mA, the enable restore's current with en at 0.8 V (0.2 uA more than with en at vin, at fast), the feed-forward node's range on a dip (no junction conducts), 100 mV of supply ripple up to 1 MHz, and the feed-forward capacitor at plus and minus 20% (psrr_10k at least 52.0 dB).
+
+Review of the signed-off design
+-------------------------------
+
+The design with gopal_ea and gopal_div drawn and every configuration signed off was run at the kit's skewed process corners and at supply and load events outside sign-off. The findings and their repairs are below. Results now are from ``signoff run signoff/gopal.toml`` on this revision (five corners, gopal_ea and gopal_div extracted) and from ``make crossings`` (doc/crossings.rst, the other sixteen corners), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - S1
+     - psrr_10k 38.5 dB at sf, 1.62 V, -40 C, res and cap low, 2 mA (extracted core). The slow pfets and fast nfets left the diode-side pair device 189 mV across it, near its knee, so the offset moved with vin.
+     - serious
+     - The mirror is l=1 at the same 240 um2 (w=240), which lowers its VSG by about 50 mV at sf and -40 C, and xcd is 3 um, which holds the pair's drains within a few mV at full load. Trimming xcd alone was tried and rejected (design notes, "Pair headroom at the sf corner").
+     - The corner sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low) runs in CI. psrr_10k and psrr_10k_margin there: 63.5 dB, and 62.5 dB at worst over the five corners (fast_rc_high) dB. pair_vds_mv at that corner and 2 mA: 248 mV (schematic).
+   * - S2
+     - The adaptive tail's own loop (gate, replica, sense diode, copy, tail, pair, gate) had a DC gain above 1 at the same corner at 1.5 and 2 mA, so the loop bench saw a right-half-plane pole and measured nothing there.
+     - serious
+     - The headroom of S1. bench/inner_loop.sp measures the inner loop's gain by current injection at the sense diode with the outer loop open.
+     - Project row inner_loop, within -0.5 and 0.5 at 0 to 2 mA and every corner: -0.09 to 0.22 over the five corners, the most at fast and 2 mA. 1.42 on the signed-off amplifier (extracted) and 0.59 with its copy halved, both missed (design notes). The loop bench measures at every load at sf_cold_rc_low: phase margin 56.8 degrees at 50 uA to 92.2 at 2 mA, gain margin 11.0 dB at 2 mA and 1.98 V.
+   * - S3
+     - The disabled output rose to 159 mV on a supply ramp at fs, 1.98 V, 100 C, res and cap low, against the project row's 100 mV.
+     - moderate
+     - The enable restore's power-on capacitor on en_full is 20 um (0.8 pF), so en_full stays low below about 0.6 V of supply, and the output pull-down is w=8.
+     - off_state_ramp at the five corners: 13 to 60 mV, the most at fast_rc_high. At fs_hot_high_supply_rc_low and the other fs crossings: 69 mV at fs_hot_high_supply_rc_low (``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0``). 159 mV on the signed-off gopal_pass at fs, 1.98 V, 100 C (missed).
+   * - S4
+     - The dropout bench found no crossing at fs, 1.62 V, 100 C, res and cap high, since its sweep stopped at 1.3 V.
+     - moderate
+     - The sweep runs to 1.0 V at the same 1 mV/us.
+     - dropout at slow, -40 and 100 C: 120 mV at -40 C and 43 mV at 100 C. The crossing is found at every corner of the crossings (doc/crossings.rst).
+   * - S5
+     - No current limit: a 1 Ohm short drew 117 to 317 mA, and its release lifted vout to 1.8 to 2.1 V. A supply dip to 1.2 V with 1 us edges gave peaks of 1.44 to 1.56 V, and a 1 ms ramp 1.38 V at sf.
+     - serious
+     - Open. A current limit from a replica finger with a slope limit and a headroom clamp met the three rows but broke others, and was withdrawn (P1 to P4 below, design notes "Current limit and supply events").
+     - bench/short.sp and the start-up bench's events, with the project rows short_current, short_release and event_peak, which stand in signoff/pending: a 1 Ohm short draws 115 to 306 mA, its release lifts vout to 1.62 to 1.98 V, and the event peak is 1.33 to 1.45 V, the most at fast. The dip with 200 ns edges is printed as fast_dip_peak_v: 1.45 to 1.79 V.
+   * - S6
+     - The model's enable threshold was typed (0.5 vdd), so with en at 0.8 V and 2 mA the model stayed off while the transistors gave 1.200 V, and its gate range and offset spread were typed or missing.
+     - serious for the model
+     - The model bench fits ven from the transistors' enable_threshold bench, the gate's floor and top from the amplifier's driven sweeps, the hold and pull-down conductances from gopal_pass disabled, and vos_sigma from 30 seeded mismatch runs of the amplifier's offset bench, and prints every parameter.
+     - Project row model_enable_low (within 18 mV): -0.19 to 0.00 mV over the five corners. -1200 mV with ven typed as 0.5 vdd (missed, design notes).
+   * - S7
+     - The model read the undershoot 11.4% low at fast and psrr_10k 2.4 dB low, and the datasheet quoted the model's random-step undershoot as the worst case.
+     - moderate
+     - The pass device's gate-drain capacitance is taken from the gate side, the hold device's leakage and the bias current's rise with vin enter the supply path, and the amplifier's poles scale with its tail (design notes, "Model after the mirror change"). The datasheet quotes the transistors wherever they are worse.
+     - model_undershoot_corners (at most 15% at slow and fast): 1.4 and 2.2% (1.5% at typical in the locked row). model_psrr_10k_error (within 3 dB at every corner): -0.42 to 0.26 dB over the five corners.
+   * - S8
+     - The 7 pF capacitors were single 59 um plates and the benches' 200 pF a 316 um plate, beyond the kit's 30 um unit, and the resistors were written as bars but drawn as pieces, 1.9% and 2.7% apart.
+     - moderate
+     - Capacitors as units of 29.5 and 30 um (gopal_cout holds the 200 pF), resistors written in their drawn pieces, gopal_ea redrawn.
+     - ``signoff run signoff/gopal_ea.toml``: LVS match with four capacitor units and the resistor pieces, DRC clean. Extracted and schematic resistors agree exactly (design notes, "Amplifier layout"). The MIM overcount stays a 'tool:' row in signoff/pending, now naming the kit's Magic tech file.
+   * - S9
+     - Smaller findings: the supply rejection peaks near 11 to 15 MHz, the gain margin was 7.1 dB at ss, -40 C, 1.98 V, a 200 ns low pulse on en turns the output off at ff, and 100 ns load edges undershoot 147 to 253 mV.
+     - minor
+     - No circuit change. The gain margin row runs at both supply ends at every corner, and the datasheet states the peak, the margin and the enable's minimum pulse.
+     - psrr bench figure psrr_peak_db: the least rejection above 1 MHz is -2.8 to -7.3 dB near 11 to 16 MHz over the five corners (the supply reaches vout amplified by up to 2.3 times, at slow). gain_margin (at least 6 dB): 7.09 dB at slow, 2 mA and 1.98 V, the least over every load, corner and supply end. enable_pulse bench: a 50 ns low pulse does not move vout, 200 ns turns it off at fast and not at slow, and 1 us turns it off at both (``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0``, fast and slow, schematic).
+
+Review of the protection
+------------------------
+
+The protection tried for S5 changed the architecture, so it was reviewed by a reviewer who had no part in it, with decks of the review's own on the schematic at typical and at eight crossings, and it was run through ``signoff run signoff/gopal.toml``. The findings below led to its withdrawal. Each stays open with S5 in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - P1
+     - The slope limit overcorrected on a load release: from 2 mA to 50 uA with 1 us edges the output peaked at 1.272 V and then dipped to 1.183 V at typical, from 2 mA to no load to 1.154 V, and with 100 ns edges to 1.143 V after a peak of 1.311 V. Releasing a 300 Ohm partial short gave 1.376 V and then 0.984 V. The node pull fell to about 1.0 V, so the pull-up turned the pass device fully off, and pull was released only by a fraction of a microamp.
+     - serious
+     - Withdrawn with the protection. A later attempt should let the slope path act only with vout above its band, cap the pull-up's current and reset pull faster.
+     - A release row (the dip after a 2 mA release with 1 us edges) must come with the next attempt.
+   * - P2
+     - The headroom clamp set the dropout: 230 mV at slow and 100 C, against 42.7 mV with the clamp's output device removed, since its threshold of about 0.2 V when hot fell inside the dropout window.
+     - moderate
+     - Withdrawn with the protection. The clamp should act on the amplifier's own loss of headroom.
+     - dropout at slow, -40 and 100 C: 120 and 43 mV without the clamp.
+   * - P3
+     - A supply step from 1.62 to 1.98 V in 100 ns at 50 uA peaked at 1.363 V and then dipped to 1.074 V (typical), the same overcorrection as P1.
+     - moderate
+     - Withdrawn with the protection.
+     - The line_step bench prints the 100 ns step at 2 mA only.
+   * - P4
+     - In the sign-off run the loop and inner-loop benches found a second DC operating point at typical and 1 mA, with vout at 0.94 V, after ngspice's gmin and source stepping failed, so phase_margin, gain_margin and inner_loop were not measured there. Start-up after enable slowed to 38.7 us at slow.
+     - serious
+     - Withdrawn with the protection.
+     - phase_margin, gain_margin and inner_loop at every load and corner: measured and met on this revision (S2).
+
+Cases that held in the review: a 1 Ohm short at 50 uA at typical and eight crossings (4.73 to 8.95 mA, every release within 1.2005 V), a short applied at 2 mA (6.25 mA, an 11 ns spike to 21.6 mA), partial shorts of 100 to 10 Ohm (4.9 to 6.1 mA, no latch), load steps up from 0 and 50 uA with 1 us and 100 ns edges (no false trigger of the limit), a supply step at 2 mA in 1 us, en pulses of 200 and 500 ns and a 1 MHz toggle at 2 mA, and a 100 ns supply ramp with en on vin.

@@ -523,7 +523,7 @@ Balancing the pair's drains was tried first, by widening xcd so that the output 
 
 The mirror is now l=1 at the same area (w=240, W/L of 240), which holds its VSG near 1.15 V at sf and -40 C (a one-device deck at 8.6 uA gave 1.201 V at w=120 l=2 and 1.153 V at w=120 l=1). At w=150 l=1 the budget's mirror term was 2.65 mV at fast against its 2.3 mV allocation (``make budget`` failed), so the width went to 240 um, which gives 2.14 mV. xcd is now 3 um, which holds the two drains within a few mV at full load. The diode-side device has 248 mV at sf, 1.62 V, -40 C and 2 mA (schematic), and psrr_10k there is 63.5 dB with the amplifier extracted (``signoff sim signoff/gopal.toml psrr --corner sf_cold_rc_low --samples 0``).
 
-The extra headroom also moved the dropout at slow and -40 C from 208 to 141 mV (dropout bench, schematic), since the amplifier now keeps its gain down to a lower supply.
+The extra headroom also moved the dropout at slow and -40 C from 223 to 120 mV (``signoff sim bench/crossings.toml dropout --corner slow --samples 0 --schematic``), since the amplifier now keeps its gain down to a lower supply and the output leaves its band downward, where the pass device runs out of drive, instead of upward.
 
 The adaptive tail's own loop
 ----------------------------
@@ -543,3 +543,25 @@ Passives written as drawn
 -------------------------
 
 The Miller and feed-forward capacitors were single 59 um plates and the benches' 200 pF a single 316 um plate, while the kit's cap_mim_m3_1 stops at 30 um. Each 7 pF capacitor is now four units of 29.5 um in parallel (xcc_1 to xcc_4, xcff_1 to xcff_4), and the 200 pF is spice/gopal_cout.spice, 110 units of 30 um that spice/gopal_cout.py writes. The kit's model has no edge term, so four units of 29.5 um hold 0.5% more than one plate of 59 um, and 110 units of 30 um 200.0 pF against 199.9 pF. The rig and the amplifier's offset bench use gopal_cout, and signoff/gopal.toml lists it as a cell. The budget reads a resistor written in pieces (xrd_1, xrd_2) as one resistor with a head a piece, and a capacitor written in units as their sum, with known-answer tests against the kit's model. The Miller capacitor's planted fault now adds six units, which gives 17.5 pF.
+
+Current limit and supply events
+-------------------------------
+
+The regulator has no current limit. With vout shorted to vss through 1 Ohm at 50 uA of load (bench/short.sp, the short from 100 to 200 us through a bench switch), the signed-off design drew 115 to 306 mA, and on release vout peaked at 1.62 to 1.98 V. The start-up bench's events (supply ramps of 10 us, 1 us and 1 ms at 1 mA, enable edges, and a dip of vin to 1.2 V for 10 us with 1 us edges) peaked at 1.47 to 1.55 V. In each case the amplifier had driven the gate to its floor while vin was low or vout was held down, and the fully-on pass device carried vout up when the cause went away. These figures are from ``signoff sim`` of the short and startup benches at typical, slow, fast, fast_rc_high, sf at 1.62 V and -40 C, and fs at 100 C at both supply ends (res and cap low at 1.98 V, high at 1.62 V), on the signed-off gopal_pass with the earlier amplifier, and they miss the project rows short_current (4 to 10 mA), short_release (at most 1.30 V) and event_peak (at most 1.30 V). The rows stand in signoff/pending.
+
+One attempt was carried as far as a sign-off run. It added to gopal_pass three paths that pull the gate towards vin through one pfet, xpull, biased from a line of its own that was off with en low:
+
+- a current limit from its own replica finger into a 40 kOhm res_high_po and a detector, shorted by an nfet on vout while vout was in its band, so that it could not clip the load step or the dropout;
+- a slope limit, four 22 um MIM units from vout into a diode held at its threshold, so that a fast rise of vout pulled the gate up within tens of nanoseconds;
+- a headroom clamp that held vout 0.1 to 0.2 V below vin while the amplifier had no headroom.
+
+In ``signoff run signoff/gopal.toml`` with the repaired amplifier it met short_current (4.82 to 8.04 mA), short_release (1.2004 V at worst) and event_peak (1.247 to 1.269 V). It also broke four things. The loop and inner-loop benches found a second DC operating point at typical and 1 mA, with vout at 0.94 V, after ngspice's gmin and source stepping failed, so phase_margin, gain_margin and inner_loop could not be measured there. Start-up after enable slowed from 7.5 to 38.7 us at slow, against the 50 us limit, since the slope limit acts on the output's own rise. The dropout at slow and 100 C rose from 43 to 230 mV, since the clamp engages inside the dropout window. A review of the paths (design review P1 to P3) found that the slope limit overcorrects on a load release, from 2 mA to 50 uA with 1 us edges to 1.183 V after a peak of 1.272 V at typical. The paths were withdrawn from gopal_pass, and the rows are pending with this attempt's figures.
+
+The enable restore's power-on capacitor on en_full grew from 7 to 20 um (0.8 pF) and the output pull-down from w=4 to w=8 in the same work, and they stay, since below about 0.6 V of supply the fast pfets' leakage lifted en_full by 0.2 V and kept the gate hold off (design review S3). off_state_ramp at fs, 1.98 V, 100 C, res and cap low fell from 159 to 69 mV (``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0``).
+
+Corners in CI
+-------------
+
+Sign-off holds five corners: the locked typical, slow and fast, and the project's fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low). sf_cold_rc_low is where the pair's headroom is least (S1, S2). fast_rc_high holds the worst undershoot (106 mV) and the least supply rejection at 10 and 100 kHz among the corners run. The sixteen other corners (sf and fs cold at 1.62 V and hot at both supply ends with res and cap low and high, ss at 1.98 V and -40 C, and the four crossings of the first review) run by ``make crossings`` into doc/crossings.rst, which lists each row's worst case and whether its corner runs in CI.
+
+Two project corners cannot hold every row's worst case. The first crossings run (``bench/crossings.py --schematic``, before the off-state repair, so its off_state_ramp figures are the old circuit's) put these worst cases outside the five corners: gain_margin 6.96 dB at fs, -40 C, 1.62 V, res and cap high (7.09 dB at slow and 1.98 V in CI), no_load_margin 38.9 degrees at sf, 100 C, 1.98 V, res and cap low (38.1 degrees at fast in CI, so the CI corner is in fact lower on this revision), inner_loop 0.33 at fs, 100 C, 1.98 V, res and cap low at 1 mA (0.22 in CI), and the stretch row noise 77.5 uVrms at the same corner (77.7 uVrms at fast in CI). The gain margin row now runs at both supply ends at every corner, which brings the S9 case (ss at 1.98 V and -40 C) into CI. Every row was met at every corner of that run except off_state_ramp at the hot fs corners, which the S3 repair holds at 69 mV, and phase_margin, which that run also judged at no load, outside the row's own loads, since it passed the loop bench a list of loads of its own (crossings.py now runs the loop bench at its rows' loads).

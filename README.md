@@ -24,7 +24,7 @@ A single-stage error amplifier drives the gate of a PMOS pass device directly. I
 |---|---|---|
 | gopal_ldo | vin vss en vref vout sense | The whole regulator, with estimated wire loads between the blocks |
 | gopal_bias | vin vss en ibias | Beta multiplier in weak inversion with a level-sensitive start-up and the enable restore with its power-on default, 2.0 uA into ibias at typical, no static current with en low |
-| gopal_ea | vin vss inp inn ibias isense gate | Error amplifier with a fixed tail of 8 uA, an adaptive tail of 1.5 times the replica current with its limiter, and a 7 pF supply feed-forward into the gate (drawn) |
+| gopal_ea | vin vss inp inn ibias isense gate | Error amplifier with a mirror at l=1 for the pair's headroom at sf and -40 C, a fixed tail of 8 uA, an adaptive tail of 1.5 times the replica current with its limiter, and a 7 pF supply feed-forward in four MIM units into the gate (drawn) |
 | gopal_comp | gate vout vss | 7 pF MIM Miller capacitor in four 29.5 um units and 6.6 kOhm nulling resistor |
 | gopal_pass | vin vss en gate vout isense | 1.5 mm pass device at l=0.18, its 1/250 replica with a cascode that holds its drain near vout, the enable restore with its power-on default, and the gate hold and output pull-down for en low |
 | gopal_div | sense fb vss | Three 10 kOhm res_high_po units, fb at two thirds of sense (drawn) |
@@ -39,43 +39,47 @@ All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and go
 
 ## Results
 
-The figures below come from `signoff run signoff/gopal.toml` on this revision, with gopal_ea and gopal_div extracted from their layout and gopal_bias, gopal_comp and gopal_pass as schematics ("extracted core"). Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corner fast_rc_high (ff, 1.62 V, 100 C, res and cap high).
+The figures below come from `signoff run signoff/gopal.toml` in the `.ci/run` of this revision on a fresh clone, with gopal_ea and gopal_div extracted from their layout and gopal_bias, gopal_comp, gopal_pass and gopal_cout as schematics ("extracted core"). Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corners fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low).
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Output error, typical | within 18 mV | 0.19 mV | typical, 50 uA | sign-off run, extracted core |
-| Output error, every corner | within 18 mV | 0.29 mV | slow, 50 uA | sign-off run, extracted core |
-| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 5.0 mV | typical, 50 uA | sign-off run, extracted core |
+| Output error, typical | within 18 mV | 0.33 mV | typical, 50 uA | sign-off run, extracted core |
+| Output error, every corner | within 18 mV | 0.48 mV | fast_rc_high, 50 uA | sign-off run, extracted core |
+| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 4.95 mV | fast, 50 uA | sign-off run, extracted core |
 | Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.77 mV | typical, 2 mA | sign-off run, extracted core |
-| Dropout at 2 mA | at most 250 mV | 223 mV | slow, -40 C | sign-off run, extracted core |
-| Phase margin | at least 45 deg | 51.1 deg | fast, 50 uA | sign-off run, extracted core |
-| Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 105 mV | fast_rc_high | sign-off run, extracted core |
-| Supply rejection at 10 kHz, 2 mA | at least 40 dB | 54.0 dB | slow | sign-off run, extracted core |
+| Dropout at 2 mA | at most 250 mV | 120 mV | slow, -40 C | sign-off run, extracted core |
+| Phase margin | at least 45 deg | 51.7 deg | fast, 50 uA | sign-off run, extracted core |
+| Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 106 mV | fast_rc_high | sign-off run, extracted core |
+| Supply rejection at 10 kHz, 2 mA | at least 40 dB | 62.5 dB | fast_rc_high | sign-off run, extracted core |
 | Quiescent current, no load | at most 80 uA | 55.7 uA | typical | sign-off run, extracted core |
 | Start-up after the supply ramp | at most 50 us | 4.6 us | slow | sign-off run, extracted core |
-| Start-up after enable | at most 50 us | 7.5 us | slow | sign-off run, extracted core |
+| Start-up after enable | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
 | Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.4 dB | fast_rc_high | sign-off run, extracted core |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 78.1 uVrms | fast, 50 uA | sign-off run, extracted core |
-| Model undershoot against the transistors | within 15% | 6.6% (75.30 against 80.62 mV) | typical | sign-off run, model fitted to the extracted core, against the extracted core |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 77.7 uVrms | fast, 50 uA | sign-off run, extracted core |
+| Model undershoot against the transistors | within 15% | 1.5% | typical | sign-off run, model fitted to the extracted core, against the extracted core |
 
 Rows the project adds to its own configuration:
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Diode-side pair drain-source voltage | at least 100 mV | 240 mV | slow, 2 mA | sign-off run, extracted core |
+| Diode-side pair drain-source voltage | at least 100 mV | 322 mV | slow, 2 mA | sign-off run, extracted core |
 | Output ripple at no load, last 20 us | at most 1 mV | 0 mV | typical | sign-off run, extracted core |
-| Phase margin at no load | at least 30 deg | 37.5 deg | fast | sign-off run, extracted core |
-| Gain margin, no load to 2 mA | at least 6 dB | 8.1 dB | slow, 2 mA | sign-off run, extracted core |
-| Supply rejection at 10 kHz, 2 mA, every corner | at least 43 dB | 54.0 dB | slow | sign-off run, extracted core |
-| Supply rejection at 10 kHz, 2 mA, 100 C | at least 43 dB | 57.2 dB | fast_rc_high | sign-off run, extracted core |
-| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.5 us | slow | sign-off run, extracted core |
-| Output with en low and no load | at most 50 mV | 0.08 mV | fast | sign-off run, extracted core |
-| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 78 mV | fast_rc_high | sign-off run, extracted core |
+| Phase margin at no load | at least 30 deg | 38.1 deg | fast | sign-off run, extracted core |
+| Gain margin, no load to 2 mA, 1.62 and 1.98 V | at least 6 dB | 7.1 dB | slow, 2 mA, 1.98 V | sign-off run, extracted core |
+| Supply rejection at 10 kHz, 2 mA, every corner | at least 43 dB | 62.5 dB | fast_rc_high | sign-off run, extracted core |
+| Supply rejection at 10 kHz, 2 mA, 100 C | at least 43 dB | 62.4 dB | slow, 100 C | sign-off run, extracted core |
+| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
+| Output with en low and no load | at most 50 mV | 0.04 mV | fast | sign-off run, extracted core |
+| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 60 mV | fast_rc_high | sign-off run, extracted core |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
-| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 61.8 dB (62.8 dB on the transistors) | typical | sign-off run, model fitted to the extracted core |
-| Model undershoot against the transistors, slow and fast | within 15% | 2.1% (90.0 against 92.0 mV) | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
-| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.42 dB | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
-| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -0.19 mV | fast | `signoff sim` of the model bench at each corner, model fitted to the extracted core |
+| Gain of the adaptive tail's own loop, 0 to 2 mA | within 0.5 | -0.09 to 0.22 | fast, 2 mA | sign-off run, extracted core |
+| Supply current with vout shorted through 1 Ohm | 4 to 10 mA | 306 mA, not met (pending) | fast | sign-off run, extracted core |
+| Output peak after the short's release | at most 1.30 V | 1.98 V, not met (pending) | fast | sign-off run, extracted core |
+| Output peak after supply ramps, the dip and enable edges | at most 1.30 V | 1.45 V, not met (pending) | fast | sign-off run, extracted core |
+| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 65.2 dB | typical | sign-off run, model fitted to the extracted core |
+| Model undershoot against the transistors, slow and fast | within 15% | 2.2% | fast | sign-off run, model fitted to the extracted core |
+| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.42 dB | fast | sign-off run, model fitted to the extracted core |
+| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -0.19 mV | fast | sign-off run, model fitted to the extracted core |
 
 The drawn blocks are signed off alone by their own configurations:
 
@@ -84,16 +88,15 @@ The drawn blocks are signed off alone by their own configurations:
 | signoff/gopal_ea.toml | Amplifier offset sigma, alone, 30 samples at typical, slow and fast | at most 1.5 mV | 0.77 mV (fast) | sign-off run, extracted |
 | signoff/gopal_div.toml | Divider ratio error at vout, 3 sigma of 30 samples at typical, slow and fast | within 18 mV | -2.53 to +2.20 mV | sign-off run, extracted |
 
-Figures without a limit, for the datasheet (``signoff sim signoff/gopal.toml BENCH --corner CORNER --samples 0`` at each corner, extracted core):
+Figures without a limit, for the datasheet (the same sign-off run, extracted core):
 
-| Figure | typical | slow | fast | fast_rc_high |
-|---|---|---|---|---|
-| Supply current with en low, no load (off_state) | 0.003 uA | 0.002 uA | 0.54 uA | 0.33 uA |
-| Output peak, supply dip to 1.2 V for 10 us (startup) | 1.52 V | 1.48 V | 1.55 V | 1.50 V |
-| Output peak, supply ramps of 1 us to 1 ms (startup) | 1.30 V | 1.35 V | 1.44 V | 1.26 V |
-| Undershoot, 0 to 2 mA in 1 us (load_step) | 127 mV | 109 mV | 138 mV | 165 mV |
+| Figure | typical | slow | fast | fast_rc_high | sf_cold_rc_low |
+|---|---|---|---|---|---|
+| Output peak, supply dip to 1.2 V for 10 us, 1 us edges (startup) | 1.40 V | 1.36 V | 1.45 V | 1.41 V | 1.32 V |
+| Output peak, the same dip with 200 ns edges (startup) | 1.64 V | 1.49 V | 1.79 V | 1.60 V | 1.45 V |
+| Least supply rejection above 1 MHz, 2 mA (psrr) | -4.7 dB | -7.3 dB | -2.8 dB | -4.6 dB | -4.4 dB |
 
-The model runs the load step 20.8 times faster than the transistors: 0.59 s against 12.4 s of wall clock, both timed in one run of the model bench at typical (``signoff sim signoff/gopal.toml model --corner typical``). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
+The model runs the load step about 20 times faster than the transistors (wall clock of both in one run of the model bench at typical, previous revision, ``signoff sim signoff/gopal.toml model --corner typical``). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
 
 Open items, each with its reason, are listed in signoff/pending and printed by every test run. The design notes (doc/notes.rst) record each failure met, and the design review (doc/design_review.rst) each finding with the row that covers it.
 
