@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Supply rejection at 10 kHz and 2 mA is the loop gain alone, and the first loop crossed at 0.6 to 0.75 MHz, which gave 30 to 38 dB against 40 dB.
      - serious
      - A replica of 1/250 of the pass device feeds a load-dependent share into the amplifier's tail, so the crossover roughly doubles from light to full load.
-     - psrr_10k at every corner: worst 54.0 dB (slow). The loop bench prints ugf_hz beside the margin. At typical and 2 mA the crossover is 1.52 MHz, so the loop alone would give 20 log10(ugf/10 kHz) = 43.6 dB. The psrr bench measures 62.8 dB, since the supply feed-forward added for R7 carries the rest.
+     - psrr_10k at every corner: worst 62.5 dB (fast_rc_high). The loop bench prints ugf_hz beside the margin. At typical and 2 mA the crossover was 1.52 MHz on the previous revision, so the loop alone would give 20 log10(ugf/10 kHz) = 43.6 dB. The psrr bench measures 65.2 dB on this one, since the supply feed-forward added for R7 carries the rest.
    * - DR2
      - Phase margin at the fast corner and 50 uA fell to 36 to 46 degrees, since the crossover rises and the output pole falls there.
      - serious
      - Crossover sized at fast and light load, a 40 uA divider to raise the light-load pole, and a weak-inversion beta multiplier so the amplifier's gm follows 1/R.
-     - phase_margin at 50 uA to 2 mA at every corner: worst 51.1 degrees (fast, 50 uA). ``make budget`` prints x and the output pole for each corner. Its estimate of x/p2 at fast and 50 uA is 1.27, above the plan's 0.75, while the loop bench measures 51.1 degrees there.
+     - phase_margin at 50 uA to 2 mA at every corner: worst 51.7 degrees (fast, 50 uA). ``make budget`` prints x and the output pole for each corner. Its estimate of x/p2 at fast and 50 uA is 1.27, above the plan's 0.75, while the loop bench measures 51.1 degrees there.
    * - DR3
      - At the slow corner the mirror's threshold at its drawn length left the diode-side pair device about 77 mV, and less with the adaptive tail.
      - moderate
      - Headroom budgeted at the mirror's drawn length, mirror at L of 2 um with its n-wells on its own sources.
-     - pair_headroom (project row, slow, 50 uA and 2 mA): worst 240 mV. The slow-corner supply sweep is the dropout bench, which holds vout within 1% down to 1.40 V at -40 C.
+     - pair_headroom (project row, slow, 50 uA and 2 mA): worst 322 mV, since the mirror is now l=1 (S1). The slow-corner supply sweep is the dropout bench, which holds vout within 1% down to about 1.32 V at -40 C.
    * - DR4
      - The first allocations of 8.0 and 4.0 mV at vout broke the 1.5 mV offset row.
      - moderate
@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - DR5
      - A dropout deck fed from the corner's supply could not sweep its own supply.
      - moderate
-     - The dropout deck ramps vin to 1.8 V, settles at 2 mA and ramps down to 1.3 V over 500 us.
-     - dropout at slow, -40 and 100 C: 223 and 115 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
+     - The dropout deck ramps vin to 1.8 V, settles at 2 mA and ramps down to 1.3 V over 500 us, and since S4 down to 1.0 V over 800 us.
+     - dropout at slow, -40 and 100 C: 120 and 43 mV. The crossing is found in Python, with tests on synthetic curves in both directions and without the 1.8 V plateau (passes).
    * - DR6
      - A start-up fired only by the supply edge passed the first start-up bench, because an ideal load pulled the disabled output below ground and only a 10 us ramp was tried.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At no load the output pole fell below the crossover, with 20 to 26 degrees of margin and a risk of ringing.
      - moderate
      - The 40 uA divider, and a ripple figure in the quiescent bench.
-     - no_load_ripple (project row): 0 mV at typical. The project row no_load_margin (see R4) runs the loop bench at no load: 37.5 degrees at worst (fast).
+     - no_load_ripple (project row): 0 mV at typical. The project row no_load_margin (see R4) runs the loop bench at no load: 38.1 degrees at worst (fast).
    * - DR8
      - During start-up and in dropout the replica carried hundreds of microamps into the tail.
      - moderate
@@ -81,7 +81,7 @@ Two more cases were found by reading the plan after the first circuit existed. B
      - The 10 kHz rejection was sized cold, but the adaptive share's gm falls as 1/T while the fixed tail's stays, so the hot corner with res and cap high loses the margin.
      - moderate
      - A project corner fast_rc_high (ff, 1.62 V, 100 C, res and cap high). The first amplifier that met dropout gave 35.5 dB there. The adaptive copy was doubled, the Miller capacitor cut from 12 to 7 pF and the nulling resistor raised to 6.6 kOhm.
-     - psrr_10k_hot (project row, slow and fast_rc_high at 100 C, now at least 43 dB): 57.2 dB at fast_rc_high, 57.5 dB at slow.
+     - psrr_10k_hot (project row, slow and fast_rc_high at 100 C, now at least 43 dB): 62.5 dB at fast_rc_high, 62.4 dB at slow.
 
 Review of the first cut
 -----------------------
@@ -116,7 +116,7 @@ The first cut was read as netlists and waveforms and run at the corners and at t
      - The no-load ripple row read 0 mV with the Miller capacitor cut to w = l = 30 um, a loop of 8 degrees, because nothing excited the loop.
      - moderate
      - The loop bench runs at no load, judged by a project row.
-     - no_load_margin (at least 30 degrees at every corner): 37.5 degrees at fast. With the capacitor cut, 8.4 degrees at typical and 19.5 at fast, and the row is missed (design notes, "Marginal loop at no load").
+     - no_load_margin (at least 30 degrees at every corner): 38.1 degrees at fast. With the capacitor cut, 8.4 degrees at typical and 19.5 at fast, and the row is missed (design notes, "Marginal loop at no load").
    * - R5
      - A dip of vin to 1.2 V for 10 us and a 1 us power-up lifted vout to 1.50 to 1.64 V, since the gate sits at its floor while the amplifier has no headroom.
      - moderate
@@ -131,7 +131,7 @@ The first cut was read as netlists and waveforms and run at the corners and at t
      - psrr_10k had 0.8 dB of margin at fast_rc_high and psrr_100k missed at 21.2 dB, and the gain margin at slow and 2 mA was only 9.3 dB.
      - moderate
      - After R2, a supply feed-forward in gopal_ea: a 7 pF MIM capacitor from vin through a common-gate lvt nfet into the gate node, with a diode clamp for recovery after a supply ramp. The copy was cut from twice to 1.5 times the replica for gain margin.
-     - psrr_10k_margin and psrr_10k_hot (at least 43 dB at every corner): 54.0 dB at slow, 57.2 dB at fast_rc_high and 100 C. psrr_100k (stretch): 28.4 dB at fast_rc_high, met. gain_margin (at least 6 dB at every corner and load): 8.1 dB at slow and 2 mA.
+     - psrr_10k_margin and psrr_10k_hot (at least 43 dB at every corner): 62.5 dB at fast_rc_high, 62.4 dB at slow and 100 C. psrr_100k (stretch): 28.4 dB at fast_rc_high, met. gain_margin (at least 6 dB at every corner, load and supply end): 7.1 dB at slow, 2 mA and 1.98 V.
 
 The crossings of the review were run again on this revision with ``make crossings``. No row missed at any of them. The table is in the design notes.
 
@@ -153,7 +153,7 @@ The repairs to R1, R2, R3 and R7 changed the architecture (a replica cascode, a 
      - A supply ramp with en low lifted the disabled output to 0.49 V (10 us), 0.67 V (1 us) and 1.27 V (100 ns) at fast, because the enable restore's weak first pfet could not lift enb while vin ramped, so the gate hold and the output pull-down were both off.
      - moderate
      - MIM capacitors of 7 um from enb to vin and from en_full to vss in gopal_bias and gopal_pass start the restore disabled.
-     - off_state bench with ramps of 10 us, 1 us and 100 ns, and the project row off_state_ramp (at most 100 mV): 78 mV at fast_rc_high. 1270 mV without the capacitors, where the row is missed (design notes).
+     - off_state bench with ramps of 10 us, 1 us and 100 ns, and the project row off_state_ramp (at most 100 mV): 60 mV at fast_rc_high, with the larger power-on capacitor of S3. 1270 mV without the capacitors, where the row is missed (design notes).
    * - RR2
      - A supply step of 0.36 V with 100 ns edges overshoots by about 200 mV at 2 mA, since the feed-forward device can only give up its idle current of 0.24 to 0.6 uA on a rising edge.
      - minor
