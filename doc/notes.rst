@@ -537,7 +537,7 @@ On the signed-off amplifier the bench gives L = 1.42 at sf, 1.62 V, -40 C and 2 
 Dropout below 1.3 V
 -------------------
 
-At fs, 1.62 V, 100 C with res and cap high, the dropout bench reported that vout never left its 1% band, since its sweep stopped at vin = 1.3 V and the dropout there is under 100 mV. The sweep now runs to 1.0 V at the same 1 mV/us. The same corner gives 25 mV (schematic), and the slow corner at 100 C, which left the band inside the old sweep only on the extracted core, gives 37 mV.
+At fs, 1.62 V, 100 C with res and cap high, the dropout bench reported that vout never left its 1% band, since its sweep stopped at vin = 1.3 V and the dropout there is under 100 mV. The sweep now runs to 1.0 V at the same 1 mV/us, and the crossing is found at every corner of ``make crossings`` (doc/crossings.rst). The slow corner gives 120 mV at -40 C and 43 mV at 100 C in the sign-off run.
 
 Passives written as drawn
 -------------------------
@@ -564,4 +564,4 @@ Corners in CI
 
 Sign-off holds five corners: the locked typical, slow and fast, and the project's fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low). sf_cold_rc_low is where the pair's headroom is least (S1, S2). fast_rc_high holds the worst undershoot (106 mV) and the least supply rejection at 10 and 100 kHz among the corners run. The sixteen other corners (sf and fs cold at 1.62 V and hot at both supply ends with res and cap low and high, ss at 1.98 V and -40 C, and the four crossings of the first review) run by ``make crossings`` into doc/crossings.rst, which lists each row's worst case and whether its corner runs in CI.
 
-Two project corners cannot hold every row's worst case. The first crossings run (``bench/crossings.py --schematic``, before the off-state repair, so its off_state_ramp figures are the old circuit's) put these worst cases outside the five corners: gain_margin 6.96 dB at fs, -40 C, 1.62 V, res and cap high (7.09 dB at slow and 1.98 V in CI), no_load_margin 38.9 degrees at sf, 100 C, 1.98 V, res and cap low (38.1 degrees at fast in CI, so the CI corner is in fact lower on this revision), inner_loop 0.33 at fs, 100 C, 1.98 V, res and cap low at 1 mA (0.22 in CI), and the stretch row noise 77.5 uVrms at the same corner (77.7 uVrms at fast in CI). The gain margin row now runs at both supply ends at every corner, which brings the S9 case (ss at 1.98 V and -40 C) into CI. Every row was met at every corner of that run except off_state_ramp at the hot fs corners, which the S3 repair holds at 69 mV, and phase_margin, which that run also judged at no load, outside the row's own loads, since it passed the loop bench a list of loads of its own (crossings.py now runs the loop bench at its rows' loads).
+Two project corners cannot hold every row's worst case. ``make crossings`` on this revision (doc/crossings.rst, extracted core, the sixteen corners outside CI) met every row at every corner except the three pending protection rows, and put these worst cases outside the five corners, each with its figure in CI beside it: gain_margin 6.54 dB at fs, -40 C, 1.98 V, res and cap high, 2 mA (7.09 dB), inner_loop 0.34 at fs, 100 C, 1.98 V, res and cap low, 1 mA (0.22), phase_margin 51.3 degrees at sf, 100 C, 1.98 V, res and cap low, 50 uA (51.7), no_load_margin 37.8 degrees at the same corner (38.1), undershoot 106.9 mV at sf, 100 C, 1.62 V, res and cap high (105.5), off_state_ramp 73.9 mV at fs, 100 C, 1.98 V, res and cap high (60.1), and the stretch rows noise 78.8 uVrms at fs, 100 C, 1.98 V, res and cap low (77.7) and psrr_100k 28.0 dB at ss, 100 C, res and cap high (28.4). Each stays within its bar. The least margin is the gain margin's 0.54 dB, at an fs corner that CI does not hold. The gain margin row runs at both supply ends at every CI corner, which brings the S9 case (ss at 1.98 V and -40 C) into CI.

@@ -118,7 +118,7 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 
 | Path | Contents |
 |---|---|
-| spice/ | The five leaves and gopal_ldo |
+| spice/ | The leaves, gopal_ldo, and gopal_cout with the script that writes it (gopal_cout.py) |
 | bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py and the crossings in crossings.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
