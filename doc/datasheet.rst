@@ -258,7 +258,7 @@ The regulator has no current limit. With the output shorted to vss through 1 Ohm
 
 The enable input has no filter. A low pulse of 50 ns on en does not move the output, a pulse of 200 ns turns the output off at the fast corner and not at the slow one, and a pulse of 1 us or more turns it off at both (enable_pulse bench, ``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0``, fast and slow, schematic). en must therefore be held free of low glitches longer than 50 ns while the output is needed.
 
-Above the loop's bandwidth the supply reaches the output through the pass device and the feed-forward. At 2 mA the rejection is least near 11 to 16 MHz, where the supply is amplified by 2.8 to 7.3 dB (the most at slow), so supply noise in that band reaches the clock rail larger (psrr bench figure psrr_peak_db at the five corners). The gain margin is least at full load, 7.1 dB at slow and 1.98 V (row gain_margin).
+Above the loop's bandwidth the supply reaches the output through the pass device and the feed-forward. At 2 mA the rejection is least near 11 to 16 MHz, where the supply is amplified by 2.8 to 7.3 dB (the most at slow), so supply noise in that band reaches the clock rail larger (psrr bench figure psrr_peak_db at the five corners). The gain margin is least at full load, 7.1 dB at slow and 1.98 V (row gain_margin) and 6.5 dB at fs, -40 C, 1.98 V, res and cap high (``make crossings``, doc/crossings.rst).
 
 Off state
 ---------
