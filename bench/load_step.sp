@@ -16,12 +16,16 @@ meas tran v_light avg v(vout) from=190u to=200u
 meas tran v_low min v(vout) from=200u to=300u
 meas tran v_high max v(vout) from=300u to=400u
 meas tran v_final avg v(vout) from=390u to=400u
+* the lowest point after the release, where a gate pulled too far up shows
+meas tran v_after min v(vout) from=301u to=400u
 meas tran v_idle avg v(vout) from=590u to=600u
 meas tran v_low_idle min v(vout) from=600u to=700u
 let undershoot_mv = (v_light - v_low) * 1000
 let overshoot_mv = (v_high - v_final) * 1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+let release_dip_mv = (v_final - v_after) * 1000
+echo "release_dip_mv = $&release_dip_mv"
 let no_load_undershoot_mv = (v_idle - v_low_idle) * 1000
 echo "no_load_undershoot_mv = $&no_load_undershoot_mv"
 .endc

@@ -48,6 +48,59 @@ xhold gate en_full vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 * w=8 so that it holds the fast pass device's leakage down from about 0.6 V of supply
 xoff vout enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* protection bias line, off with en low
+* 0.3 uA at slow to 0.9 uA at fast; the dead band and the slope path's idle current are
+* ratios of it. Half of it, from two such pfets in series, halved the dead band: the
+* limit then acted from 2.1 mA in regulation at ff and 100 C, where the dropout rose to
+* 255 mV, and the supply rejection there fell to 48 dB
+xbiasp nbias enb vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbiasn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasm pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasd pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate pull-up, shared by the current limit and the slope path
+* pull rests within about 60 mV of vin while xpullc's four units of the bias line outrun
+* xslopem's idle two; at nine against eight the dead band was lost to channel-length
+* modulation, pull sat 0.4 V below vin and the supply rejection fell to 37 dB
+* l=0.18: at l=0.35 the pfet's threshold is near 0.93 V and the pull-up gave 9 uA
+* sixteen times xpulld, so the limit's detector need not fight the amplifier's full sink
+xpulld pull pull vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull gate pull vin vin sky130_fd_pr__pfet_01v8 w=32 l=0.18 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xpullc pull pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=10.32 ps=12.9
+
+* current limit from a replica finger of its own
+* the amplifier's replica is capped near 12 uA, so this finger is separate; its cascode on
+* cbias holds its drain at the pass device's drain voltage, so it reads the pass current
+* in dropout as well, and the limit needs no knowledge of vout
+xlimrep limd gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlimc limit cbias limd limd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* 43 kOhm against the detector's threshold: a 1 Ohm short draws 4.6 to 9.3 mA, and in
+* regulation vout leaves its 1% band from 2.5 mA (ff, 100 C); the short reads about
+* twice as high, since the pass device then has all of vin across it and
+* the replica, whose cascode cannot go below one threshold, about 0.6 V
+xlimres limit vss vss sky130_fd_pr__res_high_po w=0.69 l=90
+xlimdet pull limit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+
+* slope path
+* a rise of vout faster than about 0.04 V/us at slow to 0.11 V/us at fast lifts the diode's
+* current past the dead band and pulls the gate up, so the output climbs slowly when a
+* short is released and the loop catches it; 2 pF in one unit of 30 um
+* no capacitor from vin: a dip pulled the diode's node 0.2 V below its bias, and it then
+* acted only a third of a microsecond after vin came back
+xslc vout slope sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* a quarter of the bias line, so xslopem idles at half of xpullc's current
+xslopeb slope pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsloped slope slope vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslopem pull slope vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+
+* headroom sense
+* as vout comes within about 0.1 V of vin (a dip, a ramp, deep dropout) xtd, which sees
+* xbiasd's bias from vout, feeds the slope diode and closes the dead band, so the slope
+* path acts on the first rise when vin comes back; at 50 uA it also holds vout 75 to
+* 90 mV below vin, which sets the dropout at 100 C (133 mV at slow, against 43 without
+* it); at l=2 the dip still peaked at 1.30 V at fast
+xtd slope pbias vout vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wiring
 cwgate gate vin 150f
 cwout vout vin 100f
@@ -56,4 +109,10 @@ cwenb enb vss 5f
 cwenfull en_full vss 5f
 cwreplica replica vin 5f
 cwcbias cbias vss 5f
+cwnbias nbias vss 5f
+cwpbias pbias vin 5f
+cwpull pull vin 5f
+cwlimit limit vss 5f
+cwlimd limd vin 5f
+cwslope slope vss 5f
 .ends gopal_pass
