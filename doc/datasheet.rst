@@ -1,7 +1,7 @@
 Gopal low-dropout regulator
 ===========================
 
-Gopal is a capless low-dropout regulator for SKY130. It turns a 1.62 to 1.98 V supply into 1.2 V for loads of 0.05 to 2 mA from -40 to 100 C, within 18 mV untrimmed, with 200 pF of on-chip MIM capacitance as its only output capacitor. It draws 56 uA at no load (typical) and nothing but leakage with en low.
+Gopal is a capless low-dropout regulator for SKY130. It turns a 1.62 to 1.98 V supply into 1.2 V for loads of 0.05 to 2 mA from -40 to 100 C, within 18 mV untrimmed, with 200 pF of on-chip MIM capacitance as its only output capacitor. It draws 59 uA at no load (typical) and nothing but leakage with en low. A current limit holds a shorted output to 4.6 to 9.3 mA, and a slope path on the pass device's gate keeps the output within 1.3 V when a supply dip or a short ends.
 
 A single-stage error amplifier with an nfet_01v8_lvt pair and a degenerated, cascoded load drives the gate of a 1.5 mm PMOS pass device directly. A Miller capacitor with a nulling resistor sets the dominant pole at the gate. A replica of 1/250 of the pass device adds a load-dependent share to the amplifier's tail, so the loop is fast at full load and stable at light load, and a 7 pF capacitor from the supply drives the gate through a common-gate device, so the gate follows the supply above the loop's bandwidth. The feedback divider is three equal res_high_po units, with fb at two thirds of sense.
 
@@ -123,16 +123,16 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - 30 samples, typical, 2 mA; 0.70 to 0.77 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
    * - Dropout at 2 mA, output 1% low
      -
-     - 43
      - 120
+     - 133
      - mV
-     - slow, 100 C and -40 C
+     - slow, -40 C and 100 C (the headroom sense sets it at 100 C; 43 mV without the protection)
    * - Quiescent current, no load
-     - 46.9
-     - 55.7
-     - 67.5
+     - 48.6
+     - 58.7
+     - 71.9
      - uA
-     - slow, typical and fast (quiescent bench at each corner, on the previous revision; 55.7 uA at typical in this one)
+     - slow, typical and fast (quiescent bench at each corner); the protection's bias line draws 3.0 uA of it at typical and 4.4 uA at fast
    * - Supply current, en low, no load
      -
      - 0.003
@@ -189,14 +189,14 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - 50 uA, five corners (48 uVrms typical at 2 mA)
    * - Start-up after a supply ramp, to 1%
      -
-     - 3.3
-     - 4.6
+     - 7.7
+     - 14.3
      - us
      - ramps of 10 us and 1 ms with en high, five corners
    * - Start-up after enable, to 1%
      -
-     - 4.6
-     - 7.6
+     - 9.8
+     - 18.1
      - us
      - en rising 30 us and 1.09 ms after the supply, five corners
 
@@ -208,12 +208,12 @@ The long ramps are run on the behavioural model, fitted to the transistors at ty
 Line step
 ---------
 
-A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41.8 mV over the four corners (32.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 19.3 to 24.0 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the same step lifts the output by 188 to 199 mV and lowers it by 99 to 124 mV.
+A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41.8 mV over the four corners (32.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 19.3 to 24.0 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the same step lifts the output by 96 to 146 mV, the slope path taking the rise, and lowers it by 98 to 124 mV (188 to 199 mV and 99 to 124 mV without the protection).
 
 Start-up
 --------
 
-The output settles within 1% of its final value 2.4 to 7.6 us after a supply ramp or an enable edge. It overshoots when the supply rises faster than the loop can follow, since the amplifier's output sits at its floor while it has no headroom. The start-up bench prints the peak output of each event (``signoff sim signoff/gopal.toml startup --corner CORNER --samples 0``, extracted core):
+The output settles within 1% of its final value 4.2 to 14.3 us after a supply ramp and 5.6 to 18.1 us after an enable edge, the longest at slow: the slope path holds the output's rise to a fraction of a volt a microsecond, which is also what keeps the peaks below. The start-up bench prints the peak output of each event (``signoff sim signoff/gopal.toml startup --corner CORNER``, extracted amplifier and divider, the other leaves as schematics):
 
 .. list-table::
    :header-rows: 1
@@ -225,36 +225,42 @@ The output settles within 1% of its final value 2.4 to 7.6 us after a supply ram
      - fast_rc_high
      - sf_cold_rc_low
    * - Peak over supply ramps of 10 us with en high, and of 1 us and 1 ms with en on vin at 1 mA
+     - 1.20 V
+     - 1.21 V
+     - 1.20 V
+     - 1.20 V
+     - 1.26 V
+   * - Peak after an enable 30 us or 1.09 ms after the supply
+     - 1.20 V
+     - 1.20 V
+     - 1.20 V
+     - 1.20 V
+     - 1.20 V
+   * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
+     - 1.26 V
+     - 1.23 V
+     - 1.28 V
+     - 1.21 V
+     - 1.25 V
+   * - The same dip with 200 ns edges
+     - 1.24 V
      - 1.22 V
      - 1.25 V
-     - 1.39 V
-     - 1.21 V
-     - 1.30 V
-   * - Peak after an enable 30 us or 1.09 ms after the supply
-     - 1.27 V
-     - 1.29 V
-     - 1.25 V
-     - 1.23 V
-     - 1.33 V
-   * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
-     - 1.40 V
-     - 1.36 V
-     - 1.45 V
-     - 1.41 V
-     - 1.32 V
-   * - The same dip with 200 ns edges
-     - 1.64 V
-     - 1.49 V
-     - 1.79 V
-     - 1.60 V
-     - 1.45 V
+     - 1.20 V
+     - 1.24 V
 
-A load that cannot stand 1.8 V for a few microseconds should not see a supply that dips below about 1.45 V. The project's row event_peak (at most 1.30 V over the first three events) is not met and stands in signoff/pending, with the protection described below.
+The project's row event_peak (at most 1.30 V over the first three events) is met at the five corners. During the dip itself the headroom sense holds the output 75 to 90 mV below vin at 50 uA, so a supply at 1.2 V gives about 1.12 V.
 
 Protection
 ----------
 
-The regulator has no current limit. With the output shorted to vss through 1 Ohm the supply carries 115 mA (slow and sf_cold_rc_low) to 306 mA (fast), and when the short is released the output rises to 1.62 to 1.98 V before the loop recovers (short bench, ``signoff sim signoff/gopal.toml short --corner CORNER --samples 0``). The supply and output wiring of the integrating chip must stand that current, or the load must not short the output. A current limit with a slope limit and a headroom clamp was designed and withdrawn, because it gave the loop a second operating point, slowed start-up to 38.7 us and raised the dropout at slow and 100 C to 230 mV (design review P1 to P4).
+gopal_pass holds three protection paths that pull the pass device's gate towards vin through one pfet, biased from a line that is off with en low:
+
+- a current limit from a replica finger of the pass device. With the output shorted to vss through 1 Ohm at 50 uA the supply carries 4.6 mA (fast_rc_high) to 9.3 mA (sf_cold_rc_low), and when the short is released the output returns to at most 1.2034 V (short bench, ``signoff sim signoff/gopal.toml short --corner CORNER``). In regulation the limit begins at a lower current than in a short, from 2.5 mA at ff, 1.62 V and 100 C (a load ramp in a scratch deck), so loads above 2 mA are not supported at that corner;
+- a slope path that pulls the gate up in proportion to a rise of the output faster than about 0.04 to 0.11 V/us, which holds the output on the release of a short, the return of a dipped supply and a load release (the lowest output after a 2 mA release is 7.8 to 17.1 mV below its settled value, row release_dip);
+- a headroom sense that closes the slope path's dead band as the output comes within about 0.1 V of vin, so the path acts on the first millivolts of the supply's return. It also holds the output 75 to 90 mV below vin in deep dropout, which sets the dropout at 100 C.
+
+Without these paths a 1 Ohm short drew 115 to 306 mA, its release lifted the output to 1.62 to 1.98 V, and a dip of vin to 1.2 V peaked at 1.32 to 1.45 V. The Verilog-A model carries none of them.
 
 The enable input has no filter. A low pulse of 50 ns on en does not move the output, a pulse of 200 ns turns the output off at the fast corner and not at the slow one, and a pulse of 1 us or more turns it off at both (enable_pulse bench, ``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0``, fast and slow, schematic). en must therefore be held free of low glitches longer than 50 ns while the output is needed.
 
@@ -268,12 +274,12 @@ With en low the gate of the pass device is held at vin and an nfet pulls vout to
 Below the supply range
 ----------------------
 
-As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 120 mV of headroom at -40 C and at 43 mV at 100 C (dropout bench, ``signoff run signoff/gopal.toml``). With the mirror at its earlier length the amplifier lost its headroom first and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids. The dropout figure above is taken where the output first leaves its band in either direction.
+As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 120 mV of headroom at -40 C. At 100 C the headroom sense leaves its band first, at 133 mV (43 mV without the protection) (dropout bench, ``signoff sim signoff/gopal.toml dropout --corner slow``). With the mirror at its earlier length the amplifier lost its headroom first and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids. The dropout figure above is taken where the output first leaves its band in either direction.
 
 No load and steps from no load
 ------------------------------
 
-The specified load range starts at 50 uA. Below it the output pole falls under the light-load crossover, but the loop keeps at least 37.5 degrees of margin at no load (row no_load_margin) and the output does not ring (row no_load_ripple, 0 mV at typical). A step from no load to 2 mA in 1 us undershoots more than a step from 50 uA: 127 mV at typical, 109 mV at slow, 138 mV at fast and 165 mV at fast_rc_high (load_step bench, figure no_load_undershoot_mv). The undershoot limit of the specification applies to steps from 50 uA only.
+The specified load range starts at 50 uA. Below it the output pole falls under the light-load crossover, but the loop keeps at least 37.5 degrees of margin at no load (row no_load_margin) and the output does not ring (row no_load_ripple, 0 mV at typical). A step from no load to 2 mA in 1 us undershoots more than a step from 50 uA: 129 mV at typical, 110 mV at slow, 139 mV at fast and 166 mV at fast_rc_high (load_step bench, figure no_load_undershoot_mv). The undershoot limit of the specification applies to steps from 50 uA only.
 
 Behavioural model
 -----------------

@@ -214,8 +214,8 @@ The design with gopal_ea and gopal_div drawn and every configuration signed off 
    * - S5
      - No current limit: a 1 Ohm short drew 117 to 317 mA, and its release lifted vout to 1.8 to 2.1 V. A supply dip to 1.2 V with 1 us edges gave peaks of 1.44 to 1.56 V, and a 1 ms ramp 1.38 V at sf.
      - serious
-     - Open. A current limit from a replica finger with a slope limit and a headroom clamp met the three rows but broke others, and was withdrawn (P1 to P4 below, design notes "Current limit and supply events").
-     - bench/short.sp and the start-up bench's events, with the project rows short_current, short_release and event_peak, which stand in signoff/pending: a 1 Ohm short draws 115 to 306 mA, its release lifts vout to 1.62 to 1.98 V, and the event peak is 1.33 to 1.45 V, the most at fast. The dip with 200 ns edges is printed as fast_dip_peak_v: 1.45 to 1.79 V.
+     - A first attempt (a limit gated by vout, a slope limit and a headroom clamp) met the three rows but broke others and was withdrawn (P1 to P4 below). The second attempt: a current limit from a cascoded replica finger, a proportional slope path with a dead band, and a headroom sense that closes the dead band near dropout, all pulling the gate up through one pfet (design notes "Protection, second attempt"). It costs dropout at 100 C (up to 135 mV), 3 to 4.4 uA of quiescent current and start-up time (18.1 us at slow).
+     - bench/short.sp and the start-up bench's events, with the project rows short_current, short_release and event_peak, met at the five CI corners: 4.65 to 9.32 mA, at most 1.2034 V after release, and 1.212 to 1.283 V. The dip with 200 ns edges (fast_dip_peak_v) peaks at 1.20 to 1.25 V.
    * - S6
      - The model's enable threshold was typed (0.5 vdd), so with en at 0.8 V and 2 mA the model stayed off while the transistors gave 1.200 V, and its gate range and offset spread were typed or missing.
      - serious for the model
@@ -240,7 +240,7 @@ The design with gopal_ea and gopal_div drawn and every configuration signed off 
 Review of the protection
 ------------------------
 
-The protection tried for S5 changed the architecture, so it was reviewed by a reviewer who had no part in it, with decks of the review's own on the schematic at typical and at eight crossings, and it was run through ``signoff run signoff/gopal.toml``. The findings below led to its withdrawal. Each stays open with S5 in signoff/pending.
+The protection tried for S5 changed the architecture, so it was reviewed by a reviewer who had no part in it, with decks of the review's own on the schematic at typical and at eight crossings, and it was run through ``signoff run signoff/gopal.toml``. The findings below led to its withdrawal. A second attempt (design notes, "Protection, second attempt") answers each; the last column gives its result from ``signoff sim`` at the five CI corners on the schematic of gopal_pass.
 
 .. list-table::
    :header-rows: 1
@@ -255,21 +255,21 @@ The protection tried for S5 changed the architecture, so it was reviewed by a re
      - The slope limit overcorrected on a load release: from 2 mA to 50 uA with 1 us edges the output peaked at 1.272 V and then dipped to 1.183 V at typical, from 2 mA to no load to 1.154 V, and with 100 ns edges to 1.143 V after a peak of 1.311 V. Releasing a 300 Ohm partial short gave 1.376 V and then 0.984 V. The node pull fell to about 1.0 V, so the pull-up turned the pass device fully off, and pull was released only by a fraction of a microamp.
      - serious
      - Withdrawn with the protection. A later attempt should let the slope path act only with vout above its band, cap the pull-up's current and reset pull faster.
-     - A release row (the dip after a 2 mA release with 1 us edges) must come with the next attempt.
+     - Row release_dip on the load step (the lowest output after the 2 mA release, at most 25 mV): 7.8 to 17.1 mV. The slope path now acts in proportion to the rise above a dead band and resets through its diode's idle current. It failed once at 68.7 mV with the slope capacitor four times larger and the pull-up 64 times its diode (one-off, design notes).
    * - P2
      - The headroom clamp set the dropout: 230 mV at slow and 100 C, against 42.7 mV with the clamp's output device removed, since its threshold of about 0.2 V when hot fell inside the dropout window.
      - moderate
      - Withdrawn with the protection. The clamp should act on the amplifier's own loss of headroom.
-     - dropout at slow, -40 and 100 C: 120 and 43 mV without the clamp.
+     - The second attempt has no clamp device; its headroom sense only closes the slope path's dead band, but it still holds vout 75 to 90 mV below vin in deep dropout. dropout at slow: 120 mV at -40 C, 133 mV at 100 C (43 mV without it), within the 250 mV bar but 13 mV above the earlier worst case; 121 to 135 mV at 100 C at the other corners.
    * - P3
      - A supply step from 1.62 to 1.98 V in 100 ns at 50 uA peaked at 1.363 V and then dipped to 1.074 V (typical), the same overcorrection as P1.
      - moderate
      - Withdrawn with the protection.
-     - The line_step bench prints the 100 ns step at 2 mA only.
+     - line_step bench, 100 ns step at 2 mA: overshoot 96 to 146 mV (192 to 200 mV without the protection), dip 98 to 124 mV, the same as without it. The 50 uA case was not rerun.
    * - P4
      - In the sign-off run the loop and inner-loop benches found a second DC operating point at typical and 1 mA, with vout at 0.94 V, after ngspice's gmin and source stepping failed, so phase_margin, gain_margin and inner_loop were not measured there. Start-up after enable slowed to 38.7 us at slow.
      - serious
      - Withdrawn with the protection.
-     - phase_margin, gain_margin and inner_loop at every load and corner: measured and met on this revision (S2).
+     - phase_margin, gain_margin and inner_loop at every load and corner: measured and met with the second attempt (51.9 degrees, 7.04 dB, -0.09 to 0.24); the limit has no gating by vout. Start-up after enable: 18.1 us at slow, 9.8 us at typical (7.6 and 4.6 us without the protection).
 
 Cases that held in the review: a 1 Ohm short at 50 uA at typical and eight crossings (4.73 to 8.95 mA, every release within 1.2005 V), a short applied at 2 mA (6.25 mA, an 11 ns spike to 21.6 mA), partial shorts of 100 to 10 Ohm (4.9 to 6.1 mA, no latch), load steps up from 0 and 50 uA with 1 us and 100 ns edges (no false trigger of the limit), a supply step at 2 mA in 1 us, en pulses of 200 and 500 ns and a 1 MHz toggle at 2 mA, and a 100 ns supply ramp with en on vin.

@@ -559,6 +559,28 @@ In ``signoff run signoff/gopal.toml`` with the repaired amplifier it met short_c
 
 The enable restore's power-on capacitor on en_full grew from 7 to 20 um (0.8 pF) and the output pull-down from w=4 to w=8 in the same work, and they stay, since below about 0.6 V of supply the fast pfets' leakage lifted en_full by 0.2 V and kept the gate hold off (design review S3). off_state_ramp at fs, 1.98 V, 100 C, res and cap low fell from 159 to 69 mV (``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0``).
 
+Protection, second attempt
+--------------------------
+
+The second attempt keeps the plan's two parts, a current limit and a fast path on the gate, in gopal_pass, and answers the review of the first (design review P1 to P4). It has no clamp on vout's headroom of its own and no gating by vout's level. All figures below are from ``signoff sim signoff/gopal.toml BENCH --corner CORNER`` at the five CI corners with the extracted amplifier and divider and the other leaves as schematics, and, where named, from one-off decks of the same netlists in a scratch folder (``build/prot``, not committed), which ran the dip, the short, the load release and a load ramp alone.
+
+The parts, each with what it met on the way:
+
+- A bias line of 0.3 to 0.9 uA, off with en low, from which the dead bands are ratios.
+- One gate pull-up, xpull, sixteen times the diode xpulld on a node, pull, that rests within about 60 mV of vin because xpullc's four units of the bias line outrun what the slope path's mirror draws at idle (two units). First tried at nine against eight: channel-length modulation lost the dead band, pull sat 0.38 V below vin at typical and 0.6 V at slow and 100 C, and the path worked at idle. That run gave psrr_10k 36.6 dB at fast_rc_high, psrr_10k_hot 25.4 dB at slow and 100 C, dropout 214 mV at slow and 100 C, quiescent 79.2 uA at fast, and a loop gain starting at -172 degrees at slow, 1.98 V, 100 uA. At two against one every one of them came back to its figure without the protection. The pull-up was first drawn at l=0.35, where the kit's pfet has a threshold near 0.93 V: it gave 9 uA, so the limit could not beat the amplifier's sink; it is l=0.18.
+- A current limit from a replica finger of its own, xlimrep, whose drain sits on a cascode on cbias, the same bias as the amplifier's replica cascode, so in dropout it reads the pass current at the pass device's own drain voltage and needs no knowledge of vout (the first attempt's gating by vout is gone). Its current into 43 kOhm drives a detector onto pull. A 1 Ohm short draws 4.65 (fast_rc_high) to 9.32 mA (sf_cold_rc_low), and vout is back at 1.2003 V or less after the release. In regulation the limit acts at a lower current than in the short: a load ramp to 12 mA left the 1% band at 2.5 mA at ff, 1.62 V and 100 C (scratch deck, RL=90). During the short the pass device has all of vin across it while the replica, whose cascode cannot go below one threshold, has about 0.6 V, so the replica under-reads about twice. With a weaker pull-up (l=0.35) and 60 kOhm the limit began at 2 mA at that corner and the dropout there was 282 mV.
+- A slope path: 2 pF from vout into a diode held at a quarter of the bias line, mirrored eight times onto pull. A rise of vout above about 0.04 V/us at slow to 0.11 V/us at fast pulls the gate up in proportion, so on the release of a short the output climbs slowly and the loop catches it. With the mirror and pull-up at 4 and 64 on 1 pF (and on 2 pF) the path set off a relaxation at start-up: the gate rose 0.3 V in each kick and the output climbed in steps for 15 us, or never reached regulation. A capacitor from vin into the same diode, meant to act on the supply's return from a dip, was dropped: the dip's falling edge pulled the node 0.2 V below its bias, and the path then acted a third of a microsecond late.
+- A headroom sense, xtd, a pfet from vout with xbiasd's gate voltage. With the slope path alone the dip of vin to 1.2 V still peaked at 1.32 to 1.35 V, since the path had to see the rise exceed its dead band and then out-pull the amplifier's full sink, with the gate at its floor. As vout comes within about 0.1 V of vin, xtd feeds the slope diode and closes the dead band, so the path acts on the first millivolts of the rise. It also holds vout 75 to 90 mV below vin at 50 uA, and that sets the dropout at 100 C. At l=2 the dip still peaked at 1.30 V at fast; at l=1 it peaks at 1.21 to 1.28 V.
+
+Results on the five CI corners: short_current 4.65 to 9.32 mA, short_release 1.2007 to 1.2034 V, event_peak 1.212 (fast_rc_high) to 1.283 V (fast), the 200 ns dip 1.20 to 1.25 V (1.64 V before), and release_dip 7.8 to 17.1 mV (a new project row on the load step: the lowest output after the 2 mA release, the overcorrection of P1; the scratch deck gave 17.4 mV at fast without the protection). The row was shown once to fail: in a copy with the slope capacitor four times larger and the pull-up 64 times its diode, ``signoff sim signoff/gopal.toml load_step --corner typical`` gave release_dip 68.7 mV, and undershoot 173 mV since the output no longer settled at 50 uA. The fast line step (1.62 to 1.98 V in 100 ns) overshoots 96 to 146 mV, against 192 to 200 mV before, and dips as before.
+
+What it costs, against the same benches on the circuit without the protection (main, same day):
+
+- Dropout at 100 C: typical 36 to 127 mV, slow 43 to 133 mV, fast 31 to 121 mV, fast_rc_high 32 to 135 mV. The locked row's worst case moves from 120 mV (slow, -40 C) to 133 mV (slow, 100 C), 117 mV below its 250 mV bar; sf_cold_rc_low stays at 152 mV.
+- Quiescent current: 55.7 to 58.7 uA at typical, 67.5 to 71.9 uA at fast, 8.1 uA below the 80 uA bar. The bias line at half its current brought this back by 2.7 uA, but halved the dead bands: the limit then acted from 2.1 mA in regulation at fast_rc_high, where the dropout at 100 C was 255 mV and psrr_10k 48 dB. It was not kept.
+- Start-up after enable: 4.6 to 9.8 us at typical, 7.6 to 18.1 us at slow, since the slope path holds the output's rise. The 1 us and 1 ms supply ramps with en on vin peak at 1.20 to 1.21 V.
+- Undershoot, phase margin, gain margin, inner loop and psrr_100k within 0.2 mV, 0.5 degrees, 0.05 dB, 0.02 and 2 dB of their earlier figures; psrr_10k at fast_rc_high 61.4 dB (62.6 dB).
+
 Corners in CI
 -------------
 
