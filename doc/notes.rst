@@ -567,7 +567,7 @@ The second attempt keeps the plan's two parts, a current limit and a fast path o
 The parts, each with what it met on the way:
 
 - A bias line of 0.3 to 0.9 uA, off with en low, from which the dead bands are ratios.
-- One gate pull-up, xpull, sixteen times the diode xpulld on a node, pull, that rests within about 60 mV of vin because xpullc's four units of the bias line outrun what the slope path's mirror draws at idle (two units). First tried at nine against eight: channel-length modulation lost the dead band, pull sat 0.38 V below vin at typical and 0.6 V at slow and 100 C, and the path worked at idle. That run gave psrr_10k 36.6 dB at fast_rc_high, psrr_10k_hot 25.4 dB at slow and 100 C, dropout 214 mV at slow and 100 C, quiescent 79.2 uA at fast, and a loop gain starting at -172 degrees at slow, 1.98 V, 100 uA. At two against one every one of them came back to its figure without the protection. The pull-up was first drawn at l=0.35, where the kit's pfet has a threshold near 0.93 V: it gave 9 uA, so the limit could not beat the amplifier's sink; it is l=0.18.
+- One gate pull-up, xpull, sixteen times the diode xpulld on a node, pull, that rests within about 60 mV of vin because xpullc's four units of the bias line outrun what the slope path's mirror draws at idle (two units). First tried at nine against eight: channel-length modulation lost the dead band, pull sat 0.38 V below vin at typical and 0.6 V at slow and 100 C, and the path worked at idle. That run gave psrr_10k 36.6 dB at fast_rc_high, psrr_10k_hot 25.4 dB at slow and 100 C, dropout 214 mV at slow and 100 C, quiescent 79.2 uA at fast, and a loop gain starting at -172 degrees at slow, 1.98 V, 100 uA. At two against one every one of them came back to its figure without the protection. The pull-up was first drawn at l=0.35, where the kit's pfet has a threshold near 0.93 V: it gave 9 uA, so the limit could not beat the amplifier's sink. At l=0.18 it leaked 20 nA into the gate at ff, 1.62 V and 100 C, as much as the gate hold, with pull resting 60 mV below vin. The model bench took it for gate-hold leakage, and the first clean-clone CI of this attempt missed model_psrr_10k_error at fast_rc_high (-6.5 dB, the model's 54.8 dB against the transistors' 61.4 dB). At l=0.25 the leakage is 0.2 nA and the error -0.65 dB (``signoff sim signoff/gopal.toml model --corner fast_rc_high``), and the dip, short and release figures moved by less than 5 mV and 0.05 mA (scratch decks).
 - A current limit from a replica finger of its own, xlimrep, whose drain sits on a cascode on cbias, the same bias as the amplifier's replica cascode, so in dropout it reads the pass current at the pass device's own drain voltage and needs no knowledge of vout (the first attempt's gating by vout is gone). Its current into 43 kOhm drives a detector onto pull. A 1 Ohm short draws 4.65 (fast_rc_high) to 9.32 mA (sf_cold_rc_low), and vout is back at 1.2003 V or less after the release. In regulation the limit acts at a lower current than in the short: a load ramp to 12 mA left the 1% band at 2.5 mA at ff, 1.62 V and 100 C (scratch deck, RL=90). During the short the pass device has all of vin across it while the replica, whose cascode cannot go below one threshold, has about 0.6 V, so the replica under-reads about twice. With a weaker pull-up (l=0.35) and 60 kOhm the limit began at 2 mA at that corner and the dropout there was 282 mV.
 - A slope path: 2 pF from vout into a diode held at a quarter of the bias line, mirrored eight times onto pull. A rise of vout above about 0.04 V/us at slow to 0.11 V/us at fast pulls the gate up in proportion, so on the release of a short the output climbs slowly and the loop catches it. With the mirror and pull-up at 4 and 64 on 1 pF (and on 2 pF) the path set off a relaxation at start-up: the gate rose 0.3 V in each kick and the output climbed in steps for 15 us, or never reached regulation. A capacitor from vin into the same diode, meant to act on the supply's return from a dip, was dropped: the dip's falling edge pulled the node 0.2 V below its bias, and the path then acted a third of a microsecond late.
 - A headroom sense, xtd, a pfet from vout with xbiasd's gate voltage. With the slope path alone the dip of vin to 1.2 V still peaked at 1.32 to 1.35 V, since the path had to see the rise exceed its dead band and then out-pull the amplifier's full sink, with the gate at its floor. As vout comes within about 0.1 V of vin, xtd feeds the slope diode and closes the dead band, so the path acts on the first millivolts of the rise. It also holds vout 75 to 90 mV below vin at 50 uA, and that sets the dropout at 100 C. At l=2 the dip still peaked at 1.30 V at fast; at l=1 it peaks at 1.21 to 1.28 V.

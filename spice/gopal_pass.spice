@@ -62,10 +62,11 @@ xbiasd pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 * pull rests within about 60 mV of vin while xpullc's four units of the bias line outrun
 * xslopem's idle two; at nine against eight the dead band was lost to channel-length
 * modulation, pull sat 0.4 V below vin and the supply rejection fell to 37 dB
-* l=0.18: at l=0.35 the pfet's threshold is near 0.93 V and the pull-up gave 9 uA
+* l=0.25: at l=0.35 the pfet's threshold is near 0.93 V and the pull-up gave 9 uA; at
+* l=0.18 it leaked 20 nA into the gate at ff and 100 C, as much as the gate hold
 * sixteen times xpulld, so the limit's detector need not fight the amplifier's full sink
-xpulld pull pull vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull gate pull vin vin sky130_fd_pr__pfet_01v8 w=32 l=0.18 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xpulld pull pull vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull gate pull vin vin sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 xpullc pull pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * current limit from a replica finger of its own
