@@ -13,6 +13,4 @@ xdiode feed feed 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20
 xsink vout feed 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20
 + ad=29 as=63.8 pd=205.8 ps=226.4
 
-* output capacitor, 200 pF
-xcout vout 0 gopal_cout
 .ends gopal_rig

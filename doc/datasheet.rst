@@ -42,7 +42,7 @@ Pins
      - 0.8 V reference, through up to 10 kOhm of source resistance
    * - vout
      - output
-     - 1.2 V output, to be loaded by the 200 pF output capacitor
+     - 1.2 V output, with the 200 pF output capacitor (gopal_cout) inside the IP
    * - sense
      - input
      - feedback sense, tied to vout at the load
@@ -69,9 +69,9 @@ Operating conditions
      - 0.05
      - 2
      - mA
-   * - Output capacitance, cap_mim_m3_1 at vout
-     - 200
+   * - Load capacitance at vout beyond the internal 200 pF
      -
+     - 0
      - pF
    * - Reference vref, source resistance up to 10 kOhm
      - 0.8

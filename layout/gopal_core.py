@@ -18,8 +18,10 @@ MET2 = (69, 20)
 MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+MET3_PIN = (70, 16)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+MET4_PIN = (71, 16)
 CAPM = (89, 44)
 RPM = (86, 20)
 NSDM = (93, 44)
@@ -419,11 +421,11 @@ CAP_VIA_PITCH = 2.0
 CAP_ISLAND_GAP = 1.5
 
 
-def capacitor_unit(cell, x, y):
-    capm = box(cell, CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT)
+def capacitor_unit(cell, x, y, size=CAP_UNIT):
+    capm = box(cell, CAPM, x, y, x + size, y + size)
     box(cell, MET4, *capm)
-    count = int((CAP_UNIT - 0.6) // CAP_VIA_PITCH) + 1
-    margin = (CAP_UNIT - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
+    count = int((size - 0.6) // CAP_VIA_PITCH) + 1
+    margin = (size - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
     for column in range(count):
         for row in range(count):
             vx = x + margin + column * CAP_VIA_PITCH
@@ -613,10 +615,46 @@ def gopal_ea():
     return cell
 
 
+# output capacitor array
+COUT_UNIT = 30.0
+COUT_ROWS = 10
+COUT_COLUMNS = 11
+COUT_TAB = 6.0
+
+
+# 110 units of 30 um on one met3 plate (vss), their tops joined on met4 (vout); one size,
+# orientation and gap for every unit, and straps across every gap in both directions
+def gopal_cout():
+    cell = gdstk.Cell("gopal_cout")
+    pitch = COUT_UNIT + CAP_GAP
+    width = COUT_COLUMNS * pitch - CAP_GAP + 2 * PLATE
+    height = COUT_ROWS * pitch - CAP_GAP + 2 * PLATE
+
+    # vss plate, with a tab below the array for its port
+    box(cell, MET3, 0, -COUT_TAB, width, height)
+    units = [[capacitor_unit(cell, PLATE + column * pitch, PLATE + row * pitch, COUT_UNIT)
+              for column in range(COUT_COLUMNS)] for row in range(COUT_ROWS)]
+
+    # vout straps
+    # over 3 um wide, for the same reason as the feed-forward capacitor's
+    middle = (COUT_UNIT - CAP_STRAP) / 2
+    for row in units:
+        for left, right in zip(row, row[1:]):
+            box(cell, MET4, left[2], left[1] + middle, right[0], left[1] + middle + CAP_STRAP)
+    for lower_row, upper_row in zip(units, units[1:]):
+        for lower, upper in zip(lower_row, upper_row):
+            box(cell, MET4, lower[0] + middle, lower[3], lower[0] + middle + CAP_STRAP, upper[1])
+
+    # ports
+    pin(cell, "vout", units[0][0], MET4_PIN)
+    pin(cell, "vss", (0, -COUT_TAB, width, -COUT_TAB + 2.0), MET3_PIN)
+    return cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (gopal_div, gopal_ea):
+    for build in (gopal_div, gopal_ea, gopal_cout):
         library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
         cell = build()
         library.add(cell)

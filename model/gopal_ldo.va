@@ -6,6 +6,9 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
     electrical vin, vss, en, vref, vout, sense;
     electrical fb, gate, mid, mirror, cascode, ff;
 
+    // output capacitor, gopal_cout
+    parameter real cload = 200e-12 from [0:inf);
+
     // divider
     parameter real rdiv = 30e3 from (0:inf);
     parameter real beta = 0.6667 from (0:1);
@@ -131,6 +134,9 @@ module gopal_ldo(vin, vss, en, vref, vout, sense);
         I(gate, vout) <+ cgd * ddt(V(gate, vout));
         I(vin, vout) <+ (cdg - cgd) * ddt(V(gate, vin));
         I(vin, vout) <+ cout * ddt(V(vin, vout));
+
+        // output capacitor
+        I(vout, vss) <+ cload * ddt(V(vout, vss));
 
         // leakage of the gate hold, off, from vin into the gate
         I(vin, gate) <+ ileak * (exp(V(vin, gate) / vleak) - 1.0);

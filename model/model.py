@@ -636,6 +636,19 @@ wrdata comp.dat i(vgate)
     return series_rc(freqs, -1 / current)
 
 
+def output_capacitor_run(sim):
+    sim.run("cout", """
+xcout out 0 gopal_cout
+vout out 0 dc 1.2 ac 1
+.control
+ac dec 1 100k 100k
+wrdata cout.dat i(vout)
+.endc
+""")
+    freqs, (current,) = columns(sim.table("cout.dat"), 1, True)
+    return float(-current[0].imag / (2 * np.pi * freqs[0]))
+
+
 def divider_run(sim):
     log = sim.run("div", f"""
 xdiv sense fb 0 gopal_div
@@ -685,6 +698,7 @@ def fit_model(sim, vdd, temp):
     beta, rdiv = divider_run(sim)
     parameters.update(beta=beta, rdiv=rdiv)
     parameters["rz"], parameters["cc"] = compensation_run(sim)
+    parameters["cload"] = output_capacitor_run(sim)
 
     vsg, vsd, current, replica = pass_run(sim, vdd)
     # operating points from the sweep, not the law, since the amplifier's supply rejection at DC is a small
@@ -808,9 +822,7 @@ def transistor_rig():
 
 
 def model_rig(parameters):
-    # the rig's 200 pF is gopal_cout, which the model decks take from its schematic
-    return model_card(parameters) + "".join(f'.include "{ROOT / path}"\n'
-                                            for path in ("spice/gopal_cout.spice", "bench/rig.spice"))
+    return model_card(parameters) + f'.include "{ROOT / "bench" / "rig.spice"}"\n'
 
 
 def enable_thresholds(log):

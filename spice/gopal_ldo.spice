@@ -5,6 +5,7 @@ xea vin vss fb vref ibias isense gate gopal_ea
 xcomp gate vout vss gopal_comp
 xpass vin vss en gate vout isense gopal_pass
 xdiv sense fb vss gopal_div
+xcout vout vss gopal_cout
 
 * wiring between blocks
 cwibias ibias vss 30f

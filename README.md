@@ -28,7 +28,7 @@ A single-stage error amplifier drives the gate of a PMOS pass device directly. I
 | gopal_comp | gate vout vss | 7 pF MIM Miller capacitor in four 29.5 um units and 6.6 kOhm nulling resistor |
 | gopal_pass | vin vss en gate vout isense | 1.5 mm pass device at l=0.18, its 1/250 replica with a cascode that holds its drain near vout, the enable restore with its power-on default, and the gate hold and output pull-down for en low |
 | gopal_div | sense fb vss | Three 10 kOhm res_high_po units, fb at two thirds of sense (drawn) |
-| gopal_cout | vout vss | The 200 pF output capacitor, 110 MIM units of 30 um, written by spice/gopal_cout.py; the benches' rig holds it until it moves into gopal_ldo |
+| gopal_cout | vout vss | The 200 pF output capacitor inside gopal_ldo, 110 MIM units of 30 um on one vss plate, written by spice/gopal_cout.py; drawn, 0.106 mm2 |
 
 All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and gopal_div are drawn by layout/gopal_core.py (`make layout`), and every sign-off run simulates their extracted netlists (capacitance only). The other leaves hold estimated wire loads as explicit capacitors.
 
