@@ -587,3 +587,36 @@ Corners in CI
 Sign-off holds five corners: the locked typical, slow and fast, and the project's fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low). sf_cold_rc_low is where the pair's headroom is least (S1, S2). fast_rc_high holds the worst undershoot (106 mV) and the least supply rejection at 10 and 100 kHz among the corners run. The sixteen other corners (sf and fs cold at 1.62 V and hot at both supply ends with res and cap low and high, ss at 1.98 V and -40 C, and the four crossings of the first review) run by ``make crossings`` into doc/crossings.rst, which lists each row's worst case and whether its corner runs in CI.
 
 Two project corners cannot hold every row's worst case. ``make crossings`` on this revision (doc/crossings.rst, extracted core, the sixteen corners outside CI) met every row at every corner except the three pending protection rows, and put these worst cases outside the five corners, each with its figure in CI beside it: gain_margin 6.54 dB at fs, -40 C, 1.98 V, res and cap high, 2 mA (7.09 dB), inner_loop 0.34 at fs, 100 C, 1.98 V, res and cap low, 1 mA (0.22), phase_margin 51.3 degrees at sf, 100 C, 1.98 V, res and cap low, 50 uA (51.7), no_load_margin 37.8 degrees at the same corner (38.1), undershoot 106.9 mV at sf, 100 C, 1.62 V, res and cap high (105.5), off_state_ramp 73.9 mV at fs, 100 C, 1.98 V, res and cap high (60.1), and the stretch rows noise 78.8 uVrms at fs, 100 C, 1.98 V, res and cap low (77.7) and psrr_100k 28.0 dB at ss, 100 C, res and cap high (28.4). Each stays within its bar. The least margin is the gain margin's 0.54 dB, at an fs corner that CI does not hold. The gain margin row runs at both supply ends at every CI corner, which brings the S9 case (ss at 1.98 V and -40 C) into CI.
+
+Compensation layout
+-------------------
+
+gopal_comp is drawn by ``gopal_comp()`` in layout/gopal_core.py. The Miller capacitor is four cap_mim_m3_1 units of 29.5 um in two rows of two, 0.84 um apart and all in the same orientation, on one met3 plate of 60.12 um that carries vout. The capm tops are joined in met4 by a 4 um bar through the middle of each row, with via3 on a 1 um pitch wherever a bar crosses a unit, and by a 4 um link between the two bars at the centre of the array, so every unit carries the same share of met4. The nulling resistor xrz (w=1 l=19.5) stands left of the plate between two dummies, in a p+ ring that is vss. Its upper head reaches the upper bar through met2, a met3 island 1.5 um clear of the plate, and a met4 link. gate is labelled on xrz's lower head and vss on the ring in met1, and vout on a met3 tab at the plate's lower left corner. The cell is 4,165 um2.
+
+The bars replace the full met4 sheet that ``capacitor_unit()`` draws, because Magic counts met4 over the met3 plate as plate capacitance (the tool item extraction_mim_overcount in signoff/pending). In ``signoff extract signoff/gopal_comp.toml gopal_comp`` on a copy drawn with full sheets, 305 fF lay between mid and vout. With the bars it is 68.7 fF, and the extracted wiring is 132.8 fF in all, of which 7.5 fF is from mid to vss, 55.7 fF from vout to vss and 0.9 fF from gate to vss. The wire-load capacitor cwmid (20 fF) has left spice/gopal_comp.spice.
+
+Magic extracts the four units as w=29.5 l=29.5 and xrz as sky130_fd_pr__res_high_po w=1 l=19.5, the schematic's sizes. The network's series resistance and capacitance below were fitted as in model/model.py (``series_rc``) to an AC run from 1 kHz to 10 MHz with gate driven and vout and vss grounded, in a one-off ngspice deck with each corner's sign-off header and mismatch off:
+
+========  ==========================  ==========================
+Corner    Rz, extracted (schematic)   Cc, extracted (schematic)
+========  ==========================  ==========================
+typical   6.710 kOhm (6.712)          7.112 pF (7.035)
+slow      7.347 kOhm (7.348)          7.972 pF (7.895)
+fast      6.030 kOhm (6.031)          6.298 pF (6.221)
+========  ==========================  ==========================
+
+The extracted Cc is 77 fF (1.1%) larger, which is the wiring from mid to vout and vss. The phase margin of comp_phase_margin on the extracted gopal_comp comes from ``signoff run signoff/gopal_comp.toml -j 2``, and the schematic's, in parentheses, from ``signoff sim signoff/gopal_comp.toml comp_loop --corner CORNER --schematic --at iload=50u,100u,300u,1m,2m``. In both the other leaves are schematics.
+
+=======  ================  ================  ================
+Load     Typical (deg)     Slow (deg)        Fast (deg)
+=======  ================  ================  ================
+50 uA    57.67 (57.37)     63.60 (63.33)     53.75 (53.41)
+100 uA   66.66 (66.37)     72.44 (72.18)     62.16 (61.82)
+300 uA   81.29 (81.05)     85.30 (85.11)     77.50 (77.20)
+1 mA     92.51 (92.33)     95.88 (95.72)     89.61 (89.39)
+2 mA     98.04 (97.86)     102.39 (102.22)   94.52 (94.32)
+=======  ================  ================  ================
+
+That run found no DRC error in Magic or KLayout, and LVS matched 5 devices and 3 ports. It ended SIGNOFF OPEN, not PASS: signoff fails a row whose bench holds a listed cell without a layout ("has no layout yet"), and every leaf but gopal_comp is still a schematic here. The row's own item comp_phase_margin/schematic, which simulates the extracted gopal_comp with the other leaves as schematics, passed at 53.75 degrees.
+
+The row was shown once to fail. In a copy with one capacitor unit drawn and written (1.75 pF), ``signoff run signoff/gopal_comp.toml -j 2`` gave 14.4 degrees at fast and 50 uA, missed 10 of the 15 cases and ended SIGNOFF FAIL. The row is weak on the resistor: in a copy with xrz at one tenth (l=1.95, about 0.67 kOhm) both drawn and written, the same run still met it at 46.3 degrees (fast, 50 uA). Drawn alone at l=1.95 against the schematic's 19.5, the same copy failed LVS on xrz's length.

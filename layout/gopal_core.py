@@ -18,6 +18,7 @@ MET2 = (69, 20)
 MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+MET3_PIN = (70, 16)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
@@ -613,10 +614,80 @@ def gopal_ea():
     return cell
 
 
+# miller capacitor, four units in two rows of two on one met3 plate that carries vout
+# the capm tops are joined by a 4 um met4 bar through the middle of each row and a link
+# between the bars at the array's centre, not by full met4 sheets, because Magic counts
+# met4 over the met3 plate as plate capacitance although the capm shields it
+MILLER_BAR = 4.0
+MILLER_VIA_PITCH = 1.0
+MILLER_ISLAND = 1.5
+# the island keeps 1.34 um of capm.11 from the nearest capm, past the plate's 0.14 um
+MILLER_ISLAND_GAP = 1.5
+
+
+def miller_bar(cell, rect, units):
+    """A met4 bar over rect, with via3 cuts wherever it crosses a capm unit."""
+    bar = box(cell, MET4, *rect)
+    for unit in units:
+        x0, y0 = max(bar[0], unit[0]), max(bar[1], unit[1])
+        x1, y1 = min(bar[2], unit[2]), min(bar[3], unit[3])
+        if x1 > x0 and y1 > y0:
+            cuts(cell, VIA3, (x0, y0, x1, y1), 0.2, MILLER_VIA_PITCH - 0.2, 0.3)
+    return bar
+
+
+def gopal_comp():
+    cell = gdstk.Cell("gopal_comp")
+
+    # nulling resistor between dummies, in its own p+ ring, its mid head just below the upper bar
+    resistor_length = 19.5
+    plate_bottom = 0.0
+    pitch = CAP_UNIT + CAP_GAP
+    rows = [plate_bottom + PLATE + CAP_UNIT / 2 + row * pitch for row in range(2)]
+    resistor_bottom = rows[1] - resistor_length - SLOT_LENGTH - 1.0
+    heads, ring = resistor_group(cell, 0.0, resistor_bottom, 1.0, [("xrz", resistor_length)])
+    _, gate_head, mid_head = heads[0]
+
+    # capacitor: every unit has the same orientation and the same share of met4
+    island_left = ring[2] + 0.3
+    plate_left = island_left + MILLER_ISLAND + MILLER_ISLAND_GAP
+    side = 2 * CAP_UNIT + CAP_GAP
+    plate = box(cell, MET3, plate_left, plate_bottom, plate_left + side + 2 * PLATE, plate_bottom + side + 2 * PLATE)
+    units = []
+    for row in range(2):
+        for column in range(2):
+            x = plate_left + PLATE + column * pitch
+            y = plate_bottom + PLATE + row * pitch
+            units.append(box(cell, CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT))
+
+    half = MILLER_BAR / 2
+    bars = [miller_bar(cell, (units[0][0], centre - half, units[1][2], centre + half), units) for centre in rows]
+    centre = (units[0][2] + units[1][0]) / 2
+    miller_bar(cell, (centre - half, bars[0][3], centre + half, bars[1][1]), units)
+
+    # mid: resistor head in met2 to a met3 island left of the plate, then met4 into the upper bar
+    via1_row(cell, mid_head)
+    island = box(cell, MET3, island_left, mid_head[1], island_left + MILLER_ISLAND, rows[1] + half)
+    box(cell, MET2, mid_head[0], mid_head[1], island[2], mid_head[3])
+    cuts(cell, VIA2, (island[0], mid_head[1], island[2], mid_head[3]), 0.2, 0.2, 0.1)
+    landing = (island[0], mid_head[3] + 0.2, island[2], island[3])
+    cuts(cell, VIA3, landing, 0.2, 0.2, 0.1)
+    box(cell, MET4, island[0], rows[1] - half, units[2][0], rows[1] + half)
+
+    # vout: a tab from the plate's lower left corner, below the resistor's ring
+    tab = box(cell, MET3, ring[0], plate[1], plate[0], plate[1] + 4.0)
+
+    # ports, in the schematic's order
+    pin(cell, "gate", gate_head)
+    pin(cell, "vout", tab, MET3_PIN)
+    pin(cell, "vss", ring_contact(cell, ring, ring[0] + RING / 2 + 0.1, "bottom"))
+    return cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (gopal_div, gopal_ea):
+    for build in (gopal_div, gopal_ea, gopal_comp):
         library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
         cell = build()
         library.add(cell)

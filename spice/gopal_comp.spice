@@ -10,6 +10,4 @@ xcc_2 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 xcc_3 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 xcc_4 mid vout sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
-* wiring
-cwmid mid vss 20f
 .ends gopal_comp
