@@ -421,11 +421,11 @@ CAP_VIA_PITCH = 2.0
 CAP_ISLAND_GAP = 1.5
 
 
-def capacitor_unit(cell, x, y, size=CAP_UNIT):
-    capm = box(cell, CAPM, x, y, x + size, y + size)
+def capacitor_unit(cell, x, y):
+    capm = box(cell, CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT)
     box(cell, MET4, *capm)
-    count = int((size - 0.6) // CAP_VIA_PITCH) + 1
-    margin = (size - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
+    count = int((CAP_UNIT - 0.6) // CAP_VIA_PITCH) + 1
+    margin = (CAP_UNIT - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
     for column in range(count):
         for row in range(count):
             vx = x + margin + column * CAP_VIA_PITCH
@@ -623,7 +623,9 @@ COUT_TAB = 6.0
 
 
 # 110 units of 30 um on one met3 plate (vss), their tops joined on met4 (vout); one size,
-# orientation and gap for every unit, and straps across every gap in both directions
+# orientation and gap for every unit
+# met4 runs as a bar through each row and a link across each gap, not as full sheets, for
+# the reason given at the miller capacitor
 def gopal_cout():
     cell = gdstk.Cell("gopal_cout")
     pitch = COUT_UNIT + CAP_GAP
@@ -632,29 +634,103 @@ def gopal_cout():
 
     # vss plate, with a tab below the array for its port
     box(cell, MET3, 0, -COUT_TAB, width, height)
-    units = [[capacitor_unit(cell, PLATE + column * pitch, PLATE + row * pitch, COUT_UNIT)
-              for column in range(COUT_COLUMNS)] for row in range(COUT_ROWS)]
+    rows = []
+    for row in range(COUT_ROWS):
+        y = PLATE + row * pitch
+        rows.append([box(cell, CAPM, PLATE + column * pitch, y, PLATE + column * pitch + COUT_UNIT, y + COUT_UNIT)
+                     for column in range(COUT_COLUMNS)])
 
-    # vout straps
-    # over 3 um wide, for the same reason as the feed-forward capacitor's
-    middle = (COUT_UNIT - CAP_STRAP) / 2
-    for row in units:
-        for left, right in zip(row, row[1:]):
-            box(cell, MET4, left[2], left[1] + middle, right[0], left[1] + middle + CAP_STRAP)
-    for lower_row, upper_row in zip(units, units[1:]):
-        for lower, upper in zip(lower_row, upper_row):
-            box(cell, MET4, lower[0] + middle, lower[3], lower[0] + middle + CAP_STRAP, upper[1])
+    # vout bars and links
+    half = MILLER_BAR / 2
+    bars = []
+    for units in rows:
+        centre = (units[0][1] + units[0][3]) / 2
+        bars.append(miller_bar(cell, (units[0][0], centre - half, units[-1][2], centre + half), units))
+    for lower, upper in zip(bars, bars[1:]):
+        for unit in rows[0]:
+            centre = (unit[0] + unit[2]) / 2
+            box(cell, MET4, centre - half, lower[3], centre + half, upper[1])
 
     # ports
-    pin(cell, "vout", units[0][0], MET4_PIN)
+    pin(cell, "vout", bars[0], MET4_PIN)
     pin(cell, "vss", (0, -COUT_TAB, width, -COUT_TAB + 2.0), MET3_PIN)
+    return cell
+
+
+# miller capacitor, four units in two rows of two on one met3 plate that carries vout
+# the capm tops are joined by a 4 um met4 bar through the middle of each row and a link
+# between the bars at the array's centre, not by full met4 sheets, because Magic counts
+# met4 over the met3 plate as plate capacitance although the capm shields it
+MILLER_BAR = 4.0
+MILLER_VIA_PITCH = 1.0
+MILLER_ISLAND = 1.5
+# the island keeps 1.34 um of capm.11 from the nearest capm, past the plate's 0.14 um
+MILLER_ISLAND_GAP = 1.5
+
+
+def miller_bar(cell, rect, units):
+    """A met4 bar over rect, with via3 cuts wherever it crosses a capm unit."""
+    bar = box(cell, MET4, *rect)
+    for unit in units:
+        x0, y0 = max(bar[0], unit[0]), max(bar[1], unit[1])
+        x1, y1 = min(bar[2], unit[2]), min(bar[3], unit[3])
+        if x1 > x0 and y1 > y0:
+            cuts(cell, VIA3, (x0, y0, x1, y1), 0.2, MILLER_VIA_PITCH - 0.2, 0.3)
+    return bar
+
+
+def gopal_comp():
+    cell = gdstk.Cell("gopal_comp")
+
+    # nulling resistor between dummies, in its own p+ ring, its mid head just below the upper bar
+    resistor_length = 19.5
+    plate_bottom = 0.0
+    pitch = CAP_UNIT + CAP_GAP
+    rows = [plate_bottom + PLATE + CAP_UNIT / 2 + row * pitch for row in range(2)]
+    resistor_bottom = rows[1] - resistor_length - SLOT_LENGTH - 1.0
+    heads, ring = resistor_group(cell, 0.0, resistor_bottom, 1.0, [("xrz", resistor_length)])
+    _, gate_head, mid_head = heads[0]
+
+    # capacitor: every unit has the same orientation and the same share of met4
+    island_left = ring[2] + 0.3
+    plate_left = island_left + MILLER_ISLAND + MILLER_ISLAND_GAP
+    side = 2 * CAP_UNIT + CAP_GAP
+    plate = box(cell, MET3, plate_left, plate_bottom, plate_left + side + 2 * PLATE, plate_bottom + side + 2 * PLATE)
+    units = []
+    for row in range(2):
+        for column in range(2):
+            x = plate_left + PLATE + column * pitch
+            y = plate_bottom + PLATE + row * pitch
+            units.append(box(cell, CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT))
+
+    half = MILLER_BAR / 2
+    bars = [miller_bar(cell, (units[0][0], centre - half, units[1][2], centre + half), units) for centre in rows]
+    centre = (units[0][2] + units[1][0]) / 2
+    miller_bar(cell, (centre - half, bars[0][3], centre + half, bars[1][1]), units)
+
+    # mid: resistor head in met2 to a met3 island left of the plate, then met4 into the upper bar
+    via1_row(cell, mid_head)
+    island = box(cell, MET3, island_left, mid_head[1], island_left + MILLER_ISLAND, rows[1] + half)
+    box(cell, MET2, mid_head[0], mid_head[1], island[2], mid_head[3])
+    cuts(cell, VIA2, (island[0], mid_head[1], island[2], mid_head[3]), 0.2, 0.2, 0.1)
+    landing = (island[0], mid_head[3] + 0.2, island[2], island[3])
+    cuts(cell, VIA3, landing, 0.2, 0.2, 0.1)
+    box(cell, MET4, island[0], rows[1] - half, units[2][0], rows[1] + half)
+
+    # vout: a tab from the plate's lower left corner, below the resistor's ring
+    tab = box(cell, MET3, ring[0], plate[1], plate[0], plate[1] + 4.0)
+
+    # ports, in the schematic's order
+    pin(cell, "gate", gate_head)
+    pin(cell, "vout", tab, MET3_PIN)
+    pin(cell, "vss", ring_contact(cell, ring, ring[0] + RING / 2 + 0.1, "bottom"))
     return cell
 
 
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (gopal_div, gopal_ea, gopal_cout):
+    for build in (gopal_div, gopal_ea, gopal_comp, gopal_cout):
         library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
         cell = build()
         library.add(cell)
