@@ -33,6 +33,7 @@ $(OSDI): model/gopal_ldo.va
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_div.gds doc/gopal_div_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_ea.gds doc/gopal_ea_layout.png
+	$(PYTHON) layout/plot.py build/layout/gopal_bias.gds doc/gopal_bias_layout.png
 
 # datasheet curves from the benches, extracted core, into doc/
 plots: layout

@@ -13,6 +13,8 @@ FINAL_AFTER = 150e-6
 LATE_ENABLE = 1e-3
 DIP_LEVEL = 0.9
 FAST_EDGE = 0.5e-6
+BIAS_STARTED = 0.5e-6
+BIAS_FINAL = 20e-6
 
 
 class MeasureError(Exception):
@@ -268,6 +270,40 @@ def startup_figures(rows):
     return figures
 
 
+# reference start-up
+
+def bias_settle(times, current, enable):
+    """Time from en's rising edge until the current stays within 1% of its mean over the last BIAS_FINAL.
+
+    Returns None where that mean is below BIAS_STARTED, since a reference that never
+    started would otherwise meet a band about zero at once.
+    """
+    top = max(enable)
+    edge = next((k for k in range(1, len(times)) if enable[k - 1] < 0.5 * top <= enable[k]), None)
+    if top <= 0 or edge is None:
+        raise MeasureError("en never rises")
+    start = times[edge]
+    end = times[-1]
+    if end - start < FINAL_AFTER:
+        raise MeasureError(f"en rises at {start:.6g} s and is followed by only {end - start:.3g} s")
+    window = [i for t, i in zip(times, current) if t >= end - BIAS_FINAL]
+    final = sum(window) / len(window)
+    if final < BIAS_STARTED:
+        return None
+    band = SETTLE_BAND * final
+
+    # the crossing into the band after the last sample outside it, interpolated
+    outside = [k for k in range(edge, len(times)) if abs(current[k] - final) > band]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if times[last] >= end - BIAS_FINAL:
+        raise MeasureError(f"the current is still outside its band at {times[last]:.6g} s")
+    edge_value = final + band if current[last] > final else final - band
+    fraction = (edge_value - current[last]) / (current[last + 1] - current[last])
+    return times[last] + fraction * (times[last + 1] - times[last]) - start
+
+
 # dropout
 
 def dropout_figures(times, vin, vout, plateau=1.8, window=20e-6):
@@ -297,8 +333,8 @@ def dropout_figures(times, vin, vout, plateau=1.8, window=20e-6):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "startup", "dropout"):
-        print("usage: measure.py loop|startup|dropout (reads $SIGNOFF_DIR)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "startup", "dropout", "bias_startup"):
+        print("usage: measure.py loop|startup|dropout|bias_startup (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -311,6 +347,12 @@ def main(argv):
             figures = loop_figures(freqs, loop_gain(v_return, [-i for i in i_probe]))
         elif argv[1] == "startup":
             figures = startup_figures(read_columns(os.path.join(folder, "startup.dat")))
+        elif argv[1] == "bias_startup":
+            rows = read_columns(os.path.join(folder, "bias_startup.dat"))
+            times, enable = real_trace(rows, 0)
+            _, current = real_trace(rows, 1)
+            settle = bias_settle(times, current, enable)
+            figures = {} if settle is None else {"settle_us": settle * 1e6}
         else:
             rows = read_columns(os.path.join(folder, "dropout_trace.dat"))
             times, vin = real_trace(rows, 0)

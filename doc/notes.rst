@@ -45,6 +45,35 @@ Four failures were met in the bias block's own bench:
 - A pfet of w=0.42 l=20 gets a negative Pclm at ss, which is fatal in ngspice's model check. The kit's spinit sets ng_nomodcheck, which hid it. The stack is w=0.5.
 - The first start-up kick (l=2) overshot ibias to 8.4 uA at enable. At l=4 the overshoot is 5.5 uA with the same settling.
 
+Bias block layout
+-----------------
+
+gopal_bias is drawn by ``gopal_bias()`` in layout/gopal_core.py in three rows, each in its own tap ring, with met2 channels between them and the joins between channels in met1 columns at the left. The bottom row holds the K = 8 pair, the start-up sensor xsn and kick xsk, the disable switches xoffn and xoffs and the nfets of the enable restore, with the two 7 um MIMs (xcenb, xcenf) beside it. The middle row holds the pmos mirror, xoffp and the restore's pfets in one well on vin. The top row holds the start-up pull-up, xsp1 to xsp4 as four l=20 fingers in series in one diffusion, in a well of its own. The resistor stands at the right of the two lower rows. The bounding box is 98.6 by 51.0 um (5,030 um2).
+
+The matching order is written in the script beside each row:
+
+- The pair is three strips, dummy xnb1 to xnb4, dummy xna dummy, and xnb5 to xnb8 dummy, so the eight units lie symmetric about xna. Each dummy is shorted to its neighbouring column, so netgen drops it.
+- The mirror devices are two fingers of 3 um each, in the order dummy, xpa xpb, xpo xpo, xpb xpa, dummy, so the three centroids coincide. Each diffusion shares its source in the middle and has a drain at each end, so every finger sees the same surroundings. The schematic now gives xpa, xpb and xpo as nf=2 with the junction areas of this arrangement, at the same w and l.
+- The four resistor units (w=1.41 l=37.5) stand between a dummy at each end, joined head to head in met1, so rs and vss both leave at the top.
+
+``strip()`` placed each gate contact on its own finger, which leaves no room for a licon on a gate shorter than about 0.6 um. With the script as it was, ``device()`` raised "no room for a 0.17 um cut" for a gate of l=0.5 (xoffn, xoffs, xoffp) and of l=0.15 (xinvn, xfulln, xfullp). For such gates the pad is now 0.4 um wide, centred on the finger, and the contact columns move out until their met1 clears it by 0.165 um. Longer gates are drawn as before, and the GDS of gopal_div and gopal_ea is unchanged polygon for polygon.
+
+The wire-load capacitors are gone from spice/gopal_bias.spice. The planted fault tests/faults/startup_on_supply_ramp.patch removed three of them as well, so ``git apply --check`` refused it afterwards. It is regenerated against the new schematic with the same change. In a copy with it applied, ``signoff sim signoff/gopal.toml startup --corner typical`` (extracted amplifier and divider, the other leaves as schematics) printed no enable_settle_us, against 9.58 us without it, so startup_enable still fails under the fault.
+
+Magic extracts each unit as res_high_po_1p41 with l=37.5, which the kit maps onto res_high_po at the same w and l, so the extracted resistor equals the schematic's. The extraction holds 359 fF of wiring capacitance in all, against the 180 fF of wire loads that the schematic carried. ``signoff run -j 2 signoff/gopal_bias.toml`` found no error in Magic's or KLayout's DRC, and LVS matched uniquely (25 devices and 13 nets after merging). bench/bias_startup.sp drives en through 1 kOhm with 10 ns edges into the reference alone, loaded by a copy of the amplifier's ibias diode xref. bench/measure.py takes settle_us from en's crossing of half its swing to the last exit from 1% about the mean of the last 20 us, and prints none if that mean is below 0.5 uA. Figures from that run (extracted) and from ``signoff sim signoff/gopal_bias.toml bias_startup --corner typical,slow,fast --schematic``:
+
+========  ====================  ====================  =================  =================
+Corner    Settling, extracted   Settling, schematic   ibias, extracted   ibias, schematic
+========  ====================  ====================  =================  =================
+typical   1.34 us               0.94 us               2.0093 uA          2.0093 uA
+slow      1.97 us               1.32 us               1.4113 uA          1.4114 uA
+fast      1.04 us               0.76 us               2.8274 uA          2.8272 uA
+========  ====================  ====================  =================  =================
+
+The deck runs 300 us past the edge. In the extracted runs the current 50 us after the edge equals the mean of the last 20 us to six digits, and a separate numpy pass over the same data found the same last exit from the band (1.327 us at typical). After the edge the current peaks at 6.0 uA at typical (5.6 uA on the schematic).
+
+The row was shown once to fail. In a copy of the schematic without the start-up kick xsk, ``signoff sim signoff/gopal_bias.toml bias_startup --corner typical,slow,fast --schematic`` left the reference off at typical and slow (2.3 and 1.4 pA into the load), so no settle_us was printed and the row was not measured. At fast, leakage started it after 174 us, against the 50 us bar.
+
 Error budget
 ------------
 

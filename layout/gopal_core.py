@@ -187,6 +187,8 @@ def gopal_div():
 
 # transistor strips
 CONTACT = 0.5
+SHORT_GATE = 1.05
+PAD_HALF = 0.2
 ENDCAP = 0.15
 BAR_GAP = 0.35
 BAR = 0.47
@@ -208,8 +210,12 @@ def alternate(source, drain, fingers):
 
 def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
     """Fingers in one diffusion; nets name its contact columns, gates each finger's gate net."""
-    pitch = length + CONTACT
-    right = x + len(gates) * pitch + CONTACT
+    # a gate shorter than about 0.6 um has no room for its own contact, so its pad is widened past
+    # the finger and the contact columns move out to keep their met1 clear of it
+    contact = max(CONTACT, SHORT_GATE - length)
+    half = max(length / 2 - 0.1, PAD_HALF)
+    pitch = length + contact
+    right = x + len(gates) * pitch + contact
     top = y + width
     diff = box(cell, DIFF, x, y, right, top)
     box(cell, PSDM if kind == "p" else NSDM, *grow(diff, 0.125))
@@ -218,7 +224,7 @@ def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
 
     terminals = []
     for column, net in enumerate(nets):
-        centre = x + column * pitch + CONTACT / 2
+        centre = x + column * pitch + contact / 2
         cuts(cell, LICON, (centre - 0.085, y + 0.12, centre + 0.085, top - 0.12), 0.17, 0.17, 0.0)
         box(cell, LI, centre - 0.165, y, centre + 0.165, top)
         met1 = box(cell, MET1, centre - TRACK / 2, y + 0.04, centre + TRACK / 2, top - 0.04)
@@ -235,15 +241,17 @@ def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
     # one bar for each run of fingers on the same gate net
     start = 0
     for finger, net in enumerate(gates):
-        left = x + CONTACT + finger * pitch
+        left = x + contact + finger * pitch
+        middle = left + length / 2
         box(cell, POLY, left, poly_low, left + length, poly_high)
-        pad = box(cell, LI, left + 0.1, bar_low + 0.07, left + length - 0.1, bar_high - 0.07)
-        cuts(cell, LICON, pad, 0.17, 0.17, 0.08)
-        box(cell, MET1, *pad)
-        cuts(cell, MCON, pad, 0.17, 0.19, 0.06)
-        terminals.append((net, pad))
+        landing = box(cell, LI, middle - half, bar_low + 0.07, middle + half, bar_high - 0.07)
+        cuts(cell, LICON, landing, 0.17, 0.17, 0.08)
+        box(cell, MET1, *landing)
+        cuts(cell, MCON, landing, 0.17, 0.19, 0.06)
+        terminals.append((net, landing))
         if finger == len(gates) - 1 or gates[finger + 1] != net:
-            run = (x + CONTACT + start * pitch, bar_low, left + length, bar_high)
+            first = x + contact + start * pitch + length / 2
+            run = (min(first - length / 2, first - half), bar_low, max(left + length, middle + half), bar_high)
             box(cell, POLY, *run)
             box(cell, NPC, *grow(run, 0.1))
             start = finger + 1
@@ -419,11 +427,11 @@ CAP_VIA_PITCH = 2.0
 CAP_ISLAND_GAP = 1.5
 
 
-def capacitor_unit(cell, x, y):
-    capm = box(cell, CAPM, x, y, x + CAP_UNIT, y + CAP_UNIT)
+def capacitor_unit(cell, x, y, size=CAP_UNIT):
+    capm = box(cell, CAPM, x, y, x + size, y + size)
     box(cell, MET4, *capm)
-    count = int((CAP_UNIT - 0.6) // CAP_VIA_PITCH) + 1
-    margin = (CAP_UNIT - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
+    count = int((size - 0.6) // CAP_VIA_PITCH) + 1
+    margin = (size - 0.2 - (count - 1) * CAP_VIA_PITCH) / 2
     for column in range(count):
         for row in range(count):
             vx = x + margin + column * CAP_VIA_PITCH
@@ -468,10 +476,10 @@ def feed_forward_capacitor(cell, x, y, channel):
     return plate, landing
 
 
-def via2_row(cell, channel, rect, net):
+def via2_row(cell, channel, rect, net, side="upper"):
     """Via2 cuts along a met2 track under a met3 shape, the track stretched to cover them."""
     cuts(cell, VIA2, rect, 0.2, 0.2, 0.06)
-    channel.reach[("upper", net)] += [rect[0] + 0.1, rect[2] - 0.1]
+    channel.reach[(side, net)] += [rect[0] + 0.1, rect[2] - 0.1]
 
 
 def gopal_ea():
@@ -613,10 +621,164 @@ def gopal_ea():
     return cell
 
 
+# the K = 8 pair in three strips, the unit device in the middle and a dummy at each end, every dummy
+# shorted to its neighbouring column; matching order: dummy xnb1 to xnb4, dummy xna dummy, xnb5 to xnb8 dummy
+BIAS_PAIR = [
+    (["rs", "rs", "pg", "rs", "pg", "rs"], ["rs", "ng", "ng", "ng", "ng"]),
+    (["ng", "ng", "vss", "vss"], ["ng", "ng", "vss"]),
+    (["rs", "pg", "rs", "pg", "rs", "rs"], ["ng", "ng", "ng", "ng", "rs"]),
+]
+
+# pmos mirror in common centroid, two fingers each, drains at the ends of each diffusion and sources
+# shared in the middle; matching order: dummy, xpa xpb, xpo xpo, xpb xpa, dummy
+BIAS_MIRROR = [
+    (["vin", "vin"], ["vin"]),
+    (["ng", "vin", "pg"], ["pg", "pg"]),
+    (["ibias", "vin", "ibias"], ["pg", "pg"]),
+    (["pg", "vin", "ng"], ["pg", "pg"]),
+    (["vin", "vin"], ["vin"]),
+]
+
+# start-up, enable restore and disable switches: name, drain, gate, source, width, length
+BIAS_SWITCHES_N = [
+    ("xsn", "sense", "ng", "vss", 5.0, 2.0),
+    ("xsk", "pg", "sense", "vss", 0.42, 4.0),
+    ("xoffn", "ng", "enb", "vss", 0.42, 0.5),
+    ("xoffs", "sense", "enb", "vss", 0.42, 0.5),
+    ("xinvn", "enb", "en", "vss", 1.0, 0.15),
+    ("xfulln", "en_full", "enb", "vss", 0.42, 0.15),
+]
+BIAS_SWITCHES_P = [
+    ("xoffp", "pg", "en_full", "vin", 0.42, 0.5),
+    ("xfullp", "en_full", "enb", "vin", 0.84, 0.15),
+    ("xinvp", "enb", "en", "vin", 0.5, 20.0),
+]
+
+BIAS_RESISTOR = 37.5
+BIAS_CAP = 7.0
+
+
+def enable_capacitor(cell, x, y, channel, plate_net, top_net):
+    """One MIM from (x, y), its met3 plate and its met4 top taken up to the lower tracks of channel."""
+    side = BIAS_CAP + 2 * PLATE
+    plate = box(cell, MET3, x, y, x + side, y + side)
+    unit = capacitor_unit(cell, x + PLATE, y + PLATE, BIAS_CAP)
+
+    plate_y = channel.y[("lower", plate_net)]
+    strap = box(cell, MET3, x, plate[3], x + 2.0, plate_y + 0.25)
+    via2_row(cell, channel, (strap[0], plate_y - 0.16, strap[2], plate_y + 0.16), plate_net, "lower")
+
+    top_y = channel.y[("lower", top_net)]
+    island = (x + 2.0 + CAP_ISLAND_GAP, top_y - 0.55, x + 2.0 + CAP_ISLAND_GAP + 2.0, top_y + 0.25)
+    if island[1] - plate[3] < 1.2 + PLATE:
+        raise ValueError(f"{top_net} island too close to the capacitor")
+    box(cell, MET3, *island)
+    via2_row(cell, channel, (island[0], top_y - 0.16, island[2], top_y + 0.16), top_net, "lower")
+    box(cell, MET4, island[0], unit[3] - 1.0, island[2], island[3] - 0.3)
+    cuts(cell, VIA3, (island[0], island[1], island[2], island[3] - 0.3), 0.2, 0.2, 0.07)
+    return plate
+
+
+def gopal_bias():
+    cell = gdstk.Cell("gopal_bias")
+    joins = [
+        ("vss", [("first", "lower"), ("second", "lower")]),
+        ("rs", [("first", "lower"), ("second", "lower")]),
+        ("vin", [("first", "lower"), ("first", "upper"), ("second", "upper")]),
+        ("sense", [("first", "lower"), ("second", "upper")]),
+        ("enb", [("first", "lower"), ("first", "upper"), ("second", "upper")]),
+        ("ng", [("first", "lower"), ("first", "upper")]),
+        ("pg", [("first", "lower"), ("first", "upper")]),
+        ("en_full", [("first", "lower"), ("first", "upper")]),
+        ("en", [("first", "lower"), ("first", "upper")]),
+    ]
+    left = (len(joins) - 1) * COLUMN_PITCH + 1.7
+
+    # nfets, tops aligned: the pair, then the start-up and enable devices
+    top = 20.0
+    nfets = [
+        (lambda c, x, y, n=nets, g=gates: strip(c, x, top - 20.0, 20.0, 2.0, n, g, "n"))
+        for nets, gates in BIAS_PAIR
+    ]
+    nfets += [
+        (lambda c, x, y, d=entry: device(c, x, top - d[4], "n", d[1], d[2], d[3], d[4], d[5], 1))
+        for entry in BIAS_SWITCHES_N
+    ]
+    n_terminals, n_ring = group(cell, left, 0.0, nfets, "n")
+
+    first = Channel(n_ring[3], ["vss", "rs", "ng", "pg", "sense", "en", "vin", "enb", "en_full"],
+                    ["pg", "ng", "ibias", "en_full", "enb", "en", "vin"])
+    route(cell, n_terminals, None, first, [])
+    pad = ring_contact(cell, n_ring, n_ring[0] + RING / 2 + 0.1, "top")
+    first.stub(cell, pad, "vss", "lower")
+
+    # power-on capacitors beside the nfets: xcenb from enb to vin, xcenf from en_full to vss
+    cap_y = n_ring[3] - 2.0 - BIAS_CAP - 2 * PLATE
+    cap_left = n_ring[2] + 1.5
+    enb_plate = enable_capacitor(cell, cap_left, cap_y, first, "vin", "enb")
+    enf_plate = enable_capacitor(cell, enb_plate[2] + 1.2, cap_y, first, "vss", "en_full")
+
+    # pfets in one well on vin, gate bars facing the first channel
+    row = first.top + 0.18 + RING + RING_SPACE + BAR_GAP + BAR
+    pfets = [
+        (lambda c, x, y, n=nets, g=gates: strip(c, x, row, 3.0, 3.0, n, g, "p", "bottom"))
+        for nets, gates in BIAS_MIRROR
+    ]
+    pfets += [
+        (lambda c, x, y, d=entry: device(c, x, row, "p", d[1], d[2], d[3], d[4], d[5], 1, "bottom"))
+        for entry in BIAS_SWITCHES_P
+    ]
+    p_terminals, p_ring = group(cell, left, row, pfets, "p")
+    route(cell, p_terminals, first, None, {net for net, _ in p_terminals})
+    pad = ring_contact(cell, p_ring, p_ring[0] + RING / 2 + 0.1, "bottom")
+    first.stub(cell, pad, "vin", "upper")
+
+    # resistor beside both rows, matching order: dummy xr1 xr2 xr3 xr4 dummy
+    # the units turn at joint heads, so rs and vss both leave at the top
+    r_left = max(enf_plate[2] + 1.5, p_ring[2] + 0.18 + WELL_SPACE) + RING + TAP_SPACE
+    r_bottom = n_ring[1] + RING + TAP_SPACE + HEAD
+    units = [(name, BIAS_RESISTOR) for name in ("xr1", "xr2", "xr3", "xr4")]
+    heads, r_ring = resistor_group(cell, r_left, r_bottom, 1.41, units)
+    (_, low1, high1), (_, low2, high2), (_, low3, high3), (_, low4, high4) = heads
+    join(cell, MET1, low1, low2)
+    join(cell, MET1, high2, high3)
+    join(cell, MET1, low3, low4)
+
+    second = Channel(max(p_ring[3] + 0.18, r_ring[3]), ["vss", "rs"], ["vin", "sense", "enb"])
+    second.stub(cell, high1, "rs", "lower")
+    second.stub(cell, high4, "vss", "lower")
+    pad = ring_contact(cell, r_ring, r_ring[0] + RING / 2 + 0.1, "top")
+    second.stub(cell, pad, "vss", "lower")
+
+    # start-up pull-up, xsp1 to xsp4 in series in one diffusion, in a well of its own
+    # sp1 to sp3 are joined in the diffusion and need no wire
+    row = second.top + 0.18 + RING + RING_SPACE + BAR_GAP + BAR
+    stack_nets = ["vin", "sp1", "sp2", "sp3", "sense"]
+    stack = [lambda c, x, y: strip(c, x, row, 0.5, 20.0, stack_nets, ["enb"] * 4, "p", "bottom")]
+    s_terminals, s_ring = group(cell, left, row, stack, "p")
+    wired = ["vin", "sense", "enb"]
+    route(cell, [(net, rect) for net, rect in s_terminals if net in wired], second, None, wired)
+    pad = ring_contact(cell, s_ring, s_ring[0] + RING / 2 + 0.1, "bottom")
+    second.stub(cell, pad, "vin", "upper")
+
+    # joins between the channels, left of the rows
+    channels = {"first": first, "second": second}
+    for index, (net, ends) in enumerate(joins):
+        column(cell, 0.3 + index * COLUMN_PITCH, [(channels[name], side, net) for name, side in ends])
+
+    tracks = {name: channel.draw(cell) for name, channel in channels.items()}
+
+    # ports, in the schematic's order
+    ports = [("vin", "upper"), ("vss", "lower"), ("en", "lower"), ("ibias", "upper")]
+    for name, side in ports:
+        pin(cell, name, tracks["first"][(side, name)], MET2_PIN)
+    return cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (gopal_div, gopal_ea):
+    for build in (gopal_div, gopal_ea, gopal_bias):
         library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
         cell = build()
         library.add(cell)

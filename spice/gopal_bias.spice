@@ -16,9 +16,10 @@ xcenf en_full vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * pmos mirror and output copy, 1:1:1
 * w l of 18 um2 for about 1.4 mV of threshold sigma, l=3 for output resistance
-xpa ng pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpb pg pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpo ibias pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* two fingers each, drawn in common centroid with the drains outside
+xpa ng pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
+xpb pg pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
+xpo ibias pg vin vin sky130_fd_pr__pfet_01v8 w=6 l=3 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
 
 * nmos pair, one unit against eight (K = 8)
 * unit w=20 l=2 holds gm/id near 22 at 2 uA, l=2 to keep drain-induced shift small
@@ -59,17 +60,4 @@ xoffp pg en_full vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 xoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffs sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cwpg pg vss 40f
-cwng ng vss 40f
-cwenfull en_full vss 5f
-cwrs rs vss 30f
-cwr1 r1 vss 10f
-cwr2 r2 vss 10f
-cwr3 r3 vss 10f
-cwsense sense vss 10f
-cwsp1 sp1 vss 5f
-cwsp2 sp2 vss 5f
-cwsp3 sp3 vss 5f
-cwenb enb vss 10f
 .ends

@@ -226,6 +226,61 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "loop"]) == 1
     assert measure.main(["measure.py", "startup"]) == 1
+    assert measure.main(["measure.py", "bias_startup"]) == 1
+
+
+def bias_trace(delay, tau, final=2e-6, stop=305e-6, overshoot=0.0):
+    """en rising at 5 us and a reference current that starts delay later, with an optional overshoot."""
+    times = list(np.arange(0, stop, 20e-9))
+    enable = [1.8 * min(max((t - 5e-6) / 10e-9, 0.0), 1.0) for t in times]
+    current = []
+    for t in times:
+        age = t - 5e-6 - delay
+        value = 0.0 if age < 0 else final * (1 - math.exp(-age / tau)) + overshoot * math.exp(-age / tau) * (age / tau)
+        current.append(value)
+    return times, current, enable
+
+
+def test_bias_settle_of_an_exponential():
+    times, current, enable = bias_trace(1e-6, 3e-6)
+    assert measure.bias_settle(times, current, enable) == pytest.approx(1e-6 + 3e-6 * math.log(100), rel=0.01)
+
+
+def test_bias_settle_counts_an_overshoot():
+    times, current, enable = bias_trace(0.0, 3e-6, overshoot=1e-6)
+    plain = measure.bias_settle(*bias_trace(0.0, 3e-6))
+    assert measure.bias_settle(times, current, enable) > plain
+
+
+def test_late_start_misses_the_bar():
+    times, current, enable = bias_trace(80e-6, 3e-6)
+    assert measure.bias_settle(times, current, enable) * 1e6 > 50.0
+
+
+def test_reference_that_never_starts_gives_no_figure():
+    times, current, enable = bias_trace(0.0, 3e-6, final=1e-9)
+    assert measure.bias_settle(times, current, enable) is None
+
+
+def test_bias_settle_needs_a_settled_end():
+    times, current, enable = bias_trace(280e-6, 3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_settle(times, current, enable)
+
+
+def test_bias_settle_needs_an_enable_edge():
+    times, current, _ = bias_trace(1e-6, 3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_settle(times, current, [0.0] * len(times))
+
+
+def test_main_prints_no_settling_for_a_dead_reference(tmp_path, monkeypatch, capsys):
+    times, current, enable = bias_trace(0.0, 3e-6, final=1e-9)
+    lines = [f"{t:.9e} {e:.6e} {t:.9e} {i:.6e}" for t, e, i in zip(times, enable, current)]
+    (tmp_path / "bias_startup.dat").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "bias_startup"]) == 0
+    assert "settle_us" not in capsys.readouterr().out
 
 
 def dropout_trace(exit_vin, direction, plateau=True):
