@@ -35,6 +35,7 @@ plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_ea.gds doc/gopal_ea_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_cout.gds doc/gopal_cout_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_comp.gds doc/gopal_comp_layout.png
+	$(PYTHON) layout/plot.py build/layout/gopal_bias.gds doc/gopal_bias_layout.png
 
 # datasheet curves from the benches, extracted core, into doc/
 plots: layout
