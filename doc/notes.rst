@@ -649,3 +649,15 @@ Load     Typical (deg)     Slow (deg)        Fast (deg)
 That run found no DRC error in Magic or KLayout, and LVS matched 5 devices and 3 ports. It ended SIGNOFF OPEN, not PASS: signoff fails a row whose bench holds a listed cell without a layout ("has no layout yet"), and every leaf but gopal_comp is still a schematic here. The row's own item comp_phase_margin/schematic, which simulates the extracted gopal_comp with the other leaves as schematics, passed at 53.75 degrees.
 
 The row was shown once to fail. In a copy with one capacitor unit drawn and written (1.75 pF), ``signoff run signoff/gopal_comp.toml -j 2`` gave 14.4 degrees at fast and 50 uA, missed 10 of the 15 cases and ended SIGNOFF FAIL. The row is weak on the resistor: in a copy with xrz at one tenth (l=1.95, about 0.67 kOhm) both drawn and written, the same run still met it at 46.3 degrees (fast, 50 uA). Drawn alone at l=1.95 against the schematic's 19.5, the same copy failed LVS on xrz's length.
+
+Output capacitor layout
+-----------------------
+
+gopal_cout is drawn by ``gopal_cout()`` in layout/gopal_core.py: 110 cap_mim_m3_1 units of 30 um in ten rows of eleven, 0.84 um apart, on one met3 plate that carries vss, with a 6 um tab below the array for the vss port. The capm tops are joined in met4 by a 4 um bar through each row, with via3 wherever a bar crosses a unit, and by 4 um links across every gap between rows, one at each column. The cell is 106,290 um2, and gopal_ldo now holds it, so the benches' rig lost its own capacitor and the model takes its capacitance (cload) from an AC run of gopal_cout at the corner (199.99 pF at typical).
+
+The first drawing put a full met4 sheet on every unit, as ``capacitor_unit()`` does. ``signoff run signoff/gopal_cout.toml`` then extracted 8.87 pF between vout and vss beside the 110 units, the met4-over-met3 count of the tool item extraction_mim_overcount, 4.4% of the capacitor. With the bars it extracts 2.79 pF (``signoff run signoff/gopal_cout.toml --only drc,lvs,pex``), DRC and LVS clean in both.
+
+Leaf configurations
+-------------------
+
+signoff judges a row of an analog configuration only when every cell that its bench simulates is drawn ("has no layout yet; met on the schematic" otherwise), so a leaf's row could not pass with the other leaves as schematics, as the plan's table of configurations reads. gopal_comp.toml, gopal_cout.toml and gopal_pass.toml list every leaf, each with its layout once it is drawn, and their rows simulate every drawn leaf extracted. gopal_bias.toml's bench holds the reference alone.

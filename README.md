@@ -22,13 +22,13 @@ A single-stage error amplifier drives the gate of a PMOS pass device directly. I
 
 | Cell | Ports | Function |
 |---|---|---|
-| gopal_ldo | vin vss en vref vout sense | The whole regulator, with estimated wire loads between the blocks |
-| gopal_bias | vin vss en ibias | Beta multiplier in weak inversion with a level-sensitive start-up and the enable restore with its power-on default, 2.0 uA into ibias at typical, no static current with en low |
+| gopal_ldo | vin vss en vref vout sense | The whole regulator with its 200 pF output capacitor, with estimated wire loads between the blocks |
+| gopal_bias | vin vss en ibias | Beta multiplier in weak inversion with a level-sensitive start-up and the enable restore with its power-on default, 2.0 uA into ibias at typical, no static current with en low (drawn) |
 | gopal_ea | vin vss inp inn ibias isense gate | Error amplifier with a mirror at l=1 for the pair's headroom at sf and -40 C, a fixed tail of 8 uA, an adaptive tail of 1.5 times the replica current with its limiter, and a 7 pF supply feed-forward in four MIM units into the gate (drawn) |
-| gopal_comp | gate vout vss | 7 pF MIM Miller capacitor in four 29.5 um units and 6.6 kOhm nulling resistor |
-| gopal_pass | vin vss en gate vout isense | 1.5 mm pass device at l=0.18, its 1/250 replica with a cascode that holds its drain near vout, the enable restore with its power-on default, and the gate hold and output pull-down for en low |
+| gopal_comp | gate vout vss | 7 pF MIM Miller capacitor in four 29.5 um units and 6.6 kOhm nulling resistor (drawn) |
+| gopal_pass | vin vss en gate vout isense | 1.5 mm pass device at l=0.18, its 1/250 replica with a cascode that holds its drain near vout, the enable restore with its power-on default, the gate hold and output pull-down for en low, and the protection: a current limit from a second replica finger, a slope path and a headroom sense that pull the gate up through one pfet |
 | gopal_div | sense fb vss | Three 10 kOhm res_high_po units, fb at two thirds of sense (drawn) |
-| gopal_cout | vout vss | The 200 pF output capacitor inside gopal_ldo, 110 MIM units of 30 um on one vss plate, written by spice/gopal_cout.py; drawn, 0.106 mm2 |
+| gopal_cout | vout vss | The 200 pF output capacitor inside gopal_ldo, 110 MIM units of 30 um on one vss plate, written by spice/gopal_cout.py (drawn) |
 
 All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and gopal_div are drawn by layout/gopal_core.py (`make layout`), and every sign-off run simulates their extracted netlists (capacitance only). The other leaves hold estimated wire loads as explicit capacitors.
 
@@ -36,6 +36,9 @@ All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and go
 |---|---|---|---|
 | gopal_ea | 15,588 um2 | pair in common centroid with dummies, mirror xmd xmo xmd, source and bias resistors interdigitated with dummies, sense diode and copy interdigitated | doc/gopal_ea_layout.png |
 | gopal_div | 1,660 um2 | three unit resistors with a dummy at each end | doc/gopal_div_layout.png |
+| gopal_bias | 5,030 um2 | the K = 8 pair in three strips about the unit device with dummies, the pmos mirror in common centroid, the resistor units between dummies | doc/gopal_bias_layout.png |
+| gopal_comp | 4,165 um2 | four MIM units in a 2 by 2 array of one orientation, joined by met4 bars; nulling resistor between dummies | doc/gopal_comp_layout.png |
+| gopal_cout | 106,290 um2 | 110 MIM units of one size, orientation and gap on one met3 plate, joined by met4 bars | doc/gopal_cout_layout.png |
 
 ## Results
 
