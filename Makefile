@@ -36,6 +36,7 @@ plot: layout
 	$(PYTHON) layout/plot.py build/layout/gopal_cout.gds doc/gopal_cout_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_comp.gds doc/gopal_comp_layout.png
 	$(PYTHON) layout/plot.py build/layout/gopal_bias.gds doc/gopal_bias_layout.png
+	$(PYTHON) layout/plot.py build/layout/gopal_pass.gds doc/gopal_pass_layout.png
 
 # datasheet curves from the benches, extracted core, into doc/
 plots: layout

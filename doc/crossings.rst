@@ -14,7 +14,7 @@ Worst case of each row over the corners below, and whether its corner runs in CI
      - In CI
    * - dropout
      - met
-     - 176.324 mV
+     - 176.325 mV
      - sf_cold_rc_high temp=-40
      - no
    * - enable_level
@@ -24,22 +24,22 @@ Worst case of each row over the corners below, and whether its corner runs in CI
      - no
    * - event_peak
      - missed
-     - 1.48636 V
-     - fs_hot_high_supply_rc_high
+     - 1.30015 V
+     - ff_cold_high_supply
      - no
    * - gain_margin
      - met
-     - 6.53668 dB
+     - 6.4899 dB
      - fs_cold_rc_high iload=2m vdd=1.98
      - no
    * - inner_loop
      - met
-     - 0.336585
+     - 0.337554
      - fs_hot_high_supply_rc_low iload=1m
      - no
    * - no_load_margin
      - met
-     - 37.8367 deg
+     - 37.9185 deg
      - sf_hot_high_supply_rc_low iload=0
      - no
    * - no_load_ripple
@@ -49,17 +49,17 @@ Worst case of each row over the corners below, and whether its corner runs in CI
      - no
    * - noise
      - met
-     - 78.8472 uV
+     - 78.8177 uV
      - fs_hot_high_supply_rc_low iload=50u
      - no
    * - off_state_ramp
      - met
-     - 73.8529 mV
+     - 72.8893 mV
      - fs_hot_high_supply_rc_high
      - no
    * - off_state_vout
      - met
-     - 0.0315916 mV
+     - 0.0315932 mV
      - fs_hot_high_supply_rc_high
      - no
    * - pair_headroom
@@ -69,72 +69,77 @@ Worst case of each row over the corners below, and whether its corner runs in CI
      - no
    * - phase_margin
      - met
-     - 51.2512 deg
+     - 51.2683 deg
      - sf_hot_high_supply_rc_low iload=50u
      - no
    * - psrr_100k
      - met
-     - 27.9719 dB
+     - 27.9708 dB
      - ss_hot_rc_high
      - no
    * - psrr_10k
      - met
-     - 61.7534 dB
+     - 61.7438 dB
      - sf_hot_low_supply_rc_high
      - no
    * - psrr_10k_hot
      - met
-     - 61.7534 dB
+     - 61.7438 dB
      - sf_cold_rc_high temp=100
      - no
    * - psrr_10k_margin
      - met
-     - 61.7534 dB
+     - 61.7438 dB
      - sf_hot_low_supply_rc_high
      - no
    * - quiescent
      - met
-     - 67.6789 uA
+     - 72.4051 uA
      - fs_hot_high_supply_rc_low
      - no
    * - regulation
      - met
-     - 0.578 mV
+     - 0.575 mV
      - ff_hot_low_supply iload=50u
      - no
    * - regulation_typical
      - met
-     - 0.578 mV
+     - 0.575 mV
      - ff_hot_low_supply iload=50u
+     - no
+   * - release_dip
+     - met
+     - 18.42 mV
+     - sf_hot_low_supply_rc_low
      - no
    * - short_current
      - missed
-     - 303.02 mA
+     - 10.3767 mA
      - ff_cold_high_supply
      - no
    * - short_release
-     - missed
-     - 1.97936 V
-     - fs_hot_high_supply_rc_high
+     - met
+     - 1.205 V
+     - sf_hot_high_supply_rc_low
      - no
    * - startup_enable
      - met
-     - 7.54173 us
-     - sf_cold_rc_high
+     - 16.5432 us
+     - fs_cold_rc_high
      - no
    * - startup_late_enable
      - met
-     - 7.54173 us
-     - sf_cold_rc_high
+     - 16.5432 us
+     - fs_cold_rc_high
      - no
    * - startup_supply
      - met
-     - 4.57158 us
-     - sf_cold_rc_high
+     - 13.9856 us
+     - ss_hot_rc_high
      - no
    * - undershoot
      - met
-     - 106.867 mV
+     - 107.136 mV
      - sf_hot_low_supply_rc_high
      - no
 
@@ -151,7 +156,7 @@ Every case:
    * - regulation
      - ss_hot_rc_high
      - iload=50u
-     - error_mv 0.429, pair_vds_mv 574.37
+     - error_mv 0.428, pair_vds_mv 574.37
      - none
    * - regulation
      - ss_hot_rc_high
@@ -161,7 +166,7 @@ Every case:
    * - regulation
      - ss_hot_rc_high
      - en_level=1.62 iload=50u
-     - error_mv 0.429, pair_vds_mv 574.37
+     - error_mv 0.428, pair_vds_mv 574.37
      - none
    * - regulation
      - ss_hot_rc_high
@@ -176,167 +181,167 @@ Every case:
    * - dropout
      - ss_hot_rc_high
      - temp=100
-     - dropout_mv 42.676
+     - dropout_mv 129.49
      - none
    * - loop
      - ss_hot_rc_high
      - iload=50u
-     - phase_margin_deg 56.45, gain_margin_db 28.661, ugf_hz 5.4142e+05
+     - phase_margin_deg 56.445, gain_margin_db 28.633, ugf_hz 5.4079e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=100u
-     - phase_margin_deg 65.621, gain_margin_db 26.418, ugf_hz 6.1444e+05
+     - phase_margin_deg 65.599, gain_margin_db 26.391, ugf_hz 6.1394e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=300u
-     - phase_margin_deg 80.879, gain_margin_db 21.494, ugf_hz 7.4189e+05
+     - phase_margin_deg 80.855, gain_margin_db 21.471, ugf_hz 7.4175e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=1m
-     - phase_margin_deg 92.666, gain_margin_db 14.655, ugf_hz 9.4789e+05
+     - phase_margin_deg 92.657, gain_margin_db 14.633, ugf_hz 9.4804e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=2m
-     - phase_margin_deg 98.265, gain_margin_db 10.181, ugf_hz 1.1676e+06
+     - phase_margin_deg 98.264, gain_margin_db 10.156, ugf_hz 1.1679e+06
      - none
    * - loop
      - ss_hot_rc_high
      - iload=0
-     - phase_margin_deg 39.563, gain_margin_db 29.961, ugf_hz 3.9442e+05
+     - phase_margin_deg 39.618, gain_margin_db 29.942, ugf_hz 3.9371e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 39.563, gain_margin_db 29.961, ugf_hz 3.9442e+05
+     - phase_margin_deg 39.618, gain_margin_db 29.942, ugf_hz 3.9371e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 39.373, gain_margin_db 30.423, ugf_hz 4.0095e+05
+     - phase_margin_deg 39.46, gain_margin_db 30.42, ugf_hz 3.9984e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 56.45, gain_margin_db 28.661, ugf_hz 5.4142e+05
+     - phase_margin_deg 56.445, gain_margin_db 28.633, ugf_hz 5.4079e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 56.144, gain_margin_db 28.667, ugf_hz 5.5107e+05
+     - phase_margin_deg 56.16, gain_margin_db 28.644, ugf_hz 5.5e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.621, gain_margin_db 26.418, ugf_hz 6.1444e+05
+     - phase_margin_deg 65.599, gain_margin_db 26.391, ugf_hz 6.1394e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 65.327, gain_margin_db 26.343, ugf_hz 6.2637e+05
+     - phase_margin_deg 65.317, gain_margin_db 26.322, ugf_hz 6.2549e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 80.879, gain_margin_db 21.494, ugf_hz 7.4189e+05
+     - phase_margin_deg 80.855, gain_margin_db 21.471, ugf_hz 7.4175e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 80.843, gain_margin_db 21.315, ugf_hz 7.5845e+05
+     - phase_margin_deg 80.821, gain_margin_db 21.291, ugf_hz 7.5809e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 92.666, gain_margin_db 14.655, ugf_hz 9.4789e+05
+     - phase_margin_deg 92.657, gain_margin_db 14.633, ugf_hz 9.4804e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 93.011, gain_margin_db 14.409, ugf_hz 9.6991e+05
+     - phase_margin_deg 93.006, gain_margin_db 14.383, ugf_hz 9.7001e+05
      - none
    * - loop
      - ss_hot_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 98.265, gain_margin_db 10.181, ugf_hz 1.1676e+06
+     - phase_margin_deg 98.264, gain_margin_db 10.156, ugf_hz 1.1679e+06
      - none
    * - loop
      - ss_hot_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 98.785, gain_margin_db 9.8498, ugf_hz 1.1971e+06
+     - phase_margin_deg 98.789, gain_margin_db 9.8201, ugf_hz 1.1974e+06
      - none
    * - inner_loop
      - ss_hot_rc_high
      - iload=50u
-     - inner_loop_gain 0.050117
+     - inner_loop_gain 0.050142
      - none
    * - inner_loop
      - ss_hot_rc_high
      - iload=1m
-     - inner_loop_gain 0.17157
+     - inner_loop_gain 0.17169
      - none
    * - inner_loop
      - ss_hot_rc_high
      - iload=2m
-     - inner_loop_gain 0.16447
+     - inner_loop_gain 0.1645
      - none
    * - load_step
      - ss_hot_rc_high
      - as in the deck
-     - undershoot_mv 106.38, no_load_undershoot_mv 163.4
+     - undershoot_mv 106.63, no_load_undershoot_mv 163.8
      - none
    * - psrr
      - ss_hot_rc_high
      - as in the deck
-     - psrr_10k_db 62.389, psrr_100k_db 27.972, psrr_peak_db -4.4811, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.376, psrr_100k_db 27.971, psrr_peak_db -4.4941, psrr_peak_hz 1.122e+07
      - none
    * - psrr
      - ss_hot_rc_high
      - temp=100
-     - psrr_10k_db 62.389, psrr_100k_db 27.972, psrr_peak_db -4.4811, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.376, psrr_100k_db 27.971, psrr_peak_db -4.4941, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - ss_hot_rc_high
      - as in the deck
-     - line_overshoot_mv 42.357, line_undershoot_mv 24.805
+     - line_overshoot_mv 42.363, line_undershoot_mv 24.824
      - none
    * - quiescent
      - ss_hot_rc_high
      - as in the deck
-     - iq_ua 50.161, ripple_mv 0
+     - iq_ua 52.032, ripple_mv 0
      - none
    * - noise
      - ss_hot_rc_high
      - iload=50u
-     - noise_uvrms 74.387
+     - noise_uvrms 74.369
      - none
    * - startup
      - ss_hot_rc_high
      - as in the deck
-     - supply_settle_us 4.3505, enable_settle_us 4.5202, late_enable_settle_us 4.5202, event_peak_v 1.3938, dip_peak_v 1.3938, fast_dip_peak_v 1.5756
-     - event_peak
+     - supply_settle_us 13.986, enable_settle_us 15.816, late_enable_settle_us 15.816, event_peak_v 1.2015, dip_peak_v 1.2004, fast_dip_peak_v 1.2004
+     - none
    * - short
      - ss_hot_rc_high
      - as in the deck
-     - short_ma 146.65, short_release_peak_v 1.6188
-     - short_current, short_release
+     - short_ma 4.1326, short_release_peak_v 1.2015
+     - none
    * - off_state
      - ss_hot_rc_high
      - as in the deck
-     - off_vout_mv 0.0014008, off_iq_ua 0.017169, off_ramp_peak_mv 64.786
+     - off_vout_mv 0.0014025, off_iq_ua 0.017263, off_ramp_peak_mv 63.401
      - none
    * - enable_threshold
      - ss_hot_rc_high
      - as in the deck
-     - en_on_v 0.51373, en_off_v 0.48804
+     - en_on_v 0.52748, en_off_v 0.48746
      - none
    * - enable_pulse
      - ss_hot_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0, pulse_200n_dip_mv 0.045, pulse_1u_dip_mv 1200.7
+     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 0.042, pulse_1u_dip_mv 1200.7
      - none
    * - regulation
      - ss_cold_rc_low
@@ -366,187 +371,187 @@ Every case:
    * - dropout
      - ss_cold_rc_low
      - temp=100
-     - dropout_mv 42.15
+     - dropout_mv 124
      - none
    * - loop
      - ss_cold_rc_low
      - iload=50u
-     - phase_margin_deg 56.509, gain_margin_db 22.546, ugf_hz 9.2649e+05
+     - phase_margin_deg 56.486, gain_margin_db 22.523, ugf_hz 9.2564e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=100u
-     - phase_margin_deg 64.486, gain_margin_db 22.05, ugf_hz 1.0261e+06
+     - phase_margin_deg 64.452, gain_margin_db 22.027, ugf_hz 1.0255e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=300u
-     - phase_margin_deg 77.398, gain_margin_db 19.552, ugf_hz 1.2052e+06
+     - phase_margin_deg 77.369, gain_margin_db 19.531, ugf_hz 1.2052e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=1m
-     - phase_margin_deg 87.46, gain_margin_db 14.616, ugf_hz 1.542e+06
+     - phase_margin_deg 87.448, gain_margin_db 14.597, ugf_hz 1.5424e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=2m
-     - phase_margin_deg 92.475, gain_margin_db 11.083, ugf_hz 1.9293e+06
+     - phase_margin_deg 92.467, gain_margin_db 11.066, ugf_hz 1.9299e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=0
-     - phase_margin_deg 41.972, gain_margin_db 21.347, ugf_hz 7.2383e+05
+     - phase_margin_deg 41.991, gain_margin_db 21.34, ugf_hz 7.2276e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=0 vdd=1.62
-     - phase_margin_deg 41.972, gain_margin_db 21.347, ugf_hz 7.2383e+05
+     - phase_margin_deg 41.991, gain_margin_db 21.34, ugf_hz 7.2276e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=0 vdd=1.98
-     - phase_margin_deg 41.439, gain_margin_db 21.62, ugf_hz 7.387e+05
+     - phase_margin_deg 41.503, gain_margin_db 21.64, ugf_hz 7.3673e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=50u vdd=1.62
-     - phase_margin_deg 56.509, gain_margin_db 22.546, ugf_hz 9.2649e+05
+     - phase_margin_deg 56.486, gain_margin_db 22.523, ugf_hz 9.2564e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=50u vdd=1.98
-     - phase_margin_deg 55.955, gain_margin_db 22.558, ugf_hz 9.5024e+05
+     - phase_margin_deg 55.955, gain_margin_db 22.545, ugf_hz 9.4855e+05
      - none
    * - loop
      - ss_cold_rc_low
      - iload=100u vdd=1.62
-     - phase_margin_deg 64.486, gain_margin_db 22.05, ugf_hz 1.0261e+06
+     - phase_margin_deg 64.452, gain_margin_db 22.027, ugf_hz 1.0255e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=100u vdd=1.98
-     - phase_margin_deg 64.044, gain_margin_db 21.941, ugf_hz 1.0558e+06
+     - phase_margin_deg 64.023, gain_margin_db 21.923, ugf_hz 1.0545e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=300u vdd=1.62
-     - phase_margin_deg 77.398, gain_margin_db 19.552, ugf_hz 1.2052e+06
+     - phase_margin_deg 77.369, gain_margin_db 19.531, ugf_hz 1.2052e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=300u vdd=1.98
-     - phase_margin_deg 77.434, gain_margin_db 19.31, ugf_hz 1.2451e+06
+     - phase_margin_deg 77.408, gain_margin_db 19.289, ugf_hz 1.2447e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=1m vdd=1.62
-     - phase_margin_deg 87.46, gain_margin_db 14.616, ugf_hz 1.542e+06
+     - phase_margin_deg 87.448, gain_margin_db 14.597, ugf_hz 1.5424e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=1m vdd=1.98
-     - phase_margin_deg 87.919, gain_margin_db 14.28, ugf_hz 1.5913e+06
+     - phase_margin_deg 87.911, gain_margin_db 14.257, ugf_hz 1.5916e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=2m vdd=1.62
-     - phase_margin_deg 92.475, gain_margin_db 11.083, ugf_hz 1.9293e+06
+     - phase_margin_deg 92.467, gain_margin_db 11.066, ugf_hz 1.9299e+06
      - none
    * - loop
      - ss_cold_rc_low
      - iload=2m vdd=1.98
-     - phase_margin_deg 93.129, gain_margin_db 10.604, ugf_hz 1.9908e+06
+     - phase_margin_deg 93.129, gain_margin_db 10.581, ugf_hz 1.9915e+06
      - none
    * - inner_loop
      - ss_cold_rc_low
      - iload=50u
-     - inner_loop_gain 0.032783
+     - inner_loop_gain 0.03278
      - none
    * - inner_loop
      - ss_cold_rc_low
      - iload=1m
-     - inner_loop_gain 0.08851
+     - inner_loop_gain 0.088517
      - none
    * - inner_loop
      - ss_cold_rc_low
      - iload=2m
-     - inner_loop_gain 0.0081741
+     - inner_loop_gain 0.0081828
      - none
    * - load_step
      - ss_cold_rc_low
      - as in the deck
-     - undershoot_mv 58.538, no_load_undershoot_mv 90.956
+     - undershoot_mv 58.691, no_load_undershoot_mv 91.197
      - none
    * - psrr
      - ss_cold_rc_low
      - as in the deck
-     - psrr_10k_db 66.921, psrr_100k_db 34.906, psrr_peak_db -4.612, psrr_peak_hz 1.5849e+07
+     - psrr_10k_db 66.922, psrr_100k_db 34.905, psrr_peak_db -4.6284, psrr_peak_hz 1.5849e+07
      - none
    * - psrr
      - ss_cold_rc_low
      - temp=100
-     - psrr_10k_db 64.501, psrr_100k_db 34.127, psrr_peak_db -2.6949, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 64.487, psrr_100k_db 34.126, psrr_peak_db -2.716, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - ss_cold_rc_low
      - as in the deck
-     - line_overshoot_mv 24.187, line_undershoot_mv 16.96
+     - line_overshoot_mv 24.189, line_undershoot_mv 16.972
      - none
    * - quiescent
      - ss_cold_rc_low
      - as in the deck
-     - iq_ua 62.752, ripple_mv 0
+     - iq_ua 64.529, ripple_mv 0
      - none
    * - noise
      - ss_cold_rc_low
      - iload=50u
-     - noise_uvrms 53.547
+     - noise_uvrms 53.558
      - none
    * - startup
      - ss_cold_rc_low
      - as in the deck
-     - supply_settle_us 3.9104, enable_settle_us 5.6455, late_enable_settle_us 5.6455, event_peak_v 1.3414, dip_peak_v 1.3414, fast_dip_peak_v 1.4743
-     - event_peak
+     - supply_settle_us 10.331, enable_settle_us 12.73, late_enable_settle_us 12.73, event_peak_v 1.2368, dip_peak_v 1.2368, fast_dip_peak_v 1.2164
+     - none
    * - short
      - ss_cold_rc_low
      - as in the deck
-     - short_ma 116.51, short_release_peak_v 1.6166
-     - short_current, short_release
+     - short_ma 8.384, short_release_peak_v 1.2009
+     - none
    * - off_state
      - ss_cold_rc_low
      - as in the deck
-     - off_vout_mv 1.9557e-06, off_iq_ua 0.0012503, off_ramp_peak_mv 16.715
+     - off_vout_mv 2.3928e-06, off_iq_ua 0.0012621, off_ramp_peak_mv 15.639
      - none
    * - enable_threshold
      - ss_cold_rc_low
      - as in the deck
-     - en_on_v 0.59599, en_off_v 0.54863
+     - en_on_v 0.60413, en_off_v 0.54457
      - none
    * - enable_pulse
      - ss_cold_rc_low
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 0.022, pulse_1u_dip_mv 1200.7
+     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 0.052, pulse_1u_dip_mv 1200.7
      - none
    * - regulation
      - ff_hot_low_supply
      - iload=50u
-     - error_mv 0.578, pair_vds_mv 570.18
+     - error_mv 0.575, pair_vds_mv 570.18
      - none
    * - regulation
      - ff_hot_low_supply
      - iload=2m
-     - error_mv -0.09, pair_vds_mv 544.6
+     - error_mv -0.092, pair_vds_mv 544.6
      - none
    * - regulation
      - ff_hot_low_supply
      - en_level=1.62 iload=50u
-     - error_mv 0.578, pair_vds_mv 570.18
+     - error_mv 0.575, pair_vds_mv 570.18
      - none
    * - regulation
      - ff_hot_low_supply
      - en_level=1.62 iload=2m
-     - error_mv -0.09, pair_vds_mv 544.6
+     - error_mv -0.092, pair_vds_mv 544.6
      - none
    * - dropout
      - ff_hot_low_supply
@@ -556,167 +561,167 @@ Every case:
    * - dropout
      - ff_hot_low_supply
      - temp=100
-     - dropout_mv 31.043
+     - dropout_mv 116.57
      - none
    * - loop
      - ff_hot_low_supply
      - iload=50u
-     - phase_margin_deg 52.089, gain_margin_db 24.607, ugf_hz 7.7334e+05
+     - phase_margin_deg 52.092, gain_margin_db 24.587, ugf_hz 7.7224e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=100u
-     - phase_margin_deg 60.402, gain_margin_db 23.938, ugf_hz 8.7376e+05
+     - phase_margin_deg 60.384, gain_margin_db 23.916, ugf_hz 8.7284e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=300u
-     - phase_margin_deg 75.568, gain_margin_db 20.972, ugf_hz 1.0486e+06
+     - phase_margin_deg 75.541, gain_margin_db 20.951, ugf_hz 1.0482e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=1m
-     - phase_margin_deg 87.492, gain_margin_db 16.009, ugf_hz 1.2883e+06
+     - phase_margin_deg 87.48, gain_margin_db 15.989, ugf_hz 1.2883e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=2m
-     - phase_margin_deg 92.28, gain_margin_db 12.778, ugf_hz 1.5222e+06
+     - phase_margin_deg 92.275, gain_margin_db 12.758, ugf_hz 1.5224e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=0
-     - phase_margin_deg 38.353, gain_margin_db 22.928, ugf_hz 5.8766e+05
+     - phase_margin_deg 38.411, gain_margin_db 22.934, ugf_hz 5.8651e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=0 vdd=1.62
-     - phase_margin_deg 38.353, gain_margin_db 22.928, ugf_hz 5.8766e+05
+     - phase_margin_deg 38.411, gain_margin_db 22.934, ugf_hz 5.8651e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=0 vdd=1.98
-     - phase_margin_deg 38.073, gain_margin_db 23.238, ugf_hz 5.9588e+05
+     - phase_margin_deg 38.165, gain_margin_db 23.269, ugf_hz 5.9408e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=50u vdd=1.62
-     - phase_margin_deg 52.089, gain_margin_db 24.607, ugf_hz 7.7334e+05
+     - phase_margin_deg 52.092, gain_margin_db 24.587, ugf_hz 7.7224e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=50u vdd=1.98
-     - phase_margin_deg 51.703, gain_margin_db 24.71, ugf_hz 7.8594e+05
+     - phase_margin_deg 51.73, gain_margin_db 24.7, ugf_hz 7.8419e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=100u vdd=1.62
-     - phase_margin_deg 60.402, gain_margin_db 23.938, ugf_hz 8.7376e+05
+     - phase_margin_deg 60.384, gain_margin_db 23.916, ugf_hz 8.7284e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=100u vdd=1.98
-     - phase_margin_deg 60.029, gain_margin_db 23.918, ugf_hz 8.8981e+05
+     - phase_margin_deg 60.027, gain_margin_db 23.901, ugf_hz 8.8828e+05
      - none
    * - loop
      - ff_hot_low_supply
      - iload=300u vdd=1.62
-     - phase_margin_deg 75.568, gain_margin_db 20.972, ugf_hz 1.0486e+06
+     - phase_margin_deg 75.541, gain_margin_db 20.951, ugf_hz 1.0482e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=300u vdd=1.98
-     - phase_margin_deg 75.431, gain_margin_db 20.813, ugf_hz 1.0716e+06
+     - phase_margin_deg 75.408, gain_margin_db 20.794, ugf_hz 1.0709e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=1m vdd=1.62
-     - phase_margin_deg 87.492, gain_margin_db 16.009, ugf_hz 1.2883e+06
+     - phase_margin_deg 87.48, gain_margin_db 15.989, ugf_hz 1.2883e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=1m vdd=1.98
-     - phase_margin_deg 87.739, gain_margin_db 15.749, ugf_hz 1.318e+06
+     - phase_margin_deg 87.731, gain_margin_db 15.727, ugf_hz 1.318e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=2m vdd=1.62
-     - phase_margin_deg 92.28, gain_margin_db 12.778, ugf_hz 1.5222e+06
+     - phase_margin_deg 92.275, gain_margin_db 12.758, ugf_hz 1.5224e+06
      - none
    * - loop
      - ff_hot_low_supply
      - iload=2m vdd=1.98
-     - phase_margin_deg 92.695, gain_margin_db 12.446, ugf_hz 1.5589e+06
+     - phase_margin_deg 92.695, gain_margin_db 12.422, ugf_hz 1.5591e+06
      - none
    * - inner_loop
      - ff_hot_low_supply
      - iload=50u
-     - inner_loop_gain 0.041049
+     - inner_loop_gain 0.041085
      - none
    * - inner_loop
      - ff_hot_low_supply
      - iload=1m
-     - inner_loop_gain 0.16351
+     - inner_loop_gain 0.16371
      - none
    * - inner_loop
      - ff_hot_low_supply
      - iload=2m
-     - inner_loop_gain 0.17449
+     - inner_loop_gain 0.17466
      - none
    * - load_step
      - ff_hot_low_supply
      - as in the deck
-     - undershoot_mv 92.235, no_load_undershoot_mv 139.42
+     - undershoot_mv 92.473, no_load_undershoot_mv 139.75
      - none
    * - psrr
      - ff_hot_low_supply
      - as in the deck
-     - psrr_10k_db 65.131, psrr_100k_db 34.585, psrr_peak_db -2.713, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.09, psrr_100k_db 34.581, psrr_peak_db -2.7362, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - ff_hot_low_supply
      - temp=100
-     - psrr_10k_db 65.131, psrr_100k_db 34.585, psrr_peak_db -2.713, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.09, psrr_100k_db 34.581, psrr_peak_db -2.7362, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - ff_hot_low_supply
      - as in the deck
-     - line_overshoot_mv 27.777, line_undershoot_mv 19.368
+     - line_overshoot_mv 27.783, line_undershoot_mv 19.378
      - none
    * - quiescent
      - ff_hot_low_supply
      - as in the deck
-     - iq_ua 66.758, ripple_mv 0
+     - iq_ua 69.013, ripple_mv 0
      - none
    * - noise
      - ff_hot_low_supply
      - iload=50u
-     - noise_uvrms 77.644
+     - noise_uvrms 77.64
      - none
    * - startup
      - ff_hot_low_supply
      - as in the deck
-     - supply_settle_us 3.9743, enable_settle_us 3.3304, late_enable_settle_us 3.3304, event_peak_v 1.3788, dip_peak_v 1.3788, fast_dip_peak_v 1.5801
-     - event_peak
+     - supply_settle_us 7.1912, enable_settle_us 8.1219, late_enable_settle_us 8.1219, event_peak_v 1.2221, dip_peak_v 1.2221, fast_dip_peak_v 1.2006
+     - none
    * - short
      - ff_hot_low_supply
      - as in the deck
-     - short_ma 191.25, short_release_peak_v 1.6189
-     - short_current, short_release
+     - short_ma 6.3848, short_release_peak_v 1.2029
+     - none
    * - off_state
      - ff_hot_low_supply
      - as in the deck
-     - off_vout_mv 0.031329, off_iq_ua 0.33045, off_ramp_peak_mv 55.798
+     - off_vout_mv 0.031331, off_iq_ua 0.33121, off_ramp_peak_mv 54.548
      - none
    * - enable_threshold
      - ff_hot_low_supply
      - as in the deck
-     - en_on_v 0.46412, en_off_v 0.43847
+     - en_on_v 0.47333, en_off_v 0.43823
      - none
    * - enable_pulse
      - ff_hot_low_supply
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 15.88, pulse_1u_dip_mv 1200.4
+     - pulse_50n_dip_mv 0.003, pulse_200n_dip_mv 0.758, pulse_1u_dip_mv 1200.4
      - none
    * - regulation
      - ss_cold_high_supply
@@ -746,167 +751,167 @@ Every case:
    * - dropout
      - ss_cold_high_supply
      - temp=100
-     - dropout_mv 42.676
+     - dropout_mv 129.49
      - none
    * - loop
      - ss_cold_high_supply
      - iload=50u
-     - phase_margin_deg 61.49, gain_margin_db 26.193, ugf_hz 6.3582e+05
+     - phase_margin_deg 61.489, gain_margin_db 26.178, ugf_hz 6.3462e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=100u
-     - phase_margin_deg 70.495, gain_margin_db 24.044, ugf_hz 7.1211e+05
+     - phase_margin_deg 70.475, gain_margin_db 24.025, ugf_hz 7.112e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=300u
-     - phase_margin_deg 83.901, gain_margin_db 19.194, ugf_hz 8.5723e+05
+     - phase_margin_deg 83.881, gain_margin_db 19.174, ugf_hz 8.5692e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=1m
-     - phase_margin_deg 94.886, gain_margin_db 11.914, ugf_hz 1.1735e+06
+     - phase_margin_deg 94.883, gain_margin_db 11.894, ugf_hz 1.1736e+06
      - none
    * - loop
      - ss_cold_high_supply
      - iload=2m
-     - phase_margin_deg 101.52, gain_margin_db 7.0876, ugf_hz 1.5648e+06
+     - phase_margin_deg 101.53, gain_margin_db 7.0434, ugf_hz 1.5652e+06
      - none
    * - loop
      - ss_cold_high_supply
      - iload=0
-     - phase_margin_deg 43.049, gain_margin_db 28.01, ugf_hz 4.6786e+05
+     - phase_margin_deg 43.119, gain_margin_db 28.02, ugf_hz 4.6644e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=0 vdd=1.62
-     - phase_margin_deg 43.581, gain_margin_db 27.624, ugf_hz 4.5838e+05
+     - phase_margin_deg 43.62, gain_margin_db 27.607, ugf_hz 4.5764e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=0 vdd=1.98
-     - phase_margin_deg 43.049, gain_margin_db 28.01, ugf_hz 4.6786e+05
+     - phase_margin_deg 43.119, gain_margin_db 28.02, ugf_hz 4.6644e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=50u vdd=1.62
-     - phase_margin_deg 62.003, gain_margin_db 26.24, ugf_hz 6.1934e+05
+     - phase_margin_deg 61.988, gain_margin_db 26.217, ugf_hz 6.1876e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=50u vdd=1.98
-     - phase_margin_deg 61.49, gain_margin_db 26.193, ugf_hz 6.3582e+05
+     - phase_margin_deg 61.489, gain_margin_db 26.178, ugf_hz 6.3462e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=100u vdd=1.62
-     - phase_margin_deg 70.83, gain_margin_db 24.17, ugf_hz 6.915e+05
+     - phase_margin_deg 70.805, gain_margin_db 24.147, ugf_hz 6.9112e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=100u vdd=1.98
-     - phase_margin_deg 70.495, gain_margin_db 24.044, ugf_hz 7.1211e+05
+     - phase_margin_deg 70.475, gain_margin_db 24.025, ugf_hz 7.112e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=300u vdd=1.62
-     - phase_margin_deg 83.747, gain_margin_db 19.423, ugf_hz 8.3057e+05
+     - phase_margin_deg 83.728, gain_margin_db 19.403, ugf_hz 8.3052e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=300u vdd=1.98
-     - phase_margin_deg 83.901, gain_margin_db 19.194, ugf_hz 8.5723e+05
+     - phase_margin_deg 83.881, gain_margin_db 19.174, ugf_hz 8.5692e+05
      - none
    * - loop
      - ss_cold_high_supply
      - iload=1m vdd=1.62
-     - phase_margin_deg 94.32, gain_margin_db 12.246, ugf_hz 1.1385e+06
+     - phase_margin_deg 94.314, gain_margin_db 12.232, ugf_hz 1.1387e+06
      - none
    * - loop
      - ss_cold_high_supply
      - iload=1m vdd=1.98
-     - phase_margin_deg 94.886, gain_margin_db 11.914, ugf_hz 1.1735e+06
+     - phase_margin_deg 94.883, gain_margin_db 11.894, ugf_hz 1.1736e+06
      - none
    * - loop
      - ss_cold_high_supply
      - iload=2m vdd=1.62
-     - phase_margin_deg 100.71, gain_margin_db 7.6135, ugf_hz 1.5161e+06
+     - phase_margin_deg 100.71, gain_margin_db 7.6091, ugf_hz 1.5165e+06
      - none
    * - loop
      - ss_cold_high_supply
      - iload=2m vdd=1.98
-     - phase_margin_deg 101.52, gain_margin_db 7.0876, ugf_hz 1.5648e+06
+     - phase_margin_deg 101.53, gain_margin_db 7.0434, ugf_hz 1.5652e+06
      - none
    * - inner_loop
      - ss_cold_high_supply
      - iload=50u
-     - inner_loop_gain 0.074577
+     - inner_loop_gain 0.074572
      - none
    * - inner_loop
      - ss_cold_high_supply
      - iload=1m
-     - inner_loop_gain 0.23272
+     - inner_loop_gain 0.23273
      - none
    * - inner_loop
      - ss_cold_high_supply
      - iload=2m
-     - inner_loop_gain 0.19529
+     - inner_loop_gain 0.1953
      - none
    * - load_step
      - ss_cold_high_supply
      - as in the deck
-     - undershoot_mv 67.799, no_load_undershoot_mv 110.05
+     - undershoot_mv 67.951, no_load_undershoot_mv 110.26
      - none
    * - psrr
      - ss_cold_high_supply
      - as in the deck
-     - psrr_10k_db 63.802, psrr_100k_db 29.203, psrr_peak_db -7.6693, psrr_peak_hz 1.4125e+07
+     - psrr_10k_db 63.8, psrr_100k_db 29.202, psrr_peak_db -7.6423, psrr_peak_hz 1.4125e+07
      - none
    * - psrr
      - ss_cold_high_supply
      - temp=100
-     - psrr_10k_db 62.753, psrr_100k_db 28.268, psrr_peak_db -4.706, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.736, psrr_100k_db 28.267, psrr_peak_db -4.7332, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - ss_cold_high_supply
      - as in the deck
-     - line_overshoot_mv 35.413, line_undershoot_mv 20.975
+     - line_overshoot_mv 35.417, line_undershoot_mv 20.996
      - none
    * - quiescent
      - ss_cold_high_supply
      - as in the deck
-     - iq_ua 47.536, ripple_mv 0
+     - iq_ua 51.852, ripple_mv 0
      - none
    * - noise
      - ss_cold_high_supply
      - iload=50u
-     - noise_uvrms 53.261
+     - noise_uvrms 53.247
      - none
    * - startup
      - ss_cold_high_supply
      - as in the deck
-     - supply_settle_us 2.8133, enable_settle_us 6.4582, late_enable_settle_us 6.4582, event_peak_v 1.4022, dip_peak_v 1.4022, fast_dip_peak_v 1.7054
-     - event_peak
+     - supply_settle_us 7.1939, enable_settle_us 11.793, late_enable_settle_us 11.793, event_peak_v 1.297, dip_peak_v 1.297, fast_dip_peak_v 1.2778
+     - none
    * - short
      - ss_cold_high_supply
      - as in the deck
-     - short_ma 234.44, short_release_peak_v 1.9791
-     - short_current, short_release
+     - short_ma 6.0153, short_release_peak_v 1.2015
+     - none
    * - off_state
      - ss_cold_high_supply
      - as in the deck
-     - off_vout_mv 2.1611e-05, off_iq_ua 0.0019302, off_ramp_peak_mv 14.31
+     - off_vout_mv 2.2113e-05, off_iq_ua 0.0019472, off_ramp_peak_mv 13.885
      - none
    * - enable_threshold
      - ss_cold_high_supply
      - as in the deck
-     - en_on_v 0.66577, en_off_v 0.64508
+     - en_on_v 0.67701, en_off_v 0.64465
      - none
    * - enable_pulse
      - ss_cold_high_supply
      - as in the deck
-     - pulse_50n_dip_mv 0.002, pulse_200n_dip_mv 33.047, pulse_1u_dip_mv 1201
+     - pulse_50n_dip_mv 0.008, pulse_200n_dip_mv 48.077, pulse_1u_dip_mv 1200.9
      - none
    * - regulation
      - ff_cold_high_supply
@@ -936,107 +941,107 @@ Every case:
    * - dropout
      - ff_cold_high_supply
      - temp=100
-     - dropout_mv 31.043
+     - dropout_mv 116.57
      - none
    * - loop
      - ff_cold_high_supply
      - iload=50u
-     - phase_margin_deg 57.286, gain_margin_db 22.678, ugf_hz 9.4303e+05
+     - phase_margin_deg 57.289, gain_margin_db 22.671, ugf_hz 9.4106e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=100u
-     - phase_margin_deg 65.471, gain_margin_db 21.87, ugf_hz 1.0472e+06
+     - phase_margin_deg 65.452, gain_margin_db 21.857, ugf_hz 1.0456e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=300u
-     - phase_margin_deg 78.793, gain_margin_db 18.895, ugf_hz 1.2375e+06
+     - phase_margin_deg 78.767, gain_margin_db 18.88, ugf_hz 1.2368e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=1m
-     - phase_margin_deg 89.174, gain_margin_db 13.84, ugf_hz 1.5936e+06
+     - phase_margin_deg 89.165, gain_margin_db 13.825, ugf_hz 1.5936e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=2m
-     - phase_margin_deg 94.337, gain_margin_db 10.416, ugf_hz 1.9978e+06
+     - phase_margin_deg 94.334, gain_margin_db 10.391, ugf_hz 1.9981e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=0
-     - phase_margin_deg 42.351, gain_margin_db 21.968, ugf_hz 7.3251e+05
+     - phase_margin_deg 42.417, gain_margin_db 21.999, ugf_hz 7.303e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=0 vdd=1.62
-     - phase_margin_deg 42.87, gain_margin_db 21.694, ugf_hz 7.1764e+05
+     - phase_margin_deg 42.903, gain_margin_db 21.694, ugf_hz 7.1644e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=0 vdd=1.98
-     - phase_margin_deg 42.351, gain_margin_db 21.968, ugf_hz 7.3251e+05
+     - phase_margin_deg 42.417, gain_margin_db 21.999, ugf_hz 7.303e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=50u vdd=1.62
-     - phase_margin_deg 57.803, gain_margin_db 22.655, ugf_hz 9.1933e+05
+     - phase_margin_deg 57.789, gain_margin_db 22.636, ugf_hz 9.1832e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=50u vdd=1.98
-     - phase_margin_deg 57.286, gain_margin_db 22.678, ugf_hz 9.4303e+05
+     - phase_margin_deg 57.289, gain_margin_db 22.671, ugf_hz 9.4106e+05
      - none
    * - loop
      - ff_cold_high_supply
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.867, gain_margin_db 21.948, ugf_hz 1.018e+06
+     - phase_margin_deg 65.841, gain_margin_db 21.929, ugf_hz 1.0173e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=100u vdd=1.98
-     - phase_margin_deg 65.471, gain_margin_db 21.87, ugf_hz 1.0472e+06
+     - phase_margin_deg 65.452, gain_margin_db 21.857, ugf_hz 1.0456e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=300u vdd=1.62
-     - phase_margin_deg 78.729, gain_margin_db 19.075, ugf_hz 1.2e+06
+     - phase_margin_deg 78.705, gain_margin_db 19.058, ugf_hz 1.1997e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=300u vdd=1.98
-     - phase_margin_deg 78.793, gain_margin_db 18.895, ugf_hz 1.2375e+06
+     - phase_margin_deg 78.767, gain_margin_db 18.88, ugf_hz 1.2368e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=1m vdd=1.62
-     - phase_margin_deg 88.695, gain_margin_db 14.144, ugf_hz 1.5482e+06
+     - phase_margin_deg 88.682, gain_margin_db 14.132, ugf_hz 1.5482e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=1m vdd=1.98
-     - phase_margin_deg 89.174, gain_margin_db 13.84, ugf_hz 1.5936e+06
+     - phase_margin_deg 89.165, gain_margin_db 13.825, ugf_hz 1.5936e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=2m vdd=1.62
-     - phase_margin_deg 93.649, gain_margin_db 10.88, ugf_hz 1.9401e+06
+     - phase_margin_deg 93.641, gain_margin_db 10.874, ugf_hz 1.9403e+06
      - none
    * - loop
      - ff_cold_high_supply
      - iload=2m vdd=1.98
-     - phase_margin_deg 94.337, gain_margin_db 10.416, ugf_hz 1.9978e+06
+     - phase_margin_deg 94.334, gain_margin_db 10.391, ugf_hz 1.9981e+06
      - none
    * - inner_loop
      - ff_cold_high_supply
      - iload=50u
-     - inner_loop_gain 0.059584
+     - inner_loop_gain 0.05958
      - none
    * - inner_loop
      - ff_cold_high_supply
      - iload=1m
-     - inner_loop_gain 0.18441
+     - inner_loop_gain 0.18442
      - none
    * - inner_loop
      - ff_cold_high_supply
@@ -1046,57 +1051,57 @@ Every case:
    * - load_step
      - ff_cold_high_supply
      - as in the deck
-     - undershoot_mv 55.855, no_load_undershoot_mv 87.707
+     - undershoot_mv 56.005, no_load_undershoot_mv 87.941
      - none
    * - psrr
      - ff_cold_high_supply
      - as in the deck
-     - psrr_10k_db 67.216, psrr_100k_db 35.918, psrr_peak_db -4.6771, psrr_peak_hz 1.5849e+07
+     - psrr_10k_db 67.21, psrr_100k_db 35.915, psrr_peak_db -4.7092, psrr_peak_hz 1.5849e+07
      - none
    * - psrr
      - ff_cold_high_supply
      - temp=100
-     - psrr_10k_db 66.557, psrr_100k_db 34.951, psrr_peak_db -2.8204, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 66.493, psrr_100k_db 34.946, psrr_peak_db -2.8505, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - ff_cold_high_supply
      - as in the deck
-     - line_overshoot_mv 24.238, line_undershoot_mv 16.446
+     - line_overshoot_mv 24.244, line_undershoot_mv 16.459
      - none
    * - quiescent
      - ff_cold_high_supply
      - as in the deck
-     - iq_ua 63.37, ripple_mv 0
+     - iq_ua 68.149, ripple_mv 0
      - none
    * - noise
      - ff_cold_high_supply
      - iload=50u
-     - noise_uvrms 52.878
+     - noise_uvrms 52.889
      - none
    * - startup
      - ff_cold_high_supply
      - as in the deck
-     - supply_settle_us 1.8976, enable_settle_us 4.1766, late_enable_settle_us 4.1766, event_peak_v 1.4242, dip_peak_v 1.4242, fast_dip_peak_v 1.7095
+     - supply_settle_us 3.7403, enable_settle_us 6.1285, late_enable_settle_us 6.1285, event_peak_v 1.3001, dip_peak_v 1.3001, fast_dip_peak_v 1.3029
      - event_peak
    * - short
      - ff_cold_high_supply
      - as in the deck
-     - short_ma 303.02, short_release_peak_v 1.9791
-     - short_current, short_release
+     - short_ma 10.377, short_release_peak_v 1.2033
+     - short_current
    * - off_state
      - ff_cold_high_supply
      - as in the deck
-     - off_vout_mv 6.1044e-05, off_iq_ua 0.002692, off_ramp_peak_mv 13.483
+     - off_vout_mv 6.1371e-05, off_iq_ua 0.0027094, off_ramp_peak_mv 11.939
      - none
    * - enable_threshold
      - ff_cold_high_supply
      - as in the deck
-     - en_on_v 0.60283, en_off_v 0.58364
+     - en_on_v 0.60908, en_off_v 0.58323
      - none
    * - enable_pulse
      - ff_cold_high_supply
      - as in the deck
-     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 1200.2, pulse_1u_dip_mv 1201.4
+     - pulse_50n_dip_mv 0.009, pulse_200n_dip_mv 828.57, pulse_1u_dip_mv 1201.3
      - none
    * - regulation
      - sf_hot_low_supply_rc_low
@@ -1106,7 +1111,7 @@ Every case:
    * - regulation
      - sf_hot_low_supply_rc_low
      - iload=2m
-     - error_mv -0.061, pair_vds_mv 484.53
+     - error_mv -0.062, pair_vds_mv 484.53
      - none
    * - regulation
      - sf_hot_low_supply_rc_low
@@ -1116,7 +1121,7 @@ Every case:
    * - regulation
      - sf_hot_low_supply_rc_low
      - en_level=1.62 iload=2m
-     - error_mv -0.061, pair_vds_mv 484.53
+     - error_mv -0.062, pair_vds_mv 484.53
      - none
    * - dropout
      - sf_hot_low_supply_rc_low
@@ -1126,172 +1131,172 @@ Every case:
    * - dropout
      - sf_hot_low_supply_rc_low
      - temp=100
-     - dropout_mv 52.49
+     - dropout_mv 99.57
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=50u
-     - phase_margin_deg 51.631, gain_margin_db 24.475, ugf_hz 7.8385e+05
+     - phase_margin_deg 51.621, gain_margin_db 24.45, ugf_hz 7.8282e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=100u
-     - phase_margin_deg 59.807, gain_margin_db 23.936, ugf_hz 8.8349e+05
+     - phase_margin_deg 59.78, gain_margin_db 23.91, ugf_hz 8.8262e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=300u
-     - phase_margin_deg 74.769, gain_margin_db 21.367, ugf_hz 1.0549e+06
+     - phase_margin_deg 74.736, gain_margin_db 21.343, ugf_hz 1.0545e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=1m
-     - phase_margin_deg 86.524, gain_margin_db 16.722, ugf_hz 1.282e+06
+     - phase_margin_deg 86.507, gain_margin_db 16.701, ugf_hz 1.282e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=2m
-     - phase_margin_deg 91.259, gain_margin_db 13.354, ugf_hz 1.5069e+06
+     - phase_margin_deg 91.249, gain_margin_db 13.334, ugf_hz 1.5071e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=0
-     - phase_margin_deg 38.114, gain_margin_db 22.764, ugf_hz 5.99e+05
+     - phase_margin_deg 38.155, gain_margin_db 22.762, ugf_hz 5.9792e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=0 vdd=1.62
-     - phase_margin_deg 38.114, gain_margin_db 22.764, ugf_hz 5.99e+05
+     - phase_margin_deg 38.155, gain_margin_db 22.762, ugf_hz 5.9792e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=0 vdd=1.98
-     - phase_margin_deg 37.837, gain_margin_db 23.079, ugf_hz 6.0882e+05
+     - phase_margin_deg 37.919, gain_margin_db 23.099, ugf_hz 6.0714e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=50u vdd=1.62
-     - phase_margin_deg 51.631, gain_margin_db 24.475, ugf_hz 7.8385e+05
+     - phase_margin_deg 51.621, gain_margin_db 24.45, ugf_hz 7.8282e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=50u vdd=1.98
-     - phase_margin_deg 51.251, gain_margin_db 24.576, ugf_hz 7.9791e+05
+     - phase_margin_deg 51.268, gain_margin_db 24.559, ugf_hz 7.9633e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=100u vdd=1.62
-     - phase_margin_deg 59.807, gain_margin_db 23.936, ugf_hz 8.8349e+05
+     - phase_margin_deg 59.78, gain_margin_db 23.91, ugf_hz 8.8262e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=100u vdd=1.98
-     - phase_margin_deg 59.428, gain_margin_db 23.902, ugf_hz 9.0082e+05
+     - phase_margin_deg 59.419, gain_margin_db 23.881, ugf_hz 8.9945e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=300u vdd=1.62
-     - phase_margin_deg 74.769, gain_margin_db 21.367, ugf_hz 1.0549e+06
+     - phase_margin_deg 74.736, gain_margin_db 21.343, ugf_hz 1.0545e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=300u vdd=1.98
-     - phase_margin_deg 74.658, gain_margin_db 21.142, ugf_hz 1.08e+06
+     - phase_margin_deg 74.628, gain_margin_db 21.119, ugf_hz 1.0794e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=1m vdd=1.62
-     - phase_margin_deg 86.524, gain_margin_db 16.722, ugf_hz 1.282e+06
+     - phase_margin_deg 86.507, gain_margin_db 16.701, ugf_hz 1.282e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=1m vdd=1.98
-     - phase_margin_deg 86.844, gain_margin_db 16.397, ugf_hz 1.3156e+06
+     - phase_margin_deg 86.829, gain_margin_db 16.374, ugf_hz 1.3155e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=2m vdd=1.62
-     - phase_margin_deg 91.259, gain_margin_db 13.354, ugf_hz 1.5069e+06
+     - phase_margin_deg 91.249, gain_margin_db 13.334, ugf_hz 1.5071e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_low
      - iload=2m vdd=1.98
-     - phase_margin_deg 91.765, gain_margin_db 12.968, ugf_hz 1.549e+06
+     - phase_margin_deg 91.759, gain_margin_db 12.944, ugf_hz 1.5492e+06
      - none
    * - inner_loop
      - sf_hot_low_supply_rc_low
      - iload=50u
-     - inner_loop_gain 0.041309
+     - inner_loop_gain 0.041315
      - none
    * - inner_loop
      - sf_hot_low_supply_rc_low
      - iload=1m
-     - inner_loop_gain 0.16447
+     - inner_loop_gain 0.16452
      - none
    * - inner_loop
      - sf_hot_low_supply_rc_low
      - iload=2m
-     - inner_loop_gain 0.17691
+     - inner_loop_gain 0.17695
      - none
    * - load_step
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - undershoot_mv 93.076, no_load_undershoot_mv 139.04
+     - undershoot_mv 93.315, no_load_undershoot_mv 139.36
      - none
    * - psrr
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - psrr_10k_db 63.205, psrr_100k_db 34.599, psrr_peak_db -2.7205, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 63.196, psrr_100k_db 34.596, psrr_peak_db -2.7392, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - sf_hot_low_supply_rc_low
      - temp=100
-     - psrr_10k_db 63.205, psrr_100k_db 34.599, psrr_peak_db -2.7205, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 63.196, psrr_100k_db 34.596, psrr_peak_db -2.7392, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - line_overshoot_mv 27.565, line_undershoot_mv 19.469
+     - line_overshoot_mv 27.571, line_undershoot_mv 19.479
      - none
    * - quiescent
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - iq_ua 66.754, ripple_mv 0
+     - iq_ua 68.526, ripple_mv 0
      - none
    * - noise
      - sf_hot_low_supply_rc_low
      - iload=50u
-     - noise_uvrms 78.047
+     - noise_uvrms 78.053
      - none
    * - startup
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - supply_settle_us 3.5127, enable_settle_us 3.7633, late_enable_settle_us 3.7633, event_peak_v 1.3711, dip_peak_v 1.3711, fast_dip_peak_v 1.5525
-     - event_peak
+     - supply_settle_us 8.1944, enable_settle_us 9.1951, late_enable_settle_us 9.1951, event_peak_v 1.2299, dip_peak_v 1.2299, fast_dip_peak_v 1.2005
+     - none
    * - short
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - short_ma 147.24, short_release_peak_v 1.6185
-     - short_current, short_release
+     - short_ma 5.9431, short_release_peak_v 1.2026
+     - none
    * - off_state
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - off_vout_mv 0.0011257, off_iq_ua 0.017139, off_ramp_peak_mv 43.071
+     - off_vout_mv 0.0011271, off_iq_ua 0.01727, off_ramp_peak_mv 40.891
      - none
    * - enable_threshold
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - en_on_v 0.43035, en_off_v 0.40717
+     - en_on_v 0.43909, en_off_v 0.40681
      - none
    * - enable_pulse
      - sf_hot_low_supply_rc_low
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 2.68, pulse_1u_dip_mv 1200.8
+     - pulse_50n_dip_mv 0.002, pulse_200n_dip_mv 0.062, pulse_1u_dip_mv 1200.8
      - none
    * - regulation
      - sf_hot_high_supply_rc_low
      - iload=50u
-     - error_mv 0.294, pair_vds_mv 867.32
+     - error_mv 0.293, pair_vds_mv 867.32
      - none
    * - regulation
      - sf_hot_high_supply_rc_low
@@ -1301,7 +1306,7 @@ Every case:
    * - regulation
      - sf_hot_high_supply_rc_low
      - en_level=1.62 iload=50u
-     - error_mv 0.294, pair_vds_mv 867.32
+     - error_mv 0.293, pair_vds_mv 867.32
      - none
    * - regulation
      - sf_hot_high_supply_rc_low
@@ -1316,167 +1321,167 @@ Every case:
    * - dropout
      - sf_hot_high_supply_rc_low
      - temp=100
-     - dropout_mv 52.49
+     - dropout_mv 99.57
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=50u
-     - phase_margin_deg 51.251, gain_margin_db 24.576, ugf_hz 7.9791e+05
+     - phase_margin_deg 51.268, gain_margin_db 24.559, ugf_hz 7.9633e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=100u
-     - phase_margin_deg 59.428, gain_margin_db 23.902, ugf_hz 9.0082e+05
+     - phase_margin_deg 59.419, gain_margin_db 23.881, ugf_hz 8.9945e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=300u
-     - phase_margin_deg 74.658, gain_margin_db 21.142, ugf_hz 1.08e+06
+     - phase_margin_deg 74.628, gain_margin_db 21.119, ugf_hz 1.0794e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=1m
-     - phase_margin_deg 86.844, gain_margin_db 16.397, ugf_hz 1.3156e+06
+     - phase_margin_deg 86.829, gain_margin_db 16.374, ugf_hz 1.3155e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=2m
-     - phase_margin_deg 91.765, gain_margin_db 12.968, ugf_hz 1.549e+06
+     - phase_margin_deg 91.759, gain_margin_db 12.944, ugf_hz 1.5492e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=0
-     - phase_margin_deg 37.837, gain_margin_db 23.079, ugf_hz 6.0882e+05
+     - phase_margin_deg 37.919, gain_margin_db 23.099, ugf_hz 6.0714e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=0 vdd=1.62
-     - phase_margin_deg 38.114, gain_margin_db 22.764, ugf_hz 5.99e+05
+     - phase_margin_deg 38.155, gain_margin_db 22.762, ugf_hz 5.9792e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=0 vdd=1.98
-     - phase_margin_deg 37.837, gain_margin_db 23.079, ugf_hz 6.0882e+05
+     - phase_margin_deg 37.919, gain_margin_db 23.099, ugf_hz 6.0714e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=50u vdd=1.62
-     - phase_margin_deg 51.631, gain_margin_db 24.475, ugf_hz 7.8385e+05
+     - phase_margin_deg 51.621, gain_margin_db 24.45, ugf_hz 7.8282e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=50u vdd=1.98
-     - phase_margin_deg 51.251, gain_margin_db 24.576, ugf_hz 7.9791e+05
+     - phase_margin_deg 51.268, gain_margin_db 24.559, ugf_hz 7.9633e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=100u vdd=1.62
-     - phase_margin_deg 59.807, gain_margin_db 23.936, ugf_hz 8.8349e+05
+     - phase_margin_deg 59.78, gain_margin_db 23.91, ugf_hz 8.8262e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=100u vdd=1.98
-     - phase_margin_deg 59.428, gain_margin_db 23.902, ugf_hz 9.0082e+05
+     - phase_margin_deg 59.419, gain_margin_db 23.881, ugf_hz 8.9945e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=300u vdd=1.62
-     - phase_margin_deg 74.769, gain_margin_db 21.367, ugf_hz 1.0549e+06
+     - phase_margin_deg 74.736, gain_margin_db 21.343, ugf_hz 1.0545e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=300u vdd=1.98
-     - phase_margin_deg 74.658, gain_margin_db 21.142, ugf_hz 1.08e+06
+     - phase_margin_deg 74.628, gain_margin_db 21.119, ugf_hz 1.0794e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=1m vdd=1.62
-     - phase_margin_deg 86.524, gain_margin_db 16.722, ugf_hz 1.282e+06
+     - phase_margin_deg 86.507, gain_margin_db 16.701, ugf_hz 1.282e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=1m vdd=1.98
-     - phase_margin_deg 86.844, gain_margin_db 16.397, ugf_hz 1.3156e+06
+     - phase_margin_deg 86.829, gain_margin_db 16.374, ugf_hz 1.3155e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=2m vdd=1.62
-     - phase_margin_deg 91.259, gain_margin_db 13.354, ugf_hz 1.5069e+06
+     - phase_margin_deg 91.249, gain_margin_db 13.334, ugf_hz 1.5071e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_low
      - iload=2m vdd=1.98
-     - phase_margin_deg 91.765, gain_margin_db 12.968, ugf_hz 1.549e+06
+     - phase_margin_deg 91.759, gain_margin_db 12.944, ugf_hz 1.5492e+06
      - none
    * - inner_loop
      - sf_hot_high_supply_rc_low
      - iload=50u
-     - inner_loop_gain 0.048613
+     - inner_loop_gain 0.048619
      - none
    * - inner_loop
      - sf_hot_high_supply_rc_low
      - iload=1m
-     - inner_loop_gain 0.20629
+     - inner_loop_gain 0.20635
      - none
    * - inner_loop
      - sf_hot_high_supply_rc_low
      - iload=2m
-     - inner_loop_gain 0.2404
+     - inner_loop_gain 0.24046
      - none
    * - load_step
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - undershoot_mv 92.71, no_load_undershoot_mv 138.31
+     - undershoot_mv 92.944, no_load_undershoot_mv 138.63
      - none
    * - psrr
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - psrr_10k_db 65.71, psrr_100k_db 35.005, psrr_peak_db -2.803, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.697, psrr_100k_db 35.003, psrr_peak_db -2.8283, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - sf_hot_high_supply_rc_low
      - temp=100
-     - psrr_10k_db 65.71, psrr_100k_db 35.005, psrr_peak_db -2.803, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.697, psrr_100k_db 35.003, psrr_peak_db -2.8283, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - line_overshoot_mv 27.565, line_undershoot_mv 19.469
+     - line_overshoot_mv 27.571, line_undershoot_mv 19.479
      - none
    * - quiescent
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - iq_ua 67.496, ripple_mv 0
+     - iq_ua 71.08, ripple_mv 0
      - none
    * - noise
      - sf_hot_high_supply_rc_low
      - iload=50u
-     - noise_uvrms 78.019
+     - noise_uvrms 78.013
      - none
    * - startup
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - supply_settle_us 3.6311, enable_settle_us 3.1324, late_enable_settle_us 3.1324, event_peak_v 1.4296, dip_peak_v 1.4296, fast_dip_peak_v 1.7376
-     - event_peak
+     - supply_settle_us 4.4043, enable_settle_us 6.0128, late_enable_settle_us 6.0128, event_peak_v 1.2946, dip_peak_v 1.2946, fast_dip_peak_v 1.2623
+     - none
    * - short
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - short_ma 249.94, short_release_peak_v 1.979
-     - short_current, short_release
+     - short_ma 5.7738, short_release_peak_v 1.205
+     - none
    * - off_state
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - off_vout_mv 0.0014417, off_iq_ua 0.024111, off_ramp_peak_mv 44.147
+     - off_vout_mv 0.001443, off_iq_ua 0.024264, off_ramp_peak_mv 41.83
      - none
    * - enable_threshold
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - en_on_v 0.48786, en_off_v 0.46384
+     - en_on_v 0.49669, en_off_v 0.46371
      - none
    * - enable_pulse
      - sf_hot_high_supply_rc_low
      - as in the deck
-     - pulse_50n_dip_mv 0.003, pulse_200n_dip_mv 1018.3, pulse_1u_dip_mv 1201
+     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 21.525, pulse_1u_dip_mv 1201
      - none
    * - regulation
      - sf_cold_rc_high
@@ -1506,187 +1511,187 @@ Every case:
    * - dropout
      - sf_cold_rc_high
      - temp=100
-     - dropout_mv 53.578
+     - dropout_mv 108.45
      - none
    * - loop
      - sf_cold_rc_high
      - iload=50u
-     - phase_margin_deg 62.282, gain_margin_db 26.309, ugf_hz 6.1627e+05
+     - phase_margin_deg 62.269, gain_margin_db 26.285, ugf_hz 6.1565e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=100u
-     - phase_margin_deg 71.102, gain_margin_db 24.3, ugf_hz 6.8654e+05
+     - phase_margin_deg 71.078, gain_margin_db 24.277, ugf_hz 6.861e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=300u
-     - phase_margin_deg 83.874, gain_margin_db 19.698, ugf_hz 8.1931e+05
+     - phase_margin_deg 83.854, gain_margin_db 19.679, ugf_hz 8.1916e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=1m
-     - phase_margin_deg 94.143, gain_margin_db 12.726, ugf_hz 1.1107e+06
+     - phase_margin_deg 94.133, gain_margin_db 12.72, ugf_hz 1.1108e+06
      - none
    * - loop
      - sf_cold_rc_high
      - iload=2m
-     - phase_margin_deg 100.28, gain_margin_db 8.4042, ugf_hz 1.4701e+06
+     - phase_margin_deg 100.27, gain_margin_db 8.4133, ugf_hz 1.4703e+06
      - none
    * - loop
      - sf_cold_rc_high
      - iload=0
-     - phase_margin_deg 43.656, gain_margin_db 27.583, ugf_hz 4.5619e+05
+     - phase_margin_deg 43.697, gain_margin_db 27.564, ugf_hz 4.5544e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 43.656, gain_margin_db 27.583, ugf_hz 4.5619e+05
+     - phase_margin_deg 43.697, gain_margin_db 27.564, ugf_hz 4.5544e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 43.156, gain_margin_db 28.096, ugf_hz 4.6612e+05
+     - phase_margin_deg 43.227, gain_margin_db 28.106, ugf_hz 4.6466e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 62.282, gain_margin_db 26.309, ugf_hz 6.1627e+05
+     - phase_margin_deg 62.269, gain_margin_db 26.285, ugf_hz 6.1565e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 61.847, gain_margin_db 26.298, ugf_hz 6.3384e+05
+     - phase_margin_deg 61.847, gain_margin_db 26.281, ugf_hz 6.3257e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 71.102, gain_margin_db 24.3, ugf_hz 6.8654e+05
+     - phase_margin_deg 71.078, gain_margin_db 24.277, ugf_hz 6.861e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 70.877, gain_margin_db 24.178, ugf_hz 7.0849e+05
+     - phase_margin_deg 70.855, gain_margin_db 24.16, ugf_hz 7.0749e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 83.874, gain_margin_db 19.698, ugf_hz 8.1931e+05
+     - phase_margin_deg 83.854, gain_margin_db 19.679, ugf_hz 8.1916e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 84.172, gain_margin_db 19.422, ugf_hz 8.4788e+05
+     - phase_margin_deg 84.149, gain_margin_db 19.404, ugf_hz 8.4744e+05
      - none
    * - loop
      - sf_cold_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 94.143, gain_margin_db 12.726, ugf_hz 1.1107e+06
+     - phase_margin_deg 94.133, gain_margin_db 12.72, ugf_hz 1.1108e+06
      - none
    * - loop
      - sf_cold_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 94.932, gain_margin_db 12.324, ugf_hz 1.1491e+06
+     - phase_margin_deg 94.924, gain_margin_db 12.302, ugf_hz 1.1491e+06
      - none
    * - loop
      - sf_cold_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 100.28, gain_margin_db 8.4042, ugf_hz 1.4701e+06
+     - phase_margin_deg 100.27, gain_margin_db 8.4133, ugf_hz 1.4703e+06
      - none
    * - loop
      - sf_cold_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 101.47, gain_margin_db 7.5822, ugf_hz 1.5256e+06
+     - phase_margin_deg 101.46, gain_margin_db 7.5618, ugf_hz 1.5258e+06
      - none
    * - inner_loop
      - sf_cold_rc_high
      - iload=50u
-     - inner_loop_gain 0.033507
+     - inner_loop_gain 0.033504
      - none
    * - inner_loop
      - sf_cold_rc_high
      - iload=1m
-     - inner_loop_gain 0.041829
+     - inner_loop_gain 0.041841
      - none
    * - inner_loop
      - sf_cold_rc_high
      - iload=2m
-     - inner_loop_gain -0.31993
+     - inner_loop_gain -0.31991
      - none
    * - load_step
      - sf_cold_rc_high
      - as in the deck
-     - undershoot_mv 67.705, no_load_undershoot_mv 110.49
+     - undershoot_mv 67.871, no_load_undershoot_mv 110.75
      - none
    * - psrr
      - sf_cold_rc_high
      - as in the deck
-     - psrr_10k_db 70.489, psrr_100k_db 29.343, psrr_peak_db -6.7321, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 70.468, psrr_100k_db 29.341, psrr_peak_db -6.7695, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - sf_cold_rc_high
      - temp=100
-     - psrr_10k_db 61.753, psrr_100k_db 28.438, psrr_peak_db -4.5205, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 61.744, psrr_100k_db 28.436, psrr_peak_db -4.5314, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - sf_cold_rc_high
      - as in the deck
-     - line_overshoot_mv 35.929, line_undershoot_mv 20.652
+     - line_overshoot_mv 35.934, line_undershoot_mv 20.672
      - none
    * - quiescent
      - sf_cold_rc_high
      - as in the deck
-     - iq_ua 46.729, ripple_mv 0
+     - iq_ua 48.173, ripple_mv 0
      - none
    * - noise
      - sf_cold_rc_high
      - iload=50u
-     - noise_uvrms 53.244
+     - noise_uvrms 53.241
      - none
    * - startup
      - sf_cold_rc_high
      - as in the deck
-     - supply_settle_us 4.5716, enable_settle_us 7.5417, late_enable_settle_us 7.5417, event_peak_v 1.3489, dip_peak_v 1.3489, fast_dip_peak_v 1.4667
-     - event_peak
+     - supply_settle_us 10.981, enable_settle_us 14.089, late_enable_settle_us 14.089, event_peak_v 1.2638, dip_peak_v 1.263, fast_dip_peak_v 1.2416
+     - none
    * - short
      - sf_cold_rc_high
      - as in the deck
-     - short_ma 115.64, short_release_peak_v 1.6169
-     - short_current, short_release
+     - short_ma 7.249, short_release_peak_v 1.2011
+     - none
    * - off_state
      - sf_cold_rc_high
      - as in the deck
-     - off_vout_mv 3.7208e-06, off_iq_ua 0.0016925, off_ramp_peak_mv 10.868
+     - off_vout_mv 4.0808e-06, off_iq_ua 0.0017049, off_ramp_peak_mv 10.468
      - none
    * - enable_threshold
      - sf_cold_rc_high
      - as in the deck
-     - en_on_v 0.50431, en_off_v 0.46488
+     - en_on_v 0.51219, en_off_v 0.46248
      - none
    * - enable_pulse
      - sf_cold_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0, pulse_200n_dip_mv 0.004, pulse_1u_dip_mv 1200.7
+     - pulse_50n_dip_mv 0.002, pulse_200n_dip_mv 0.017, pulse_1u_dip_mv 1200.7
      - none
    * - regulation
      - sf_hot_low_supply_rc_high
      - iload=50u
-     - error_mv 0.475, pair_vds_mv 506.14
+     - error_mv 0.474, pair_vds_mv 506.14
      - none
    * - regulation
      - sf_hot_low_supply_rc_high
      - iload=2m
-     - error_mv -0.041, pair_vds_mv 467.94
+     - error_mv -0.041, pair_vds_mv 467.95
      - none
    * - regulation
      - sf_hot_low_supply_rc_high
      - en_level=1.62 iload=50u
-     - error_mv 0.475, pair_vds_mv 506.14
+     - error_mv 0.474, pair_vds_mv 506.14
      - none
    * - regulation
      - sf_hot_low_supply_rc_high
      - en_level=1.62 iload=2m
-     - error_mv -0.041, pair_vds_mv 467.94
+     - error_mv -0.041, pair_vds_mv 467.95
      - none
    * - dropout
      - sf_hot_low_supply_rc_high
@@ -1696,172 +1701,172 @@ Every case:
    * - dropout
      - sf_hot_low_supply_rc_high
      - temp=100
-     - dropout_mv 53.578
+     - dropout_mv 108.45
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=50u
-     - phase_margin_deg 56.395, gain_margin_db 28.855, ugf_hz 5.3852e+05
+     - phase_margin_deg 56.393, gain_margin_db 28.826, ugf_hz 5.3783e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=100u
-     - phase_margin_deg 65.686, gain_margin_db 26.6, ugf_hz 6.1202e+05
+     - phase_margin_deg 65.666, gain_margin_db 26.572, ugf_hz 6.1145e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=300u
-     - phase_margin_deg 81.08, gain_margin_db 21.674, ugf_hz 7.3897e+05
+     - phase_margin_deg 81.055, gain_margin_db 21.65, ugf_hz 7.3873e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=1m
-     - phase_margin_deg 92.87, gain_margin_db 14.859, ugf_hz 9.4182e+05
+     - phase_margin_deg 92.859, gain_margin_db 14.842, ugf_hz 9.4183e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=2m
-     - phase_margin_deg 98.486, gain_margin_db 10.351, ugf_hz 1.1594e+06
+     - phase_margin_deg 98.482, gain_margin_db 10.335, ugf_hz 1.1595e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=0
-     - phase_margin_deg 39.254, gain_margin_db 30.009, ugf_hz 3.8978e+05
+     - phase_margin_deg 39.314, gain_margin_db 29.989, ugf_hz 3.8904e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 39.254, gain_margin_db 30.009, ugf_hz 3.8978e+05
+     - phase_margin_deg 39.314, gain_margin_db 29.989, ugf_hz 3.8904e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 39.002, gain_margin_db 30.451, ugf_hz 3.964e+05
+     - phase_margin_deg 39.097, gain_margin_db 30.449, ugf_hz 3.9519e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 56.395, gain_margin_db 28.855, ugf_hz 5.3852e+05
+     - phase_margin_deg 56.393, gain_margin_db 28.826, ugf_hz 5.3783e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 56.046, gain_margin_db 28.848, ugf_hz 5.4849e+05
+     - phase_margin_deg 56.064, gain_margin_db 28.824, ugf_hz 5.4733e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.686, gain_margin_db 26.6, ugf_hz 6.1202e+05
+     - phase_margin_deg 65.666, gain_margin_db 26.572, ugf_hz 6.1145e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 65.369, gain_margin_db 26.5, ugf_hz 6.2453e+05
+     - phase_margin_deg 65.359, gain_margin_db 26.479, ugf_hz 6.2354e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 81.08, gain_margin_db 21.674, ugf_hz 7.3897e+05
+     - phase_margin_deg 81.055, gain_margin_db 21.65, ugf_hz 7.3873e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 81.067, gain_margin_db 21.45, ugf_hz 7.5646e+05
+     - phase_margin_deg 81.041, gain_margin_db 21.428, ugf_hz 7.5597e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 92.87, gain_margin_db 14.859, ugf_hz 9.4182e+05
+     - phase_margin_deg 92.859, gain_margin_db 14.842, ugf_hz 9.4183e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 93.282, gain_margin_db 14.556, ugf_hz 9.6531e+05
+     - phase_margin_deg 93.271, gain_margin_db 14.536, ugf_hz 9.6526e+05
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 98.486, gain_margin_db 10.351, ugf_hz 1.1594e+06
+     - phase_margin_deg 98.482, gain_margin_db 10.335, ugf_hz 1.1595e+06
      - none
    * - loop
      - sf_hot_low_supply_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 99.094, gain_margin_db 9.9514, ugf_hz 1.1912e+06
+     - phase_margin_deg 99.092, gain_margin_db 9.9327, ugf_hz 1.1913e+06
      - none
    * - inner_loop
      - sf_hot_low_supply_rc_high
      - iload=50u
-     - inner_loop_gain 0.042577
+     - inner_loop_gain 0.042588
      - none
    * - inner_loop
      - sf_hot_low_supply_rc_high
      - iload=1m
-     - inner_loop_gain 0.15877
+     - inner_loop_gain 0.15884
      - none
    * - inner_loop
      - sf_hot_low_supply_rc_high
      - iload=2m
-     - inner_loop_gain 0.15292
+     - inner_loop_gain 0.15293
      - none
    * - load_step
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - undershoot_mv 106.87, no_load_undershoot_mv 165.55
+     - undershoot_mv 107.14, no_load_undershoot_mv 165.91
      - none
    * - psrr
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - psrr_10k_db 61.753, psrr_100k_db 28.438, psrr_peak_db -4.5205, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 61.744, psrr_100k_db 28.436, psrr_peak_db -4.5314, psrr_peak_hz 1.122e+07
      - none
    * - psrr
      - sf_hot_low_supply_rc_high
      - temp=100
-     - psrr_10k_db 61.753, psrr_100k_db 28.438, psrr_peak_db -4.5205, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 61.744, psrr_100k_db 28.436, psrr_peak_db -4.5314, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - line_overshoot_mv 42.206, line_undershoot_mv 24.217
+     - line_overshoot_mv 42.213, line_undershoot_mv 24.237
      - none
    * - quiescent
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - iq_ua 49.982, ripple_mv 0
+     - iq_ua 51.703, ripple_mv 0
      - none
    * - noise
      - sf_hot_low_supply_rc_high
      - iload=50u
-     - noise_uvrms 74.293
+     - noise_uvrms 74.271
      - none
    * - startup
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - supply_settle_us 4.3755, enable_settle_us 4.2544, late_enable_settle_us 4.2544, event_peak_v 1.402, dip_peak_v 1.402, fast_dip_peak_v 1.5765
-     - event_peak
+     - supply_settle_us 10.772, enable_settle_us 12.235, late_enable_settle_us 12.235, event_peak_v 1.227, dip_peak_v 1.227, fast_dip_peak_v 1.2064
+     - none
    * - short
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - short_ma 147.6, short_release_peak_v 1.6188
-     - short_current, short_release
+     - short_ma 4.3175, short_release_peak_v 1.2024
+     - none
    * - off_state
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - off_vout_mv 0.0011269, off_iq_ua 0.017575, off_ramp_peak_mv 47.347
+     - off_vout_mv 0.0011283, off_iq_ua 0.017705, off_ramp_peak_mv 45.605
      - none
    * - enable_threshold
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - en_on_v 0.43121, en_off_v 0.40685
+     - en_on_v 0.44274, en_off_v 0.40647
      - none
    * - enable_pulse
      - sf_hot_low_supply_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0, pulse_200n_dip_mv 0.31, pulse_1u_dip_mv 1200.8
+     - pulse_50n_dip_mv 0.003, pulse_200n_dip_mv 0.032, pulse_1u_dip_mv 1200.8
      - none
    * - regulation
      - sf_hot_high_supply_rc_high
      - iload=50u
-     - error_mv 0.278, pair_vds_mv 864.43
+     - error_mv 0.277, pair_vds_mv 864.43
      - none
    * - regulation
      - sf_hot_high_supply_rc_high
@@ -1871,7 +1876,7 @@ Every case:
    * - regulation
      - sf_hot_high_supply_rc_high
      - en_level=1.62 iload=50u
-     - error_mv 0.278, pair_vds_mv 864.43
+     - error_mv 0.277, pair_vds_mv 864.43
      - none
    * - regulation
      - sf_hot_high_supply_rc_high
@@ -1886,167 +1891,167 @@ Every case:
    * - dropout
      - sf_hot_high_supply_rc_high
      - temp=100
-     - dropout_mv 53.578
+     - dropout_mv 108.45
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=50u
-     - phase_margin_deg 56.046, gain_margin_db 28.848, ugf_hz 5.4849e+05
+     - phase_margin_deg 56.064, gain_margin_db 28.824, ugf_hz 5.4733e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=100u
-     - phase_margin_deg 65.369, gain_margin_db 26.5, ugf_hz 6.2453e+05
+     - phase_margin_deg 65.359, gain_margin_db 26.479, ugf_hz 6.2354e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=300u
-     - phase_margin_deg 81.067, gain_margin_db 21.45, ugf_hz 7.5646e+05
+     - phase_margin_deg 81.041, gain_margin_db 21.428, ugf_hz 7.5597e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=1m
-     - phase_margin_deg 93.282, gain_margin_db 14.556, ugf_hz 9.6531e+05
+     - phase_margin_deg 93.271, gain_margin_db 14.536, ugf_hz 9.6526e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=2m
-     - phase_margin_deg 99.094, gain_margin_db 9.9514, ugf_hz 1.1912e+06
+     - phase_margin_deg 99.092, gain_margin_db 9.9327, ugf_hz 1.1913e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=0
-     - phase_margin_deg 39.002, gain_margin_db 30.451, ugf_hz 3.964e+05
+     - phase_margin_deg 39.097, gain_margin_db 30.449, ugf_hz 3.9519e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 39.254, gain_margin_db 30.009, ugf_hz 3.8978e+05
+     - phase_margin_deg 39.314, gain_margin_db 29.989, ugf_hz 3.8904e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 39.002, gain_margin_db 30.451, ugf_hz 3.964e+05
+     - phase_margin_deg 39.097, gain_margin_db 30.449, ugf_hz 3.9519e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 56.395, gain_margin_db 28.855, ugf_hz 5.3852e+05
+     - phase_margin_deg 56.393, gain_margin_db 28.826, ugf_hz 5.3783e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 56.046, gain_margin_db 28.848, ugf_hz 5.4849e+05
+     - phase_margin_deg 56.064, gain_margin_db 28.824, ugf_hz 5.4733e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.686, gain_margin_db 26.6, ugf_hz 6.1202e+05
+     - phase_margin_deg 65.666, gain_margin_db 26.572, ugf_hz 6.1145e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 65.369, gain_margin_db 26.5, ugf_hz 6.2453e+05
+     - phase_margin_deg 65.359, gain_margin_db 26.479, ugf_hz 6.2354e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 81.08, gain_margin_db 21.674, ugf_hz 7.3897e+05
+     - phase_margin_deg 81.055, gain_margin_db 21.65, ugf_hz 7.3873e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 81.067, gain_margin_db 21.45, ugf_hz 7.5646e+05
+     - phase_margin_deg 81.041, gain_margin_db 21.428, ugf_hz 7.5597e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 92.87, gain_margin_db 14.859, ugf_hz 9.4182e+05
+     - phase_margin_deg 92.859, gain_margin_db 14.842, ugf_hz 9.4183e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 93.282, gain_margin_db 14.556, ugf_hz 9.6531e+05
+     - phase_margin_deg 93.271, gain_margin_db 14.536, ugf_hz 9.6526e+05
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 98.486, gain_margin_db 10.351, ugf_hz 1.1594e+06
+     - phase_margin_deg 98.482, gain_margin_db 10.335, ugf_hz 1.1595e+06
      - none
    * - loop
      - sf_hot_high_supply_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 99.094, gain_margin_db 9.9514, ugf_hz 1.1912e+06
+     - phase_margin_deg 99.092, gain_margin_db 9.9327, ugf_hz 1.1913e+06
      - none
    * - inner_loop
      - sf_hot_high_supply_rc_high
      - iload=50u
-     - inner_loop_gain 0.052167
+     - inner_loop_gain 0.052179
      - none
    * - inner_loop
      - sf_hot_high_supply_rc_high
      - iload=1m
-     - inner_loop_gain 0.20929
+     - inner_loop_gain 0.20938
      - none
    * - inner_loop
      - sf_hot_high_supply_rc_high
      - iload=2m
-     - inner_loop_gain 0.23342
+     - inner_loop_gain 0.23344
      - none
    * - load_step
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - undershoot_mv 106.48, no_load_undershoot_mv 164.71
+     - undershoot_mv 106.75, no_load_undershoot_mv 165.06
      - none
    * - psrr
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - psrr_10k_db 62.842, psrr_100k_db 28.765, psrr_peak_db -4.7534, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.831, psrr_100k_db 28.763, psrr_peak_db -4.7765, psrr_peak_hz 1.122e+07
      - none
    * - psrr
      - sf_hot_high_supply_rc_high
      - temp=100
-     - psrr_10k_db 62.842, psrr_100k_db 28.765, psrr_peak_db -4.7534, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.831, psrr_100k_db 28.763, psrr_peak_db -4.7765, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - line_overshoot_mv 42.205, line_undershoot_mv 24.217
+     - line_overshoot_mv 42.211, line_undershoot_mv 24.237
      - none
    * - quiescent
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - iq_ua 50.559, ripple_mv 0
+     - iq_ua 54.093, ripple_mv 0
      - none
    * - noise
      - sf_hot_high_supply_rc_high
      - iload=50u
-     - noise_uvrms 74.494
+     - noise_uvrms 74.447
      - none
    * - startup
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - supply_settle_us 3.9482, enable_settle_us 3.6584, late_enable_settle_us 3.6584, event_peak_v 1.4816, dip_peak_v 1.4816, fast_dip_peak_v 1.8052
-     - event_peak
+     - supply_settle_us 5.5202, enable_settle_us 7.9856, late_enable_settle_us 7.9856, event_peak_v 1.2958, dip_peak_v 1.2958, fast_dip_peak_v 1.2675
+     - none
    * - short
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - short_ma 250.3, short_release_peak_v 1.9792
-     - short_current, short_release
+     - short_ma 4.1478, short_release_peak_v 1.2043
+     - none
    * - off_state
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - off_vout_mv 0.001443, off_iq_ua 0.024547, off_ramp_peak_mv 47.755
+     - off_vout_mv 0.0014444, off_iq_ua 0.024699, off_ramp_peak_mv 45.956
      - none
    * - enable_threshold
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - en_on_v 0.48888, en_off_v 0.46356
+     - en_on_v 0.49985, en_off_v 0.46341
      - none
    * - enable_pulse
      - sf_hot_high_supply_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 317.51, pulse_1u_dip_mv 1201
+     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 9.437, pulse_1u_dip_mv 1201
      - none
    * - regulation
      - fs_cold_rc_low
@@ -2071,552 +2076,552 @@ Every case:
    * - dropout
      - fs_cold_rc_low
      - temp=-40
-     - dropout_mv 49.708
+     - dropout_mv 92.05
      - none
    * - dropout
      - fs_cold_rc_low
      - temp=100
-     - dropout_mv 25.785
+     - dropout_mv 142.81
      - none
    * - loop
      - fs_cold_rc_low
      - iload=50u
-     - phase_margin_deg 57.194, gain_margin_db 22.438, ugf_hz 9.2667e+05
+     - phase_margin_deg 57.176, gain_margin_db 22.419, ugf_hz 9.2576e+05
      - none
    * - loop
      - fs_cold_rc_low
      - iload=100u
-     - phase_margin_deg 65.245, gain_margin_db 21.715, ugf_hz 1.0289e+06
+     - phase_margin_deg 65.215, gain_margin_db 21.695, ugf_hz 1.0283e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=300u
-     - phase_margin_deg 78.285, gain_margin_db 18.802, ugf_hz 1.2208e+06
+     - phase_margin_deg 78.259, gain_margin_db 18.783, ugf_hz 1.2207e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=1m
-     - phase_margin_deg 88.532, gain_margin_db 13.748, ugf_hz 1.5894e+06
+     - phase_margin_deg 88.522, gain_margin_db 13.728, ugf_hz 1.5898e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=2m
-     - phase_margin_deg 93.62, gain_margin_db 10.376, ugf_hz 2e+06
+     - phase_margin_deg 93.616, gain_margin_db 10.357, ugf_hz 2.0007e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=0
-     - phase_margin_deg 42.494, gain_margin_db 21.544, ugf_hz 7.2236e+05
+     - phase_margin_deg 42.524, gain_margin_db 21.544, ugf_hz 7.212e+05
      - none
    * - loop
      - fs_cold_rc_low
      - iload=0 vdd=1.62
-     - phase_margin_deg 42.494, gain_margin_db 21.544, ugf_hz 7.2236e+05
+     - phase_margin_deg 42.524, gain_margin_db 21.544, ugf_hz 7.212e+05
      - none
    * - loop
      - fs_cold_rc_low
      - iload=0 vdd=1.98
-     - phase_margin_deg 41.949, gain_margin_db 21.778, ugf_hz 7.3654e+05
+     - phase_margin_deg 42.014, gain_margin_db 21.808, ugf_hz 7.3441e+05
      - none
    * - loop
      - fs_cold_rc_low
      - iload=50u vdd=1.62
-     - phase_margin_deg 57.194, gain_margin_db 22.438, ugf_hz 9.2667e+05
+     - phase_margin_deg 57.176, gain_margin_db 22.419, ugf_hz 9.2576e+05
      - none
    * - loop
      - fs_cold_rc_low
      - iload=50u vdd=1.98
-     - phase_margin_deg 56.622, gain_margin_db 22.45, ugf_hz 9.4914e+05
+     - phase_margin_deg 56.624, gain_margin_db 22.442, ugf_hz 9.4732e+05
      - none
    * - loop
      - fs_cold_rc_low
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.245, gain_margin_db 21.715, ugf_hz 1.0289e+06
+     - phase_margin_deg 65.215, gain_margin_db 21.695, ugf_hz 1.0283e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=100u vdd=1.98
-     - phase_margin_deg 64.778, gain_margin_db 21.64, ugf_hz 1.0567e+06
+     - phase_margin_deg 64.758, gain_margin_db 21.625, ugf_hz 1.0553e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=300u vdd=1.62
-     - phase_margin_deg 78.285, gain_margin_db 18.802, ugf_hz 1.2208e+06
+     - phase_margin_deg 78.259, gain_margin_db 18.783, ugf_hz 1.2207e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=300u vdd=1.98
-     - phase_margin_deg 78.265, gain_margin_db 18.641, ugf_hz 1.2568e+06
+     - phase_margin_deg 78.242, gain_margin_db 18.622, ugf_hz 1.2564e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=1m vdd=1.62
-     - phase_margin_deg 88.532, gain_margin_db 13.748, ugf_hz 1.5894e+06
+     - phase_margin_deg 88.522, gain_margin_db 13.728, ugf_hz 1.5898e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=1m vdd=1.98
-     - phase_margin_deg 88.9, gain_margin_db 13.492, ugf_hz 1.6334e+06
+     - phase_margin_deg 88.896, gain_margin_db 13.468, ugf_hz 1.6338e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=2m vdd=1.62
-     - phase_margin_deg 93.62, gain_margin_db 10.376, ugf_hz 2e+06
+     - phase_margin_deg 93.616, gain_margin_db 10.357, ugf_hz 2.0007e+06
      - none
    * - loop
      - fs_cold_rc_low
      - iload=2m vdd=1.98
-     - phase_margin_deg 94.163, gain_margin_db 9.9926, ugf_hz 2.0564e+06
+     - phase_margin_deg 94.168, gain_margin_db 9.9661, ugf_hz 2.0573e+06
      - none
    * - inner_loop
      - fs_cold_rc_low
      - iload=50u
-     - inner_loop_gain 0.032924
+     - inner_loop_gain 0.03292
      - none
    * - inner_loop
      - fs_cold_rc_low
      - iload=1m
-     - inner_loop_gain 0.066451
+     - inner_loop_gain 0.066456
      - none
    * - inner_loop
      - fs_cold_rc_low
      - iload=2m
-     - inner_loop_gain 0.012635
+     - inner_loop_gain 0.012641
      - none
    * - load_step
      - fs_cold_rc_low
      - as in the deck
-     - undershoot_mv 57.052, no_load_undershoot_mv 89.175
+     - undershoot_mv 57.198, no_load_undershoot_mv 89.406
      - none
    * - psrr
      - fs_cold_rc_low
      - as in the deck
-     - psrr_10k_db 67.552, psrr_100k_db 35.029, psrr_peak_db -4.6651, psrr_peak_hz 1.5849e+07
+     - psrr_10k_db 67.55, psrr_100k_db 35.028, psrr_peak_db -4.6925, psrr_peak_hz 1.5849e+07
      - none
    * - psrr
      - fs_cold_rc_low
      - temp=100
-     - psrr_10k_db 65.197, psrr_100k_db 34.146, psrr_peak_db -2.699, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.093, psrr_100k_db 34.143, psrr_peak_db -2.7264, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - fs_cold_rc_low
      - as in the deck
-     - line_overshoot_mv 23.902, line_undershoot_mv 16.588
+     - line_overshoot_mv 23.907, line_undershoot_mv 16.601
      - none
    * - quiescent
      - fs_cold_rc_low
      - as in the deck
-     - iq_ua 62.801, ripple_mv 0
+     - iq_ua 65.08, ripple_mv 0
      - none
    * - noise
      - fs_cold_rc_low
      - iload=50u
-     - noise_uvrms 53.142
+     - noise_uvrms 53.152
      - none
    * - startup
      - fs_cold_rc_low
      - as in the deck
-     - supply_settle_us 2.6186, enable_settle_us 5.0794, late_enable_settle_us 5.0794, event_peak_v 1.3543, dip_peak_v 1.3543, fast_dip_peak_v 1.5142
-     - event_peak
+     - supply_settle_us 9.7823, enable_settle_us 11.848, late_enable_settle_us 11.848, event_peak_v 1.2277, dip_peak_v 1.2277, fast_dip_peak_v 1.2095
+     - none
    * - short
      - fs_cold_rc_low
      - as in the deck
-     - short_ma 160.46, short_release_peak_v 1.6184
-     - short_current, short_release
+     - short_ma 8.7232, short_release_peak_v 1.201
+     - none
    * - off_state
      - fs_cold_rc_low
      - as in the deck
-     - off_vout_mv 4.0243e-06, off_iq_ua 0.0012794, off_ramp_peak_mv 22.57
+     - off_vout_mv 4.4177e-06, off_iq_ua 0.0012919, off_ramp_peak_mv 19.234
      - none
    * - enable_threshold
      - fs_cold_rc_low
      - as in the deck
-     - en_on_v 0.61955, en_off_v 0.57686
+     - en_on_v 0.62782, en_off_v 0.57349
      - none
    * - enable_pulse
      - fs_cold_rc_low
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 1.774, pulse_1u_dip_mv 1200.8
+     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 0.237, pulse_1u_dip_mv 1200.8
      - none
    * - regulation
      - fs_hot_low_supply_rc_low
      - iload=50u
-     - error_mv 0.455, pair_vds_mv 638.49
+     - error_mv 0.447, pair_vds_mv 638.49
      - none
    * - regulation
      - fs_hot_low_supply_rc_low
      - iload=2m
-     - error_mv -0.034, pair_vds_mv 613.46
+     - error_mv -0.04, pair_vds_mv 613.47
      - none
    * - regulation
      - fs_hot_low_supply_rc_low
      - en_level=1.62 iload=50u
-     - error_mv 0.455, pair_vds_mv 638.49
+     - error_mv 0.447, pair_vds_mv 638.49
      - none
    * - regulation
      - fs_hot_low_supply_rc_low
      - en_level=1.62 iload=2m
-     - error_mv -0.034, pair_vds_mv 613.46
+     - error_mv -0.04, pair_vds_mv 613.47
      - none
    * - dropout
      - fs_hot_low_supply_rc_low
      - temp=-40
-     - dropout_mv 49.708
+     - dropout_mv 92.05
      - none
    * - dropout
      - fs_hot_low_supply_rc_low
      - temp=100
-     - dropout_mv 25.785
+     - dropout_mv 142.81
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=50u
-     - phase_margin_deg 51.898, gain_margin_db 24.335, ugf_hz 7.7781e+05
+     - phase_margin_deg 51.902, gain_margin_db 24.315, ugf_hz 7.7686e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=100u
-     - phase_margin_deg 60.087, gain_margin_db 23.652, ugf_hz 8.784e+05
+     - phase_margin_deg 60.072, gain_margin_db 23.63, ugf_hz 8.7766e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=300u
-     - phase_margin_deg 75.146, gain_margin_db 20.716, ugf_hz 1.0558e+06
+     - phase_margin_deg 75.127, gain_margin_db 20.694, ugf_hz 1.0556e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=1m
-     - phase_margin_deg 87.091, gain_margin_db 15.794, ugf_hz 1.3002e+06
+     - phase_margin_deg 87.089, gain_margin_db 15.769, ugf_hz 1.3006e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=2m
-     - phase_margin_deg 91.838, gain_margin_db 12.609, ugf_hz 1.535e+06
+     - phase_margin_deg 91.843, gain_margin_db 12.579, ugf_hz 1.5356e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=0
-     - phase_margin_deg 38.456, gain_margin_db 22.871, ugf_hz 5.9375e+05
+     - phase_margin_deg 38.513, gain_margin_db 22.875, ugf_hz 5.9269e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=0 vdd=1.62
-     - phase_margin_deg 38.456, gain_margin_db 22.871, ugf_hz 5.9375e+05
+     - phase_margin_deg 38.513, gain_margin_db 22.875, ugf_hz 5.9269e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=0 vdd=1.98
-     - phase_margin_deg 38.461, gain_margin_db 23.481, ugf_hz 5.9948e+05
+     - phase_margin_deg 38.562, gain_margin_db 23.507, ugf_hz 5.9781e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=50u vdd=1.62
-     - phase_margin_deg 51.898, gain_margin_db 24.335, ugf_hz 7.7781e+05
+     - phase_margin_deg 51.902, gain_margin_db 24.315, ugf_hz 7.7686e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=50u vdd=1.98
-     - phase_margin_deg 51.791, gain_margin_db 24.578, ugf_hz 7.867e+05
+     - phase_margin_deg 51.831, gain_margin_db 24.567, ugf_hz 7.8513e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=100u vdd=1.62
-     - phase_margin_deg 60.087, gain_margin_db 23.652, ugf_hz 8.784e+05
+     - phase_margin_deg 60.072, gain_margin_db 23.63, ugf_hz 8.7766e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=100u vdd=1.98
-     - phase_margin_deg 59.958, gain_margin_db 23.704, ugf_hz 8.902e+05
+     - phase_margin_deg 59.97, gain_margin_db 23.687, ugf_hz 8.8888e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=300u vdd=1.62
-     - phase_margin_deg 75.146, gain_margin_db 20.716, ugf_hz 1.0558e+06
+     - phase_margin_deg 75.127, gain_margin_db 20.694, ugf_hz 1.0556e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=300u vdd=1.98
-     - phase_margin_deg 75.142, gain_margin_db 20.573, ugf_hz 1.0748e+06
+     - phase_margin_deg 75.138, gain_margin_db 20.552, ugf_hz 1.0742e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=1m vdd=1.62
-     - phase_margin_deg 87.091, gain_margin_db 15.794, ugf_hz 1.3002e+06
+     - phase_margin_deg 87.089, gain_margin_db 15.769, ugf_hz 1.3006e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=1m vdd=1.98
-     - phase_margin_deg 87.34, gain_margin_db 15.564, ugf_hz 1.3277e+06
+     - phase_margin_deg 87.353, gain_margin_db 15.536, ugf_hz 1.3279e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=2m vdd=1.62
-     - phase_margin_deg 91.838, gain_margin_db 12.609, ugf_hz 1.535e+06
+     - phase_margin_deg 91.843, gain_margin_db 12.579, ugf_hz 1.5356e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_low
      - iload=2m vdd=1.98
-     - phase_margin_deg 92.215, gain_margin_db 12.322, ugf_hz 1.5696e+06
+     - phase_margin_deg 92.236, gain_margin_db 12.286, ugf_hz 1.5701e+06
      - none
    * - inner_loop
      - fs_hot_low_supply_rc_low
      - iload=50u
-     - inner_loop_gain 0.069522
+     - inner_loop_gain 0.069521
      - none
    * - inner_loop
      - fs_hot_low_supply_rc_low
      - iload=1m
-     - inner_loop_gain 0.20033
+     - inner_loop_gain 0.20058
      - none
    * - inner_loop
      - fs_hot_low_supply_rc_low
      - iload=2m
-     - inner_loop_gain 0.18808
+     - inner_loop_gain 0.18835
      - none
    * - load_step
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - undershoot_mv 92.377, no_load_undershoot_mv 138.4
+     - undershoot_mv 92.623, no_load_undershoot_mv 138.77
      - none
    * - psrr
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - psrr_10k_db 65.197, psrr_100k_db 34.146, psrr_peak_db -2.699, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.093, psrr_100k_db 34.143, psrr_peak_db -2.7264, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - fs_hot_low_supply_rc_low
      - temp=100
-     - psrr_10k_db 65.197, psrr_100k_db 34.146, psrr_peak_db -2.699, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.093, psrr_100k_db 34.143, psrr_peak_db -2.7264, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - line_overshoot_mv 27.91, line_undershoot_mv 19.71
+     - line_overshoot_mv 27.91, line_undershoot_mv 19.718
      - none
    * - quiescent
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - iq_ua 66.974, ripple_mv 0
+     - iq_ua 69.435, ripple_mv 0
      - none
    * - noise
      - fs_hot_low_supply_rc_low
      - iload=50u
-     - noise_uvrms 78.112
+     - noise_uvrms 78.104
      - none
    * - startup
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - supply_settle_us 4.5277, enable_settle_us 3.6037, late_enable_settle_us 3.6037, event_peak_v 1.3732, dip_peak_v 1.3732, fast_dip_peak_v 1.5733
-     - event_peak
+     - supply_settle_us 9.35, enable_settle_us 10.633, late_enable_settle_us 10.633, event_peak_v 1.2017, dip_peak_v 1.2005, fast_dip_peak_v 1.2005
+     - none
    * - short
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - short_ma 185.67, short_release_peak_v 1.6189
-     - short_current, short_release
+     - short_ma 5.777, short_release_peak_v 1.2017
+     - none
    * - off_state
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - off_vout_mv 0.02635, off_iq_ua 0.25822, off_ramp_peak_mv 67.432
+     - off_vout_mv 0.026351, off_iq_ua 0.25893, off_ramp_peak_mv 66.23
      - none
    * - enable_threshold
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - en_on_v 0.5469, en_off_v 0.52145
+     - en_on_v 0.55768, en_off_v 0.52099
      - none
    * - enable_pulse
      - fs_hot_low_supply_rc_low
      - as in the deck
-     - pulse_50n_dip_mv 0.002, pulse_200n_dip_mv 7.488, pulse_1u_dip_mv 1200.5
+     - pulse_50n_dip_mv 0.005, pulse_200n_dip_mv 1.763, pulse_1u_dip_mv 1200.4
      - none
    * - regulation
      - fs_hot_high_supply_rc_low
      - iload=50u
-     - error_mv -0.285, pair_vds_mv 996.87
+     - error_mv -0.296, pair_vds_mv 996.88
      - none
    * - regulation
      - fs_hot_high_supply_rc_low
      - iload=2m
-     - error_mv -0.152, pair_vds_mv 971.93
+     - error_mv -0.161, pair_vds_mv 971.94
      - none
    * - regulation
      - fs_hot_high_supply_rc_low
      - en_level=1.62 iload=50u
-     - error_mv -0.285, pair_vds_mv 996.87
+     - error_mv -0.296, pair_vds_mv 996.88
      - none
    * - regulation
      - fs_hot_high_supply_rc_low
      - en_level=1.62 iload=2m
-     - error_mv -0.152, pair_vds_mv 971.93
+     - error_mv -0.161, pair_vds_mv 971.94
      - none
    * - dropout
      - fs_hot_high_supply_rc_low
      - temp=-40
-     - dropout_mv 49.708
+     - dropout_mv 92.05
      - none
    * - dropout
      - fs_hot_high_supply_rc_low
      - temp=100
-     - dropout_mv 25.785
+     - dropout_mv 142.81
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=50u
-     - phase_margin_deg 51.791, gain_margin_db 24.578, ugf_hz 7.867e+05
+     - phase_margin_deg 51.831, gain_margin_db 24.567, ugf_hz 7.8513e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=100u
-     - phase_margin_deg 59.958, gain_margin_db 23.704, ugf_hz 8.902e+05
+     - phase_margin_deg 59.97, gain_margin_db 23.687, ugf_hz 8.8888e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=300u
-     - phase_margin_deg 75.142, gain_margin_db 20.573, ugf_hz 1.0748e+06
+     - phase_margin_deg 75.138, gain_margin_db 20.552, ugf_hz 1.0742e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=1m
-     - phase_margin_deg 87.34, gain_margin_db 15.564, ugf_hz 1.3277e+06
+     - phase_margin_deg 87.353, gain_margin_db 15.536, ugf_hz 1.3279e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=2m
-     - phase_margin_deg 92.215, gain_margin_db 12.322, ugf_hz 1.5696e+06
+     - phase_margin_deg 92.236, gain_margin_db 12.286, ugf_hz 1.5701e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=0
-     - phase_margin_deg 38.461, gain_margin_db 23.481, ugf_hz 5.9948e+05
+     - phase_margin_deg 38.562, gain_margin_db 23.507, ugf_hz 5.9781e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=0 vdd=1.62
-     - phase_margin_deg 38.456, gain_margin_db 22.871, ugf_hz 5.9375e+05
+     - phase_margin_deg 38.513, gain_margin_db 22.875, ugf_hz 5.9269e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=0 vdd=1.98
-     - phase_margin_deg 38.461, gain_margin_db 23.481, ugf_hz 5.9948e+05
+     - phase_margin_deg 38.562, gain_margin_db 23.507, ugf_hz 5.9781e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=50u vdd=1.62
-     - phase_margin_deg 51.898, gain_margin_db 24.335, ugf_hz 7.7781e+05
+     - phase_margin_deg 51.902, gain_margin_db 24.315, ugf_hz 7.7686e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=50u vdd=1.98
-     - phase_margin_deg 51.791, gain_margin_db 24.578, ugf_hz 7.867e+05
+     - phase_margin_deg 51.831, gain_margin_db 24.567, ugf_hz 7.8513e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=100u vdd=1.62
-     - phase_margin_deg 60.087, gain_margin_db 23.652, ugf_hz 8.784e+05
+     - phase_margin_deg 60.072, gain_margin_db 23.63, ugf_hz 8.7766e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=100u vdd=1.98
-     - phase_margin_deg 59.958, gain_margin_db 23.704, ugf_hz 8.902e+05
+     - phase_margin_deg 59.97, gain_margin_db 23.687, ugf_hz 8.8888e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=300u vdd=1.62
-     - phase_margin_deg 75.146, gain_margin_db 20.716, ugf_hz 1.0558e+06
+     - phase_margin_deg 75.127, gain_margin_db 20.694, ugf_hz 1.0556e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=300u vdd=1.98
-     - phase_margin_deg 75.142, gain_margin_db 20.573, ugf_hz 1.0748e+06
+     - phase_margin_deg 75.138, gain_margin_db 20.552, ugf_hz 1.0742e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=1m vdd=1.62
-     - phase_margin_deg 87.091, gain_margin_db 15.794, ugf_hz 1.3002e+06
+     - phase_margin_deg 87.089, gain_margin_db 15.769, ugf_hz 1.3006e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=1m vdd=1.98
-     - phase_margin_deg 87.34, gain_margin_db 15.564, ugf_hz 1.3277e+06
+     - phase_margin_deg 87.353, gain_margin_db 15.536, ugf_hz 1.3279e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=2m vdd=1.62
-     - phase_margin_deg 91.838, gain_margin_db 12.609, ugf_hz 1.535e+06
+     - phase_margin_deg 91.843, gain_margin_db 12.579, ugf_hz 1.5356e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_low
      - iload=2m vdd=1.98
-     - phase_margin_deg 92.215, gain_margin_db 12.322, ugf_hz 1.5696e+06
+     - phase_margin_deg 92.236, gain_margin_db 12.286, ugf_hz 1.5701e+06
      - none
    * - inner_loop
      - fs_hot_high_supply_rc_low
      - iload=50u
-     - inner_loop_gain 0.15751
+     - inner_loop_gain 0.1576
      - none
    * - inner_loop
      - fs_hot_high_supply_rc_low
      - iload=1m
-     - inner_loop_gain 0.33659
+     - inner_loop_gain 0.33755
      - none
    * - inner_loop
      - fs_hot_high_supply_rc_low
      - iload=2m
-     - inner_loop_gain 0.27182
+     - inner_loop_gain 0.27285
      - none
    * - load_step
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - undershoot_mv 92.155, no_load_undershoot_mv 138
+     - undershoot_mv 92.398, no_load_undershoot_mv 138.26
      - none
    * - psrr
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - psrr_10k_db 64.497, psrr_100k_db 34.43, psrr_peak_db -2.8092, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 64.336, psrr_100k_db 34.423, psrr_peak_db -2.8453, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - fs_hot_high_supply_rc_low
      - temp=100
-     - psrr_10k_db 64.497, psrr_100k_db 34.43, psrr_peak_db -2.8092, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 64.336, psrr_100k_db 34.423, psrr_peak_db -2.8453, psrr_peak_hz 1.2589e+07
      - none
    * - line_step
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - line_overshoot_mv 27.91, line_undershoot_mv 19.71
+     - line_overshoot_mv 27.91, line_undershoot_mv 19.718
      - none
    * - quiescent
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - iq_ua 67.679, ripple_mv 0
+     - iq_ua 72.405, ripple_mv 0
      - none
    * - noise
      - fs_hot_high_supply_rc_low
      - iload=50u
-     - noise_uvrms 78.847
+     - noise_uvrms 78.818
      - none
    * - startup
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - supply_settle_us 4.413, enable_settle_us 2.9994, late_enable_settle_us 2.9994, event_peak_v 1.4435, dip_peak_v 1.4435, fast_dip_peak_v 1.7787
-     - event_peak
+     - supply_settle_us 5.1261, enable_settle_us 7.4124, late_enable_settle_us 7.4124, event_peak_v 1.2499, dip_peak_v 1.2499, fast_dip_peak_v 1.2223
+     - none
    * - short
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - short_ma 296.04, short_release_peak_v 1.9792
-     - short_current, short_release
+     - short_ma 5.6969, short_release_peak_v 1.2026
+     - none
    * - off_state
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - off_vout_mv 0.031559, off_iq_ua 0.36907, off_ramp_peak_mv 68.982
+     - off_vout_mv 0.03156, off_iq_ua 0.37003, off_ramp_peak_mv 67.752
      - none
    * - enable_threshold
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - en_on_v 0.60629, en_off_v 0.58079
+     - en_on_v 0.61869, en_off_v 0.58068
      - none
    * - enable_pulse
      - fs_hot_high_supply_rc_low
      - as in the deck
-     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 1037.9, pulse_1u_dip_mv 1200.5
+     - pulse_50n_dip_mv 0.008, pulse_200n_dip_mv 83.428, pulse_1u_dip_mv 1200.4
      - none
    * - regulation
      - fs_cold_rc_high
@@ -2641,777 +2646,777 @@ Every case:
    * - dropout
      - fs_cold_rc_high
      - temp=-40
-     - dropout_mv 50.719
+     - dropout_mv 92.546
      - none
    * - dropout
      - fs_cold_rc_high
      - temp=100
-     - dropout_mv 25.91
+     - dropout_mv 150.34
      - none
    * - loop
      - fs_cold_rc_high
      - iload=50u
-     - phase_margin_deg 62.647, gain_margin_db 25.979, ugf_hz 6.1945e+05
+     - phase_margin_deg 62.637, gain_margin_db 25.96, ugf_hz 6.1881e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=100u
-     - phase_margin_deg 71.544, gain_margin_db 23.697, ugf_hz 6.9399e+05
+     - phase_margin_deg 71.522, gain_margin_db 23.677, ugf_hz 6.9356e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=300u
-     - phase_margin_deg 84.628, gain_margin_db 18.569, ugf_hz 8.4403e+05
+     - phase_margin_deg 84.611, gain_margin_db 18.55, ugf_hz 8.4398e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=1m
-     - phase_margin_deg 95.514, gain_margin_db 11.361, ugf_hz 1.1797e+06
+     - phase_margin_deg 95.51, gain_margin_db 11.346, ugf_hz 1.18e+06
      - none
    * - loop
      - fs_cold_rc_high
      - iload=2m
-     - phase_margin_deg 102.03, gain_margin_db 6.9385, ugf_hz 1.5802e+06
+     - phase_margin_deg 102.03, gain_margin_db 6.932, ugf_hz 1.5807e+06
      - none
    * - loop
      - fs_cold_rc_high
      - iload=0
-     - phase_margin_deg 44.061, gain_margin_db 27.815, ugf_hz 4.5715e+05
+     - phase_margin_deg 44.112, gain_margin_db 27.806, ugf_hz 4.5633e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 44.061, gain_margin_db 27.815, ugf_hz 4.5715e+05
+     - phase_margin_deg 44.112, gain_margin_db 27.806, ugf_hz 4.5633e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 43.523, gain_margin_db 28.131, ugf_hz 4.6623e+05
+     - phase_margin_deg 43.588, gain_margin_db 28.152, ugf_hz 4.6472e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 62.647, gain_margin_db 25.979, ugf_hz 6.1945e+05
+     - phase_margin_deg 62.637, gain_margin_db 25.96, ugf_hz 6.1881e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 62.123, gain_margin_db 25.944, ugf_hz 6.3513e+05
+     - phase_margin_deg 62.12, gain_margin_db 25.934, ugf_hz 6.3384e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 71.544, gain_margin_db 23.697, ugf_hz 6.9399e+05
+     - phase_margin_deg 71.522, gain_margin_db 23.677, ugf_hz 6.9356e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 71.183, gain_margin_db 23.616, ugf_hz 7.1333e+05
+     - phase_margin_deg 71.161, gain_margin_db 23.601, ugf_hz 7.1235e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 84.628, gain_margin_db 18.569, ugf_hz 8.4403e+05
+     - phase_margin_deg 84.611, gain_margin_db 18.55, ugf_hz 8.4398e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 84.718, gain_margin_db 18.428, ugf_hz 8.6827e+05
+     - phase_margin_deg 84.699, gain_margin_db 18.409, ugf_hz 8.6794e+05
      - none
    * - loop
      - fs_cold_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 95.514, gain_margin_db 11.361, ugf_hz 1.1797e+06
+     - phase_margin_deg 95.51, gain_margin_db 11.346, ugf_hz 1.18e+06
      - none
    * - loop
      - fs_cold_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 95.982, gain_margin_db 11.097, ugf_hz 1.211e+06
+     - phase_margin_deg 95.982, gain_margin_db 11.078, ugf_hz 1.2112e+06
      - none
    * - loop
      - fs_cold_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 102.03, gain_margin_db 6.9385, ugf_hz 1.5802e+06
+     - phase_margin_deg 102.03, gain_margin_db 6.932, ugf_hz 1.5807e+06
      - none
    * - loop
      - fs_cold_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 102.71, gain_margin_db 6.5367, ugf_hz 1.6269e+06
+     - phase_margin_deg 102.72, gain_margin_db 6.4899, ugf_hz 1.6275e+06
      - none
    * - inner_loop
      - fs_cold_rc_high
      - iload=50u
-     - inner_loop_gain 0.033793
+     - inner_loop_gain 0.033788
      - none
    * - inner_loop
      - fs_cold_rc_high
      - iload=1m
-     - inner_loop_gain 0.039925
+     - inner_loop_gain 0.039932
      - none
    * - inner_loop
      - fs_cold_rc_high
      - iload=2m
-     - inner_loop_gain -0.044345
+     - inner_loop_gain -0.044337
      - none
    * - load_step
      - fs_cold_rc_high
      - as in the deck
-     - undershoot_mv 66.046, no_load_undershoot_mv 108.19
+     - undershoot_mv 66.197, no_load_undershoot_mv 108.4
      - none
    * - psrr
      - fs_cold_rc_high
      - as in the deck
-     - psrr_10k_db 65.523, psrr_100k_db 28.973, psrr_peak_db -7.2979, psrr_peak_hz 1.2589e+07
+     - psrr_10k_db 65.518, psrr_100k_db 28.972, psrr_peak_db -7.3863, psrr_peak_hz 1.2589e+07
      - none
    * - psrr
      - fs_cold_rc_high
      - temp=100
-     - psrr_10k_db 62.795, psrr_100k_db 28.009, psrr_peak_db -4.5872, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.711, psrr_100k_db 28.008, psrr_peak_db -4.613, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - fs_cold_rc_high
      - as in the deck
-     - line_overshoot_mv 34.827, line_undershoot_mv 20.54
+     - line_overshoot_mv 34.83, line_undershoot_mv 20.565
      - none
    * - quiescent
      - fs_cold_rc_high
      - as in the deck
-     - iq_ua 46.96, ripple_mv 0
+     - iq_ua 49.18, ripple_mv 0
      - none
    * - noise
      - fs_cold_rc_high
      - iload=50u
-     - noise_uvrms 52.77
+     - noise_uvrms 52.765
      - none
    * - startup
      - fs_cold_rc_high
      - as in the deck
-     - supply_settle_us 3.2951, enable_settle_us 6.8398, late_enable_settle_us 6.8398, event_peak_v 1.3748, dip_peak_v 1.3748, fast_dip_peak_v 1.54
-     - event_peak
+     - supply_settle_us 12.936, enable_settle_us 16.543, late_enable_settle_us 16.543, event_peak_v 1.2262, dip_peak_v 1.2262, fast_dip_peak_v 1.2174
+     - none
    * - short
      - fs_cold_rc_high
      - as in the deck
-     - short_ma 160.66, short_release_peak_v 1.6188
-     - short_current, short_release
+     - short_ma 6.6656, short_release_peak_v 1.2008
+     - none
    * - off_state
      - fs_cold_rc_high
      - as in the deck
-     - off_vout_mv 4.0276e-06, off_iq_ua 0.0015871, off_ramp_peak_mv 22.684
+     - off_vout_mv 4.4225e-06, off_iq_ua 0.0015997, off_ramp_peak_mv 20.977
      - none
    * - enable_threshold
      - fs_cold_rc_high
      - as in the deck
-     - en_on_v 0.62235, en_off_v 0.57463
+     - en_on_v 0.63275, en_off_v 0.57143
      - none
    * - enable_pulse
      - fs_cold_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 0.042, pulse_1u_dip_mv 1200.8
+     - pulse_50n_dip_mv 0.004, pulse_200n_dip_mv 0.237, pulse_1u_dip_mv 1200.8
      - none
    * - regulation
      - fs_hot_low_supply_rc_high
      - iload=50u
-     - error_mv 0.411, pair_vds_mv 635.59
+     - error_mv 0.402, pair_vds_mv 635.6
      - none
    * - regulation
      - fs_hot_low_supply_rc_high
      - iload=2m
-     - error_mv -0.037, pair_vds_mv 595.72
+     - error_mv -0.044, pair_vds_mv 595.72
      - none
    * - regulation
      - fs_hot_low_supply_rc_high
      - en_level=1.62 iload=50u
-     - error_mv 0.411, pair_vds_mv 635.59
+     - error_mv 0.402, pair_vds_mv 635.6
      - none
    * - regulation
      - fs_hot_low_supply_rc_high
      - en_level=1.62 iload=2m
-     - error_mv -0.037, pair_vds_mv 595.72
+     - error_mv -0.044, pair_vds_mv 595.72
      - none
    * - dropout
      - fs_hot_low_supply_rc_high
      - temp=-40
-     - dropout_mv 50.719
+     - dropout_mv 92.546
      - none
    * - dropout
      - fs_hot_low_supply_rc_high
      - temp=100
-     - dropout_mv 25.91
+     - dropout_mv 150.34
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=50u
-     - phase_margin_deg 56.57, gain_margin_db 28.684, ugf_hz 5.349e+05
+     - phase_margin_deg 56.587, gain_margin_db 28.661, ugf_hz 5.3423e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=100u
-     - phase_margin_deg 65.889, gain_margin_db 26.295, ugf_hz 6.0955e+05
+     - phase_margin_deg 65.887, gain_margin_db 26.271, ugf_hz 6.0902e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=300u
-     - phase_margin_deg 81.428, gain_margin_db 21.008, ugf_hz 7.4216e+05
+     - phase_margin_deg 81.421, gain_margin_db 20.986, ugf_hz 7.42e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=1m
-     - phase_margin_deg 93.513, gain_margin_db 13.971, ugf_hz 9.6021e+05
+     - phase_margin_deg 93.519, gain_margin_db 13.947, ugf_hz 9.6036e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=2m
-     - phase_margin_deg 99.2, gain_margin_db 9.6716, ugf_hz 1.1884e+06
+     - phase_margin_deg 99.216, gain_margin_db 9.6419, ugf_hz 1.1888e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=0
-     - phase_margin_deg 39.533, gain_margin_db 30.114, ugf_hz 3.8638e+05
+     - phase_margin_deg 39.614, gain_margin_db 30.104, ugf_hz 3.8562e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 39.533, gain_margin_db 30.114, ugf_hz 3.8638e+05
+     - phase_margin_deg 39.614, gain_margin_db 30.104, ugf_hz 3.8562e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 39.522, gain_margin_db 30.852, ugf_hz 3.9042e+05
+     - phase_margin_deg 39.637, gain_margin_db 30.861, ugf_hz 3.892e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 56.57, gain_margin_db 28.684, ugf_hz 5.349e+05
+     - phase_margin_deg 56.587, gain_margin_db 28.661, ugf_hz 5.3423e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 56.438, gain_margin_db 28.756, ugf_hz 5.4146e+05
+     - phase_margin_deg 56.484, gain_margin_db 28.738, ugf_hz 5.403e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.889, gain_margin_db 26.295, ugf_hz 6.0955e+05
+     - phase_margin_deg 65.887, gain_margin_db 26.271, ugf_hz 6.0902e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 65.747, gain_margin_db 26.259, ugf_hz 6.1836e+05
+     - phase_margin_deg 65.767, gain_margin_db 26.241, ugf_hz 6.1736e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 81.428, gain_margin_db 21.008, ugf_hz 7.4216e+05
+     - phase_margin_deg 81.421, gain_margin_db 20.986, ugf_hz 7.42e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 81.454, gain_margin_db 20.872, ugf_hz 7.5604e+05
+     - phase_margin_deg 81.46, gain_margin_db 20.85, ugf_hz 7.5556e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 93.513, gain_margin_db 13.971, ugf_hz 9.6021e+05
+     - phase_margin_deg 93.519, gain_margin_db 13.947, ugf_hz 9.6036e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 93.819, gain_margin_db 13.76, ugf_hz 9.8019e+05
+     - phase_margin_deg 93.839, gain_margin_db 13.732, ugf_hz 9.8015e+05
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 99.2, gain_margin_db 9.6716, ugf_hz 1.1884e+06
+     - phase_margin_deg 99.216, gain_margin_db 9.6419, ugf_hz 1.1888e+06
      - none
    * - loop
      - fs_hot_low_supply_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 99.663, gain_margin_db 9.3608, ugf_hz 1.2159e+06
+     - phase_margin_deg 99.693, gain_margin_db 9.3257, ugf_hz 1.216e+06
      - none
    * - inner_loop
      - fs_hot_low_supply_rc_high
      - iload=50u
-     - inner_loop_gain 0.070651
+     - inner_loop_gain 0.0707
      - none
    * - inner_loop
      - fs_hot_low_supply_rc_high
      - iload=1m
-     - inner_loop_gain 0.18981
+     - inner_loop_gain 0.19031
      - none
    * - inner_loop
      - fs_hot_low_supply_rc_high
      - iload=2m
-     - inner_loop_gain 0.17179
+     - inner_loop_gain 0.17125
      - none
    * - load_step
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - undershoot_mv 106.19, no_load_undershoot_mv 164.62
+     - undershoot_mv 106.42, no_load_undershoot_mv 164.93
      - none
    * - psrr
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - psrr_10k_db 62.795, psrr_100k_db 28.009, psrr_peak_db -4.5872, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.711, psrr_100k_db 28.008, psrr_peak_db -4.613, psrr_peak_hz 1.122e+07
      - none
    * - psrr
      - fs_hot_low_supply_rc_high
      - temp=100
-     - psrr_10k_db 62.795, psrr_100k_db 28.009, psrr_peak_db -4.5872, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.711, psrr_100k_db 28.008, psrr_peak_db -4.613, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - line_overshoot_mv 42.213, line_undershoot_mv 24.571
+     - line_overshoot_mv 42.217, line_undershoot_mv 24.568
      - none
    * - quiescent
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - iq_ua 50.165, ripple_mv 0
+     - iq_ua 52.569, ripple_mv 0
      - none
    * - noise
      - fs_hot_low_supply_rc_high
      - iload=50u
-     - noise_uvrms 74.14
+     - noise_uvrms 74.104
      - none
    * - startup
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - supply_settle_us 4.0636, enable_settle_us 4.1055, late_enable_settle_us 4.1055, event_peak_v 1.3994, dip_peak_v 1.3994, fast_dip_peak_v 1.5828
-     - event_peak
+     - supply_settle_us 12.225, enable_settle_us 14.358, late_enable_settle_us 14.358, event_peak_v 1.2016, dip_peak_v 1.2004, fast_dip_peak_v 1.2004
+     - none
    * - short
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - short_ma 186.08, short_release_peak_v 1.6191
-     - short_current, short_release
+     - short_ma 4.2509, short_release_peak_v 1.2016
+     - none
    * - off_state
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - off_vout_mv 0.026381, off_iq_ua 0.25866, off_ramp_peak_mv 73.264
+     - off_vout_mv 0.026383, off_iq_ua 0.25937, off_ramp_peak_mv 72.337
      - none
    * - enable_threshold
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - en_on_v 0.54781, en_off_v 0.521
+     - en_on_v 0.56208, en_off_v 0.52067
      - none
    * - enable_pulse
      - fs_hot_low_supply_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 0.817, pulse_1u_dip_mv 1200.4
+     - pulse_50n_dip_mv 0.005, pulse_200n_dip_mv 2.183, pulse_1u_dip_mv 1200.4
      - none
    * - regulation
      - fs_hot_high_supply_rc_high
      - iload=50u
-     - error_mv -0.201, pair_vds_mv 993.82
+     - error_mv -0.214, pair_vds_mv 993.83
      - none
    * - regulation
      - fs_hot_high_supply_rc_high
      - iload=2m
-     - error_mv -0.113, pair_vds_mv 953.97
+     - error_mv -0.123, pair_vds_mv 953.97
      - none
    * - regulation
      - fs_hot_high_supply_rc_high
      - en_level=1.62 iload=50u
-     - error_mv -0.201, pair_vds_mv 993.82
+     - error_mv -0.214, pair_vds_mv 993.83
      - none
    * - regulation
      - fs_hot_high_supply_rc_high
      - en_level=1.62 iload=2m
-     - error_mv -0.113, pair_vds_mv 953.97
+     - error_mv -0.123, pair_vds_mv 953.97
      - none
    * - dropout
      - fs_hot_high_supply_rc_high
      - temp=-40
-     - dropout_mv 50.719
+     - dropout_mv 92.546
      - none
    * - dropout
      - fs_hot_high_supply_rc_high
      - temp=100
-     - dropout_mv 25.91
+     - dropout_mv 150.34
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=50u
-     - phase_margin_deg 56.438, gain_margin_db 28.756, ugf_hz 5.4146e+05
+     - phase_margin_deg 56.484, gain_margin_db 28.738, ugf_hz 5.403e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=100u
-     - phase_margin_deg 65.747, gain_margin_db 26.259, ugf_hz 6.1836e+05
+     - phase_margin_deg 65.767, gain_margin_db 26.241, ugf_hz 6.1736e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=300u
-     - phase_margin_deg 81.454, gain_margin_db 20.872, ugf_hz 7.5604e+05
+     - phase_margin_deg 81.46, gain_margin_db 20.85, ugf_hz 7.5556e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=1m
-     - phase_margin_deg 93.819, gain_margin_db 13.76, ugf_hz 9.8019e+05
+     - phase_margin_deg 93.839, gain_margin_db 13.732, ugf_hz 9.8015e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=2m
-     - phase_margin_deg 99.663, gain_margin_db 9.3608, ugf_hz 1.2159e+06
+     - phase_margin_deg 99.693, gain_margin_db 9.3257, ugf_hz 1.216e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=0
-     - phase_margin_deg 39.522, gain_margin_db 30.852, ugf_hz 3.9042e+05
+     - phase_margin_deg 39.637, gain_margin_db 30.861, ugf_hz 3.892e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=0 vdd=1.62
-     - phase_margin_deg 39.533, gain_margin_db 30.114, ugf_hz 3.8638e+05
+     - phase_margin_deg 39.614, gain_margin_db 30.104, ugf_hz 3.8562e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=0 vdd=1.98
-     - phase_margin_deg 39.522, gain_margin_db 30.852, ugf_hz 3.9042e+05
+     - phase_margin_deg 39.637, gain_margin_db 30.861, ugf_hz 3.892e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=50u vdd=1.62
-     - phase_margin_deg 56.57, gain_margin_db 28.684, ugf_hz 5.349e+05
+     - phase_margin_deg 56.587, gain_margin_db 28.661, ugf_hz 5.3423e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=50u vdd=1.98
-     - phase_margin_deg 56.438, gain_margin_db 28.756, ugf_hz 5.4146e+05
+     - phase_margin_deg 56.484, gain_margin_db 28.738, ugf_hz 5.403e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=100u vdd=1.62
-     - phase_margin_deg 65.889, gain_margin_db 26.295, ugf_hz 6.0955e+05
+     - phase_margin_deg 65.887, gain_margin_db 26.271, ugf_hz 6.0902e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=100u vdd=1.98
-     - phase_margin_deg 65.747, gain_margin_db 26.259, ugf_hz 6.1836e+05
+     - phase_margin_deg 65.767, gain_margin_db 26.241, ugf_hz 6.1736e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=300u vdd=1.62
-     - phase_margin_deg 81.428, gain_margin_db 21.008, ugf_hz 7.4216e+05
+     - phase_margin_deg 81.421, gain_margin_db 20.986, ugf_hz 7.42e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=300u vdd=1.98
-     - phase_margin_deg 81.454, gain_margin_db 20.872, ugf_hz 7.5604e+05
+     - phase_margin_deg 81.46, gain_margin_db 20.85, ugf_hz 7.5556e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=1m vdd=1.62
-     - phase_margin_deg 93.513, gain_margin_db 13.971, ugf_hz 9.6021e+05
+     - phase_margin_deg 93.519, gain_margin_db 13.947, ugf_hz 9.6036e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=1m vdd=1.98
-     - phase_margin_deg 93.819, gain_margin_db 13.76, ugf_hz 9.8019e+05
+     - phase_margin_deg 93.839, gain_margin_db 13.732, ugf_hz 9.8015e+05
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=2m vdd=1.62
-     - phase_margin_deg 99.2, gain_margin_db 9.6716, ugf_hz 1.1884e+06
+     - phase_margin_deg 99.216, gain_margin_db 9.6419, ugf_hz 1.1888e+06
      - none
    * - loop
      - fs_hot_high_supply_rc_high
      - iload=2m vdd=1.98
-     - phase_margin_deg 99.663, gain_margin_db 9.3608, ugf_hz 1.2159e+06
+     - phase_margin_deg 99.693, gain_margin_db 9.3257, ugf_hz 1.216e+06
      - none
    * - inner_loop
      - fs_hot_high_supply_rc_high
      - iload=50u
-     - inner_loop_gain 0.1634
+     - inner_loop_gain 0.16358
      - none
    * - inner_loop
      - fs_hot_high_supply_rc_high
      - iload=1m
-     - inner_loop_gain 0.28692
+     - inner_loop_gain 0.28841
      - none
    * - inner_loop
      - fs_hot_high_supply_rc_high
      - iload=2m
-     - inner_loop_gain 0.24401
+     - inner_loop_gain 0.24409
      - none
    * - load_step
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - undershoot_mv 106.08, no_load_undershoot_mv 164.1
+     - undershoot_mv 106.31, no_load_undershoot_mv 164.4
      - none
    * - psrr
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - psrr_10k_db 62.775, psrr_100k_db 28.289, psrr_peak_db -4.8502, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.631, psrr_100k_db 28.285, psrr_peak_db -4.8911, psrr_peak_hz 1.122e+07
      - none
    * - psrr
      - fs_hot_high_supply_rc_high
      - temp=100
-     - psrr_10k_db 62.775, psrr_100k_db 28.289, psrr_peak_db -4.8502, psrr_peak_hz 1.122e+07
+     - psrr_10k_db 62.631, psrr_100k_db 28.285, psrr_peak_db -4.8911, psrr_peak_hz 1.122e+07
      - none
    * - line_step
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - line_overshoot_mv 42.213, line_undershoot_mv 24.571
+     - line_overshoot_mv 42.217, line_undershoot_mv 24.567
      - none
    * - quiescent
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - iq_ua 50.723, ripple_mv 0
+     - iq_ua 55.394, ripple_mv 0
      - none
    * - noise
      - fs_hot_high_supply_rc_high
      - iload=50u
-     - noise_uvrms 74.827
+     - noise_uvrms 74.758
      - none
    * - startup
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - supply_settle_us 3.6873, enable_settle_us 3.4377, late_enable_settle_us 3.4377, event_peak_v 1.4864, dip_peak_v 1.4864, fast_dip_peak_v 1.8203
-     - event_peak
+     - supply_settle_us 6.8584, enable_settle_us 9.8419, late_enable_settle_us 9.8419, event_peak_v 1.2445, dip_peak_v 1.2445, fast_dip_peak_v 1.2265
+     - none
    * - short
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - short_ma 296.41, short_release_peak_v 1.9794
-     - short_current, short_release
+     - short_ma 4.1305, short_release_peak_v 1.2023
+     - none
    * - off_state
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - off_vout_mv 0.031592, off_iq_ua 0.36951, off_ramp_peak_mv 73.853
+     - off_vout_mv 0.031593, off_iq_ua 0.37047, off_ramp_peak_mv 72.889
      - none
    * - enable_threshold
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - en_on_v 0.60709, en_off_v 0.58069
+     - en_on_v 0.62202, en_off_v 0.58044
      - none
    * - enable_pulse
      - fs_hot_high_supply_rc_high
      - as in the deck
-     - pulse_50n_dip_mv 0.001, pulse_200n_dip_mv 297.76, pulse_1u_dip_mv 1200.4
+     - pulse_50n_dip_mv 0.01, pulse_200n_dip_mv 48.986, pulse_1u_dip_mv 1200.4
      - none
 
 Commands:
 
-- ``signoff sim bench/crossings.toml regulation --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner ss_hot_rc_high --samples 0 -j 1 --out build/crossings/ss_hot_rc_high/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/dropout``
-- ``signoff sim bench/crossings.toml loop --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/startup``
-- ``signoff sim bench/crossings.toml short --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/short``
-- ``signoff sim bench/crossings.toml off_state --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/ss_cold_rc_low/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/dropout``
-- ``signoff sim bench/crossings.toml loop --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/startup``
-- ``signoff sim bench/crossings.toml short --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/short``
-- ``signoff sim bench/crossings.toml off_state --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner ff_hot_low_supply --samples 0 -j 1 --out build/crossings/ff_hot_low_supply/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/dropout``
-- ``signoff sim bench/crossings.toml loop --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/startup``
-- ``signoff sim bench/crossings.toml short --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/short``
-- ``signoff sim bench/crossings.toml off_state --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner ss_cold_high_supply --samples 0 -j 1 --out build/crossings/ss_cold_high_supply/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/dropout``
-- ``signoff sim bench/crossings.toml loop --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/startup``
-- ``signoff sim bench/crossings.toml short --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/short``
-- ``signoff sim bench/crossings.toml off_state --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner ff_cold_high_supply --samples 0 -j 1 --out build/crossings/ff_cold_high_supply/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/dropout``
-- ``signoff sim bench/crossings.toml loop --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/startup``
-- ``signoff sim bench/crossings.toml short --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/short``
-- ``signoff sim bench/crossings.toml off_state --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_low/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/dropout``
-- ``signoff sim bench/crossings.toml loop --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/startup``
-- ``signoff sim bench/crossings.toml short --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/short``
-- ``signoff sim bench/crossings.toml off_state --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_low/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner sf_cold_rc_high --samples 0 -j 1 --out build/crossings/sf_cold_rc_high/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_low_supply_rc_high/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/sf_hot_high_supply_rc_high/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/dropout``
-- ``signoff sim bench/crossings.toml loop --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/startup``
-- ``signoff sim bench/crossings.toml short --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/short``
-- ``signoff sim bench/crossings.toml off_state --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner fs_cold_rc_low --samples 0 -j 1 --out build/crossings/fs_cold_rc_low/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/dropout``
-- ``signoff sim bench/crossings.toml loop --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/startup``
-- ``signoff sim bench/crossings.toml short --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/short``
-- ``signoff sim bench/crossings.toml off_state --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_low_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_low/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/dropout``
-- ``signoff sim bench/crossings.toml loop --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/startup``
-- ``signoff sim bench/crossings.toml short --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/short``
-- ``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_high_supply_rc_low --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_low/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner fs_cold_rc_high --samples 0 -j 1 --out build/crossings/fs_cold_rc_high/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_low_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_low_supply_rc_high/enable_pulse``
-- ``signoff sim bench/crossings.toml regulation --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/regulation --at iload=50u,2m``
-- ``signoff sim bench/crossings.toml dropout --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/dropout``
-- ``signoff sim bench/crossings.toml loop --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/loop``
-- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/inner_loop --at iload=50u,1m,2m``
-- ``signoff sim bench/crossings.toml load_step --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/load_step``
-- ``signoff sim bench/crossings.toml psrr --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/psrr``
-- ``signoff sim bench/crossings.toml line_step --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/line_step``
-- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/quiescent``
-- ``signoff sim bench/crossings.toml noise --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/noise --at iload=50u``
-- ``signoff sim bench/crossings.toml startup --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/startup``
-- ``signoff sim bench/crossings.toml short --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/short``
-- ``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/off_state``
-- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/enable_threshold``
-- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_high_supply_rc_high --samples 0 -j 1 --out build/crossings/fs_hot_high_supply_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner ss_hot_rc_high --samples 0 -j 2 --out build/crossings/ss_hot_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/dropout``
+- ``signoff sim bench/crossings.toml loop --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/startup``
+- ``signoff sim bench/crossings.toml short --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/short``
+- ``signoff sim bench/crossings.toml off_state --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner ss_cold_rc_low --samples 0 -j 2 --out build/crossings/ss_cold_rc_low/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/dropout``
+- ``signoff sim bench/crossings.toml loop --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/startup``
+- ``signoff sim bench/crossings.toml short --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/short``
+- ``signoff sim bench/crossings.toml off_state --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner ff_hot_low_supply --samples 0 -j 2 --out build/crossings/ff_hot_low_supply/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/dropout``
+- ``signoff sim bench/crossings.toml loop --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/startup``
+- ``signoff sim bench/crossings.toml short --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/short``
+- ``signoff sim bench/crossings.toml off_state --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner ss_cold_high_supply --samples 0 -j 2 --out build/crossings/ss_cold_high_supply/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/dropout``
+- ``signoff sim bench/crossings.toml loop --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/startup``
+- ``signoff sim bench/crossings.toml short --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/short``
+- ``signoff sim bench/crossings.toml off_state --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner ff_cold_high_supply --samples 0 -j 2 --out build/crossings/ff_cold_high_supply/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/dropout``
+- ``signoff sim bench/crossings.toml loop --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/startup``
+- ``signoff sim bench/crossings.toml short --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/short``
+- ``signoff sim bench/crossings.toml off_state --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_low/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/dropout``
+- ``signoff sim bench/crossings.toml loop --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/startup``
+- ``signoff sim bench/crossings.toml short --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/short``
+- ``signoff sim bench/crossings.toml off_state --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_low/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner sf_cold_rc_high --samples 0 -j 2 --out build/crossings/sf_cold_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_low_supply_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner sf_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/sf_hot_high_supply_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/dropout``
+- ``signoff sim bench/crossings.toml loop --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/startup``
+- ``signoff sim bench/crossings.toml short --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/short``
+- ``signoff sim bench/crossings.toml off_state --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner fs_cold_rc_low --samples 0 -j 2 --out build/crossings/fs_cold_rc_low/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/dropout``
+- ``signoff sim bench/crossings.toml loop --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/startup``
+- ``signoff sim bench/crossings.toml short --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/short``
+- ``signoff sim bench/crossings.toml off_state --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_low_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_low/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/dropout``
+- ``signoff sim bench/crossings.toml loop --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/startup``
+- ``signoff sim bench/crossings.toml short --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/short``
+- ``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_high_supply_rc_low --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_low/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner fs_cold_rc_high --samples 0 -j 2 --out build/crossings/fs_cold_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_low_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_low_supply_rc_high/enable_pulse``
+- ``signoff sim bench/crossings.toml regulation --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/regulation --at iload=50u,2m``
+- ``signoff sim bench/crossings.toml dropout --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/dropout``
+- ``signoff sim bench/crossings.toml loop --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/loop``
+- ``signoff sim bench/crossings.toml inner_loop --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/inner_loop --at iload=50u,1m,2m``
+- ``signoff sim bench/crossings.toml load_step --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/load_step``
+- ``signoff sim bench/crossings.toml psrr --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/psrr``
+- ``signoff sim bench/crossings.toml line_step --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/line_step``
+- ``signoff sim bench/crossings.toml quiescent --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/quiescent``
+- ``signoff sim bench/crossings.toml noise --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/noise --at iload=50u``
+- ``signoff sim bench/crossings.toml startup --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/startup``
+- ``signoff sim bench/crossings.toml short --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/short``
+- ``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/off_state``
+- ``signoff sim bench/crossings.toml enable_threshold --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/enable_threshold``
+- ``signoff sim bench/crossings.toml enable_pulse --corner fs_hot_high_supply_rc_high --samples 0 -j 2 --out build/crossings/fs_hot_high_supply_rc_high/enable_pulse``

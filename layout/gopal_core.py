@@ -889,10 +889,338 @@ def gopal_bias():
     return cell
 
 
+# fingers too short for a gate contact of their own, one gate net a strip
+GATE_PAD = 0.33
+SHORT = 0.55
+
+
+def fine_strip(cell, x, y, width, length, nets, gate, kind, bar="top", every=False):
+    """Short fingers whose poly bar is contacted past the diffusion's right end, or above every finger."""
+    pitch = length + CONTACT
+    fingers = len(nets) - 1
+    right = x + fingers * pitch + CONTACT
+    top = y + width
+    diff = box(cell, DIFF, x, y, right, top)
+    box(cell, PSDM if kind == "p" else NSDM, *grow(diff, 0.125))
+
+    terminals = []
+    for column, net in enumerate(nets):
+        centre = x + column * pitch + CONTACT / 2
+        cuts(cell, LICON, (centre - 0.085, y + 0.12, centre + 0.085, top - 0.12), 0.17, 0.17, 0.0)
+        box(cell, LI, centre - 0.165, y, centre + 0.165, top)
+        met1 = box(cell, MET1, centre - TRACK / 2, y + 0.04, centre + TRACK / 2, top - 0.04)
+        cuts(cell, MCON, (centre - 0.085, y + 0.1, centre + 0.085, top - 0.1), 0.17, 0.19, 0.0)
+        terminals.append((net, met1))
+
+    side, edge = (1, top) if bar == "top" else (-1, y)
+    bar_low, bar_high = sorted((edge + side * BAR_GAP, edge + side * (BAR_GAP + BAR)))
+    poly_low, poly_high = min(y - ENDCAP, bar_low), max(top + ENDCAP, bar_high)
+    for finger in range(fingers):
+        left = x + CONTACT + finger * pitch
+        box(cell, POLY, left, poly_low, left + length, poly_high)
+
+    if every:
+        centres = [x + CONTACT + finger * pitch + length / 2 for finger in range(fingers)]
+        run = (x + CONTACT - 0.1, bar_low, right - CONTACT + 0.1, bar_high)
+    else:
+        centres = [right + 0.1 + GATE_PAD / 2]
+        run = (x + CONTACT, bar_low, right + 0.1 + GATE_PAD, bar_high)
+    box(cell, POLY, *run)
+    box(cell, NPC, *grow(run, 0.1))
+    middle = (bar_low + bar_high) / 2
+    for centre in centres:
+        box(cell, LICON, centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
+        mcon_at(cell, centre, middle)
+    strap = (centres[0] - GATE_PAD / 2, bar_low + 0.07, centres[-1] + GATE_PAD / 2, bar_high - 0.07)
+    box(cell, LI, *strap)
+    box(cell, MET1, *strap)
+    terminals.append((gate, strap))
+    return terminals, (x, poly_low, max(right, run[2]), poly_high)
+
+
+def fet(cell, x, y, kind, drain, gate, source, width, length, fingers, bar="top"):
+    if length >= SHORT:
+        return device(cell, x, y, kind, drain, gate, source, width, length, fingers, bar)
+    return fine_strip(cell, x, y, width, length, alternate(source, drain, fingers), gate, kind, bar)
+
+
+# pass device: six rows of 42 fingers of 6 um in three pairs; the rows of a pair face
+# each other across a gap that takes the replica drains out, and their bars lie outside
+PASS_WIDTH = 6.0
+PASS_LENGTH = 0.18
+ROW_FINGERS = 42
+ROW_GAP = 1.4
+BAR_SPACE = 0.5
+DIFF_BREAK = 0.5
+STRAP_SPACE = 0.28
+BUS = 5.0
+
+
+def pass_row(cell, x, y, bar, replica=None):
+    """One row on the gate strap; a replica row has its finger at the right end of its left half."""
+    if replica is None:
+        nets = alternate("vin", "vout", ROW_FINGERS)
+        return fine_strip(cell, x, y, PASS_WIDTH, PASS_LENGTH, nets, "gate", "p", bar, True)
+
+    # the break costs one contact width, so the row starts half of it further left
+    half = ROW_FINGERS // 2
+    start = x - (DIFF_BREAK + CONTACT) / 2
+    left, bounds = fine_strip(cell, start, y, PASS_WIDTH, PASS_LENGTH,
+                              alternate("vin", "vout", half - 1) + [replica], "gate", "p", bar, True)
+    right, others = fine_strip(cell, bounds[2] + DIFF_BREAK, y, PASS_WIDTH, PASS_LENGTH,
+                               alternate("vout", "vin", half), "gate", "p", bar, True)
+    join(cell, MET1, left[-1][1], right[-1][1])
+    box(cell, PSDM, bounds[2], y - 0.125, others[0], y + PASS_WIDTH + 0.125)
+    return left[:-1] + right, (bounds[0], bounds[1], others[2], bounds[3])
+
+
+def pass_array(cell, x, y):
+    """The pass device with its replica fingers, vout collected on the left bus and vin on the right one."""
+    # matching: xrep and xlimrep are fingers of the array's middle pair, drawn as the pass
+    # fingers with vin on their left, on the same gate bars and vin straps, and each
+    # ends its half row, since its drain must not be shared with a pass finger
+    pitch = 2 * (BAR_GAP + BAR + PASS_WIDTH) + ROW_GAP + BAR_SPACE
+    rows = []
+    gaps = []
+    for pair in range(3):
+        low = y + pair * pitch + BAR_GAP + BAR
+        high = low + PASS_WIDTH + ROW_GAP
+        middle = pair == 1
+        rows.append((low, pass_row(cell, x, low, "bottom", "replica" if middle else None)))
+        rows.append((high, pass_row(cell, x, high, "top", "limd" if middle else None)))
+        gaps.append(high - ROW_GAP / 2)
+
+    gate_right = x - (DIFF_BREAK + CONTACT) / 2 - 0.6
+    extent = (gate_right - 0.5, y, max(row[1][1][2] for row in rows), y + 3 * pitch - BAR_SPACE)
+    ring = tap_ring(cell, grow(extent, RING_SPACE), "n")
+    box(cell, NWELL, *grow(ring, 0.18))
+
+    # a well tap along each pair's gap, in li to the ring, keeps every finger within 15 um of one
+    for middle in gaps:
+        stripe = box(cell, TAP, ring[0] + RING, middle - 0.17, ring[2] - RING, middle + 0.17)
+        box(cell, LI, *stripe)
+        box(cell, NSDM, *grow(stripe, 0.125))
+        cuts(cell, LICON, (extent[0], stripe[1], extent[2], stripe[3]), 0.17, 0.34, 0.0)
+
+    vout_bus = box(cell, MET2, ring[0] - BUS, ring[1], ring[0] + RING, ring[3])
+    vin_bus = box(cell, MET2, ring[2] - RING, ring[1], ring[2] + BUS, ring[3])
+
+    # vin on the lower half of each row, vout on the upper half
+    exits = {}
+    for row_y, (terminals, bounds) in rows:
+        lower = (row_y + 0.04, row_y + (PASS_WIDTH - STRAP_SPACE) / 2)
+        upper = (row_y + (PASS_WIDTH + STRAP_SPACE) / 2, row_y + PASS_WIDTH - 0.04)
+        for net, rect in terminals:
+            if net in ("vin", "vout"):
+                span = lower if net == "vin" else upper
+                cuts(cell, VIA1, (rect[0], span[0], rect[2], span[1]), 0.15, 0.17, 0.085)
+            elif net == "gate":
+                box(cell, MET1, gate_right - 0.5, rect[1], rect[0], rect[3])
+                exits.setdefault("gate", rect)
+            else:
+                exits[net] = rect
+        box(cell, MET2, bounds[0] + 0.04, lower[0], vin_bus[0] + 1.0, lower[1])
+        box(cell, MET2, vout_bus[2] - 1.0, upper[0], bounds[2] - 0.04, upper[1])
+
+        # well ties under the vin bus, clear of the exits
+        pad = box(cell, MET1, ring[2] - RING + 0.045, lower[0] + 0.3, ring[2] - 0.045, lower[1] - 0.3)
+        cuts(cell, MCON, pad, 0.17, 0.19, 0.06)
+        cuts(cell, VIA1, pad, 0.15, 0.17, 0.085)
+
+    # gate from every bar to a bus on the left; it leaves to the right on the lowest bar
+    straps = [rect for row_y, (terminals, bounds) in rows for net, rect in terminals if net == "gate"]
+    box(cell, MET1, gate_right - 0.5, min(s[1] for s in straps), gate_right, max(s[3] for s in straps))
+    exits["gate"] = min(straps, key=lambda s: s[1])
+
+    # replica drains into the gap between the middle rows, where they turn right
+    replica, limd = exits["replica"], exits["limd"]
+    gap = replica[3] + 0.04
+    box(cell, MET1, replica[0], replica[1], replica[2], gap + 0.46)
+    exits["replica"] = (replica[0], gap + 0.14, replica[2], gap + 0.46)
+    box(cell, MET1, limd[0], gap + ROW_GAP - 0.46, limd[2], limd[3])
+    exits["limd"] = (limd[0], gap + ROW_GAP - 0.46, limd[2], gap + ROW_GAP - 0.14)
+    return exits, vin_bus, vout_bus
+
+
+# protection and enable devices beside the array
+# name, drain, gate, source, finger width, length, fingers
+PASS_NFETS = [
+    ("xenn", "enb", "en", "vss", 1.0, 0.15, 1),
+    ("xfulln", "en_full", "enb", "vss", 0.42, 0.15, 1),
+    ("xoff", "vout", "enb", "vss", 8.0, 0.15, 1),
+    ("xbiasn", "nbias", "nbias", "vss", 2.0, 4.0, 1),
+    ("xbiasm", "pbias", "nbias", "vss", 2.0, 4.0, 1),
+    ("xlimdet", "pull", "limit", "vss", 1.0, 1.0, 4),
+    ("xsloped", "slope", "slope", "vss", 1.0, 1.0, 1),
+    ("xslopem", "pull", "slope", "vss", 1.0, 1.0, 8),
+]
+
+# each in a well on its own source
+CASCODES = [
+    ("xrc", "isense", "cbias", "replica", 9.0, 0.5, 2),
+    ("xlimc", "limit", "cbias", "limd", 9.0, 0.5, 2),
+    ("xcb", "cbias", "cbias", "vout", 2.0, 0.5, 1),
+]
+
+# in one well on vin; xbiasd, xpullc and xslopeb are units of the bias line, side by side
+PASS_PFETS = [
+    ("xenp", "enb", "en", "vin", 0.5, 20.0, 1),
+    ("xbiasp", "nbias", "enb", "vin", 0.5, 20.0, 1),
+    ("xfullp", "en_full", "enb", "vin", 0.84, 0.15, 1),
+    ("xhold", "gate", "en_full", "vin", 4.0, 0.15, 1),
+    ("xpulld", "pull", "pull", "vin", 2.0, 0.25, 1),
+    ("xpull", "gate", "pull", "vin", 2.0, 0.25, 16),
+    ("xpullc", "pull", "pbias", "vin", 2.0, 2.0, 4),
+    ("xbiasd", "pbias", "pbias", "vin", 2.0, 2.0, 1),
+    ("xslopeb", "slope", "pbias", "vin", 2.0, 8.0, 1),
+    ("xtd", "slope", "pbias", "vout", 2.0, 1.0, 1),
+]
+
+# series pieces of 30 um or so; each piece's length is cut so that the chain keeps the
+# resistance of the single bar, since every piece adds a contact head
+CASCODE_PIECE = 29.13
+LIMIT_PIECE = 29.26
+
+
+def mim(cell, x, y, size, channel, top, bottom):
+    """One cap_mim_m3_1 of size um from (x, y): the met3 plate reaches bottom's track, the met4 sheet top's."""
+    plate = box(cell, MET3, x, y, x + size + 2 * PLATE, y + size + 2 * PLATE)
+    unit = capacitor_unit(cell, x + PLATE, y + PLATE, size)
+    level = channel.y[("upper", bottom)]
+    strap = box(cell, MET3, x, level - 0.25, x + 2.0, y)
+    via2_row(cell, channel, (strap[0], level - 0.16, strap[2], level + 0.16), bottom)
+
+    level = channel.y[("upper", top)]
+    island = box(cell, MET3, strap[2] + CAP_ISLAND_GAP, level - 0.25, strap[2] + CAP_ISLAND_GAP + 2.0, level + 0.55)
+    if y - island[3] < 1.2 + PLATE:
+        raise ValueError(f"{top} island too close to the capacitor")
+    via2_row(cell, channel, (island[0], level - 0.16, island[2], level + 0.16), top)
+    box(cell, MET4, island[0], island[1] + 0.3, island[2], unit[1] + 1.0)
+    cuts(cell, VIA3, (island[0], island[1] + 0.3, island[2], island[3]), 0.2, 0.2, 0.07)
+    return plate
+
+
+def chain(cell, heads, channel, first, last):
+    """Pieces joined head to head in series, first on its track, and last too where it ends below."""
+    for index in range(len(heads) - 1):
+        end = 2 if index % 2 == 0 else 1
+        join(cell, MET1, heads[index][end], heads[index + 1][end])
+    channel.stub(cell, heads[0][1], first, "upper")
+    if len(heads) % 2 == 0:
+        channel.stub(cell, heads[-1][1], last, "upper")
+    return heads[-1][2]
+
+
+def gopal_pass():
+    cell = gdstk.Cell("gopal_pass")
+
+    # the array first, its exits meeting columns right of the vin bus
+    exits, vin_bus, vout_bus = pass_array(cell, BUS + 1.5, 0.0)
+    left = vin_bus[2] + 2.5
+
+    # nfets and the cascodes, tops aligned
+    top = 10.0
+    nfets = [(lambda c, x, y, d=entry: fet(c, x, top - d[4], "n", *d[1:])) for entry in PASS_NFETS]
+    n_terminals, n_ring = group(cell, left + 3 * COLUMN_PITCH, 0.0, nfets, "n")
+    rings = [n_ring]
+    x = n_ring[2] + 2 * 0.18 + WELL_SPACE
+    for entry in CASCODES:
+        draw = [lambda c, x, y, d=entry: fet(c, x, top - d[4], "p", *d[1:])]
+        found, ring = group(cell, x, 0.0, draw, "p", entry[3])
+        n_terminals += found
+        rings.append(ring)
+        x = ring[2] + 2 * 0.18 + WELL_SPACE
+
+    lower = ["replica", "limd", "vss", "isense", "cbias", "limit", "en", "enb", "en_full", "vout",
+             "nbias", "pbias", "pull", "slope"]
+    upper = ["gate", "en", "enb", "en_full", "nbias", "pbias", "pull", "slope", "vout", "vin"]
+    first = Channel(max(ring[3] for ring in rings) + 0.18, lower, upper)
+
+    # vin-well pfets, bars below
+    row = first.top + 0.18 + RING + RING_SPACE + BAR_GAP + BAR
+    pfets = [(lambda c, x, y, d=entry: fet(c, x, row, "p", *d[1:], "bottom")) for entry in PASS_PFETS]
+    p_terminals, p_ring = group(cell, left + 3 * COLUMN_PITCH, row, pfets, "p")
+    box(cell, NWELL, *grow(p_ring, 0.18))
+
+    second = Channel(p_ring[3] + 0.18, [], ["slope", "vout", "en_full", "vss", "enb", "vin", "cbias", "limit"])
+
+    # rows to the first channel, rings tied at their left corners
+    route(cell, n_terminals, None, first, [])
+    route(cell, p_terminals, first, None, [net for net, rect in p_terminals])
+    first.stub(cell, ring_contact(cell, n_ring, n_ring[0] + RING / 2 + 0.1, "top"), "vss", "lower")
+    first.stub(cell, ring_contact(cell, p_ring, p_ring[0] + RING / 2 + 0.1, "bottom"), "vin", "upper")
+
+    # capacitors and resistors above the second channel
+    row = second.top + 1.5
+    x = left + 3 * COLUMN_PITCH
+    for size, top_net, bottom_net in ((30.0, "vout", "slope"), (20.0, "en_full", "vss"), (7.0, "enb", "vin")):
+        plate = mim(cell, x, row, size, second, top_net, bottom_net)
+        x = plate[2] + 2.0
+    body = row + TAP_SPACE + RING + HEAD
+    for width, name, length, count, net in ((0.35, "xrcb", CASCODE_PIECE, 10, "cbias"),
+                                            (0.69, "xlimres", LIMIT_PIECE, 3, "limit")):
+        heads, ring = resistor_group(cell, x + RING + TAP_SPACE, body, width, [(name, length)] * count)
+        end = chain(cell, heads, second, net, "vss")
+        if count % 2:
+            pad = ring_contact(cell, ring, (end[0] + end[2]) / 2, "top")
+            box(cell, MET1, pad[0], end[1], pad[2], pad[3])
+        second.stub(cell, ring_contact(cell, ring, ring[0] + RING / 2 + 0.1, "bottom"), "vss", "upper")
+        x = ring[2] + 1.0
+    right = max(x, p_ring[2], rings[-1][2]) + 1.0
+
+    # array exits down or up the left columns, vin from its bus, vout over the array in met3
+    for index, net in enumerate(["gate", "replica", "limd"]):
+        rect = exits[net]
+        side = "upper" if net == "gate" else "lower"
+        column_x = left + index * COLUMN_PITCH
+        level = first.y[(side, net)]
+        box(cell, MET1, column_x - TRACK / 2, min(rect[1], level - TRACK / 2), column_x + TRACK / 2,
+            max(rect[3], level + TRACK / 2))
+        box(cell, MET1, rect[0], rect[1], column_x + TRACK / 2, rect[3])
+        first.via(cell, column_x, (side, net))
+    first.reach[("upper", "vin")].append((vin_bus[0] + vin_bus[2]) / 2)
+    level = first.y[("lower", "vout")]
+    bridge = box(cell, MET3, vout_bus[0], level - 0.25, left + 3 * COLUMN_PITCH, level + 0.25)
+    for start in (vout_bus[0], bridge[2] - 1.0):
+        cuts(cell, VIA2, (start, level - 0.16, start + 1.0, level + 0.16), 0.2, 0.2, 0.06)
+    first.reach[("lower", "vout")] += [bridge[2] - 0.9, bridge[2] - 0.1]
+
+    # joins between the channels' sides, right of everything
+    joins = [
+        ("en", [(first, "lower"), (first, "upper")]),
+        ("enb", [(first, "lower"), (first, "upper"), (second, "upper")]),
+        ("en_full", [(first, "lower"), (first, "upper"), (second, "upper")]),
+        ("vout", [(first, "lower"), (first, "upper"), (second, "upper")]),
+        ("nbias", [(first, "lower"), (first, "upper")]),
+        ("pbias", [(first, "lower"), (first, "upper")]),
+        ("pull", [(first, "lower"), (first, "upper")]),
+        ("slope", [(first, "lower"), (first, "upper"), (second, "upper")]),
+        ("vss", [(first, "lower"), (second, "upper")]),
+        ("vin", [(first, "upper"), (second, "upper")]),
+        ("cbias", [(first, "lower"), (second, "upper")]),
+        ("limit", [(first, "lower"), (second, "upper")]),
+    ]
+    for index, (net, ends) in enumerate(joins):
+        column(cell, right + index * COLUMN_PITCH, [(channel, side, net) for channel, side in ends])
+
+    tracks = {}
+    for channel in (first, second):
+        tracks[channel] = channel.draw(cell)
+
+    # ports, in the schematic's order
+    pin(cell, "vin", vin_bus, MET2_PIN)
+    pin(cell, "vss", tracks[first][("lower", "vss")], MET2_PIN)
+    pin(cell, "en", tracks[first][("upper", "en")], MET2_PIN)
+    pin(cell, "gate", tracks[first][("upper", "gate")], MET2_PIN)
+    pin(cell, "vout", vout_bus, MET2_PIN)
+    pin(cell, "isense", tracks[first][("lower", "isense")], MET2_PIN)
+    return cell
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (gopal_div, gopal_ea, gopal_bias, gopal_comp, gopal_cout):
+    for build in (gopal_div, gopal_ea, gopal_bias, gopal_comp, gopal_pass, gopal_cout):
         library = gdstk.Library("gopal_core", unit=1e-6, precision=1e-9)
         cell = build()
         library.add(cell)

@@ -21,7 +21,17 @@ xrc isense cbias replica replica sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2
 * 300 kOhm, so 0.4 uA at slow and -40 C, where cbias sits near 0.12 V, to 1.2 uA at fast
 xcb cbias cbias vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcb cbias vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+* drawn as ten pieces of 29.13 um, which keep the 300 um bar's resistance with their nine more heads
+xrcb1 cbias rcb1 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb2 rcb1 rcb2 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb3 rcb2 rcb3 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb4 rcb3 rcb4 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb5 rcb4 rcb5 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb6 rcb5 rcb6 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb7 rcb6 rcb7 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb8 rcb7 rcb8 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb9 rcb8 rcb9 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
+xrcb10 rcb9 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.13
 
 * enable restore
 * en may stand at 1.62 V under a 1.98 V supply, so the first inverter's pfet is
@@ -79,7 +89,10 @@ xlimc limit cbias limd limd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5
 * regulation vout leaves its 1% band from 2.5 mA (ff, 100 C); the short reads about
 * twice as high, since the pass device then has all of vin across it and
 * the replica, whose cascode cannot go below one threshold, about 0.6 V
-xlimres limit vss vss sky130_fd_pr__res_high_po w=0.69 l=90
+* drawn as three pieces of 29.26 um, the 90 um bar's resistance
+xlimres1 limit lim1 vss sky130_fd_pr__res_high_po w=0.69 l=29.26
+xlimres2 lim1 lim2 vss sky130_fd_pr__res_high_po w=0.69 l=29.26
+xlimres3 lim2 vss vss sky130_fd_pr__res_high_po w=0.69 l=29.26
 xlimdet pull limit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * slope path
@@ -102,18 +115,4 @@ xslopem pull slope vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 
 * it); at l=2 the dip still peaked at 1.30 V at fast
 xtd slope pbias vout vin sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring
-cwgate gate vin 150f
-cwout vout vin 100f
-cwsense isense vin 10f
-cwenb enb vss 5f
-cwenfull en_full vss 5f
-cwreplica replica vin 5f
-cwcbias cbias vss 5f
-cwnbias nbias vss 5f
-cwpbias pbias vin 5f
-cwpull pull vin 5f
-cwlimit limit vss 5f
-cwlimd limd vin 5f
-cwslope slope vss 5f
 .ends gopal_pass
