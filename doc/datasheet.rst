@@ -357,8 +357,9 @@ The model's pass-device law is fitted with ten times the weight in the regulatio
 Not characterised
 -----------------
 
-- Only gopal_ea and gopal_div are drawn. gopal_bias, gopal_comp, gopal_pass and the wiring between blocks are schematics with estimated wire loads, and the 200 pF output capacitor and the pass device are not drawn.
-- Extraction is capacitance only. Wire resistance is not extracted.
+- Every leaf is drawn and extracted, but gopal_ldo is not: the wiring between the blocks is estimated wire loads in spice/gopal_ldo.spice.
+- Extraction is capacitance only in the whole-regulator rows. The pass device's wire resistance is extracted only for its own dropout row (signoff/gopal_pass.toml).
+- Outside the five corners of sign-off, at ff, -40 C and 1.98 V, a 1 Ohm short draws 10.38 mA and the supply dip peaks at 1.3002 V, just outside the project's rows (``make crossings``, doc/crossings.rst, on the revision before the leaves were drawn).
 - Magic counts the capacitor's top-plate sheet over its bottom plate as 0.3 pF of extra coupling between vin and the feed-forward node, which raises the supply rejection at 10 kHz at the fast corner by up to about 2 dB. The slow corner, which sets the minimum, moved by 0.1 dB.
 - Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
 - Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.

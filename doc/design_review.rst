@@ -273,3 +273,43 @@ The protection tried for S5 changed the architecture, so it was reviewed by a re
      - phase_margin, gain_margin and inner_loop at every load and corner: measured and met with the second attempt (51.9 degrees, 7.04 dB, -0.09 to 0.24); the limit has no gating by vout. Start-up after enable: 18.1 us at slow, 9.8 us at typical (7.6 and 4.6 us without the protection).
 
 Cases that held in the review: a 1 Ohm short at 50 uA at typical and eight crossings (4.73 to 8.95 mA, every release within 1.2005 V), a short applied at 2 mA (6.25 mA, an 11 ns spike to 21.6 mA), partial shorts of 100 to 10 Ohm (4.9 to 6.1 mA, no latch), load steps up from 0 and 50 uA with 1 us and 100 ns edges (no false trigger of the limit), a supply step at 2 mA in 1 us, en pulses of 200 and 500 ns and a 1 MHz toggle at 2 mA, and a 100 ns supply ramp with en on vin.
+
+Findings of the drawing
+-----------------------
+
+Drawing gopal_bias, gopal_comp, gopal_pass and gopal_cout found the following. Each was met in the work itself, not in a review by another engineer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result now
+   * - D1
+     - signoff judges a leaf's row only when every cell of its bench is drawn, so gopal_comp.toml's phase-margin row stayed open with the other leaves as schematics, as the plan's table reads.
+     - minor
+     - Each leaf's configuration lists every leaf with its layout once drawn.
+     - comp_phase_margin, pass_dropout and cout_undershoot in their configurations, with every leaf extracted (design notes, "Leaf configurations").
+   * - D2
+     - With a full met4 sheet on each MIM unit, Magic counted 8.87 pF of met4 over the met3 plate beside gopal_cout's 110 units (4.4% of 200 pF) and 305 fF beside the Miller capacitor.
+     - moderate
+     - The tops are joined by met4 bars: 2.79 pF and 68.7 fF.
+     - The 'tool:' row extraction_mim_overcount in signoff/pending.
+   * - D3
+     - The rc extraction of gopal_pass holds 10,764 resistors, most in its n-well and on vin, and a whole-regulator run took over 16 minutes a bench and corner.
+     - moderate
+     - gopal.toml extracts gopal_pass with capacitance only; its dropout row in gopal_pass.toml runs with rc and KLU.
+     - The 'tool:' row pass_wire_resistance in signoff/pending.
+   * - D4
+     - The planted start-up and Miller faults patch the schematic only. With their leaves drawn the rows simulate the extracted netlists, so neither row fails any more.
+     - moderate
+     - A planted fault for the drawn compensation that changes the layout script and the schematic together (one Miller unit), caught by comp_phase_margin in gopal_comp.toml. The two older faults stay in.
+     - Listed as misses in signoff/pending (gopal:faults:startup_on_supply_ramp and miller_capacitor_size).
+   * - D5
+     - Outside CI, at ff, -40 C and 1.98 V, a 1 Ohm short draws 10.38 mA and the dip peaks at 1.3002 V, just outside short_current and event_peak (``make crossings``).
+     - minor
+     - None yet. CI holds at most five corners, and both rows are met at all five.
+     - doc/crossings.rst and the datasheet's "Not characterised".

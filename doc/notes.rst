@@ -661,3 +661,17 @@ Leaf configurations
 -------------------
 
 signoff judges a row of an analog configuration only when every cell that its bench simulates is drawn ("has no layout yet; met on the schematic" otherwise), so a leaf's row could not pass with the other leaves as schematics, as the plan's table of configurations reads. gopal_comp.toml, gopal_cout.toml and gopal_pass.toml list every leaf, each with its layout once it is drawn, and their rows simulate every drawn leaf extracted. gopal_bias.toml's bench holds the reference alone.
+
+Pass device layout
+------------------
+
+gopal_pass is drawn by ``gopal_pass()`` in layout/gopal_core.py in 11,910 um2. The pass device is six rows of 42 fingers of 6 um at l=0.18 in three pairs of rows on one gate strap each, and the replica xrep and the limit's replica xlimrep are two of the 252 fingers, each at the right end of the left half of a row, in the same orientation and on the same vin and gate straps as their neighbours. The rows of a pair face each other across a gap that takes the replica drains out, with vin and vout on 5 um buses. The enable restore, the gate hold, the pull-down and the protection devices stand beside the array, the cascodes each in a well on its own source and the pfets of the bias line side by side in one well on vin. The two long resistors (xrcb, 300 um, and xlimres, 90 um) are written and drawn as series pieces whose length keeps the single bar's resistance with the extra contact heads. DRC and LVS are clean (``signoff run signoff/gopal_pass.toml --only drc,lvs,pex``), and the planted fault tests/faults/pass_replica_drain_on_vout.patch, which puts a vout via row on the replica drains, is caught by LVS.
+
+With wire resistance extracted (parasitics "rc"), Magic gives 10,764 resistors, most of them in the n-well and on vin. A whole-regulator run took over 16 minutes a bench and corner with ngspice's default solver and 3.4 minutes with KLU, which breaks .noise. gopal_pass.toml runs its dropout row with rc and KLU; gopal.toml extracts gopal_pass with capacitance only, so its rows keep CI within its time (signoff/pending, pass_wire_resistance). The gate pull-up was merged at l=0.25 after the layout was first drawn at l=0.18, and the lengths in the script follow it.
+
+The replica ratio and the limit's threshold with gopal_pass extracted against the schematic were being run in a probe configuration when this revision was cut, and are not reported here.
+
+Crossings of the protected design
+---------------------------------
+
+``make crossings`` ran the sixteen corners outside CI on the protected design with the pull-up at l=0.25 and every leaf but gopal_ea and gopal_div as a schematic (doc/crossings.rst). Two rows miss at one corner, ff at -40 C and 1.98 V: short_current at 10.38 mA (4 to 10) and event_peak at 1.3002 V (at most 1.30). Both have their worst CI case at other corners (9.41 mA at sf_cold_rc_low, 1.288 V at fast). Why this corner holds both was not analysed; it stays outside CI, which holds at most five corners, and the two misses are listed here and in the datasheet. Every other row is met at every corner; the least margins are gain_margin 6.49 dB at fs, -40 C, 1.98 V, res and cap high, and dropout 176 mV at sf, -40 C, res and cap high. The table was not rerun with every leaf drawn.

@@ -30,7 +30,7 @@ A single-stage error amplifier drives the gate of a PMOS pass device directly. I
 | gopal_div | sense fb vss | Three 10 kOhm res_high_po units, fb at two thirds of sense (drawn) |
 | gopal_cout | vout vss | The 200 pF output capacitor inside gopal_ldo, 110 MIM units of 30 um on one vss plate, written by spice/gopal_cout.py (drawn) |
 
-All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and gopal_div are drawn by layout/gopal_core.py (`make layout`), and every sign-off run simulates their extracted netlists (capacitance only). The other leaves hold estimated wire loads as explicit capacitors.
+All circuits are hand-written SPICE in spice/, one block a file. Every leaf is drawn by layout/gopal_core.py (`make layout`), and every row of signoff/gopal.toml simulates the six extracted netlists (capacitance only). gopal_ldo itself is not drawn yet and holds estimated wire loads between the blocks as explicit capacitors.
 
 | Drawn block | Area, from the layout (`signoff run` of its configuration) | Matching | Plot |
 |---|---|---|---|
@@ -38,6 +38,7 @@ All circuits are hand-written SPICE in spice/, one block a file. gopal_ea and go
 | gopal_div | 1,660 um2 | three unit resistors with a dummy at each end | doc/gopal_div_layout.png |
 | gopal_bias | 5,030 um2 | the K = 8 pair in three strips about the unit device with dummies, the pmos mirror in common centroid, the resistor units between dummies | doc/gopal_bias_layout.png |
 | gopal_comp | 4,165 um2 | four MIM units in a 2 by 2 array of one orientation, joined by met4 bars; nulling resistor between dummies | doc/gopal_comp_layout.png |
+| gopal_pass | 11,910 um2 | 252 fingers of 6 um in six rows, the replica and the limit's replica fingers inside the array on the same vin and gate straps, the long resistors in series pieces | doc/gopal_pass_layout.png |
 | gopal_cout | 106,290 um2 | 110 MIM units of one size, orientation and gap on one met3 plate, joined by met4 bars | doc/gopal_cout_layout.png |
 
 ## Results
@@ -111,7 +112,7 @@ Set up and run the whole regulator at typical, printing every bench's figures:
 
     make typical
 
-Run the tests: the budget and the layout, pytest, then `signoff run` on each configuration in signoff/ (gopal, gopal_ea, gopal_div) with its verdict, the budget against the mismatch run, and the open items:
+Run the tests: the budget and the layout, pytest, then `signoff run` on each configuration in signoff/ (gopal, gopal_ea, gopal_div, gopal_bias, gopal_comp, gopal_pass, gopal_cout) with its verdict, the budget against the mismatch run, and the open items:
 
     make test
 
@@ -126,6 +127,6 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
 | layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
 | model/ | The Verilog-A model of gopal_ldo, its fit and command bench in model.py and its sweeps in sweeps.py |
-| signoff/ | gopal.toml, gopal_ea.toml, gopal_div.toml, the copies of the locked limits, and pending |
+| signoff/ | gopal.toml and one configuration for each drawn leaf (gopal_ea, gopal_div, gopal_bias, gopal_comp, gopal_pass, gopal_cout), the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
 | doc/ | The datasheet, the design review, the design notes, the crossings table, the model's sweeps, the layout plots, and the datasheet curves with their script plots.py |
