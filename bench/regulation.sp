@@ -13,8 +13,7 @@ xrig vin endrive vout vout feed gopal_rig
 
 .control
 set num_threads=1
-save v(vout) v(xrig.vref) v(xrig.xdut.fb) v(xrig.xdut.xea.diode) v(xrig.xdut.xea.tail) i(vsupply)
-save @m.xrig.xdut.xpass.xpass.msky130_fd_pr__pfet_01v8[id] @m.xrig.xdut.xpass.xrep.msky130_fd_pr__pfet_01v8[id]
+save v(vout) v(xrig.vref) v(xrig.xdut.fb) v(xrig.xdut.xea.diode) v(xrig.xdut.xea.tail)
 tran 100n 300u
 meas tran vout_end avg v(vout) from=180u to=200u
 meas tran fb_end avg v(xrig.xdut.fb) from=180u to=200u
@@ -31,19 +30,5 @@ echo "offset_mv = $&offset_mv"
 echo "pair_vds_mv = $&pair_vds_mv"
 echo "enable_shift_mv = $&enable_shift_mv"
 
-* replica and adaptive tail
-* the copy sits inside gopal_ea, so its share is taken as the supply current that
-* neither the pass device nor its replica carries, at iload less at no load
-let pass_ua = 1e6 * @m.xrig.xdut.xpass.xpass.msky130_fd_pr__pfet_01v8[id]
-let replica_ua = 1e6 * @m.xrig.xdut.xpass.xrep.msky130_fd_pr__pfet_01v8[id]
-let rest_ua = -1e6 * i(vsupply) - pass_ua - replica_ua
-meas tran pass_end avg pass_ua from=180u to=200u
-meas tran replica_end avg replica_ua from=180u to=200u
-meas tran rest_end avg rest_ua from=180u to=200u
-meas tran rest_idle avg rest_ua from=290u to=300u
-let replica_ratio = pass_end / replica_end
-let adaptive_ua = rest_end - rest_idle
-echo "replica_ratio = $&replica_ratio"
-echo "adaptive_ua = $&adaptive_ua"
 .endc
 .end

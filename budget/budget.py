@@ -490,7 +490,7 @@ def report(design, tables, adaptive, gain_db=AMPLIFIER_GAIN_DB, out=None):
     return results, misses
 
 
-# the adaptive share from the regulation bench
+# the adaptive share from the replica bench
 
 ADAPTIVE_FIGURES = ("replica_ratio", "adaptive_ua")
 ECHO = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -505,14 +505,14 @@ def parse_load(text):
 
 
 def read_adaptive(folder):
-    """Replica ratio and adaptive share at each corner and load, from one signoff sim of the regulation bench
+    """Replica ratio and adaptive share at each corner and load, from one signoff sim of the replica bench
     a corner, run into folder/CORNER; {(corner, load): {"replica_ratio": N, "adaptive": A}}."""
     folder = Path(folder)
     shares = {}
     for corner in PASSIVES:
-        logs = sorted((folder / corner).glob("spec/regulation/*/run.log"))
+        logs = sorted((folder / corner).glob("spec/replica/*/run.log"))
         if not logs:
-            raise BudgetError(f"no regulation run in {folder / corner}; run make budget")
+            raise BudgetError(f"no replica run in {folder / corner}; run make budget")
         for log in logs:
             deck = log.with_name("run.sp")
             if not deck.is_file():
@@ -535,7 +535,7 @@ def read_adaptive(folder):
                                                          "adaptive": values["adaptive_ua"] * 1e-6}
         for load in LOADS:
             if (corner, round(load, 12)) not in shares:
-                raise BudgetError(f"no regulation run at {corner} and {load_label(load)} in {folder / corner}")
+                raise BudgetError(f"no replica run at {corner} and {load_label(load)} in {folder / corner}")
     return {(corner, load): shares[corner, round(load, 12)] for corner in PASSIVES for load in LOADS}
 
 
@@ -665,7 +665,7 @@ def main(argv=None):
     parser.add_argument("--tables", type=Path, default=None)
     parser.add_argument("--gain-db", type=float, default=AMPLIFIER_GAIN_DB)
     parser.add_argument("--adaptive", type=Path, default=None,
-                        help="folder of regulation runs, one a corner (default build/budget/sim)")
+                        help="folder of replica runs, one a corner (default build/budget/sim)")
     parser.add_argument("--signoff", type=Path, default=None,
                         help="values.csv of a sign-off run, to compare its mismatch rows with the budget")
     arguments = parser.parse_args(argv)

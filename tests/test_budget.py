@@ -361,7 +361,7 @@ def test_missing_tables_stop_the_run(tmp_path, capsys):
 def test_missing_adaptive_runs_stop_the_run(tmp_path, capsys):
     assert budget.main(["--root", str(CASES / "design"), "--tables", str(CASES / "gmid"),
                         "--adaptive", str(tmp_path)]) == 2
-    assert "no regulation run in" in capsys.readouterr().err
+    assert "no replica run in" in capsys.readouterr().err
 
 
 # whole budget on the case netlists, with flat tables
@@ -513,7 +513,7 @@ def test_output_path_without_cascode_fails(tmp_path):
 def write_adaptive(folder, figures, corners=None, loads=("50u", "2m")):
     for corner in corners or budget.PASSIVES:
         for load in loads:
-            run = folder / corner / "spec" / "regulation" / f"{corner}_iload_{load}"
+            run = folder / corner / "spec" / "replica" / f"{corner}_iload_{load}"
             run.mkdir(parents=True)
             (run / "run.sp").write_text(f"* run\n.param vdd=1.8\n.param iload={load}\n.end\n")
             (run / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
@@ -547,11 +547,11 @@ def test_garbled_adaptive_run_fails(tmp_path, figures):
 
 def test_missing_adaptive_run_fails(tmp_path):
     figures = {"replica_ratio": "250", "adaptive_ua": "12"}
-    with pytest.raises(budget.BudgetError, match="no regulation run in"):
+    with pytest.raises(budget.BudgetError, match="no replica run in"):
         budget.read_adaptive(tmp_path)
-    with pytest.raises(budget.BudgetError, match="no regulation run at typical and 2 mA"):
+    with pytest.raises(budget.BudgetError, match="no replica run at typical and 2 mA"):
         budget.read_adaptive(write_adaptive(tmp_path / "one", figures, loads=("50u",)))
-    with pytest.raises(budget.BudgetError, match="no regulation run in"):
+    with pytest.raises(budget.BudgetError, match="no replica run in"):
         budget.read_adaptive(write_adaptive(tmp_path / "two", figures, corners=("typical",)))
 
 
