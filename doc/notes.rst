@@ -675,3 +675,8 @@ Crossings of the protected design
 ---------------------------------
 
 ``make crossings`` ran the sixteen corners outside CI on the protected design with the pull-up at l=0.25 and every leaf but gopal_ea and gopal_div as a schematic (doc/crossings.rst). Two rows miss at one corner, ff at -40 C and 1.98 V: short_current at 10.38 mA (4 to 10) and event_peak at 1.3002 V (at most 1.30). Both have their worst CI case at other corners (9.41 mA at sf_cold_rc_low, 1.288 V at fast). Why this corner holds both was not analysed; it stays outside CI, which holds at most five corners, and the two misses are listed here and in the datasheet. Every other row is met at every corner; the least margins are gain_margin 6.49 dB at fs, -40 C, 1.98 V, res and cap high, and dropout 176 mV at sf, -40 C, res and cap high. The table was not rerun with every leaf drawn.
+
+Benches on extracted leaves
+---------------------------
+
+The first clean-clone CI with every leaf drawn stopped in ``make budget``: the regulation bench took the pass device's and the replica's currents by their instance names (xpass, xrep inside gopal_pass), which the extracted netlist does not carry, so every regulation row went unmeasured. The replica ratio and the adaptive share now come from bench/replica.sp, which the budget runs with every block as its schematic (``signoff sim signoff/gopal.toml replica --schematic``), and the regulation bench keeps its node figures, which it measures on the extracted leaves (``signoff sim signoff/gopal.toml regulation --corner typical --samples 0``: 0.329 mV at 50 uA).
