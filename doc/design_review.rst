@@ -313,3 +313,5 @@ Drawing gopal_bias, gopal_comp, gopal_pass and gopal_cout found the following. E
      - minor
      - None yet. CI holds at most five corners, and both rows are met at all five.
      - doc/crossings.rst and the datasheet's "Not characterised".
+
+A sixth finding came from the pass device's extracted runs. D6: during a 1 Ohm short the current limit's loop oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz with gopal_pass extracted, so short_ma is the mean of an oscillation (design notes, "Pass device layout"). It is moderate and open: the limit holds the mean current, but the loop of the detector, the pull-up and the gate has no compensation of its own. No row covers it yet; a bench figure of the short current's peak-to-peak would.

@@ -665,11 +665,76 @@ signoff judges a row of an analog configuration only when every cell that its be
 Pass device layout
 ------------------
 
-gopal_pass is drawn by ``gopal_pass()`` in layout/gopal_core.py in 11,910 um2. The pass device is six rows of 42 fingers of 6 um at l=0.18 in three pairs of rows on one gate strap each, and the replica xrep and the limit's replica xlimrep are two of the 252 fingers, each at the right end of the left half of a row, in the same orientation and on the same vin and gate straps as their neighbours. The rows of a pair face each other across a gap that takes the replica drains out, with vin and vout on 5 um buses. The enable restore, the gate hold, the pull-down and the protection devices stand beside the array, the cascodes each in a well on its own source and the pfets of the bias line side by side in one well on vin. The two long resistors (xrcb, 300 um, and xlimres, 90 um) are written and drawn as series pieces whose length keeps the single bar's resistance with the extra contact heads. DRC and LVS are clean (``signoff run signoff/gopal_pass.toml --only drc,lvs,pex``), and the planted fault tests/faults/pass_replica_drain_on_vout.patch, which puts a vout via row on the replica drains, is caught by LVS.
+gopal_pass is drawn by ``gopal_pass()`` in layout/gopal_core.py. The pass device is six rows of 42 fingers (w=6 l=0.18) in three pairs. The two rows of a pair face each other across a 1.4 um gap, and their poly bars lie on the outer sides, contacted above every finger and strapped in met1 to a gate bus on the left. Every row carries two met2 straps, 2.82 um wide, vin over its lower half and vout over its upper half, with a via1 column on each source or drain column under its own strap. The vin straps join a 5 um met2 bus on the right, the vout straps a 5 um met2 bus on the left, and each bus is labelled as its port. An n-tap stripe runs along each pair's gap, joined in li to the well's ring, so every finger lies within 15 um of a tap.
 
-With wire resistance extracted (parasitics "rc"), Magic gives 10,764 resistors, most of them in the n-well and on vin. A whole-regulator run took over 16 minutes a bench and corner with ngspice's default solver and 3.4 minutes with KLU, which breaks .noise. gopal_pass.toml runs its dropout row with rc and KLU; gopal.toml extracts gopal_pass with capacitance only, so its rows keep CI within its time (signoff/pending, pass_wire_resistance). The gate pull-up was merged at l=0.25 after the layout was first drawn at l=0.18, and the lengths in the script follow it.
+The matching that the block needs is written beside ``pass_array()``. xrep and xlimrep are fingers of the middle pair, xrep in its lower row and xlimrep in its upper one. Each is drawn as a pass finger with vin on its left, on the same gate bar and vin strap, and each ends the left half of its row, since its drain must not be shared with a pass finger. A diffusion break of 0.5 um follows it. The two middle rows hold 41 pass fingers each and the other four 42. xrep's drain rises and xlimrep's falls into the gap, where both turn right and leave the array in met1 under the vin bus.
 
-The replica ratio and the limit's threshold with gopal_pass extracted against the schematic were being run in a probe configuration when this revision was cut, and are not reported here.
+The other devices stand right of the vin bus in rows, with met2 channels between them, as in gopal_ea. The bottom row holds the nfets, and beside them the three cascodes xrc, xlimc and xcb, each in a well tied to its own source (replica, limd and vout). The second row holds the pfets on the vin well, with xpullc, xbiasd and xslopeb, the units of the bias line, side by side. The top row holds the MIM units xslc (30 um), xcenf (20 um) and xcenb (7 um) and the two resistor chains, each with a dummy at each end. The array's gate, replica and limd reach the first channel by met1 columns beside it, vin joins that channel's vin track at the bus, and vout crosses the array in met3.
+
+The output and supply paths are sized from the kit's technology LEF (sky130_fd_sc_hd), which gives 2.8 mA/um for met1 and met2, 0.29 mA a via1 and 0.36 mA an mcon at a junction temperature of 90 C. At the current limit's top figure of 10 mA each bus carries 2.0 mA/um and each row's strap 0.6 mA/um. The vout net has 126 drain columns with 8 via1, 16 mcon and 17 licon each, so 1,008 via1 carry 10 uA each. The vin net has 132 source columns with the same cuts.
+
+The two resistors are drawn in series pieces, joined head to head, and the schematic lists them as drawn. xrcb is ten pieces of w=0.35 l=29.13 and xlimres three pieces of w=0.69 l=29.26. Each piece adds one contact head to the chain, so the pieces are shorter than a tenth or a third of the bar, by as much as the nine or two extra heads and the model's 0.247 um of end length add. In ngspice, with the sign-off header and mismatch off at 27 C, the chains and the single bars of the previous schematic read:
+
+==============  ==============  ===========  ===========
+Resistor        typical (kOhm)  slow (kOhm)  fast (kOhm)
+==============  ==============  ===========  ===========
+xrcb, bar       299.45          329.78       264.14
+xrcb, chain     299.46          329.79       264.24
+xlimres, bar    42.914          48.084       37.177
+xlimres, chain  42.919          48.082       37.199
+==============  ==============  ===========  ===========
+
+The spice file has lost its wire-load capacitors. ``signoff run signoff/gopal_pass.toml -j 2`` gives no DRC error in Magic or KLayout, LVS matches 40 devices and 6 ports, the bounding box is 151.9 by 77.8 um (11,817 um2), and the extraction holds 1,228 fF and 10,764 resistors of wiring. The planted fault tests/faults/pass_replica_drain_on_vout.patch gives the replica drains the via1 row of a vout column, and LVS fails on it.
+
+The first DRC run failed for four causes. The vin bus had been drawn from the array's edge and not from the ring's inner edge, 0.04 um from the ends of the vout straps (72 met2.2, 34 met2.3b and 2 m2.3ab errors). The bus now starts at the ring's inner edge, 0.54 um from them. Magic found 8 LU.3 errors, fingers of the middle pair 15 to 16 um from the ring, and the n-tap stripes in the gaps were added. The diffusion break left two psdm edges 0.25 um apart (psdm.1, 0.38 um), and psdm now bridges the break. The via2 row that lands vout's met3 on its track lay beyond the track's end (via2.4a), and the track now reaches over it.
+
+Extraction with parasitics "rc" (the resistance carries the load current) gives 10,764 resistors, 7,208 of them on vin and 3,314 of those above 100 kOhm. The n-well under the array belongs to vin, and the resistance extraction carries it as a network of its own (node w_18668_n48 in the extraction's flat.res.ext). The dropout bench, which runs in 8 s on the schematic, was stopped after 16 minutes a corner with ngspice's default solver (Sparse 1.3). With KLU the same deck took 3 min 24 s. signoff/gopal_pass.toml therefore sets ``[spice] options = "klu"``, which is safe there because no bench of that configuration runs .noise. The short bench took 39 minutes for its three corners with KLU, two runs at a time.
+
+Figures on the whole regulator follow, with gopal_pass extracted ("rc") and the other leaves as schematics, against the same benches on every schematic. The dropout figures at slow are those of ``signoff run signoff/gopal_pass.toml -j 2``. The rest come from ``signoff sim`` on a scratch configuration under build/ (not committed) that adds two benches to signoff/gopal_pass.toml: bench/short.sp, and a copy of the regulation bench whose gopal_ldo carries zero-volt sources on gopal_pass's vout and isense ports, since the extracted devices cannot be probed by name. The schematic runs add ``--schematic``. The scratch runs were made on the draw before the vss and isense labels were moved apart along their tracks, a change that moved the extracted dropout at slow and 100 C from 124.99 to 124.98 mV and left the -40 C figure at 122.32 mV.
+
+Dropout at 2 mA (pass_dropout, dropout_mv):
+
+=================  ==============  ==============
+Corner             Schematic (mV)  Extracted (mV)
+=================  ==============  ==============
+slow, -40 C        119.58          122.32
+slow, 100 C        133.33          124.98
+typical, -40 C     85.25           86.93
+typical, 100 C     126.57          126.85
+fast, -40 C        103.60          103.42
+fast, 100 C        121.28          128.98
+=================  ==============  ==============
+
+The row pass_dropout holds at most 250 mV at slow, -40 and 100 C. The metal's resistance adds 1.5 mV at slow and -40 C (120.78 mV with parasitics "c"). At 100 C the extracted figure lies 8.4 mV below the schematic's at slow and 7.7 mV above it at fast. At slow and 100 C the capacitance-only extraction gives 124.45 mV as well, so the difference does not come from the metal, and the pass device's junction areas set to the extracted totals on the schematic changed nothing (133.33 mV). At 100 C the dropout is set by the headroom sense xtd, and the cause was not traced further.
+
+Replica ratio, the current out of gopal_pass's vout port against the current out of its isense port, at the end of a 200 us run. The pass device also feeds xcb's bias current (0.4 to 1.2 uA) inside the block, which never reaches the vout port, so the ratio at 50 uA reads up to about 1% low against the devices' own currents. On the schematic the same runs agree with the device probes of the regulation bench (225 and 258 at typical).
+
+=================  ==========  ==========
+Corner and load    Schematic   Extracted
+=================  ==========  ==========
+typical, 50 uA     223.2       223.2
+typical, 2 mA      257.8       257.6
+slow, 50 uA        239.0       234.0
+slow, 2 mA         269.2       264.0
+fast, 50 uA        208.9       211.7
+fast, 2 mA         248.9       251.8
+=================  ==========  ==========
+
+Current limit (short bench, short_ma, supply current with vout shorted through 1 Ohm):
+
+=========  ==============  ==============  =========================
+Corner     Schematic (mA)  Extracted (mA)  Release peak, extracted
+=========  ==============  ==============  =========================
+typical    6.24            5.80            1.2017 V
+slow       6.36            5.96            1.2005 V
+fast       6.37            5.92            1.2019 V
+=========  ==============  ==============  =========================
+
+The extracted limit reads 6 to 7% lower. With parasitics "c" it reads 5.93 mA at typical, so most of the shift is there without the metal's resistance. A one-device deck at typical gave the 250-finger instance of the schematic exactly 250 times the current of one finger, so the split into fingers does not cause it either. During the short the supply current oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz extracted, so short_ma is the mean of an oscillation and moves with the extraction. The project row short_current (4 to 10 mA) read 4.65 mA at fast_rc_high on the schematic, and 7% less would leave 4.3 mA. The oscillation was not investigated further.
+
+The pass_dropout row cannot be signed off yet. signoff holds a row only on extracted netlists, and it reports every run of this bench as a schematic run while gopal_bias, gopal_ea, gopal_comp, gopal_div and gopal_cout have no layout in this configuration, although gopal_pass is extracted in it. The run therefore ends SIGNOFF OPEN on signoff/pending's row gopal_pass:spec:pass_dropout.
+
+The whole regulator takes gopal_pass with capacitance only in gopal.toml, so its rows keep CI within its time (signoff/pending, pass_wire_resistance); its wire resistance enters gopal_pass.toml's dropout row, which runs with rc and KLU. The gate pull-up was merged at l=0.25 after the layout was first drawn at l=0.18, and the lengths in the script follow it; the figures above are from the drawing at l=0.18.
 
 Crossings of the protected design
 ---------------------------------
