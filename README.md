@@ -43,47 +43,48 @@ All circuits are hand-written SPICE in spice/, one block a file. Every leaf is d
 
 ## Results
 
-The figures below come from `signoff run signoff/gopal.toml` in the `.ci/run` of this revision on a fresh clone, with gopal_ea and gopal_div extracted from their layout and gopal_bias, gopal_comp, gopal_pass and gopal_cout as schematics ("extracted core"). Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corners fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low).
+The figures below come from `signoff run signoff/gopal.toml` in the `.ci/run` of commit 010792f on a fresh clone, with every leaf extracted from its layout, capacitance only ("extracted leaves"); gopal_ldo's wiring between the blocks is estimated. Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corners fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low).
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Output error, typical | within 18 mV | 0.33 mV | typical, 50 uA | sign-off run, extracted core |
-| Output error, every corner | within 18 mV | 0.48 mV | fast_rc_high, 50 uA | sign-off run, extracted core |
-| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 4.95 mV | fast, 50 uA | sign-off run, extracted core |
-| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.77 mV | typical, 2 mA | sign-off run, extracted core |
-| Dropout at 2 mA | at most 250 mV | 120 mV | slow, -40 C | sign-off run, extracted core |
-| Phase margin | at least 45 deg | 51.7 deg | fast, 50 uA | sign-off run, extracted core |
-| Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 106 mV | fast_rc_high | sign-off run, extracted core |
-| Supply rejection at 10 kHz, 2 mA | at least 40 dB | 62.5 dB | fast_rc_high | sign-off run, extracted core |
-| Quiescent current, no load | at most 80 uA | 55.7 uA | typical | sign-off run, extracted core |
-| Start-up after the supply ramp | at most 50 us | 4.6 us | slow | sign-off run, extracted core |
-| Start-up after enable | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
-| Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.4 dB | fast_rc_high | sign-off run, extracted core |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 77.7 uVrms | fast, 50 uA | sign-off run, extracted core |
-| Model undershoot against the transistors | within 15% | 1.5% | typical | sign-off run, model fitted to the extracted core, against the extracted core |
+| Output error, typical | within 18 mV | 0.33 mV | typical, 50 uA | sign-off run, extracted leaves |
+| Output error, every corner | within 18 mV | 0.48 mV | fast_rc_high, 50 uA | sign-off run, extracted leaves |
+| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 4.39 mV | fast, 50 uA | sign-off run, extracted leaves |
+| Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.65 mV | typical, 2 mA | sign-off run, extracted leaves |
+| Dropout at 2 mA | at most 250 mV | 121 mV | slow, 100 C | sign-off run, extracted leaves |
+| Phase margin | at least 45 deg | 51.9 deg | fast, 50 uA | sign-off run, extracted leaves |
+| Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 106 mV | fast_rc_high | sign-off run, extracted leaves |
+| Supply rejection at 10 kHz, 2 mA | at least 40 dB | 61.3 dB | fast_rc_high | sign-off run, extracted leaves |
+| Quiescent current, no load | at most 80 uA | 58.7 uA | typical | sign-off run, extracted leaves |
+| Start-up after the supply ramp | at most 50 us | 12.4 us | slow | sign-off run, extracted leaves |
+| Start-up after enable | at most 50 us | 16.5 us | slow | sign-off run, extracted leaves |
+| Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.2 dB | fast_rc_high | sign-off run, extracted leaves |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 77.5 uVrms | fast, 50 uA | sign-off run, extracted leaves |
+| Model undershoot against the transistors | within 15% | 1.5% | typical | sign-off run, model fitted to the extracted leaves, against them |
 
 Rows the project adds to its own configuration:
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Diode-side pair drain-source voltage | at least 100 mV | 322 mV | slow, 2 mA | sign-off run, extracted core |
-| Output ripple at no load, last 20 us | at most 1 mV | 0 mV | typical | sign-off run, extracted core |
-| Phase margin at no load | at least 30 deg | 38.1 deg | fast | sign-off run, extracted core |
-| Gain margin, no load to 2 mA, 1.62 and 1.98 V | at least 6 dB | 7.1 dB | slow, 2 mA, 1.98 V | sign-off run, extracted core |
-| Supply rejection at 10 kHz, 2 mA, every corner | at least 43 dB | 62.5 dB | fast_rc_high | sign-off run, extracted core |
-| Supply rejection at 10 kHz, 2 mA, 100 C | at least 43 dB | 62.4 dB | slow, 100 C | sign-off run, extracted core |
-| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 7.6 us | slow | sign-off run, extracted core |
-| Output with en low and no load | at most 50 mV | 0.04 mV | fast | sign-off run, extracted core |
-| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 60 mV | fast_rc_high | sign-off run, extracted core |
-| Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted core |
-| Gain of the adaptive tail's own loop, 0 to 2 mA | within 0.5 | -0.09 to 0.22 | fast, 2 mA | sign-off run, extracted core |
-| Supply current with vout shorted through 1 Ohm | 4 to 10 mA | 306 mA, not met (pending) | fast | sign-off run, extracted core |
-| Output peak after the short's release | at most 1.30 V | 1.98 V, not met (pending) | fast | sign-off run, extracted core |
-| Output peak after supply ramps, the dip and enable edges | at most 1.30 V | 1.45 V, not met (pending) | fast | sign-off run, extracted core |
-| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 65.2 dB | typical | sign-off run, model fitted to the extracted core |
-| Model undershoot against the transistors, slow and fast | within 15% | 2.2% | fast | sign-off run, model fitted to the extracted core |
-| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.42 dB | fast | sign-off run, model fitted to the extracted core |
-| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -0.19 mV | fast | sign-off run, model fitted to the extracted core |
+| Diode-side pair drain-source voltage | at least 100 mV | 321 mV | slow, 2 mA | sign-off run, extracted leaves |
+| Output ripple at no load, last 20 us | at most 1 mV | 0 mV | typical | sign-off run, extracted leaves |
+| Phase margin at no load | at least 30 deg | 38.3 deg | fast | sign-off run, extracted leaves |
+| Gain margin, no load to 2 mA, 1.62 and 1.98 V | at least 6 dB | 7.2 dB | slow, 2 mA, 1.98 V | sign-off run, extracted leaves |
+| Supply rejection at 10 kHz, 2 mA, every corner | at least 43 dB | 61.3 dB | fast_rc_high | sign-off run, extracted leaves |
+| Supply rejection at 10 kHz, 2 mA, 100 C | at least 43 dB | 61.3 dB | fast_rc_high, 100 C | sign-off run, extracted leaves |
+| Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 16.5 us | slow | sign-off run, extracted leaves |
+| Output with en low and no load | at most 50 mV | 0.04 mV | fast | sign-off run, extracted leaves |
+| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 72 mV | fast_rc_high | sign-off run, extracted leaves |
+| Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted leaves |
+| Gain of the adaptive tail's own loop, 0 to 2 mA | within 0.5 | 0.22 | fast, 2 mA | sign-off run, extracted leaves |
+| Supply current with vout shorted through 1 Ohm | 4 to 10 mA | 4.58 to 8.78 mA | fast_rc_high to sf_cold_rc_low | sign-off run, extracted leaves |
+| Output peak after the short's release | at most 1.30 V | 1.204 V | fast | sign-off run, extracted leaves |
+| Output peak after supply ramps, the dip and enable edges | at most 1.30 V | 1.271 V | fast | sign-off run, extracted leaves |
+| Lowest output after a 2 mA release, below its settled value | at most 25 mV | 19.0 mV | fast_rc_high | sign-off run, extracted leaves |
+| Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 64.6 dB | typical | sign-off run, model fitted to the extracted leaves |
+| Model undershoot against the transistors, slow and fast | within 15% | 2.0% | fast | sign-off run, model fitted to the extracted leaves |
+| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.84 dB | fast_rc_high | sign-off run, model fitted to the extracted leaves |
+| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -2.96 mV | fast_rc_high | sign-off run, model fitted to the extracted leaves |
 
 The drawn blocks are signed off alone by their own configurations:
 
@@ -92,12 +93,12 @@ The drawn blocks are signed off alone by their own configurations:
 | signoff/gopal_ea.toml | Amplifier offset sigma, alone, 30 samples at typical, slow and fast | at most 1.5 mV | 0.77 mV (fast) | sign-off run, extracted |
 | signoff/gopal_div.toml | Divider ratio error at vout, 3 sigma of 30 samples at typical, slow and fast | within 18 mV | -2.53 to +2.20 mV | sign-off run, extracted |
 
-Figures without a limit, for the datasheet (the same sign-off run, extracted core):
+Figures without a limit, for the datasheet (`signoff sim` of the startup bench at each corner on the protected design before the leaves were drawn, pull-up at l=0.18; the supply rejection's peak from the fresh-clone run before the protection):
 
 | Figure | typical | slow | fast | fast_rc_high | sf_cold_rc_low |
 |---|---|---|---|---|---|
-| Output peak, supply dip to 1.2 V for 10 us, 1 us edges (startup) | 1.40 V | 1.36 V | 1.45 V | 1.41 V | 1.32 V |
-| Output peak, the same dip with 200 ns edges (startup) | 1.64 V | 1.49 V | 1.79 V | 1.60 V | 1.45 V |
+| Output peak, supply dip to 1.2 V for 10 us, 1 us edges (startup) | 1.26 V | 1.23 V | 1.28 V | 1.21 V | 1.25 V |
+| Output peak, the same dip with 200 ns edges (startup) | 1.24 V | 1.22 V | 1.25 V | 1.20 V | 1.24 V |
 | Least supply rejection above 1 MHz, 2 mA (psrr) | -4.7 dB | -7.3 dB | -2.8 dB | -4.6 dB | -4.4 dB |
 
 The model runs the load step about 20 times faster than the transistors (wall clock of both in one run of the model bench at typical, previous revision, ``signoff sim signoff/gopal.toml model --corner typical``). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
