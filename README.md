@@ -92,6 +92,10 @@ The drawn blocks are signed off alone by their own configurations:
 |---|---|---|---|---|
 | signoff/gopal_ea.toml | Amplifier offset sigma, alone, 30 samples at typical, slow and fast | at most 1.5 mV | 0.77 mV (fast) | sign-off run, extracted |
 | signoff/gopal_div.toml | Divider ratio error at vout, 3 sigma of 30 samples at typical, slow and fast | within 18 mV | -2.53 to +2.20 mV | sign-off run, extracted |
+| signoff/gopal_bias.toml | Reference current within 1% after en rises, the reference alone, typical, slow and fast | at most 50 us | 1.97 us (slow) | sign-off run, extracted |
+| signoff/gopal_comp.toml | Phase margin at every load, every leaf extracted, typical, slow and fast | at least 45 deg | 51.9 deg (fast, 50 uA) | sign-off run, extracted |
+| signoff/gopal_pass.toml | Dropout at 2 mA, slow, -40 and 100 C, gopal_pass with wire resistance, the other leaves extracted | at most 250 mV | 121 mV (100 C) | sign-off run, extracted |
+| signoff/gopal_cout.toml | Undershoot, 0.05 to 2 mA in 1 us, every leaf extracted, typical, slow and fast | at most 150 mV | 92.1 mV (fast) | sign-off run, extracted |
 
 Figures without a limit, for the datasheet (`signoff sim` of the startup bench at each corner on the protected design before the leaves were drawn, pull-up at l=0.18; the supply rejection's peak from the fresh-clone run before the protection):
 
@@ -103,7 +107,7 @@ Figures without a limit, for the datasheet (`signoff sim` of the startup bench a
 
 The model runs the load step about 20 times faster than the transistors (wall clock of both in one run of the model bench at typical, previous revision, ``signoff sim signoff/gopal.toml model --corner typical``). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
 
-Open items, each with its reason, are listed in signoff/pending and printed by every test run. The design notes (doc/notes.rst) record each failure met, and the design review (doc/design_review.rst) each finding with the row that covers it.
+The fresh-clone `.ci/run` of 010792f took 58 minutes on 8 cores: gopal.toml's rows 25 minutes (the short bench on the extracted leaves is the longest) and its two missed faults 26 minutes, each rerunning the start-up or the model bench at five corners. Open items, each with its reason, are listed in signoff/pending and printed by every test run. The design notes (doc/notes.rst) record each failure met, and the design review (doc/design_review.rst) each finding with the row that covers it.
 
 ## Use
 
