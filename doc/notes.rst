@@ -745,3 +745,13 @@ Benches on extracted leaves
 ---------------------------
 
 The first clean-clone CI with every leaf drawn stopped in ``make budget``: the regulation bench took the pass device's and the replica's currents by their instance names (xpass, xrep inside gopal_pass), which the extracted netlist does not carry, so every regulation row went unmeasured. The replica ratio and the adaptive share now come from bench/replica.sp, which the budget runs with every block as its schematic (``signoff sim signoff/gopal.toml replica --schematic``), and the regulation bench keeps its node figures, which it measures on the extracted leaves (``signoff sim signoff/gopal.toml regulation --corner typical --samples 0``: 0.329 mV at 50 uA).
+
+Planted faults on drawn leaves
+------------------------------
+
+With gopal_bias and gopal_comp drawn, ``signoff run signoff/gopal.toml --only faults`` showed that the planted start-up and Miller faults no longer fail their rows: they patch only the schematic, and every row simulates the extracted netlists. Cause: the faults were written while those leaves were schematics. They stay in as listed misses in signoff/pending. A fault that changes the layout script and the schematic together was added for the drawn compensation (one Miller unit, caught by comp_phase_margin in the fresh-clone CI of 010792f). The start-up fault has no such replacement yet.
+
+Rows of the leaf configurations shown to fail
+---------------------------------------------
+
+bias_startup failed on a copy without the start-up kick (bias block layout notes), and comp_phase_margin on one Miller unit drawn and written (compensation layout notes). cout_undershoot did not fail on the case tried: in a copy with the array cut to two rows (22 units, 40 pF, layout and schematic together), ``signoff sim signoff/gopal_cout.toml cout_step --corner typical`` on the extracted leaves gave 69.9 mV, below the 81.9 mV of the full 200 pF, with 87.3 mV of overshoot on the release. A smaller capacitor speeds the output pole here rather than deepening the dip, so this row does not guard the capacitor's size; no failing case for it has been shown. pass_dropout was not shown to fail: each run with the pass device's wire resistance takes minutes a corner, and none was made with a planted fault.
