@@ -24,7 +24,7 @@ CASES = (
     ("noise", ["--at", "iload=50u"], ("noise_uvrms",)),
     ("startup", [], ("supply_settle_us", "enable_settle_us", "late_enable_settle_us", "event_peak_v", "dip_peak_v",
                      "fast_dip_peak_v")),
-    ("short", [], ("short_ma", "short_release_peak_v")),
+    ("short", [], ("short_ma", "short_ripple_ma", "short_release_peak_v")),
     ("off_state", [], ("off_vout_mv", "off_iq_ua", "off_ramp_peak_mv")),
     ("enable_threshold", [], ("en_on_v", "en_off_v")),
     ("enable_pulse", [], ("pulse_50n_dip_mv", "pulse_200n_dip_mv", "pulse_1u_dip_mv")),

@@ -1,4 +1,4 @@
-Gopal short: supply current with vout shorted to vss through 1 Ohm, and the output's peak after release
+Gopal short: supply current and its ripple with vout shorted to vss through 1 Ohm, and the output's peak after release
 .param iload=50u
 .include ../spice/gopal_ldo.spice
 .include rig.spice
@@ -21,14 +21,17 @@ save v(vout) i(vsupply)
 tran 20n 400u
 wrdata short.dat v(vout) i(vsupply)
 meas tran i_short avg i(vsupply) from=150u to=200u
+meas tran i_ripple pp i(vsupply) from=150u to=200u
 meas tran v_short avg v(vout) from=150u to=200u
 meas tran v_peak max v(vout) from=200u to=400u
 meas tran v_end avg v(vout) from=380u to=400u
 let short_ma = -i_short * 1000
+let short_ripple_ma = i_ripple * 1000
 let short_vout_mv = v_short * 1000
 let short_release_peak_v = v_peak
 let short_final_v = v_end
 echo "short_ma = $&short_ma"
+echo "short_ripple_ma = $&short_ripple_ma"
 echo "short_vout_mv = $&short_vout_mv"
 echo "short_release_peak_v = $&short_release_peak_v"
 echo "short_final_v = $&short_final_v"

@@ -314,4 +314,4 @@ Drawing gopal_bias, gopal_comp, gopal_pass and gopal_cout found the following. E
      - None yet. CI holds at most five corners, and both rows are met at all five.
      - doc/crossings.rst and the datasheet's "Not characterised".
 
-A sixth finding came from the pass device's extracted runs. D6: during a 1 Ohm short the current limit's loop oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz with gopal_pass extracted, so short_ma is the mean of an oscillation (design notes, "Pass device layout"). It is moderate and open: the limit holds the mean current, but the loop of the detector, the pull-up and the gate has no compensation of its own. No row covers it yet; a bench figure of the short current's peak-to-peak would.
+A sixth finding came from the pass device's extracted runs. D6: during a 1 Ohm short the current limit's loop oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz with gopal_pass extracted, so short_ma is the mean of an oscillation (design notes, "Pass device layout"). It was moderate: the limit held the mean current, but the loop of the detector, the pull-up and the gate had no compensation of its own. The short bench now prints the peak-to-peak supply current, and the project row short_ripple holds it to 0.5 mA (5.17 mA at typical, extracted, before the repair). A lag on the limit node, 3.6 pF of MIM in series with 4.9 kOhm, cuts the loop's gain above about 1 MHz to a tenth and leaves its DC gain. The loop then crosses at 11 to 35 MHz with 49 to 66 degrees, and short_ripple_ma is at most 0.019 mA at the five CI corners and at ff, -40 C and 1.98 V (design notes, "The current limit's loop").

@@ -730,7 +730,7 @@ slow       6.36            5.96            1.2005 V
 fast       6.37            5.92            1.2019 V
 =========  ==============  ==============  =========================
 
-The extracted limit reads 6 to 7% lower. With parasitics "c" it reads 5.93 mA at typical, so most of the shift is there without the metal's resistance. A one-device deck at typical gave the 250-finger instance of the schematic exactly 250 times the current of one finger, so the split into fingers does not cause it either. During the short the supply current oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz extracted, so short_ma is the mean of an oscillation and moves with the extraction. The project row short_current (4 to 10 mA) read 4.65 mA at fast_rc_high on the schematic, and 7% less would leave 4.3 mA. The oscillation was not investigated further.
+The extracted limit reads 6 to 7% lower. With parasitics "c" it reads 5.93 mA at typical, so most of the shift is there without the metal's resistance. A one-device deck at typical gave the 250-finger instance of the schematic exactly 250 times the current of one finger, so the split into fingers does not cause it either. During the short the supply current oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz extracted, so short_ma is the mean of an oscillation and moves with the extraction. The project row short_current (4 to 10 mA) read 4.65 mA at fast_rc_high on the schematic, and 7% less would leave 4.3 mA. The oscillation was repaired later (see The current limit's loop).
 
 The pass_dropout row cannot be signed off yet. signoff holds a row only on extracted netlists, and it reports every run of this bench as a schematic run while gopal_bias, gopal_ea, gopal_comp, gopal_div and gopal_cout have no layout in this configuration, although gopal_pass is extracted in it. The run therefore ends SIGNOFF OPEN on signoff/pending's row gopal_pass:spec:pass_dropout.
 
@@ -755,3 +755,81 @@ Rows of the leaf configurations shown to fail
 ---------------------------------------------
 
 bias_startup failed on a copy without the start-up kick (bias block layout notes), and comp_phase_margin on one Miller unit drawn and written (compensation layout notes). cout_undershoot did not fail on the case tried: in a copy with the array cut to two rows (22 units, 40 pF, layout and schematic together), ``signoff sim signoff/gopal_cout.toml cout_step --corner typical`` on the extracted leaves gave 69.9 mV, below the 81.9 mV of the full 200 pF, with 87.3 mV of overshoot on the release. A smaller capacitor speeds the output pole here rather than deepening the dip, so this row does not guard the capacitor's size; no failing case for it has been shown. pass_dropout was not shown to fail: each run with the pass device's wire resistance takes minutes a corner, and none was made with a planted fault.
+
+The current limit's loop
+------------------------
+
+During a 1 Ohm short the current limit's own loop oscillated in every run (design review D6). The loop runs from the gate through the replica finger xlimrep and its cascode onto the limit node and xlimres, through the detector onto the pull node, and back to the gate through the pull-up, sixteen times its diode. short_ma was the mean of that oscillation. The short bench now also prints short_ripple_ma, the peak-to-peak supply current over the window of short_ma (150 to 200 us), and the project row short_ripple holds it to 0.5 mA at every corner. signoff took a figure a thousand times below its bar for one printed in the wrong unit and left the row unmeasured, so the bench lists it in as_printed. Before the repair, ``signoff sim signoff/gopal.toml short --corner typical`` on the extracted leaves gave short_ripple_ma 5.17 mA about a short_ma of 5.93 mA, and the row was missed.
+
+The loop was measured in scratch decks under build/limit (not kept). Each is the short bench's deck at a corner with the supply, enable and short held by DC sources, the loop broken at the detector's gate by 1 GH from the limit node and 1 F from an AC source, and a copy of the detector left on the limit node as its load. At typical the loop had 63 dB at low frequency and 39 dB at 1 MHz, and it crossed at 125 MHz with the phase at -197 degrees on the schematic, and at 77 MHz and -206 degrees on the extracted leaves. Its parts, at typical:
+
+- The replica gives a flat gain of 8 from the gate to the limit node (188 uS into 43 kOhm) up to about 50 MHz.
+- The detector (47 uS at 2.8 uA) and the pull-up then return about 6 mA into the gate for each volt on it.
+- With vout held at ground, the Miller capacitor's nulling resistor (6.7 kOhm) puts a zero near 3.4 MHz. Above it the gate is that resistor beside the pass device's gate capacitance, and no longer an integrator. The loop still had 20 to 30 dB there, so it crossed beyond the pull node's pole (50 to 80 MHz) and the limit node's.
+- At DC the amplifier's adaptive tail gives the gate a negative resistance during the short, about -270 kOhm at typical, which the limit's gain overrides. The loop therefore starts at -180 degrees and must cross above that pole, so no node slower than the gate can be made dominant.
+
+The DC gain holds the limit against the amplifier's full sink (22 uA at typical), which costs only 25 mV on the limit node. A loop that crossed inside the gate's own band, near 2 MHz, would need about 35 dB less gain, and the limit would then move by several mA. Only the gain above about 1 MHz was therefore cut.
+
+First attempt, kept: a lag on the limit node, two 30 um MIM units (3.6 pF) in series with 4.9 kOhm of res_high_po (w=1.41 l=20) from the limit node to vss. Its pole lies near 0.9 MHz and its zero near 9 MHz, above which the limit node has 4.4 kOhm, a tenth of its resistance. The DC gain and the limit's DC value do not change. The scratch decks on the extracted leaves, with an ideal 3.64 pF and 4.9 kOhm, give:
+
+===================  ===========  ============  ===========
+Corner               Crossover    Phase margin  Gain margin
+===================  ===========  ============  ===========
+typical              18.1 MHz     66.4 deg      19.5 dB
+slow                 22.9 MHz     54.5 deg      17.3 dB
+fast                 18.9 MHz     62.3 deg      18.8 dB
+fast_rc_high         11.3 MHz     49.3 deg      21.3 dB
+sf_cold_rc_low       26.3 MHz     60.5 deg      17.3 dB
+ff_cold_high_supply  34.8 MHz     65.7 deg      16.2 dB
+===================  ===========  ============  ===========
+
+One unit (1.8 pF) with the same resistor gave 35 to 53 degrees, and a capacitor from cbias to vout or vss, which holds the cascode's gate during the short, gave nothing. At fast_rc_high the phase falls to -186 degrees between 0.2 and 1.2 MHz, where the gain is 24 to 30 dB, so the loop there would have to lose 24 dB before that band mattered.
+
+Figures of the short bench after the repair, extracted leaves (``signoff sim signoff/gopal.toml short --corner typical,slow,fast,fast_rc_high,sf_cold_rc_low`` and ``signoff sim bench/crossings.toml short --corner ff_cold_high_supply``):
+
+===================  ========  ===============  ============
+Corner               short_ma  short_ripple_ma  Release peak
+===================  ========  ===============  ============
+typical              6.60      0.011            1.2019 V
+slow                 6.82      0.014            1.2006 V
+fast                 6.66      0.007            1.2036 V
+fast_rc_high         4.97      0.003            1.2018 V
+sf_cold_rc_low       9.51      0.0002           1.2006 V
+ff_cold_high_supply  11.18     0.019            1.2022 V
+===================  ========  ===============  ============
+
+Without the ringing, short_ma is the limit's DC value, which the scratch decks' operating points give as well (6.60 mA at typical against the old mean of 5.93 mA). sf_cold_rc_low keeps 0.49 mA below the 10 mA bar on the extracted leaves, but reads 10.002 mA on the schematic (``signoff sim signoff/gopal.toml short --corner sf_cold_rc_low --schematic``), where the row is missed. The extracted gopal_pass alone accounts for the difference: the scratch deck's operating point with the schematic leaves and the extracted gopal_pass gives 9.50 mA. At the instant of the short the supply current now peaks at 118 mA and stays above 20 mA for 35 ns, against 33 mA and 2 ns before (schematic, typical), because the limit node reaches its full voltage only with the lag's time constant of about 170 ns. It then settles in about 100 ns without ringing.
+
+The two units and the resistor stand in the top row of the cell, so gopal_pass grew from 151.9 by 77.8 um to 214.6 by 78.4 um (16,821 um2). ``signoff run signoff/gopal_pass.toml --only drc,lvs`` found no DRC error in Magic or KLayout, and LVS matched (37 devices and 17 nets after merging).
+
+Rows after the repair, each once at the worst CI corner of the last fresh-clone run, on the extracted leaves (``signoff sim signoff/gopal.toml BENCH --corner CORNER``):
+
+===========  ============  ================================  ==============================
+Bench        Corner        Row and figure                    Before (fresh-clone run)
+===========  ============  ================================  ==============================
+startup      fast          event_peak 1.2685 V               1.271 V
+load_step    fast_rc_high  release_dip 19.32 mV              19.0 mV
+load_step    fast_rc_high  undershoot 105.5 mV               106 mV
+dropout      slow          dropout 120.8 mV (100 C)          121 mV
+loop         fast          phase_margin 51.87 deg (50 uA)    51.9 deg
+loop         fast          no_load_margin 38.27 deg          38.3 deg
+psrr         fast_rc_high  psrr_10k 61.32 dB                 61.3 dB
+quiescent    typical       quiescent 58.72 uA                58.7 uA
+===========  ============  ================================  ==============================
+
+At ff, -40 C and 1.98 V (res and cap low) the short now reads 11.18 mA, above the 10.38 mA mean of the ringing that ``make crossings`` saw before the leaves were drawn, so short_current stays missed at that corner outside CI. event_peak there reads 1.2970 V after the repair and 1.2987 V on the same extracted leaves before it (``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply``, the second on a copy of the previous commit), so the 1.3002 V of that table came from the schematic leaves and the repair moved it by 1.7 mV.
+
+The limit's spread over the corners was taken apart in the scratch decks' operating points (schematic):
+
+===================  ========  ================  =============  =================  ======================
+Corner               Limit     Limit node        Replica        Pass over replica  Replica drain-source
+===================  ========  ================  =============  =================  ======================
+typical              6.60 mA   0.639 V           14.90 uA       443                0.74 V
+slow                 6.86 mA   0.690 V           14.75 uA       465                0.43 V
+fast                 6.67 mA   0.594 V           15.32 uA       435                1.06 V
+fast_rc_high         4.97 mA   0.567 V           10.96 uA       454                0.73 V
+sf_cold_rc_low       10.00 mA  0.646 V           18.15 uA       551                0.38 V
+ff_cold_high_supply  11.14 mA  0.687 V           18.99 uA       587                0.81 V
+===================  ========  ================  =============  =================  ======================
+
+Between ff_cold_high_supply and fast_rc_high the limit moves by 2.24 times. xlimres's corner gives 1.43 of that (36 to 52 kOhm at the limit node, against 3% and 4% for -40 and 100 C), the detector's threshold 1.21, and the replica's share of the pass current 1.29. The replica reads lowest at the cold corners, where its cascode, whose gate sits at ground during a short, leaves it 0.38 to 0.81 V against the 1.6 to 2.0 V across the pass device. A wider cascode (w=72 l=0.35) lowered every corner by 7 to 10% and left the ratio at 2.3. Raising xlimres by 12.8% brought ff_cold_high_supply to 10.19 mA, fast_rc_high to 4.44 mA and sf_cold_rc_low to 9.11 mA, but a load sweep of the regulation deck at fast_rc_high moved the point where the output leaves its 1% band from 2.49 to 2.19 mA, too close to the 2 mA full load. A threshold that tracks would have to take the resistor's corner out, which needs a reference current that does not follow it either. None was tried, and the corner stays in signoff/pending.

@@ -1080,6 +1080,7 @@ PASS_PFETS = [
 # resistance of the single bar, since every piece adds a contact head
 CASCODE_PIECE = 29.13
 LIMIT_PIECE = 29.26
+LAG_PIECE = 20.0
 
 
 def mim(cell, x, y, size, channel, top, bottom):
@@ -1142,7 +1143,7 @@ def gopal_pass():
     p_terminals, p_ring = group(cell, left + 3 * COLUMN_PITCH, row, pfets, "p")
     box(cell, NWELL, *grow(p_ring, 0.18))
 
-    second = Channel(p_ring[3] + 0.18, [], ["slope", "vout", "en_full", "vss", "enb", "vin", "cbias", "limit"])
+    second = Channel(p_ring[3] + 0.18, [], ["slope", "vout", "en_full", "vss", "enb", "vin", "cbias", "limit", "lag"])
 
     # rows to the first channel, rings tied at their left corners
     route(cell, n_terminals, None, first, [])
@@ -1153,12 +1154,14 @@ def gopal_pass():
     # capacitors and resistors above the second channel
     row = second.top + 1.5
     x = left + 3 * COLUMN_PITCH
-    for size, top_net, bottom_net in ((30.0, "vout", "slope"), (20.0, "en_full", "vss"), (7.0, "enb", "vin")):
+    for size, top_net, bottom_net in ((30.0, "vout", "slope"), (20.0, "en_full", "vss"), (7.0, "enb", "vin"),
+                                      (30.0, "limit", "lag"), (30.0, "limit", "lag")):
         plate = mim(cell, x, row, size, second, top_net, bottom_net)
         x = plate[2] + 2.0
     body = row + TAP_SPACE + RING + HEAD
     for width, name, length, count, net in ((0.35, "xrcb", CASCODE_PIECE, 10, "cbias"),
-                                            (0.69, "xlimres", LIMIT_PIECE, 3, "limit")):
+                                            (0.69, "xlimres", LIMIT_PIECE, 3, "limit"),
+                                            (1.41, "xlimrz", LAG_PIECE, 1, "lag")):
         heads, ring = resistor_group(cell, x + RING + TAP_SPACE, body, width, [(name, length)] * count)
         end = chain(cell, heads, second, net, "vss")
         if count % 2:

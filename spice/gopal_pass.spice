@@ -85,7 +85,7 @@ xpullc pull pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 p
 * in dropout as well, and the limit needs no knowledge of vout
 xlimrep limd gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlimc limit cbias limd limd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-* 43 kOhm against the detector's threshold: a 1 Ohm short draws 4.6 to 9.3 mA, and in
+* 43 kOhm against the detector's threshold: a 1 Ohm short draws 5.0 to 9.5 mA, and in
 * regulation vout leaves its 1% band from 2.5 mA (ff, 100 C); the short reads about
 * twice as high, since the pass device then has all of vin across it and
 * the replica, whose cascode cannot go below one threshold, about 0.6 V
@@ -94,6 +94,14 @@ xlimres1 limit lim1 vss sky130_fd_pr__res_high_po w=0.69 l=29.26
 xlimres2 lim1 lim2 vss sky130_fd_pr__res_high_po w=0.69 l=29.26
 xlimres3 lim2 vss vss sky130_fd_pr__res_high_po w=0.69 l=29.26
 xlimdet pull limit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* lag on the limit node
+* with vout shorted the gate is resistive above about 3 MHz, and the limit's loop crossed
+* near 100 MHz, past the pull node's pole, and rang. Above 1 MHz these leave the limit node
+* a tenth of its resistance, so the loop crosses at 11 to 35 MHz with 49 to 66 degrees
+* (extracted), while the DC gain that holds the limit against the amplifier's sink stays
+xlimcc1 limit lag sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xlimcc2 limit lag sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xlimrz lag vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 * slope path
 * a rise of vout faster than about 0.04 V/us at slow to 0.11 V/us at fast lifts the diode's
