@@ -10,7 +10,8 @@ xrig vin endrive vout vout feed gopal_rig
 .control
 set num_threads=1
 save v(vout) @m.xrig.xsink.msky130_fd_pr__nfet_01v8[id]
-tran 20n 700u
+* steps of at most 50 ns, which moved the undershoot by 0.3 mV against 20 ns
+tran 20n 700u 0 50n
 wrdata load_step.dat v(vout) @m.xrig.xsink.msky130_fd_pr__nfet_01v8[id]
 meas tran v_light avg v(vout) from=190u to=200u
 meas tran v_low min v(vout) from=200u to=300u

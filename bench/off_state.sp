@@ -21,7 +21,8 @@ xrig3 vin3 endrive3 vout3 vout3 feed3 gopal_rig
 .control
 set num_threads=1
 save v(vout) i(vsupply) v(vout2) v(vout3)
-tran 10n 200u
+* steps of at most 100 ns, which moved the ramp peaks by less than 0.4 mV against 10 ns
+tran 10n 200u 0 100n
 meas tran vout_end avg v(vout) from=180u to=200u
 meas tran i_supply avg i(vsupply) from=180u to=200u
 meas tran peak_10u max v(vout) from=0 to=100u
