@@ -1,6 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/gopal.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAVES := $(filter-out $(CONFIG),$(CONFIGS))
 BENCHES := regulation dropout loop load_step psrr quiescent noise startup model
 OSDI := build/model/gopal_ldo.osdi
 
@@ -43,14 +44,24 @@ plots: layout
 	$(PYTHON) doc/plots.py
 
 # pytest, every configuration's sign-off, the budget against the mismatch run, then the open items
+# the whole regulator runs on six cores while the leaves run one after another on the other two
 test: layout budget model
 	$(PYTHON) -m pytest -q tests
-	@status=0; verdicts=""; mkdir -p build/ci; \
+	@mkdir -p build/ci; rm -f build/ci/*.status build/ci/*.log; \
+	{ start=$$(date +%s); signoff run -j 6 $(CONFIG) > build/ci/gopal.log 2>&1; echo $$? > build/ci/gopal.status; \
+	  echo $$(( ($$(date +%s) - start + 30) / 60 )) > build/ci/gopal.minutes; } & \
+	for config in $(LEAVES); do \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
+	  signoff run -j 2 $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status; \
+	  echo $$(( ($$(date +%s) - start + 30) / 60 )) > build/ci/$$name.minutes; \
+	done; \
+	wait; \
+	status=0; verdicts=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config; echo $$? > build/ci/$$name.status; } 2>&1 | tee build/ci/$$name.log; \
-	  [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
-	  verdicts="$$verdicts$$config: $$(tail -n 1 build/ci/$$name.log)\n"; \
+	  echo; cat build/ci/$$name.log; \
+	  [ "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	  verdicts="$$verdicts$$config ($$(cat build/ci/$$name.minutes 2>/dev/null) min): $$(tail -n 1 build/ci/$$name.log)\n"; \
 	done; \
 	echo; $(PYTHON) budget/budget.py --tables build/gmid --adaptive build/budget/sim \
 	  --signoff build/signoff/gopal/spec/values.csv || status=1; \
