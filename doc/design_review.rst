@@ -306,8 +306,8 @@ Drawing gopal_bias, gopal_comp, gopal_pass and gopal_cout found the following. E
    * - D4
      - The planted start-up and Miller faults patch the schematic only. With their leaves drawn the rows simulate the extracted netlists, so neither row fails any more.
      - moderate
-     - A planted fault for the drawn compensation that changes the layout script and the schematic together (one Miller unit), caught by comp_phase_margin in gopal_comp.toml. The two older faults stay in.
-     - Listed as misses in signoff/pending (gopal:faults:startup_on_supply_ramp and miller_capacitor_size).
+     - Both patches now make their slip in the layout script and the schematic together, built by ``make layout``. The start-up fault moved to gopal_bias.toml, where bias_startup catches it on the reference alone. A third fault for the drawn compensation (one Miller unit) is caught by comp_phase_margin in gopal_comp.toml.
+     - model_psrr_10k 39.3 dB under the Miller fault (model bench at typical, every leaf extracted); bias_startup unmeasured under the start-up fault, the reference never starting (design notes, "Planted faults on drawn leaves").
    * - D5
      - Outside CI, at ff, -40 C and 1.98 V, a 1 Ohm short draws 10.38 mA and the dip peaks at 1.3002 V, just outside short_current and event_peak (``make crossings``).
      - minor

@@ -751,6 +751,8 @@ Planted faults on drawn leaves
 
 With gopal_bias and gopal_comp drawn, ``signoff run signoff/gopal.toml --only faults`` showed that the planted start-up and Miller faults no longer fail their rows: they patch only the schematic, and every row simulates the extracted netlists. Cause: the faults were written while those leaves were schematics. They stay in as listed misses in signoff/pending. A fault that changes the layout script and the schematic together was added for the drawn compensation (one Miller unit, caught by comp_phase_margin in the fresh-clone CI of 010792f). The start-up fault has no such replacement yet.
 
+Both patches now make the same slip in the layout script and the schematic, with ``build = "make layout"``. The Miller fault draws and writes the capacitor as two rows of five 29.5 um units instead of two rows of two. LVS matches on the faulty copy (``signoff run signoff/gopal_comp.toml --only drc,lvs``), and ``signoff sim signoff/gopal.toml model --corner typical`` on it, every leaf extracted, gave model_psrr_10k 39.3 dB against its 45 dB, so the row fails. The start-up fault replaces the pull-up stack, in both, by a 7 um MIM unit from vin to the start-up node on a third channel above the stack's old place. LVS matches, and ``signoff sim signoff/gopal_bias.toml bias_startup --corner typical`` on the extracted reference gave 4.0 pA after en rose and no settle_us. That fault now lives in signoff/gopal_bias.toml and fails bias_startup, the reference's own start-up row, which runs the reference alone in seconds (``signoff run signoff/gopal_bias.toml --only faults`` caught it in 13 s), where startup_enable reran the whole regulator's start-up bench at five corners. The old rows of both misses left signoff/pending.
+
 Rows of the leaf configurations shown to fail
 ---------------------------------------------
 
@@ -833,3 +835,10 @@ ff_cold_high_supply  11.14 mA  0.687 V           18.99 uA       587             
 ===================  ========  ================  =============  =================  ======================
 
 Between ff_cold_high_supply and fast_rc_high the limit moves by 2.24 times. xlimres's corner gives 1.43 of that (36 to 52 kOhm at the limit node, against 3% and 4% for -40 and 100 C), the detector's threshold 1.21, and the replica's share of the pass current 1.29. The replica reads lowest at the cold corners, where its cascode, whose gate sits at ground during a short, leaves it 0.38 to 0.81 V against the 1.6 to 2.0 V across the pass device. A wider cascode (w=72 l=0.35) lowered every corner by 7 to 10% and left the ratio at 2.3. Raising xlimres by 12.8% brought ff_cold_high_supply to 10.19 mA, fast_rc_high to 4.44 mA and sf_cold_rc_low to 9.11 mA, but a load sweep of the regulation deck at fast_rc_high moved the point where the output leaves its 1% band from 2.49 to 2.19 mA, too close to the 2 mA full load. A threshold that tracks would have to take the resistor's corner out, which needs a reference current that does not follow it either. None was tried, and the corner stays in signoff/pending.
+
+CI time
+-------
+
+The fresh-clone CI of 010792f took 58 minutes, against the 30 minutes that CI aims at. In a sign-off run of gopal.toml with other work on the machine, three benches held their whole transient to the print step, because ngspice caps its step at tstep when no maximum is given: off_state at 10 ns over 200 us (20,018 points, about 19 minutes at slow), load_step at 20 ns over 700 us (about 6 minutes at sf_cold_rc_low, and the model bench runs the same deck on the transistors) and enable_pulse at 10 ns over 300 us (16 minutes at typical). Each now gives its own maximum step (100, 50 and 50 ns). At typical, on the extracted leaves, the ramp peaks moved by less than 0.4 mV, the undershoot from 81.66 to 81.94 mV, the release dip from 12.34 to 12.59 mV, and the pulse dips by at most 0.22 mV (3.39 to 3.17 mV for 200 ns). The same cap was tried on three more and not kept: the start-up bench's dip peak fell from 1.2557 to 1.2506 V at 200 and 500 ns steps, too near a row with little margin at one crossing; the line step's fast overshoot fell from 144.3 to 140.3 mV at 50 and 100 ns; the regulation bench gained nothing, since about 3.6 of its 6.2 s a run go to reading the kit's models.
+
+The current limit's loop no longer rings during the short, so the short bench no longer follows a 40 to 80 MHz oscillation for 100 us. The planted start-up fault moved to the reference's own configuration (see Planted faults on drawn leaves). The Makefile now runs gopal.toml on six cores while the six leaf configurations run one after another on the other two.

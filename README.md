@@ -121,7 +121,7 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 
     make test
 
-`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes build/layout/gopal_ea.gds and gopal_div.gds, `make model` compiles the Verilog-A model into build/model/gopal_ldo.osdi with OpenVAF, `make plot` redraws the layout plots in doc/, `make plots` runs the benches (the model bench too) into build/plots/ and draws the datasheet curves in doc/, `make crossings` runs each bench's shortest case at the sixteen corners that CI does not hold (the skewed processes sf and fs cold and hot at both supply ends, and the crossings of process, supply, temperature and passives) into doc/crossings.rst, with each row's worst case, and `make sweeps` fits the model at typical, slow and fast and runs its line and load sweeps into doc/sweeps.rst and doc/gopal_sweeps.png (both outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
+`.ci/run` installs the system packages it needs and calls `make test`. `make budget` prints the error budget and the loop estimates from the gm/ID tables, which `make gmid` builds into build/gmid/. `make layout` writes the six leaves' GDS into build/layout/, `make model` compiles the Verilog-A model into build/model/gopal_ldo.osdi with OpenVAF, `make plot` redraws the layout plots in doc/, `make plots` runs the benches (the model bench too) into build/plots/ and draws the datasheet curves in doc/, `make crossings` runs each bench's shortest case at the sixteen corners that CI does not hold (the skewed processes sf and fs cold and hot at both supply ends, and the crossings of process, supply, temperature and passives) into doc/crossings.rst, with each row's worst case, and `make sweeps` fits the model at typical, slow and fast and runs its line and load sweeps into doc/sweeps.rst and doc/gopal_sweeps.png (both outside CI). The Python packages (numpy, scipy, pytest, matplotlib, gdstk) come from PyPI into .venv.
 
 ## Repository
 
@@ -130,7 +130,7 @@ Run the tests: the budget and the layout, pytest, then `signoff run` on each con
 | spice/ | The leaves, gopal_ldo, and gopal_cout with the script that writes it (gopal_cout.py) |
 | bench/ | One ngspice deck a bench, the shared rig, the measurements in measure.py and the crossings in crossings.py |
 | budget/ | gm/ID sweeps, the error budget and the loop estimates |
-| layout/ | The gdstk script that draws gopal_ea and gopal_div, and the plot script |
+| layout/ | The gdstk script that draws the six leaves, and the plot script |
 | model/ | The Verilog-A model of gopal_ldo, its fit and command bench in model.py and its sweeps in sweeps.py |
 | signoff/ | gopal.toml and one configuration for each drawn leaf (gopal_ea, gopal_div, gopal_bias, gopal_comp, gopal_pass, gopal_cout), the copies of the locked limits, and pending |
 | tests/ | pytest, its cases, and the planted faults |
