@@ -756,7 +756,9 @@ Both patches now make the same slip in the layout script and the schematic, with
 Rows of the leaf configurations shown to fail
 ---------------------------------------------
 
-bias_startup failed on a copy without the start-up kick (bias block layout notes), and comp_phase_margin on one Miller unit drawn and written (compensation layout notes). cout_undershoot did not fail on the case tried: in a copy with the array cut to two rows (22 units, 40 pF, layout and schematic together), ``signoff sim signoff/gopal_cout.toml cout_step --corner typical`` on the extracted leaves gave 69.9 mV, below the 81.9 mV of the full 200 pF, with 87.3 mV of overshoot on the release. A smaller capacitor speeds the output pole here rather than deepening the dip, so this row does not guard the capacitor's size; no failing case for it has been shown. pass_dropout was not shown to fail: each run with the pass device's wire resistance takes minutes a corner, and none was made with a planted fault.
+bias_startup failed on a copy without the start-up kick (bias block layout notes), and comp_phase_margin on one Miller unit drawn and written (compensation layout notes). cout_undershoot did not fail on the case tried: in a copy with the array cut to two rows (22 units, 40 pF, layout and schematic together), ``signoff sim signoff/gopal_cout.toml cout_step --corner typical`` on the extracted leaves gave 69.9 mV, below the 81.9 mV of the full 200 pF, with 87.3 mV of overshoot on the release. A smaller capacitor speeds the output pole here rather than deepening the dip, so this row does not guard the capacitor's size; no failing case for it has been shown. pass_dropout failed on a copy whose pass device had 83 fingers instead of 250 (w=498, junction areas scaled): ``signoff sim signoff/gopal_pass.toml pass_dropout --corner slow --schematic`` gave 1251 mV at -40 C and 1135 mV at 100 C against the row's 250 mV. The limit's own replica finger then reads a third of the device, so at 2 mA the limit already holds the gate, and vout stood at 0.37 V at 1.8 V of supply. The run was on the schematic, since each run with the pass device's wire resistance takes minutes a corner.
+
+Two more capacitor sizes were tried on cout_undershoot, both on the schematic at fast (``signoff sim signoff/gopal_cout.toml cout_step --corner fast --schematic``): one unit left of the 110 (1.8 pF) gave 69.2 mV, and a fourfold array (440 units, 800 pF) 87.5 mV, against 92.1 mV extracted with the 200 pF. The undershoot of a 0.05 to 2 mA step is set by the amplifier, the Miller capacitor and the pass device's gate, and barely by the output capacitor, so no size of the array fails this row. It is listed in signoff/pending as a row not shown to fail.
 
 The current limit's loop
 ------------------------
