@@ -367,12 +367,12 @@ Not characterised
 - The model bench runs at every corner in sign-off, without mismatch. Its offset spread is a draw from the amplifier's sigma and not the offset of the transistors' own sample, and no row runs the model with samples.
 - Antenna and density rules are not run on the drawn blocks.
 - Sign-off holds five corners. The other skewed process corners (sf and fs at -40 C and 1.62 V and at 100 C at both supply ends, with res and cap low and high) and the crossings are run by ``make crossings`` outside CI, and doc/crossings.rst gives each row's worst case there.
-- The curves of this datasheet (doc/*.png from ``make plots``) were not redrawn on this revision.
+- The random load steps (doc/gopal_sweeps.png from ``make sweeps``) were not redrawn on this revision; they come from the model as fitted at commit 4b17481, before the protection and the drawn leaves.
 
 Curves
 ------
 
-Each curve is drawn by ``make plots`` (doc/plots.py) from runs of the project's benches through ``signoff sim signoff/gopal.toml``, with gopal_ea and gopal_div extracted and the other blocks as schematics. The script prints the command behind each PNG.
+Each curve is drawn by ``make plots`` (doc/plots.py) from runs of the project's benches through ``signoff sim signoff/gopal.toml`` at commit dc59672, with every leaf extracted (capacitance only). The script prints the command behind each PNG.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +399,10 @@ Each curve is drawn by ``make plots`` (doc/plots.py) from runs of the project's 
 
        Start-up on a 10 us supply ramp and on enable, typical
      - ``signoff sim signoff/gopal.toml startup --corner typical``
+   * - .. image:: gopal_protection.png
+
+       A 1 Ohm short from 100 to 200 us at 50 uA, and a supply dip to 1.2 V for 10 us with 1 us and 200 ns edges, typical
+     - ``signoff sim signoff/gopal.toml short --corner typical`` and the start-up run above
    * - .. image:: gopal_dropout.png
 
        Output against supply at 2 mA, slow, -40 and 100 C
@@ -422,5 +426,21 @@ Each curve is drawn by ``make plots`` (doc/plots.py) from runs of the project's 
    * - .. image:: gopal_div_layout.png
 
        gopal_div as drawn, 1,660 um2
+     - ``make plot``
+   * - .. image:: gopal_bias_layout.png
+
+       gopal_bias as drawn, 5,030 um2
+     - ``make plot``
+   * - .. image:: gopal_comp_layout.png
+
+       gopal_comp as drawn, 4,165 um2
+     - ``make plot``
+   * - .. image:: gopal_pass_layout.png
+
+       gopal_pass as drawn, 16,821 um2
+     - ``make plot``
+   * - .. image:: gopal_cout_layout.png
+
+       gopal_cout as drawn, 106,290 um2
      - ``make plot``
 
