@@ -256,7 +256,7 @@ Protection
 
 gopal_pass holds three protection paths that pull the pass device's gate towards vin through one pfet, biased from a line that is off with en low:
 
-- a current limit from a replica finger of the pass device. With the output shorted to vss through 1 Ohm at 50 uA the supply carries 4.97 mA (fast_rc_high) to 9.51 mA (sf_cold_rc_low) with at most 0.014 mA of ripple, and when the short is released the output returns to at most 1.2036 V (short bench, ``signoff sim signoff/gopal.toml short --corner CORNER``, extracted leaves). At the instant of a short the supply current peaks at 118 mA and stays above 20 mA for 35 ns before the limit takes hold (schematic, typical). In regulation the limit begins at a lower current than in a short, from 2.5 mA at ff, 1.62 V and 100 C (a load ramp in a scratch deck), so loads above 2 mA are not supported at that corner;
+- a current limit from a replica finger of the pass device. With the output shorted to vss through 1 Ohm at 50 uA the supply carries 4.70 mA (fast_rc_high) to 8.35 mA (sf_cold_rc_low) with at most 0.011 mA of ripple, and when the short is released the output returns to at most 1.2036 V (short bench, ``signoff sim signoff/gopal.toml short --corner CORNER``, extracted leaves). Over the 21 corners of bench/crossings.toml it carries 4.24 to 9.38 mA. At the instant of a short the supply current peaks at 57 mA and stays above 20 mA for 23 ns before the limit takes hold (schematic, typical). In regulation the limit begins at a lower current than in a short, from 2.9 mA at ff, 1.62 V and 100 C (a load ramp in a scratch deck), so loads above 2.9 mA are not supported at that corner;
 - a slope path that pulls the gate up in proportion to a rise of the output faster than about 0.04 to 0.11 V/us, which holds the output on the release of a short, the return of a dipped supply and a load release (the lowest output after a 2 mA release is 7.8 to 17.1 mV below its settled value, row release_dip);
 - a headroom sense that closes the slope path's dead band as the output comes within about 0.1 V of vin, so the path acts on the first millivolts of the supply's return. It also holds the output 75 to 90 mV below vin in deep dropout, which sets the dropout at 100 C.
 
@@ -359,7 +359,7 @@ Not characterised
 
 - Every leaf is drawn and extracted, but gopal_ldo is not: the wiring between the blocks is estimated wire loads in spice/gopal_ldo.spice.
 - Extraction is capacitance only in the whole-regulator rows. The pass device's wire resistance is extracted only for its own dropout row (signoff/gopal_pass.toml).
-- Outside the five corners of sign-off, at ff, -40 C and 1.98 V, a 1 Ohm short draws 11.18 mA, outside the project's row, and the supply dip peaks at 1.297 V (``signoff sim bench/crossings.toml short --corner ff_cold_high_supply`` and the same for startup, extracted leaves).
+- Outside the five corners of sign-off, at ff, -40 C and 1.98 V, a 1 Ohm short draws 9.38 mA, the most of the 21 corners, and the supply dip peaks at 1.297 V, 3 mV inside the project's row (``signoff sim bench/crossings.toml short --corner ff_cold_high_supply`` and the same for startup, extracted leaves).
 - Magic counts the capacitor's top-plate sheet over its bottom plate as 0.3 pF of extra coupling between vin and the feed-forward node, which raises the supply rejection at 10 kHz at the fast corner by up to about 2 dB. The slow corner, which sets the minimum, moved by 0.1 dB.
 - Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
 - Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.

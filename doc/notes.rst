@@ -833,3 +833,61 @@ ff_cold_high_supply  11.14 mA  0.687 V           18.99 uA       587             
 ===================  ========  ================  =============  =================  ======================
 
 Between ff_cold_high_supply and fast_rc_high the limit moves by 2.24 times. xlimres's corner gives 1.43 of that (36 to 52 kOhm at the limit node, against 3% and 4% for -40 and 100 C), the detector's threshold 1.21, and the replica's share of the pass current 1.29. The replica reads lowest at the cold corners, where its cascode, whose gate sits at ground during a short, leaves it 0.38 to 0.81 V against the 1.6 to 2.0 V across the pass device. A wider cascode (w=72 l=0.35) lowered every corner by 7 to 10% and left the ratio at 2.3. Raising xlimres by 12.8% brought ff_cold_high_supply to 10.19 mA, fast_rc_high to 4.44 mA and sf_cold_rc_low to 9.11 mA, but a load sweep of the regulation deck at fast_rc_high moved the point where the output leaves its 1% band from 2.49 to 2.19 mA, too close to the 2 mA full load. A threshold that tracks would have to take the resistor's corner out, which needs a reference current that does not follow it either. None was tried, and the corner stays in signoff/pending.
+
+The current limit's spread
+--------------------------
+
+During a short cbias falls to vss, so xlimc's own gate-source voltage held limd 0.9 to 1.2 V above vss. The replica then had 0.4 to 1.1 V across it against the 1.6 to 2.0 V across the pass device. Both are l=0.18 pfets close to their threshold, where the drain voltage raises the current steeply, and more so when cold, so the replica's share of the pass current fell from 1/250 in regulation to 1/356 to 1/583 in the short. A cascode bypass, xlimbypass, now lets limd down to the limit node during a short. It is a low-threshold pfet (sky130_fd_pr__pfet_01v8_lvt, w=10 l=0.35) from limd to the limit node with its gate on vout, in xlimc's well. In regulation and dropout limd sits within about 0.1 V of vout, so its gate-source voltage is near zero and it is off. A standard pfet there would do no better than xlimc, whose gate is already at vss. With vout shorted it holds limd 30 to 140 mV above the limit node, the replica has 0.8 to 1.4 V, and its share lies between 1/319 and 1/426. The replica then reads closer to the pass device in a short, so xlimres was cut from 42.9 to 36.5 kOhm (three pieces of 24.75 um, at typical) to centre the short's range in the row.
+
+The variants were compared in scratch decks (build/spread, not kept) that hold the short bench's netlist at DC and read the operating point, on the schematic leaves, with xlimres as before. The short current over the 21 corners of bench/crossings.toml:
+
+=============================================================  ===========  =========================  ============  ===================  =====
+Variant                                                        Lowest (mA)  Corner                     Highest (mA)  Corner               Ratio
+=============================================================  ===========  =========================  ============  ===================  =====
+cascode alone (as committed before)                            4.42         ss_hot_rc_high             11.14         ff_cold_high_supply  2.52
+replica drain held at vout by an ideal source, current copied  2.70         fast_rc_high               5.08          ss_cold_rc_low       1.88
+replica drain tied to the limit node, no cascode               3.72         sf_hot_low_supply_rc_high  7.99          ff_cold_high_supply  2.14
+nfet bypass driven by an inverter on vout                      3.74         sf_hot_low_supply_rc_high  8.86          fs_cold_rc_low       2.37
+lvt pfet bypass on vout, w=10 (kept)                           3.83         sf_hot_low_supply_rc_high  8.19          ff_cold_high_supply  2.14
+lvt pfet bypass and an lvt detector                            3.00         sf_hot_low_supply_rc_high  6.41          ff_cold_high_supply  2.14
+=============================================================  ===========  =========================  ============  ===================  =====
+
+The ideal source shows the bound with the resistor and the detector as they are (1.88). Tying the drain to the limit node reaches the bypass's figure but would lose the dropout reading, since the replica would then sit in saturation while the pass device is in triode. The nfet bypass failed when cold at 1.62 V (ss and fs), where its source on the limit node leaves it about 0.9 V of gate drive and limd stayed at 1.0 to 1.1 V. The lvt bypass gave 2.14 at w=5, 10 and 20. An lvt detector lowered the limit node by about 0.11 V but its threshold moves as much in proportion, so the ratio stayed. The rest of the spread is xlimres (30 to 44 kOhm over the corners, from 277 to 370 Ohm/sq and a positive temperature coefficient) and the detector's threshold (0.55 to 0.71 V), and both lower the limit when hot. res_xhigh_po, whose model card gives its body tc1 = -2.5e-3/K, would offset that, but in ngspice its body is a resistor with an expression for r, and the simulated value did not move (43.17 kOhm at -40, 27 and 100 C), so the compensation could not be verified and was not used.
+
+Short bench after the change, extracted leaves (``signoff sim signoff/gopal.toml short --corner typical,slow,fast,fast_rc_high,sf_cold_rc_low`` and ``signoff sim bench/crossings.toml short --corner CORNER`` for the 16 others):
+
+===================  ===============  ==============  ===============  ============
+Corner               short_ma before  short_ma        short_ripple_ma  Release peak
+===================  ===============  ==============  ===============  ============
+typical              6.60             6.26            0.007            1.2018 V
+slow                 6.82             6.34            0.002            1.2006 V
+fast                 6.66             6.46            0.006            1.2036 V
+fast_rc_high         4.97             4.70            0.011            1.2018 V
+sf_cold_rc_low       9.51             8.35            0.011            1.2006 V
+ff_cold_high_supply  11.18            9.38            0.0004           1.2022 V
+===================  ===============  ==============  ===============  ============
+
+Over the 21 corners the short reads 4.24 (sf_hot_low_supply_rc_high) to 9.38 mA (ff_cold_high_supply), 2.21 times, with at most 0.028 mA of ripple (ss_cold_high_supply) and at most 1.2036 V after the release, so short_current is met at every corner of bench/crossings.toml. The extracted gopal_pass reads 5 to 6% lower than the schematic at the sf corners and 5 to 6% higher at the fs corners (both runs with pieces of 25.6 um), which widens the spread from 2.10 to 2.2. The cause was not traced. At the instant of the short the supply current now peaks at 57 mA and stays above 20 mA for 23 ns, against 118 mA and 35 ns before (``signoff sim signoff/gopal.toml short --corner typical --schematic``).
+
+In regulation the bypass is off and the limit's onset rose with the lower resistance. The output leaves its 1% band at fast_rc_high from 2.92 mA on the extracted leaves and 2.93 mA on the schematic, against 2.50 mA before (scratch deck on the rig: 50 uA for 50 us, then a ramp to 5 mA over 1 ms, the band taken from the mean output over 40 to 50 us). In the same deck with pieces of 25.6 um, fast_rc_high was the lowest of the 21 corners (2.83 mA, next fs_hot_low_supply_rc_high at 2.94 mA), and the cold corners stayed in the band up to 5 mA.
+
+The bypass is drawn in xlimc's well on limd as two fingers of 5 um with LVTN over its diffusion, and the xlimres pieces are 24.75 um. gopal_pass is 214.6 by 78.2 um (16,793 um2). ``signoff run signoff/gopal_pass.toml --only drc,lvs`` found no DRC error in Magic or KLayout, and LVS matched (44 devices and 6 ports, 38 devices and 17 nets after merging).
+
+Rows after the change, each once at the worst CI corner, extracted leaves (``signoff sim signoff/gopal.toml BENCH --corner CORNER``), against the figures after the loop's repair:
+
+=========  ============  ================================================  ================
+Bench      Corner        Row and figure                                    Before
+=========  ============  ================================================  ================
+startup    fast          event_peak 1.2685 V                               1.2685 V
+startup    fast          startup_supply 4.26 us, startup_enable 6.43 us
+startup    slow          startup_supply 12.40 us, startup_enable 16.46 us
+load_step  fast_rc_high  release_dip 20.10 mV                              19.32 mV
+load_step  fast_rc_high  undershoot 105.53 mV                              105.5 mV
+dropout    slow          dropout 117.05 mV (100 C), 116.38 mV (-40 C)      120.8 mV (100 C)
+loop       fast          phase_margin 51.87 deg (50 uA)                    51.87 deg
+loop       fast          no_load_margin 38.27 deg                          38.27 deg
+psrr       fast_rc_high  psrr_10k 61.32 dB                                 61.32 dB
+quiescent  typical       quiescent 58.72 uA                                58.72 uA
+=========  ============  ================================================  ================
+
+At ff_cold_high_supply the start-up bench gives event_peak 1.2970 V, as before (``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply``), 3 mV inside the row. The release dip grew by 0.8 mV and the dropout at slow and 100 C fell by 3.8 mV. With short_current met at every corner of bench/crossings.toml, the row crossings_ff_cold_high_supply has left signoff/pending. doc/crossings.rst was not rerun.

@@ -220,8 +220,8 @@ def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
     right = x + len(gates) * pitch + contact
     top = y + width
     diff = box(cell, DIFF, x, y, right, top)
-    box(cell, PSDM if kind == "p" else NSDM, *grow(diff, 0.125))
-    if kind == "nlvt":
+    box(cell, PSDM if kind.startswith("p") else NSDM, *grow(diff, 0.125))
+    if kind.endswith("lvt"):
         box(cell, LVTN, *grow(diff, 0.18))
 
     terminals = []
@@ -901,7 +901,9 @@ def fine_strip(cell, x, y, width, length, nets, gate, kind, bar="top", every=Fal
     right = x + fingers * pitch + CONTACT
     top = y + width
     diff = box(cell, DIFF, x, y, right, top)
-    box(cell, PSDM if kind == "p" else NSDM, *grow(diff, 0.125))
+    box(cell, PSDM if kind.startswith("p") else NSDM, *grow(diff, 0.125))
+    if kind.endswith("lvt"):
+        box(cell, LVTN, *grow(diff, 0.18))
 
     terminals = []
     for column, net in enumerate(nets):
@@ -1055,11 +1057,13 @@ PASS_NFETS = [
     ("xslopem", "pull", "slope", "vss", 1.0, 1.0, 8),
 ]
 
-# each in a well on its own source
+# each well on its own source; xlimbypass shares xlimc's
+# name, kind, drain, gate, source, finger width, length, fingers
 CASCODES = [
-    ("xrc", "isense", "cbias", "replica", 9.0, 0.5, 2),
-    ("xlimc", "limit", "cbias", "limd", 9.0, 0.5, 2),
-    ("xcb", "cbias", "cbias", "vout", 2.0, 0.5, 1),
+    [("xrc", "p", "isense", "cbias", "replica", 9.0, 0.5, 2)],
+    [("xlimc", "p", "limit", "cbias", "limd", 9.0, 0.5, 2),
+     ("xlimbypass", "plvt", "limit", "vout", "limd", 5.0, 0.35, 2)],
+    [("xcb", "p", "cbias", "cbias", "vout", 2.0, 0.5, 1)],
 ]
 
 # in one well on vin; xbiasd, xpullc and xslopeb are units of the bias line, side by side
@@ -1079,7 +1083,7 @@ PASS_PFETS = [
 # series pieces of 30 um or so; each piece's length is cut so that the chain keeps the
 # resistance of the single bar, since every piece adds a contact head
 CASCODE_PIECE = 29.13
-LIMIT_PIECE = 29.26
+LIMIT_PIECE = 24.75
 LAG_PIECE = 20.0
 
 
@@ -1125,9 +1129,9 @@ def gopal_pass():
     n_terminals, n_ring = group(cell, left + 3 * COLUMN_PITCH, 0.0, nfets, "n")
     rings = [n_ring]
     x = n_ring[2] + 2 * 0.18 + WELL_SPACE
-    for entry in CASCODES:
-        draw = [lambda c, x, y, d=entry: fet(c, x, top - d[4], "p", *d[1:])]
-        found, ring = group(cell, x, 0.0, draw, "p", entry[3])
+    for well in CASCODES:
+        draw = [(lambda c, x, y, d=entry: fet(c, x, top - d[5], *d[1:])) for entry in well]
+        found, ring = group(cell, x, 0.0, draw, "p", well[0][4])
         n_terminals += found
         rings.append(ring)
         x = ring[2] + 2 * 0.18 + WELL_SPACE

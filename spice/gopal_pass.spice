@@ -85,14 +85,18 @@ xpullc pull pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 p
 * in dropout as well, and the limit needs no knowledge of vout
 xlimrep limd gate vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlimc limit cbias limd limd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-* 43 kOhm against the detector's threshold: a 1 Ohm short draws 5.0 to 9.5 mA, and in
-* regulation vout leaves its 1% band from 2.5 mA (ff, 100 C); the short reads about
-* twice as high, since the pass device then has all of vin across it and
-* the replica, whose cascode cannot go below one threshold, about 0.6 V
-* drawn as three pieces of 29.26 um, the 90 um bar's resistance
-xlimres1 limit lim1 vss sky130_fd_pr__res_high_po w=0.69 l=29.26
-xlimres2 lim1 lim2 vss sky130_fd_pr__res_high_po w=0.69 l=29.26
-xlimres3 lim2 vss vss sky130_fd_pr__res_high_po w=0.69 l=29.26
+* cascode bypass
+* with vout shorted cbias sits at vss, and xlimc alone held limd 0.9 to 1.2 V up, so the
+* replica saw 0.4 to 1.1 V against the pass device's 1.6 to 2.0 V and under-read 1.4 to
+* 2.3 times, the most when cold. Low-threshold, so that with its gate on a shorted vout it
+* lets limd down to the limit node; in regulation and dropout limd sits at vout and it is off
+xlimbypass limit vout limd limd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 36.5 kOhm against the detector's threshold: a 1 Ohm short draws 4.2 to 9.4 mA over every
+* corner, and in regulation vout leaves its 1% band from 2.9 mA (ff, 1.62 V, 100 C, res high)
+* drawn as three pieces of 24.75 um
+xlimres1 limit lim1 vss sky130_fd_pr__res_high_po w=0.69 l=24.75
+xlimres2 lim1 lim2 vss sky130_fd_pr__res_high_po w=0.69 l=24.75
+xlimres3 lim2 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.75
 xlimdet pull limit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 * lag on the limit node
 * with vout shorted the gate is resistive above about 3 MHz, and the limit's loop crossed

@@ -38,7 +38,7 @@ All circuits are hand-written SPICE in spice/, one block a file. Every leaf is d
 | gopal_div | 1,660 um2 | three unit resistors with a dummy at each end | doc/gopal_div_layout.png |
 | gopal_bias | 5,030 um2 | the K = 8 pair in three strips about the unit device with dummies, the pmos mirror in common centroid, the resistor units between dummies | doc/gopal_bias_layout.png |
 | gopal_comp | 4,165 um2 | four MIM units in a 2 by 2 array of one orientation, joined by met4 bars; nulling resistor between dummies | doc/gopal_comp_layout.png |
-| gopal_pass | 16,821 um2 | 252 fingers of 6 um in six rows, the replica and the limit's replica fingers inside the array on the same vin and gate straps, the long resistors in series pieces, the limit node's lag on two MIM units | doc/gopal_pass_layout.png |
+| gopal_pass | 16,793 um2 | 252 fingers of 6 um in six rows, the replica and the limit's replica fingers inside the array on the same vin and gate straps, the long resistors in series pieces, the limit node's lag on two MIM units | doc/gopal_pass_layout.png |
 | gopal_cout | 106,290 um2 | 110 MIM units of one size, orientation and gap on one met3 plate, joined by met4 bars | doc/gopal_cout_layout.png |
 
 ## Results
