@@ -1,7 +1,7 @@
 Gopal low-dropout regulator
 ===========================
 
-Gopal is a capless low-dropout regulator for SKY130. It turns a 1.62 to 1.98 V supply into 1.2 V for loads of 0.05 to 2 mA from -40 to 100 C, within 18 mV untrimmed, with 200 pF of on-chip MIM capacitance as its only output capacitor. It draws 59 uA at no load (typical) and nothing but leakage with en low. A current limit holds a shorted output to 5.0 to 9.5 mA, and a slope path on the pass device's gate keeps the output within 1.3 V when a supply dip or a short ends.
+Gopal is a capless low-dropout regulator for SKY130. It turns a 1.62 to 1.98 V supply into 1.2 V for loads of 0.05 to 2 mA from -40 to 100 C, within 18 mV untrimmed, with 200 pF of on-chip MIM capacitance as its only output capacitor. It draws 59 uA at no load (typical) and nothing but leakage with en low. A current limit holds a shorted output to 4.2 to 9.4 mA over every corner run, and a slope path on the pass device's gate keeps the output within 1.3 V when a supply dip or a short ends at the five sign-off corners (1.304 V after a dip at one of the sixteen other corners).
 
 A single-stage error amplifier with an nfet_01v8_lvt pair and a degenerated, cascoded load drives the gate of a 1.5 mm PMOS pass device directly. A Miller capacitor with a nulling resistor sets the dominant pole at the gate. A replica of 1/250 of the pass device adds a load-dependent share to the amplifier's tail, so the loop is fast at full load and stable at light load, and a 7 pF capacitor from the supply drives the gate through a common-gate device, so the gate follows the supply above the loop's bandwidth. The feedback divider is three equal res_high_po units, with fb at two thirds of sense.
 
@@ -86,12 +86,12 @@ Operating conditions
      - 0.2
      - V
 
-The enable input turns the output on when it rises through 0.46 to 0.59 V and off when it falls through 0.44 to 0.56 V over the four corners (enable_threshold bench, ``signoff sim signoff/gopal.toml enable_threshold --corner CORNER --samples 0``, extracted core, no mismatch). The levels above leave at least 0.2 V of margin to those thresholds, which were run without mismatch. en may come from another 1.8 V domain: with en at 1.62 V and vin at 1.98 V the output moves by less than 0.1 mV (row enable_level), since en is restored to full swing on vin inside the IP.
+The enable input turns the output on when it rises through 0.48 to 0.61 V and off when it falls through 0.44 to 0.61 V over the five corners, the highest at slow (enable_threshold bench, ``signoff sim signoff/gopal.toml enable_threshold --corner CORNER --samples 0`` on 71df1c2, extracted leaves, no mismatch). The levels above leave 0.19 V of margin to the rising threshold at slow and at least 0.24 V elsewhere; the thresholds were run without mismatch. en may come from another 1.8 V domain: with en at 1.62 V and vin at 1.98 V the output moves by less than 0.1 mV (row enable_level), since en is restored to full swing on vin inside the IP.
 
 Electrical characteristics
 --------------------------
 
-Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low). The other skewed corners and crossings are run by ``make crossings`` into doc/crossings.rst. Every figure comes from ``signoff run signoff/gopal.toml`` on this revision, with gopal_ea and gopal_div extracted from their layout (capacitance only) and the other blocks as schematics ("extracted core"), unless the source column names another run. Min and max are over the corners, and over 30 mismatch samples where the row says so.
+Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high), fast (ff, 1.98 V, 100 C, res and cap low), fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low). The other skewed corners and crossings are run by ``make crossings`` into doc/crossings.rst. Every figure comes from ``signoff run signoff/gopal.toml`` in the fresh-clone ``.ci/run`` of commit 71df1c2, with every leaf extracted from its layout (capacitance only, "extracted leaves") and gopal_ldo's wiring estimated, unless the source column names another run. Min and max are over the corners, and over 30 mismatch samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -104,116 +104,116 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
      - Unit
      - Conditions and source
    * - Output error against 1.2 V, no mismatch
-     - -0.16
+     - -0.17
      - 0.33
      - 0.48
      - mV
      - 50 uA and 2 mA, five corners
    * - Output error with mismatch, 3 sigma about the mean
-     - -4.93
+     - -3.72
      -
-     - 4.95
+     - 4.47
      - mV
      - 30 samples, 50 uA and 2 mA, typical, slow and fast
    * - Amplifier input offset, sigma
      -
-     - 0.77
+     - 0.65
      -
      - mV
      - 30 samples, typical, 2 mA; 0.70 to 0.77 mV for the amplifier alone at three corners (signoff/gopal_ea.toml)
    * - Dropout at 2 mA, output 1% low
      -
-     - 120
-     - 133
+     - 116
+     - 117
      - mV
-     - slow, -40 C and 100 C (the headroom sense sets it at 100 C; 43 mV without the protection)
+     - slow, -40 C and 100 C; 118 mV at -40 C with gopal_pass's wire resistance (signoff/gopal_pass.toml)
    * - Quiescent current, no load
      - 48.6
      - 58.7
-     - 71.9
+     - 72.1
      - uA
-     - slow, typical and fast (quiescent bench at each corner); the protection's bias line draws 3.0 uA of it at typical and 4.4 uA at fast
+     - five corners (the row at typical; the others from ``signoff sim signoff/gopal.toml quiescent --corner CORNER --samples 0``, extracted leaves), slow the least and fast the most
    * - Supply current, en low, no load
      -
      - 0.003
-     - 0.54
+     - 0.55
      - uA
      - off_state bench at each corner, fast the highest
    * - Output, en low, no load
      -
      - 0.0001
-     - 0.08
+     - 0.045
      - mV
      - off_state bench at each corner
    * - Phase margin, 50 uA to 2 mA
-     - 51.7
+     - 51.9
      -
      -
      - deg
      - five corners, fast at 50 uA the least
    * - Phase margin, no load
-     - 38.1
-     - 40.7
+     - 38.3
+     - 39.9
      -
      - deg
-     - four corners
+     - five corners, fast the least
    * - Gain margin, no load to 2 mA
-     - 7.1
+     - 7.2
      -
      -
      - dB
      - five corners at 1.62 and 1.98 V, slow at 2 mA and 1.98 V the least
    * - Supply rejection at 10 kHz, 2 mA
-     - 62.5
-     - 65.2
+     - 61.3
+     - 64.6
      -
      - dB
-     - five corners, fast_rc_high the least, and 62.4 dB at slow and 100 C
+     - five corners, fast_rc_high the least, and 61.7 dB at slow and 100 C
    * - Supply rejection at 100 kHz, 2 mA
-     - 28.4
+     - 28.2
      - 31.6
      -
      - dB
-     - four corners
+     - five corners, fast_rc_high the least
    * - Undershoot, 50 uA to 2 mA in 1 us
      -
-     - 81
+     - 82
      - 106
      - mV
      - five corners, fast_rc_high the most
    * - Output noise, 10 Hz to 1 MHz
      -
-     - 66
+     - 65
      - 78
      - uVrms
      - 50 uA, five corners (48 uVrms typical at 2 mA)
    * - Start-up after a supply ramp, to 1%
      -
-     - 7.7
-     - 14.3
+     - 7.8
+     - 12.4
      - us
      - ramps of 10 us and 1 ms with en high, five corners
    * - Start-up after enable, to 1%
      -
-     - 9.8
-     - 18.1
+     - 10.1
+     - 16.5
      - us
      - en rising 30 us and 1.09 ms after the supply, five corners
 
 Line and load regulation
 ------------------------
 
-The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps``, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.03 to -0.25 mV/V at 2 mA and by -0.08 to -0.43 mV/V at 50 uA, the most at typical and the least at slow in both. From 50 uA to 2 mA it moves by -0.09 to -0.25 mV/mA, the most at fast. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.7 to 90.0 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The model is within 2.4% of the transistors on that step and reads 3.3 to 6.5% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 54.3 to 95.9 mV of overshoot on the step back over the five corners, the most at fast_rc_high (the model bench's transistor run of the load_step deck, ``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``, extracted core). The random steps were not run on the transistors.
+The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps`` on 71df1c2, every leaf extracted, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.02 to -0.26 mV/V at 2 mA and by -0.04 to -0.44 mV/V at 50 uA, the most at typical and the least at slow in both. From 50 uA to 2 mA it moves by -0.08 to -0.25 mV/mA, the most at fast. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.5 to 90.3 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The refitted model is within 3.0% of the transistors on that step and reads 3.2 to 7.2% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 53.3 to 92.8 mV of overshoot on the step back over the five corners, the most at fast_rc_high (load_step bench in the sign-off run of 71df1c2, extracted leaves). The random steps were not run on the transistors.
 
 Line step
 ---------
 
-A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 27.6 to 41.8 mV over the four corners (32.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 19.3 to 24.0 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``, extracted core). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the same step lifts the output by 96 to 146 mV, the slope path taking the rise, and lowers it by 98 to 124 mV (188 to 199 mV and 99 to 124 mV without the protection).
+A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 24.3 to 43.3 mV over the five corners (33.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 16.7 to 24.7 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0`` on 71df1c2, extracted leaves). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the same step lifts the output by 130 to 155 mV, the slope path taking the rise, and lowers it by 98 to 125 mV (188 to 199 mV and 99 to 124 mV without the protection).
 
 Start-up
 --------
 
-The output settles within 1% of its final value 4.2 to 14.3 us after a supply ramp and 5.6 to 18.1 us after an enable edge, the longest at slow: the slope path holds the output's rise to a fraction of a volt a microsecond, which is also what keeps the peaks below. The start-up bench prints the peak output of each event (``signoff sim signoff/gopal.toml startup --corner CORNER``, extracted amplifier and divider, the other leaves as schematics):
+The output settles within 1% of its final value 4.3 to 12.4 us after a supply ramp and 6.4 to 16.5 us after an enable edge, the longest at slow: the slope path holds the output's rise to a fraction of a volt a microsecond, which is also what keeps the peaks below. The start-up bench prints the peak output of each event (start-up bench in the sign-off run of 71df1c2, extracted leaves):
 
 .. list-table::
    :header-rows: 1
@@ -235,21 +235,21 @@ The output settles within 1% of its final value 4.2 to 14.3 us after a supply ra
      - 1.20 V
      - 1.20 V
      - 1.20 V
-     - 1.20 V
-   * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
-     - 1.26 V
-     - 1.23 V
-     - 1.28 V
      - 1.21 V
+   * - Peak after the supply dips to 1.2 V for 10 us with 1 us edges
      - 1.25 V
-   * - The same dip with 200 ns edges
      - 1.24 V
-     - 1.22 V
-     - 1.25 V
+     - 1.27 V
      - 1.20 V
      - 1.24 V
+   * - The same dip with 200 ns edges
+     - 1.23 V
+     - 1.24 V
+     - 1.23 V
+     - 1.20 V
+     - 1.25 V
 
-The project's row event_peak (at most 1.30 V over the first three events) is met at the five corners. During the dip itself the headroom sense holds the output 75 to 90 mV below vin at 50 uA, so a supply at 1.2 V gives about 1.12 V.
+The project's row event_peak (at most 1.30 V over the first three events) is met at the five corners, and missed at ss, -40 C and 1.98 V with res and cap high, outside sign-off (1.304 V after the 1 us-edge dip, ``make crossings``). During the dip itself the headroom sense holds the output 75 to 90 mV below vin at 50 uA, so a supply at 1.2 V gives about 1.12 V.
 
 Protection
 ----------
@@ -257,34 +257,34 @@ Protection
 gopal_pass holds three protection paths that pull the pass device's gate towards vin through one pfet, biased from a line that is off with en low:
 
 - a current limit from a replica finger of the pass device. With the output shorted to vss through 1 Ohm at 50 uA the supply carries 4.70 mA (fast_rc_high) to 8.35 mA (sf_cold_rc_low) with at most 0.011 mA of ripple, and when the short is released the output returns to at most 1.2036 V (short bench, ``signoff sim signoff/gopal.toml short --corner CORNER``, extracted leaves). Over the 21 corners of bench/crossings.toml it carries 4.24 to 9.38 mA. At the instant of a short the supply current peaks at 57 mA and stays above 20 mA for 23 ns before the limit takes hold (schematic, typical). In regulation the limit begins at a lower current than in a short, from 2.9 mA at ff, 1.62 V and 100 C (a load ramp in a scratch deck), so loads above 2.9 mA are not supported at that corner;
-- a slope path that pulls the gate up in proportion to a rise of the output faster than about 0.04 to 0.11 V/us, which holds the output on the release of a short, the return of a dipped supply and a load release (the lowest output after a 2 mA release is 7.8 to 17.1 mV below its settled value, row release_dip);
+- a slope path that pulls the gate up in proportion to a rise of the output faster than about 0.04 to 0.11 V/us, which holds the output on the release of a short, the return of a dipped supply and a load release (the lowest output after a 2 mA release is 6.4 to 20.1 mV below its settled value over the five corners, row release_dip);
 - a headroom sense that closes the slope path's dead band as the output comes within about 0.1 V of vin, so the path acts on the first millivolts of the supply's return. It also holds the output 75 to 90 mV below vin in deep dropout, which sets the dropout at 100 C.
 
 Without these paths a 1 Ohm short drew 115 to 306 mA, its release lifted the output to 1.62 to 1.98 V, and a dip of vin to 1.2 V peaked at 1.32 to 1.45 V. The Verilog-A model carries none of them.
 
-The enable input has no filter. A low pulse of 50 ns on en does not move the output, a pulse of 200 ns turns the output off at the fast corner and not at the slow one, and a pulse of 1 us or more turns it off at both (enable_pulse bench, ``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0``, fast and slow, schematic). en must therefore be held free of low glitches longer than 50 ns while the output is needed.
+The enable input has no filter. With every leaf extracted, a low pulse of 50 or 200 ns on en at 2 mA moves the output by 2.7 to 4.8 mV and does not turn it off, and a pulse of 1 us turns it off (a dip of 729 mV at slow and the whole 1.2 V at the other four corners) (enable_pulse bench, ``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0`` on 71df1c2, five corners). On the schematic leaves a 200 ns pulse at fast dips the output by 688 mV and a 50 ns pulse by 0.006 mV (the same bench with ``--schematic``), so the extracted leaves' own capacitance slows the enable path and couples the pulse's edges into the output; which node does so was not traced, and gopal_ldo's wiring between the blocks is still estimated. en must therefore be held free of low glitches longer than 50 ns while the output is needed.
 
-Above the loop's bandwidth the supply reaches the output through the pass device and the feed-forward. At 2 mA the rejection is least near 11 to 16 MHz, where the supply is amplified by 2.8 to 7.3 dB (the most at slow), so supply noise in that band reaches the clock rail larger (psrr bench figure psrr_peak_db at the five corners). The gain margin is least at full load, 7.1 dB at slow and 1.98 V (row gain_margin) and 6.5 dB at fs, -40 C, 1.98 V, res and cap high (``make crossings``, doc/crossings.rst).
+Above the loop's bandwidth the supply reaches the output through the pass device and the feed-forward. At 2 mA the rejection is least near 11 to 16 MHz, where the supply is amplified by 2.7 to 7.1 dB (the most at slow), so supply noise in that band reaches the clock rail larger (psrr bench figure psrr_peak_db at the five corners, sign-off run of 71df1c2). The gain margin is least at full load, 7.2 dB at slow and 1.98 V (row gain_margin) and 7.2 dB at fs, -40 C, 1.98 V, res and cap high, the least over the sixteen corners outside sign-off (``make crossings`` on 71df1c2, doc/crossings.rst).
 
 Off state
 ---------
 
-With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.54 uA, at the fast corner (previous revision). While the supply ramps up with en low, two small capacitors hold the enable restore in its disabled state, and the output rises by at most 60 mV for ramps of 10 us, 1 us and 100 ns over the five corners (off_state bench, fast_rc_high the most), and by 69 mV at fs, 1.98 V, 100 C, res and cap low (``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0``). The bias block draws no static current.
+With en low the gate of the pass device is held at vin and an nfet pulls vout to vss. The output stays below 0.1 mV with no load and the supply draws at most 0.55 uA, at the fast corner. While the supply ramps up with en low, two small capacitors hold the enable restore in its disabled state, and the output rises by at most 78 mV for ramps of 10 us, 1 us and 100 ns over the five corners (off_state bench in the sign-off run of 71df1c2, fast_rc_high the most), and by 94 to 96 mV at the four fs corners at 100 C (``make crossings`` on 71df1c2, doc/crossings.rst), within the project's 100 mV by 4.4 mV. The bias block draws no static current.
 
 Below the supply range
 ----------------------
 
-As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 120 mV of headroom at -40 C. At 100 C the headroom sense leaves its band first, at 133 mV (43 mV without the protection) (dropout bench, ``signoff sim signoff/gopal.toml dropout --corner slow``). With the mirror at its earlier length the amplifier lost its headroom first and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids. The dropout figure above is taken where the output first leaves its band in either direction.
+As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 116 mV of headroom at -40 C, and downward at 117 mV at 100 C (43 mV at 100 C before the protection, whose headroom sense holds the output 75 to 90 mV below vin in deep dropout) (dropout bench in the sign-off run of 71df1c2, extracted leaves). With the mirror at its earlier length the amplifier lost its headroom first and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids. The dropout figure above is taken where the output first leaves its band in either direction.
 
 No load and steps from no load
 ------------------------------
 
-The specified load range starts at 50 uA. Below it the output pole falls under the light-load crossover, but the loop keeps at least 37.5 degrees of margin at no load (row no_load_margin) and the output does not ring (row no_load_ripple, 0 mV at typical). A step from no load to 2 mA in 1 us undershoots more than a step from 50 uA: 129 mV at typical, 110 mV at slow, 139 mV at fast and 166 mV at fast_rc_high (load_step bench, figure no_load_undershoot_mv). The undershoot limit of the specification applies to steps from 50 uA only.
+The specified load range starts at 50 uA. Below it the output pole falls under the light-load crossover, but the loop keeps at least 38.3 degrees of margin at no load (row no_load_margin) and the output does not ring (row no_load_ripple, 0 mV at typical). A step from no load to 2 mA in 1 us undershoots more than a step from 50 uA: 126 mV at typical, 108 mV at slow, 138 mV at fast, 165 mV at fast_rc_high and 90 mV at sf_cold_rc_low (load_step bench in the sign-off run of 71df1c2, figure no_load_undershoot_mv). The undershoot limit of the specification applies to steps from 50 uA only.
 
 Behavioural model
 -----------------
 
-model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at each corner, then runs the same load step, supply rejection, enable ramp and start-up with en at 0.8 V on the model and on the transistors. The figures below are at typical, from ``signoff sim signoff/gopal.toml model --corner typical --samples 0 -j 2`` with the model fitted to the extracted core, and the transistors' loop figures are from ``signoff sim signoff/gopal.toml loop --corner typical --samples 0 --at iload=50u,2m -j 2``.
+model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for system simulation. ``make model`` compiles it with OpenVAF. The command bench ``model`` fits its parameters to runs of the blocks at each corner, then runs the same load step, supply rejection, enable ramp and start-up with en at 0.8 V on the model and on the transistors. The figures below are at typical, from the model bench in the sign-off run of 71df1c2 (``signoff run signoff/gopal.toml``, fresh clone) with the model fitted to the extracted leaves; the transistors' loop figures are from the loop bench of the same run at 50 uA and 2 mA. The wall clock was taken with the other benches running beside it.
 
 .. list-table::
    :header-rows: 1
@@ -293,40 +293,40 @@ model/gopal_ldo.va is a Verilog-A model of gopal_ldo with the same pins, for sys
      - Model
      - Transistors
    * - Undershoot, 50 uA to 2 mA in 1 us
-     - 80.5 mV
-     - 81.7 mV
+     - 79.7 mV
+     - 81.9 mV
    * - Overshoot, 2 mA to 50 uA in 1 us
-     - 77.2 mV
-     - 74.5 mV
+     - 77.0 mV
+     - 74.4 mV
    * - Supply rejection at 10 kHz, 2 mA
-     - 65.2 dB
-     - 65.2 dB
+     - 64.6 dB
+     - 64.6 dB
    * - Loop gain at DC, 2 mA
-     - 76.7 dB
+     - 76.8 dB
      - 78.3 dB
    * - Unity-gain frequency, 2 mA
-     - 1.50 MHz
-     - 1.51 MHz
+     - 1.48 MHz
+     - 1.48 MHz
    * - Phase margin, 2 mA
-     - 98.3 deg
-     - 96.5 deg
+     - 98.2 deg
+     - 96.4 deg
    * - Phase margin, 50 uA
-     - 57.1 deg
-     - 56.0 deg
+     - 56.9 deg
+     - 56.1 deg
    * - Enable threshold, en rising
-     - 0.566 V
-     - 0.562 V
+     - 0.571 V
+     - 0.574 V
    * - Enable threshold, en falling
-     - 0.536 V
-     - 0.540 V
+     - 0.541 V
+     - 0.538 V
    * - Output error with en at 0.8 V, 2 mA
      - -0.01 mV
      - -0.01 mV
    * - Wall clock of the load step
-     - 1.73 s
-     - 29.0 s
+     - 0.40 s
+     - 29.7 s
 
-The same bench at each of the five corners (``signoff sim signoff/gopal.toml model --corner CORNER --samples 0 -j 2``) gives:
+The same bench at each of the five corners in that run gives:
 
 .. list-table::
    :header-rows: 1
@@ -335,17 +335,17 @@ The same bench at each of the five corners (``signoff sim signoff/gopal.toml mod
      - Model against transistors, over the five corners
      - Worst corner
    * - Undershoot error
-     - -2.1% to +2.4%
-     - fast (below), sf_cold_rc_low (above)
+     - -2.8% to +3.0%
+     - typical (below), slow (above)
    * - Overshoot error
-     - +3.3% to +6.5%
-     - slow
+     - +3.2% to +7.2%
+     - fast_rc_high
    * - Supply rejection at 10 kHz, model less transistors
-     - -0.42 to +0.26 dB
+     - -0.24 to +0.20 dB
      - fast
    * - Enable thresholds
-     - within 12.1 mV
-     - slow
+     - within 10.4 mV
+     - sf_cold_rc_low
    * - Output with en at 0.8 V, 2 mA
      - within 0.03 mV of the transistors'
      - fast
@@ -359,7 +359,7 @@ Not characterised
 
 - Every leaf is drawn and extracted, but gopal_ldo is not: the wiring between the blocks is estimated wire loads in spice/gopal_ldo.spice.
 - Extraction is capacitance only in the whole-regulator rows. The pass device's wire resistance is extracted only for its own dropout row (signoff/gopal_pass.toml).
-- Outside the five corners of sign-off, at ff, -40 C and 1.98 V, a 1 Ohm short draws 9.38 mA, the most of the 21 corners, and the supply dip peaks at 1.297 V, 3 mV inside the project's row (``signoff sim bench/crossings.toml short --corner ff_cold_high_supply`` and the same for startup, extracted leaves).
+- Outside the five corners of sign-off, at ss, -40 C and 1.98 V with res and cap high, the output peaks at 1.304 V after the supply dip to 1.2 V with 1 us edges, beyond the project's 1.30 V (listed in signoff/pending); at ff, -40 C and 1.98 V it peaks at 1.297 V, and a 1 Ohm short draws 9.38 mA, the most of the 21 corners (``make crossings`` on 71df1c2, extracted leaves).
 - Magic counts the capacitor's top-plate sheet over its bottom plate as 0.3 pF of extra coupling between vin and the feed-forward node, which raises the supply rejection at 10 kHz at the fast corner by up to about 2 dB. The slow corner, which sets the minimum, moved by 0.1 dB.
 - Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
 - Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.
@@ -367,7 +367,6 @@ Not characterised
 - The model bench runs at every corner in sign-off, without mismatch. Its offset spread is a draw from the amplifier's sigma and not the offset of the transistors' own sample, and no row runs the model with samples.
 - Antenna and density rules are not run on the drawn blocks.
 - Sign-off holds five corners. The other skewed process corners (sf and fs at -40 C and 1.62 V and at 100 C at both supply ends, with res and cap low and high) and the crossings are run by ``make crossings`` outside CI, and doc/crossings.rst gives each row's worst case there.
-- The random load steps (doc/gopal_sweeps.png from ``make sweeps``) were not redrawn on this revision; they come from the model as fitted at commit 4b17481, before the protection and the drawn leaves.
 
 Curves
 ------
@@ -437,7 +436,7 @@ Each curve is drawn by ``make plots`` (doc/plots.py) from runs of the project's 
      - ``make plot``
    * - .. image:: gopal_pass_layout.png
 
-       gopal_pass as drawn, 16,821 um2
+       gopal_pass as drawn, 16,793 um2
      - ``make plot``
    * - .. image:: gopal_cout_layout.png
 

@@ -180,7 +180,7 @@ Cases that held in the same review: a supply ramp with en already high from anot
 Review of the signed-off design
 -------------------------------
 
-The design with gopal_ea and gopal_div drawn and every configuration signed off was run at the kit's skewed process corners and at supply and load events outside sign-off. The findings and their repairs are below. Results now are from ``signoff run signoff/gopal.toml`` on this revision (five corners, gopal_ea and gopal_div extracted) and from ``make crossings`` (doc/crossings.rst, the other sixteen corners), unless another run is named.
+The design with gopal_ea and gopal_div drawn and every configuration signed off was run at the kit's skewed process corners and at supply and load events outside sign-off. The findings and their repairs are below. Results now are from ``signoff run signoff/gopal.toml`` in the fresh-clone ``.ci/run`` of 71df1c2 (five corners, every leaf extracted) and from ``make crossings`` (doc/crossings.rst, the other sixteen corners), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -195,37 +195,37 @@ The design with gopal_ea and gopal_div drawn and every configuration signed off 
      - psrr_10k 38.5 dB at sf, 1.62 V, -40 C, res and cap low, 2 mA (extracted core). The slow pfets and fast nfets left the diode-side pair device 189 mV across it, near its knee, so the offset moved with vin.
      - serious
      - The mirror is l=1 at the same 240 um2 (w=240), which lowers its VSG by about 50 mV at sf and -40 C, and xcd is 3 um, which holds the pair's drains within a few mV at full load. Trimming xcd alone was tried and rejected (design notes, "Pair headroom at the sf corner").
-     - The corner sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low) runs in CI. psrr_10k and psrr_10k_margin there: 63.5 dB, and 62.5 dB at worst over the five corners (fast_rc_high) dB. pair_vds_mv at that corner and 2 mA: 248 mV (schematic).
+     - The corner sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low) runs in CI. psrr_10k and psrr_10k_margin there: 64.9 dB, and 61.3 dB at worst over the five corners (fast_rc_high). pair_vds_mv at that corner and 2 mA: 248 mV (schematic).
    * - S2
      - The adaptive tail's own loop (gate, replica, sense diode, copy, tail, pair, gate) had a DC gain above 1 at the same corner at 1.5 and 2 mA, so the loop bench saw a right-half-plane pole and measured nothing there.
      - serious
      - The headroom of S1. bench/inner_loop.sp measures the inner loop's gain by current injection at the sense diode with the outer loop open.
-     - Project row inner_loop, within -0.5 and 0.5 at 0 to 2 mA and every corner: -0.09 to 0.22 over the five corners, the most at fast and 2 mA. 1.42 on the signed-off amplifier (extracted) and 0.59 with its copy halved, both missed (design notes). The loop bench measures at every load at sf_cold_rc_low: phase margin 56.8 degrees at 50 uA to 92.2 at 2 mA, gain margin 11.0 dB at 2 mA and 1.98 V.
+     - Project row inner_loop, within -0.5 and 0.5 at 0 to 2 mA and every corner: -0.13 to 0.22 over the five corners, the most at fast and 2 mA. 1.42 on the signed-off amplifier (extracted) and 0.59 with its copy halved, both missed (design notes). The loop bench measures at every load at sf_cold_rc_low: phase margin 56.8 degrees at 50 uA to 92.5 at 2 mA, gain margin 10.9 dB at 2 mA and 1.98 V.
    * - S3
      - The disabled output rose to 159 mV on a supply ramp at fs, 1.98 V, 100 C, res and cap low, against the project row's 100 mV.
      - moderate
      - The enable restore's power-on capacitor on en_full is 20 um (0.8 pF), so en_full stays low below about 0.6 V of supply, and the output pull-down is w=8.
-     - off_state_ramp at the five corners: 13 to 60 mV, the most at fast_rc_high. At fs_hot_high_supply_rc_low and the other fs crossings: 69 mV at fs_hot_high_supply_rc_low (``signoff sim bench/crossings.toml off_state --corner fs_hot_high_supply_rc_low --samples 0``). 159 mV on the signed-off gopal_pass at fs, 1.98 V, 100 C (missed).
+     - off_state_ramp at the five corners: 33 to 78 mV, the most at fast_rc_high. At the four fs corners at 100 C: 94 to 96 mV with every leaf extracted (``make crossings`` on 71df1c2; 69 mV at fs_hot_high_supply_rc_low on the schematic leaves). 159 mV on the signed-off gopal_pass at fs, 1.98 V, 100 C (missed).
    * - S4
      - The dropout bench found no crossing at fs, 1.62 V, 100 C, res and cap high, since its sweep stopped at 1.3 V.
      - moderate
      - The sweep runs to 1.0 V at the same 1 mV/us.
-     - dropout at slow, -40 and 100 C: 120 mV at -40 C and 43 mV at 100 C. The crossing is found at every corner of the crossings (doc/crossings.rst).
+     - dropout at slow, -40 and 100 C: 116 mV at -40 C and 117 mV at 100 C (43 mV at 100 C before the protection). The crossing is found at every corner of the crossings (doc/crossings.rst).
    * - S5
      - No current limit: a 1 Ohm short drew 117 to 317 mA, and its release lifted vout to 1.8 to 2.1 V. A supply dip to 1.2 V with 1 us edges gave peaks of 1.44 to 1.56 V, and a 1 ms ramp 1.38 V at sf.
      - serious
      - A first attempt (a limit gated by vout, a slope limit and a headroom clamp) met the three rows but broke others and was withdrawn (P1 to P4 below). The second attempt: a current limit from a cascoded replica finger, a proportional slope path with a dead band, and a headroom sense that closes the dead band near dropout, all pulling the gate up through one pfet (design notes "Protection, second attempt"). It costs dropout at 100 C (up to 135 mV), 3 to 4.4 uA of quiescent current and start-up time (18.1 us at slow).
-     - bench/short.sp and the start-up bench's events, with the project rows short_current, short_release and event_peak, met at the five CI corners: 4.65 to 9.32 mA, at most 1.2034 V after release, and 1.212 to 1.283 V. The dip with 200 ns edges (fast_dip_peak_v) peaks at 1.20 to 1.25 V.
+     - bench/short.sp and the start-up bench's events, with the project rows short_current, short_release and event_peak, met at the five CI corners: 4.70 to 8.35 mA, at most 1.2036 V after release, and 1.202 to 1.268 V. The dip with 200 ns edges (fast_dip_peak_v) peaks at 1.20 to 1.25 V.
    * - S6
      - The model's enable threshold was typed (0.5 vdd), so with en at 0.8 V and 2 mA the model stayed off while the transistors gave 1.200 V, and its gate range and offset spread were typed or missing.
      - serious for the model
      - The model bench fits ven from the transistors' enable_threshold bench, the gate's floor and top from the amplifier's driven sweeps, the hold and pull-down conductances from gopal_pass disabled, and vos_sigma from 30 seeded mismatch runs of the amplifier's offset bench, and prints every parameter.
-     - Project row model_enable_low (within 18 mV): -0.19 to 0.00 mV over the five corners. -1200 mV with ven typed as 0.5 vdd (missed, design notes).
+     - Project row model_enable_low (within 18 mV): -0.19 to -0.01 mV over the five corners. -1200 mV with ven typed as 0.5 vdd (missed, design notes).
    * - S7
      - The model read the undershoot 11.4% low at fast and psrr_10k 2.4 dB low, and the datasheet quoted the model's random-step undershoot as the worst case.
      - moderate
      - The pass device's gate-drain capacitance is taken from the gate side, the hold device's leakage and the bias current's rise with vin enter the supply path, and the amplifier's poles scale with its tail (design notes, "Model after the mirror change"). The datasheet quotes the transistors wherever they are worse.
-     - model_undershoot_corners (at most 15% at slow and fast): 1.4 and 2.2% (1.5% at typical in the locked row). model_psrr_10k_error (within 3 dB at every corner): -0.42 to 0.26 dB over the five corners.
+     - model_undershoot_corners (at most 15% at slow and fast): 3.0 and 0.1% (2.8% at typical in the locked row). model_psrr_10k_error (within 3 dB at every corner): -0.24 to 0.20 dB over the five corners.
    * - S8
      - The 7 pF capacitors were single 59 um plates and the benches' 200 pF a 316 um plate, beyond the kit's 30 um unit, and the resistors were written as bars but drawn as pieces, 1.9% and 2.7% apart.
      - moderate
@@ -235,7 +235,7 @@ The design with gopal_ea and gopal_div drawn and every configuration signed off 
      - Smaller findings: the supply rejection peaks near 11 to 15 MHz, the gain margin was 7.1 dB at ss, -40 C, 1.98 V, a 200 ns low pulse on en turns the output off at ff, and 100 ns load edges undershoot 147 to 253 mV.
      - minor
      - No circuit change. The gain margin row runs at both supply ends at every corner, and the datasheet states the peak, the margin and the enable's minimum pulse.
-     - psrr bench figure psrr_peak_db: the least rejection above 1 MHz is -2.8 to -7.3 dB near 11 to 16 MHz over the five corners (the supply reaches vout amplified by up to 2.3 times, at slow). gain_margin (at least 6 dB): 7.09 dB at slow, 2 mA and 1.98 V, the least over every load, corner and supply end. enable_pulse bench: a 50 ns low pulse does not move vout, 200 ns turns it off at fast and not at slow, and 1 us turns it off at both (``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0``, fast and slow, schematic).
+     - psrr bench figure psrr_peak_db: the least rejection above 1 MHz is -2.7 to -7.1 dB near 11 to 16 MHz over the five corners (the supply reaches vout amplified by up to 2.3 times, at slow). gain_margin (at least 6 dB): 7.23 dB at slow, 2 mA and 1.98 V, the least over every load, corner and supply end. enable_pulse bench with every leaf extracted (``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0`` on 71df1c2, five corners): 50 and 200 ns low pulses dip vout by 2.7 to 4.8 mV, and 1 us turns it off. On the schematic leaves 200 ns still dips it by 688 mV at fast (``--schematic``); the datasheet keeps the 50 ns bound.
 
 Review of the protection
 ------------------------
@@ -312,6 +312,11 @@ Drawing gopal_bias, gopal_comp, gopal_pass and gopal_cout found the following. E
      - Outside CI, at ff, -40 C and 1.98 V, a 1 Ohm short draws 10.38 mA and the dip peaks at 1.3002 V, just outside short_current and event_peak (``make crossings``).
      - minor
      - The short's figure was the mean of the limit loop's ringing (D6). Once the loop was compensated it read 11.18 mA there. A low-threshold bypass on vout lets the limit's replica down to the limit node during a short, so it reads the pass current at nearly the pass device's drain voltage, and xlimres is 36.5 kOhm (design notes, "The current limit's spread"). The dip peak reads 1.2970 V there on the extracted leaves.
-     - ``signoff sim bench/crossings.toml short`` at all 21 corners of the crossings configuration, extracted: 4.24 to 9.38 mA (9.38 mA at ff, -40 C, 1.98 V). The other benches were not rerun at the crossings with every leaf drawn.
+     - ``signoff sim bench/crossings.toml short`` at all 21 corners of the crossings configuration, extracted: 4.24 to 9.38 mA (9.38 mA at ff, -40 C, 1.98 V). ``make crossings`` on 71df1c2, every leaf extracted: short_current met at all sixteen corners outside CI; event_peak 1.2970 V at ff, -40 C, 1.98 V, but missed at another corner (D7).
+   * - D7
+     - With every leaf extracted, ``make crossings`` on 71df1c2 gives event_peak 1.3036 V at ss, 1.98 V, -40 C, res and cap high, from the supply dip to 1.2 V with 1 us edges (1.2970 V there on the schematic leaves). The same run puts off_state_ramp at 94 to 96 mV at the hot fs corners (100 mV bar) and release_dip at 24.2 mV at sf_hot_low_supply_rc_high (25 mV bar).
+     - minor
+     - None yet. The slope path acts too late on a 0.78 V supply return with cold, slow nfets; strengthening it must keep release_dip.
+     - The row crossings_ss_cold_high_supply in signoff/pending, with its figure (design notes, "Crossings with every leaf drawn"). Outside CI, which holds at most five corners.
 
-A sixth finding came from the pass device's extracted runs. D6: during a 1 Ohm short the current limit's loop oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz with gopal_pass extracted, so short_ma is the mean of an oscillation (design notes, "Pass device layout"). It was moderate: the limit held the mean current, but the loop of the detector, the pull-up and the gate had no compensation of its own. The short bench now prints the peak-to-peak supply current, and the project row short_ripple holds it to 0.5 mA (5.17 mA at typical, extracted, before the repair). A lag on the limit node, 3.6 pF of MIM in series with 4.9 kOhm, cuts the loop's gain above about 1 MHz to a tenth and leaves its DC gain. The loop then crosses at 11 to 35 MHz with 49 to 66 degrees, and short_ripple_ma is at most 0.019 mA at the five CI corners and at ff, -40 C and 1.98 V (design notes, "The current limit's loop").
+A further finding came from the pass device's extracted runs. D6: during a 1 Ohm short the current limit's loop oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz with gopal_pass extracted, so short_ma is the mean of an oscillation (design notes, "Pass device layout"). It was moderate: the limit held the mean current, but the loop of the detector, the pull-up and the gate had no compensation of its own. The short bench now prints the peak-to-peak supply current, and the project row short_ripple holds it to 0.5 mA (5.17 mA at typical, extracted, before the repair). A lag on the limit node, 3.6 pF of MIM in series with 4.9 kOhm, cuts the loop's gain above about 1 MHz to a tenth and leaves its DC gain. The loop then crosses at 11 to 35 MHz with 49 to 66 degrees, and short_ripple_ma is at most 0.019 mA at the five CI corners and at ff, -40 C and 1.98 V (design notes, "The current limit's loop").

@@ -739,7 +739,7 @@ The whole regulator takes gopal_pass with capacitance only in gopal.toml, so its
 Crossings of the protected design
 ---------------------------------
 
-``make crossings`` ran the sixteen corners outside CI on the protected design with the pull-up at l=0.25 and every leaf but gopal_ea and gopal_div as a schematic (doc/crossings.rst). Two rows miss at one corner, ff at -40 C and 1.98 V: short_current at 10.38 mA (4 to 10) and event_peak at 1.3002 V (at most 1.30). Both have their worst CI case at other corners (9.41 mA at sf_cold_rc_low, 1.288 V at fast). Why this corner holds both was not analysed; it stays outside CI, which holds at most five corners, and the two misses are listed here and in the datasheet. Every other row is met at every corner; the least margins are gain_margin 6.49 dB at fs, -40 C, 1.98 V, res and cap high, and dropout 176 mV at sf, -40 C, res and cap high. The table was not rerun with every leaf drawn.
+``make crossings`` ran the sixteen corners outside CI on the protected design with the pull-up at l=0.25 and every leaf but gopal_ea and gopal_div as a schematic (doc/crossings.rst). Two rows miss at one corner, ff at -40 C and 1.98 V: short_current at 10.38 mA (4 to 10) and event_peak at 1.3002 V (at most 1.30). Both have their worst CI case at other corners (9.41 mA at sf_cold_rc_low, 1.288 V at fast). Why this corner holds both was not analysed; it stays outside CI, which holds at most five corners, and the two misses are listed here and in the datasheet. Every other row is met at every corner; the least margins are gain_margin 6.49 dB at fs, -40 C, 1.98 V, res and cap high, and dropout 176 mV at sf, -40 C, res and cap high. The table was not rerun with every leaf drawn until later (see "Crossings with every leaf drawn").
 
 Benches on extracted leaves
 ---------------------------
@@ -759,6 +759,8 @@ Rows of the leaf configurations shown to fail
 bias_startup failed on a copy without the start-up kick (bias block layout notes), and comp_phase_margin on one Miller unit drawn and written (compensation layout notes). cout_undershoot did not fail on the case tried: in a copy with the array cut to two rows (22 units, 40 pF, layout and schematic together), ``signoff sim signoff/gopal_cout.toml cout_step --corner typical`` on the extracted leaves gave 69.9 mV, below the 81.9 mV of the full 200 pF, with 87.3 mV of overshoot on the release. A smaller capacitor speeds the output pole here rather than deepening the dip, so this row does not guard the capacitor's size; no failing case for it has been shown. pass_dropout failed on a copy whose pass device had 83 fingers instead of 250 (w=498, junction areas scaled): ``signoff sim signoff/gopal_pass.toml pass_dropout --corner slow --schematic`` gave 1251 mV at -40 C and 1135 mV at 100 C against the row's 250 mV. The limit's own replica finger then reads a third of the device, so at 2 mA the limit already holds the gate, and vout stood at 0.37 V at 1.8 V of supply. The run was on the schematic, since each run with the pass device's wire resistance takes minutes a corner.
 
 Two more capacitor sizes were tried on cout_undershoot, both on the schematic at fast (``signoff sim signoff/gopal_cout.toml cout_step --corner fast --schematic``): one unit left of the 110 (1.8 pF) gave 69.2 mV, and a fourfold array (440 units, 800 pF) 87.5 mV, against 92.1 mV extracted with the 200 pF. The undershoot of a 0.05 to 2 mA step is set by the amplifier, the Miller capacitor and the pass device's gate, and barely by the output capacitor, so no size of the array fails this row. It is listed in signoff/pending as a row not shown to fail.
+
+A fourth try added about 4 nF to the array in a scratch copy of the schematic (one more cap_mim_m3_1 of 30 um with m=2200, the kind of load that the datasheet's operating conditions forbid): ``signoff sim signoff/gopal_cout.toml cout_step --corner fast --samples 0 --schematic`` gave 78.4 mV, with 34.1 mV of release dip. The row stays unfailed, and in signoff/pending.
 
 The current limit's loop
 ------------------------
@@ -845,6 +847,8 @@ The fresh-clone CI of 010792f took 58 minutes, against the 30 minutes that CI ai
 
 The current limit's loop no longer rings during the short, so the short bench no longer follows a 40 to 80 MHz oscillation for 100 us. The planted start-up fault moved to the reference's own configuration (see Planted faults on drawn leaves). The Makefile now runs gopal.toml on six cores while the six leaf configurations run one after another on the other two.
 
+The fresh-clone CI of 71df1c2 (empty HOME, 8 cores) then took 22 minutes, within the 30, and every configuration ended SIGNOFF PASS. gopal.toml took 21 minutes: its rows 18, its one planted fault 3.5. Read from the run folders' file times, the start-up bench took 7.4 to 8.1 minutes at each of the five corners and set the rows' length; the regulation bench's 191 runs took 30 CPU-minutes in all, at most 17 s each; the model bench took 2.9 to 3.4 minutes a corner; every other bench took under 4 CPU-minutes in all. The start-up deck holds every supply and enable event of its rows in one transient, and its maximum step was left as it was for the reason above. The ci_time row left signoff/pending.
+
 The current limit's spread
 --------------------------
 
@@ -901,4 +905,22 @@ psrr       fast_rc_high  psrr_10k 61.32 dB                                 61.32
 quiescent  typical       quiescent 58.72 uA                                58.72 uA
 =========  ============  ================================================  ================
 
-At ff_cold_high_supply the start-up bench gives event_peak 1.2970 V, as before (``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply``), 3 mV inside the row. The release dip grew by 0.8 mV and the dropout at slow and 100 C fell by 3.8 mV. With short_current met at every corner of bench/crossings.toml, the row crossings_ff_cold_high_supply has left signoff/pending. doc/crossings.rst was not rerun.
+At ff_cold_high_supply the start-up bench gives event_peak 1.2970 V, as before (``signoff sim bench/crossings.toml startup --corner ff_cold_high_supply``), 3 mV inside the row. The release dip grew by 0.8 mV and the dropout at slow and 100 C fell by 3.8 mV. With short_current met at every corner of bench/crossings.toml, the row crossings_ff_cold_high_supply has left signoff/pending. doc/crossings.rst was not rerun then (see "Crossings with every leaf drawn").
+
+Crossings with every leaf drawn
+-------------------------------
+
+``make crossings`` ran the sixteen corners outside CI on 71df1c2 with every leaf extracted (``bench/crossings.py --corners 4 --jobs 2``, 608 cases, 77 minutes on 8 cores with other runs beside it), and doc/crossings.rst is now that run. One row misses at one corner: event_peak 1.3036 V at ss_cold_high_supply (ss, 1.98 V, -40 C, res and cap high), against its 1.30 V, from the supply dip to 1.2 V with 1 us edges; the same dip with 200 ns edges peaks at 1.2897 V there, and ff_cold_high_supply gives 1.2970 V as before. On the schematic leaves of 60129d4 the table gave 1.2970 V at ss_cold_high_supply, so the drawn leaves, the limit loop's lag and the bypass together moved it by 6.6 mV; which of them does so was not traced. The dip peaks highest where the supply returns to 1.98 V and the devices are cold: the slope path must pull the gate up from its floor within the 1 us edge, and its nfets are slowest there. A stronger slope path would have to be weighed against release_dip, whose worst crossing is 24.2 mV at sf_hot_low_supply_rc_high against its 25 mV (design review P1). No repair was tried in this session; the row crossings_ss_cold_high_supply in signoff/pending holds the figure.
+
+Every other row is met at every crossing. The least margins: off_state_ramp 95.6 mV at fs_hot_high_supply_rc_high (at most 100; 94 to 96 mV at all four hot fs corners, where the schematic leaves gave 69 mV), release_dip 24.2 mV at sf_hot_low_supply_rc_high (at most 25), inner_loop -0.41 at sf_cold_rc_high and 2 mA (within 0.5), undershoot 106.5 mV at fs_hot_high_supply_rc_high, gain_margin 7.21 dB at fs_cold_rc_high, 2 mA and 1.98 V (6.49 dB on the schematic leaves), phase_margin 51.4 degrees at sf_hot_high_supply_rc_low and 50 uA, and dropout 166 mV at sf, -40 C, res and cap high. short_current lies between 4.24 and 9.38 mA over the 21 corners. None of these corners runs in CI, which holds at most five.
+
+Figures of the datasheet from the same fresh-clone run
+------------------------------------------------------
+
+The datasheet's characteristics, start-up peaks, model table and line and load figures were retaken from the fresh-clone CI of 71df1c2 and from ``signoff sim`` runs of the same revision for the benches that no row runs (enable_threshold, line_step, enable_pulse and quiescent at the other corners), with every leaf extracted, and ``make sweeps`` was rerun on it. Three figures moved far enough to change what the datasheet says:
+
+- The rising enable threshold at slow is 0.614 V, so the 0.8 V en-high level leaves 0.19 V of margin there, not the 0.2 V that the datasheet claimed from the extracted core.
+- A 200 ns low pulse on en no longer turns the output off at fast with every leaf extracted (a 3.8 mV dip), while the schematic leaves still give a 688 mV dip; a 50 ns pulse now dips the output by 3.3 to 4.8 mV, against 0.006 mV on the schematic. The extracted leaves' capacitance on the enable path is the likely cause; the node was not traced. The datasheet keeps the 50 ns bound.
+- The dropout at slow and 100 C is 117 mV, down from the 133 mV that the datasheet gave after the protection's second attempt, and both ends now leave the band downward.
+
+The model sweeps' generator named the rig's 200 pF and only gopal_ea and gopal_div as extracted; since gopal_cout moved into gopal_ldo both were wrong, and model/sweeps.py now says that the model holds cload and that every leaf is extracted.

@@ -1,7 +1,7 @@
 ..
    Written by model/sweeps.py (make sweeps) from its own runs; do not edit by hand.
 
-This file is written by ``make sweeps`` (model/sweeps.py). Every figure below is from the Verilog-A model, model/gopal_ldo.va, fitted at each corner by ``signoff sim signoff/gopal.toml model --corner typical,slow,fast -j 1 --out build/sweeps/fit``, and run in ngspice with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data are in build/sweeps/CORNER.
+This file is written by ``make sweeps`` (model/sweeps.py). Every figure below is from the Verilog-A model, model/gopal_ldo.va, fitted at each corner by ``signoff sim signoff/gopal.toml model --corner typical,slow,fast -j 1 --out build/sweeps/fit``, and run in ngspice with the load mirror of bench/rig.spice; the 200 pF of gopal_cout is the model's own cload. The decks and their data are in build/sweeps/CORNER.
 
 Stimuli:
 
@@ -13,29 +13,29 @@ Stimuli:
 ===================================  =====  =======  =======  ======
 Figure                               Unit   typical  slow     fast
 ===================================  =====  =======  =======  ======
-Line regulation, vin rising, 50 uA   mV/V   -0.434   -0.0772  -0.288
-Line regulation, vin falling, 50 uA  mV/V   -0.434   -0.0771  -0.288
-Line regulation, vin rising, 2 mA    mV/V   -0.253   -0.0338  -0.18
-Line regulation, vin falling, 2 mA   mV/V   -0.253   -0.0337  -0.18
-Line step overshoot, 50 uA           mV     45.1     55.3     37.5
-Line step undershoot, 50 uA          mV     47       59.6     38.4
-Line step overshoot, 2 mA            mV     25.1     27.5     22.8
-Line step undershoot, 2 mA           mV     25       27.5     22.7
-Load regulation, load rising         mV/mA  -0.159   -0.0858  -0.238
-Load regulation, load falling        mV/mA  -0.171   -0.0968  -0.25
-Random steps, worst undershoot       mV     80.5     68.7     90
+Line regulation, vin rising, 50 uA   mV/V   -0.436   -0.0437  -0.29
+Line regulation, vin falling, 50 uA  mV/V   -0.435   -0.0436  -0.29
+Line regulation, vin rising, 2 mA    mV/V   -0.255   -0.0171  -0.183
+Line regulation, vin falling, 2 mA   mV/V   -0.255   -0.0171  -0.183
+Line step overshoot, 50 uA           mV     45.8     56       38.3
+Line step undershoot, 50 uA          mV     47.8     60.2     39.3
+Line step overshoot, 2 mA            mV     25.4     27.6     23.2
+Line step undershoot, 2 mA           mV     25.4     27.7     23.2
+Load regulation, load rising         mV/mA  -0.159   -0.084   -0.239
+Load regulation, load falling        mV/mA  -0.171   -0.095   -0.251
+Random steps, worst undershoot       mV     80.5     68.5     90.3
 Random steps, its time               us     11       11       11
-Random steps, worst overshoot        mV     34.4     30.1     37.9
+Random steps, worst overshoot        mV     34.5     30.1     38.1
 Random steps, its time               us     52.5     52.5     52.5
 ===================================  =====  =======  =======  ======
 
-The transistors at typical beside the model, extracted gopal_ea and gopal_div. The line step is from ``signoff sim signoff/gopal.toml line_step --corner typical --samples 0 -j 1 --out build/sweeps/line_step``. The transistors' load regulation is the change of the regulation bench's output error from 50 uA to 2 mA, from ``signoff sim signoff/gopal.toml regulation --corner typical --samples 0 -j 1 --out build/sweeps/regulation --at iload=50u,2m``, and the model's is the mean of its two ramps.
+The transistors at typical beside the model, every leaf extracted (capacitance only). The line step is from ``signoff sim signoff/gopal.toml line_step --corner typical --samples 0 -j 1 --out build/sweeps/line_step``. The transistors' load regulation is the change of the regulation bench's output error from 50 uA to 2 mA, from ``signoff sim signoff/gopal.toml regulation --corner typical --samples 0 -j 1 --out build/sweeps/regulation --at iload=50u,2m``, and the model's is the mean of its two ramps.
 
 ==========================  =====  ======  ===========
 Figure                      Unit   Model   Transistors
 ==========================  =====  ======  ===========
-Line step overshoot, 2 mA   mV     25.1    32.6
-Line step undershoot, 2 mA  mV     25      20.3
+Line step overshoot, 2 mA   mV     25.4    33.2
+Line step undershoot, 2 mA  mV     25.4    20.7
 Load regulation             mV/mA  -0.165  -0.172
 ==========================  =====  ======  ===========
 

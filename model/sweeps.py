@@ -324,8 +324,8 @@ def report(path, commands, fits, results, transistor, steps):
     lines = ["..", "   Written by model/sweeps.py (make sweeps) from its own runs; do not edit by hand.", "",
              f"This file is written by ``make sweeps`` (model/sweeps.py). Every figure below is from the Verilog-A "
              f"model, model/gopal_ldo.va, fitted at each corner by ``{commands['fit']}``, and run in ngspice "
-             f"with the load mirror and the 200 pF MIM capacitor of bench/rig.spice. The decks and their data "
-             f"are in build/sweeps/CORNER.", ""]
+             f"with the load mirror of bench/rig.spice; the 200 pF of gopal_cout is the model's own cload. "
+             f"The decks and their data are in build/sweeps/CORNER.", ""]
     lines += ["Stimuli:", "",
               f"- Line regulation: vin from {VIN_LOW} to {VIN_HIGH} V in {RAMP * 1e3:g} ms and back, at 50 uA and "
               f"2 mA. The slope of vout against vin is fitted over each ramp less 50 us at its ends.",
@@ -341,7 +341,7 @@ def report(path, commands, fits, results, transistor, steps):
     for label, name, unit in ROWS:
         rows.append([label, unit] + [number(results.get(corner, ({}, []))[0].get(name)) for corner in corners])
     lines += [table(["Figure", "Unit", *corners], rows), ""]
-    lines += ["The transistors at typical beside the model, extracted gopal_ea and gopal_div. The line step is "
+    lines += ["The transistors at typical beside the model, every leaf extracted (capacitance only). The line step is "
               f"from ``{commands['line_step']}``. The transistors' load regulation is the change of the "
               f"regulation bench's output error from 50 uA to 2 mA, from ``{commands['regulation']}``, "
               "and the model's is the mean of its two ramps.", ""]

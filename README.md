@@ -43,15 +43,15 @@ All circuits are hand-written SPICE in spice/, one block a file. Every leaf is d
 
 ## Results
 
-The figures below come from `signoff run signoff/gopal.toml` in the `.ci/run` of commit 010792f on a fresh clone, with every leaf extracted from its layout, capacitance only ("extracted leaves"); gopal_ldo's wiring between the blocks is estimated. Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corners fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low).
+The figures below come from `signoff run signoff/gopal.toml` in the `.ci/run` of commit 71df1c2 on a fresh clone with an empty HOME, with every leaf extracted from its layout, capacitance only ("extracted leaves"); gopal_ldo's wiring between the blocks is estimated. Each is the worst over the corners and loads of its row. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 100 C, res and cap low), plus the project's corners fast_rc_high (ff, 1.62 V, 100 C, res and cap high) and sf_cold_rc_low (sf, 1.62 V, -40 C, res and cap low).
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
 | Output error, typical | within 18 mV | 0.33 mV | typical, 50 uA | sign-off run, extracted leaves |
 | Output error, every corner | within 18 mV | 0.48 mV | fast_rc_high, 50 uA | sign-off run, extracted leaves |
-| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 4.39 mV | fast, 50 uA | sign-off run, extracted leaves |
+| Output error with 3-sigma mismatch, 30 samples | within 18 mV | 4.47 mV | fast, 50 uA | sign-off run, extracted leaves |
 | Amplifier offset sigma, 30 samples | at most 1.5 mV | 0.65 mV | typical, 2 mA | sign-off run, extracted leaves |
-| Dropout at 2 mA | at most 250 mV | 121 mV | slow, 100 C | sign-off run, extracted leaves |
+| Dropout at 2 mA | at most 250 mV | 117 mV | slow, 100 C | sign-off run, extracted leaves |
 | Phase margin | at least 45 deg | 51.9 deg | fast, 50 uA | sign-off run, extracted leaves |
 | Undershoot, 0.05 to 2 mA in 1 us | at most 150 mV | 106 mV | fast_rc_high | sign-off run, extracted leaves |
 | Supply rejection at 10 kHz, 2 mA | at least 40 dB | 61.3 dB | fast_rc_high | sign-off run, extracted leaves |
@@ -60,7 +60,7 @@ The figures below come from `signoff run signoff/gopal.toml` in the `.ci/run` of
 | Start-up after enable | at most 50 us | 16.5 us | slow | sign-off run, extracted leaves |
 | Supply rejection at 100 kHz (stretch) | at least 25 dB | 28.2 dB | fast_rc_high | sign-off run, extracted leaves |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 80 uVrms | 77.5 uVrms | fast, 50 uA | sign-off run, extracted leaves |
-| Model undershoot against the transistors | within 15% | 1.5% | typical | sign-off run, model fitted to the extracted leaves, against them |
+| Model undershoot against the transistors | within 15% | 2.8% | typical | sign-off run, model fitted to the extracted leaves, against them |
 
 Rows the project adds to its own configuration:
 
@@ -74,19 +74,20 @@ Rows the project adds to its own configuration:
 | Supply rejection at 10 kHz, 2 mA, 100 C | at least 43 dB | 61.3 dB | fast_rc_high, 100 C | sign-off run, extracted leaves |
 | Start-up after an enable 1 ms after a ramp made with en low | at most 50 us | 16.5 us | slow | sign-off run, extracted leaves |
 | Output with en low and no load | at most 50 mV | 0.04 mV | fast | sign-off run, extracted leaves |
-| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 72 mV | fast_rc_high | sign-off run, extracted leaves |
+| Output with en low during supply ramps of 10 us to 100 ns | at most 100 mV | 78 mV | fast_rc_high | sign-off run, extracted leaves |
 | Output shift with en at 1.62 V against en at vin, 2 mA | within 1 mV | 0.0 mV | fast | sign-off run, extracted leaves |
 | Gain of the adaptive tail's own loop, 0 to 2 mA | within 0.5 | 0.22 | fast, 2 mA | sign-off run, extracted leaves |
-| Supply current with vout shorted through 1 Ohm | 4 to 10 mA | 4.58 to 8.78 mA | fast_rc_high to sf_cold_rc_low | sign-off run, extracted leaves |
+| Supply current with vout shorted through 1 Ohm | 4 to 10 mA | 4.70 to 8.35 mA | fast_rc_high to sf_cold_rc_low | sign-off run, extracted leaves |
+| Peak-to-peak supply current during the short | at most 0.5 mA | 0.011 mA | fast_rc_high | sign-off run, extracted leaves |
 | Output peak after the short's release | at most 1.30 V | 1.204 V | fast | sign-off run, extracted leaves |
-| Output peak after supply ramps, the dip and enable edges | at most 1.30 V | 1.271 V | fast | sign-off run, extracted leaves |
-| Lowest output after a 2 mA release, below its settled value | at most 25 mV | 19.0 mV | fast_rc_high | sign-off run, extracted leaves |
+| Output peak after supply ramps, the dip and enable edges | at most 1.30 V | 1.268 V | fast | sign-off run, extracted leaves |
+| Lowest output after a 2 mA release, below its settled value | at most 25 mV | 20.1 mV | fast_rc_high | sign-off run, extracted leaves |
 | Model supply rejection at 10 kHz, 2 mA | at least 45 dB | 64.6 dB | typical | sign-off run, model fitted to the extracted leaves |
-| Model undershoot against the transistors, slow and fast | within 15% | 2.0% | fast | sign-off run, model fitted to the extracted leaves |
-| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.84 dB | fast_rc_high | sign-off run, model fitted to the extracted leaves |
-| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -2.96 mV | fast_rc_high | sign-off run, model fitted to the extracted leaves |
+| Model undershoot against the transistors, slow and fast | within 15% | 3.0% | slow | sign-off run, model fitted to the extracted leaves |
+| Model supply rejection at 10 kHz less the transistors', every corner | within 3 dB | -0.24 dB | fast | sign-off run, model fitted to the extracted leaves |
+| Model output error with en at 0.8 V, 2 mA, every corner | within 18 mV | -0.19 mV | fast | sign-off run, model fitted to the extracted leaves |
 
-The drawn blocks are signed off alone by their own configurations:
+The drawn blocks are signed off alone by their own configurations (the same `.ci/run` of 71df1c2):
 
 | Configuration | Row | Limit | Result | From |
 |---|---|---|---|---|
@@ -94,20 +95,20 @@ The drawn blocks are signed off alone by their own configurations:
 | signoff/gopal_div.toml | Divider ratio error at vout, 3 sigma of 30 samples at typical, slow and fast | within 18 mV | -2.53 to +2.20 mV | sign-off run, extracted |
 | signoff/gopal_bias.toml | Reference current within 1% after en rises, the reference alone, typical, slow and fast | at most 50 us | 1.97 us (slow) | sign-off run, extracted |
 | signoff/gopal_comp.toml | Phase margin at every load, every leaf extracted, typical, slow and fast | at least 45 deg | 51.9 deg (fast, 50 uA) | sign-off run, extracted |
-| signoff/gopal_pass.toml | Dropout at 2 mA, slow, -40 and 100 C, gopal_pass with wire resistance, the other leaves extracted | at most 250 mV | 121 mV (100 C) | sign-off run, extracted |
-| signoff/gopal_cout.toml | Undershoot, 0.05 to 2 mA in 1 us, every leaf extracted, typical, slow and fast | at most 150 mV | 92.1 mV (fast) | sign-off run, extracted |
+| signoff/gopal_pass.toml | Dropout at 2 mA, slow, -40 and 100 C, gopal_pass with wire resistance, the other leaves extracted | at most 250 mV | 118 mV (-40 C) | sign-off run, extracted |
+| signoff/gopal_cout.toml | Undershoot, 0.05 to 2 mA in 1 us, every leaf extracted, typical, slow and fast | at most 150 mV | 89.9 mV (fast) | sign-off run, extracted |
 
-Figures without a limit, for the datasheet (`signoff sim` of the startup bench at each corner on the protected design before the leaves were drawn, pull-up at l=0.18; the supply rejection's peak from the fresh-clone run before the protection):
+Figures without a limit, for the datasheet (the start-up and psrr benches of the same sign-off run, extracted leaves):
 
 | Figure | typical | slow | fast | fast_rc_high | sf_cold_rc_low |
 |---|---|---|---|---|---|
-| Output peak, supply dip to 1.2 V for 10 us, 1 us edges (startup) | 1.26 V | 1.23 V | 1.28 V | 1.21 V | 1.25 V |
-| Output peak, the same dip with 200 ns edges (startup) | 1.24 V | 1.22 V | 1.25 V | 1.20 V | 1.24 V |
-| Least supply rejection above 1 MHz, 2 mA (psrr) | -4.7 dB | -7.3 dB | -2.8 dB | -4.6 dB | -4.4 dB |
+| Output peak, supply dip to 1.2 V for 10 us, 1 us edges (startup) | 1.253 V | 1.240 V | 1.268 V | 1.201 V | 1.240 V |
+| Output peak, the same dip with 200 ns edges (startup) | 1.233 V | 1.238 V | 1.234 V | 1.200 V | 1.247 V |
+| Least supply rejection above 1 MHz, 2 mA (psrr) | -4.5 dB at 12.6 MHz | -7.1 dB at 12.6 MHz | -2.7 dB at 12.6 MHz | -4.3 dB at 11.2 MHz | -4.4 dB at 15.8 MHz |
 
-The model runs the load step about 20 times faster than the transistors (wall clock of both in one run of the model bench at typical, previous revision, ``signoff sim signoff/gopal.toml model --corner typical``). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
+The model ran the load step 74 times faster than the transistors in the same sign-off run (the model bench at typical: 0.40 s for the model against 29.7 s for the transistors, wall clock, with the other benches running beside it). The datasheet, doc/datasheet.rst, gives the characteristics over the corners, the start-up, off-state and no-load behaviour, the model's sweeps and the curves.
 
-The fresh-clone `.ci/run` of 010792f took 58 minutes on 8 cores: gopal.toml's rows 25 minutes (the short bench on the extracted leaves is the longest) and its two missed faults 26 minutes, each rerunning the start-up or the model bench at five corners. Open items, each with its reason, are listed in signoff/pending and printed by every test run. The design notes (doc/notes.rst) record each failure met, and the design review (doc/design_review.rst) each finding with the row that covers it.
+The fresh-clone `.ci/run` of 71df1c2 took 22 minutes on 8 cores, with an empty HOME: gopal.toml 21 minutes on six cores (its rows 18 minutes, its planted fault 3.5 minutes), and the six leaf configurations 0 to 2 minutes each beside it on two cores. Most of gopal.toml's time goes to three benches: the start-up bench, whose one deck holds every supply and enable event, 7.4 to 8.1 minutes at each corner; the regulation bench's 191 runs, most of them mismatch samples, 30 CPU-minutes in all; and the model bench's fit at each corner, 2.9 to 3.4 minutes. `make crossings` on 71df1c2, every leaf extracted, met every row at the sixteen corners outside CI but one: event_peak reads 1.304 V against its 1.30 V at ss, 1.98 V, -40 C, res and cap high (doc/crossings.rst). Open items, each with its reason, are listed in signoff/pending and printed by every test run. The design notes (doc/notes.rst) record each failure met, and the design review (doc/design_review.rst) each finding with the row that covers it.
 
 ## Use
 
