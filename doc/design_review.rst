@@ -316,7 +316,7 @@ Drawing gopal_bias, gopal_comp, gopal_pass and gopal_cout found the following. E
    * - D7
      - With every leaf extracted, ``make crossings`` on 71df1c2 gives event_peak 1.3036 V at ss, 1.98 V, -40 C, res and cap high, from the supply dip to 1.2 V with 1 us edges (1.2970 V there on the schematic leaves). The same run puts off_state_ramp at 94 to 96 mV at the hot fs corners (100 mV bar) and release_dip at 24.2 mV at sf_hot_low_supply_rc_high (25 mV bar).
      - minor
-     - None yet. The slope path acts too late on a 0.78 V supply return with cold, slow nfets; strengthening it must keep release_dip.
+     - None kept. The slope path acts too late on a 0.78 V supply return with cold, slow nfets. Three repairs were tried and rejected: a wider slope mirror lost the dead band, a second slope capacitor met the dip (1.278 V) but raised release_dip to 40.9 mV, and swapped plates moved the dip by 1 mV (design notes).
      - The row crossings_ss_cold_high_supply in signoff/pending, with its figure (design notes, "Crossings with every leaf drawn"). Outside CI, which holds at most five corners.
 
 A further finding came from the pass device's extracted runs. D6: during a 1 Ohm short the current limit's loop oscillates in every run, 2.9 to 3.6 mA peak to peak at 68 to 78 MHz on the schematic and 4.6 to 5.1 mA at 41 to 43 MHz with gopal_pass extracted, so short_ma is the mean of an oscillation (design notes, "Pass device layout"). It was moderate: the limit held the mean current, but the loop of the detector, the pull-up and the gate had no compensation of its own. The short bench now prints the peak-to-peak supply current, and the project row short_ripple holds it to 0.5 mA (5.17 mA at typical, extracted, before the repair). A lag on the limit node, 3.6 pF of MIM in series with 4.9 kOhm, cuts the loop's gain above about 1 MHz to a tenth and leaves its DC gain. The loop then crosses at 11 to 35 MHz with 49 to 66 degrees, and short_ripple_ma is at most 0.019 mA at the five CI corners and at ff, -40 C and 1.98 V (design notes, "The current limit's loop").

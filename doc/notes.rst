@@ -910,7 +910,13 @@ At ff_cold_high_supply the start-up bench gives event_peak 1.2970 V, as before (
 Crossings with every leaf drawn
 -------------------------------
 
-``make crossings`` ran the sixteen corners outside CI on 71df1c2 with every leaf extracted (``bench/crossings.py --corners 4 --jobs 2``, 608 cases, 77 minutes on 8 cores with other runs beside it), and doc/crossings.rst is now that run. One row misses at one corner: event_peak 1.3036 V at ss_cold_high_supply (ss, 1.98 V, -40 C, res and cap high), against its 1.30 V, from the supply dip to 1.2 V with 1 us edges; the same dip with 200 ns edges peaks at 1.2897 V there, and ff_cold_high_supply gives 1.2970 V as before. On the schematic leaves of 60129d4 the table gave 1.2970 V at ss_cold_high_supply, so the drawn leaves, the limit loop's lag and the bypass together moved it by 6.6 mV; which of them does so was not traced. The dip peaks highest where the supply returns to 1.98 V and the devices are cold: the slope path must pull the gate up from its floor within the 1 us edge, and its nfets are slowest there. A stronger slope path would have to be weighed against release_dip, whose worst crossing is 24.2 mV at sf_hot_low_supply_rc_high against its 25 mV (design review P1). No repair was tried in this session; the row crossings_ss_cold_high_supply in signoff/pending holds the figure.
+``make crossings`` ran the sixteen corners outside CI on 71df1c2 with every leaf extracted (``bench/crossings.py --corners 4 --jobs 2``, 608 cases, 77 minutes on 8 cores with other runs beside it), and doc/crossings.rst is now that run. One row misses at one corner: event_peak 1.3036 V at ss_cold_high_supply (ss, 1.98 V, -40 C, res and cap high), against its 1.30 V, from the supply dip to 1.2 V with 1 us edges; the same dip with 200 ns edges peaks at 1.2897 V there, and ff_cold_high_supply gives 1.2970 V as before. On the schematic leaves of 60129d4 the table gave 1.2970 V at ss_cold_high_supply, so the drawn leaves, the limit loop's lag and the bypass together moved it by 6.6 mV; which of them does so was not traced. The dip peaks highest where the supply returns to 1.98 V and the devices are cold: the slope path must pull the gate up from its floor within the 1 us edge, and its nfets are slowest there. A stronger slope path would have to be weighed against release_dip, whose worst crossing is 24.2 mV at sf_hot_low_supply_rc_high against its 25 mV (design review P1). Three repairs were tried, in scratch copies, with a deck holding only the start-up bench's two dips (moved to 100 us, 21 s a run) at ss_cold_high_supply and the load step at sf_hot_low_supply_rc_high and fast_rc_high:
+
+- xslopem doubled to w=16 (schematic): its idle current outran xpullc's, the dead band was lost, the pull-up held the gate and the output sat low (dip peak 1.151 V, undershoot 238 mV at ss_cold_high_supply), as the comment beside xpulld warns. Rejected.
+- A second 30 um slope capacitor (xslc2): on the schematic the dip fell to 1.2703 V and the release dip stayed at 13.5 mV (14.2 before), and the loop's margins at fast and slow did not move (39.6 against 39.6 degrees at no load). Drawn (gopal_pass 19,319 um2, DRC and LVS clean in ``signoff run signoff/gopal_pass.toml``) and extracted, the dip fell to 1.2782 V and ff_cold_high_supply to 1.2892 V, but release_dip rose to 40.9 mV at sf_hot_low_supply_rc_high and 33.5 mV at fast_rc_high, against its 25 mV. The extra slope gain overcorrects on a load release once the pull node carries its drawn capacitance, which the schematic does not show. Rejected.
+- The slope capacitor's plates swapped (met3 plate on vout, so its substrate capacitance leaves the slope node), one unit and two: 1.3027 V with one unit and release_dip 24.2 mV as before; with two units the same as the second try. The plate's substrate capacitance is not what slows the slope node. Rejected.
+
+The slope path's gain sets both the dip's peak and the release's dip, and at these corners no gain meets both rows; a repair needs a second mechanism, such as a faster reset of the slope node after a release or a headroom sense that acts earlier at the high supply. The row crossings_ss_cold_high_supply in signoff/pending holds the figure of the design as it stands, 1.3036 V.
 
 Every other row is met at every crossing. The least margins: off_state_ramp 95.6 mV at fs_hot_high_supply_rc_high (at most 100; 94 to 96 mV at all four hot fs corners, where the schematic leaves gave 69 mV), release_dip 24.2 mV at sf_hot_low_supply_rc_high (at most 25), inner_loop -0.41 at sf_cold_rc_high and 2 mA (within 0.5), undershoot 106.5 mV at fs_hot_high_supply_rc_high, gain_margin 7.21 dB at fs_cold_rc_high, 2 mA and 1.98 V (6.49 dB on the schematic leaves), phase_margin 51.4 degrees at sf_hot_high_supply_rc_low and 50 uA, and dropout 166 mV at sf, -40 C, res and cap high. short_current lies between 4.24 and 9.38 mA over the 21 corners. None of these corners runs in CI, which holds at most five.
 
