@@ -112,7 +112,7 @@ The fresh-clone `.ci/run` of 71df1c2 took 22 minutes on 8 cores, with an empty H
 
 ## Use
 
-The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT (sky130A), GNU make, patch, Python 3 with venv, and the sign-off command `signoff`, which judges every row, and runs DRC, extraction and LVS on the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT (sky130A), GNU make, patch, Python 3 with venv, and the sign-off command `signoff`, which judges every row, and runs DRC, extraction and LVS on the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. A configuration whose only failures stand in signoff/pending ends SIGNOFF OPEN; the rows of signoff/pending under keys with no colon are the project's own open items, which no configuration judges, and `make test` prints them after the verdicts.
 
 Set up and run the whole regulator at typical, printing every bench's figures:
 
