@@ -210,6 +210,13 @@ def alternate(source, drain, fingers):
     return [drain if column % 2 else source for column in range(fingers + 1)]
 
 
+def implants(cell, diff, kind):
+    """A device's select over its diffusion, p+ for the p kinds, and LVTN for the low-threshold ones."""
+    box(cell, PSDM if kind.startswith("p") else NSDM, *grow(diff, 0.125))
+    if kind.endswith("lvt"):
+        box(cell, LVTN, *grow(diff, 0.18))
+
+
 def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
     """Fingers in one diffusion; nets name its contact columns, gates each finger's gate net."""
     # a gate shorter than about 0.6 um has no room for its own contact, so its pad is widened past
@@ -220,9 +227,7 @@ def strip(cell, x, y, width, length, nets, gates, kind, bar="top"):
     right = x + len(gates) * pitch + contact
     top = y + width
     diff = box(cell, DIFF, x, y, right, top)
-    box(cell, PSDM if kind.startswith("p") else NSDM, *grow(diff, 0.125))
-    if kind.endswith("lvt"):
-        box(cell, LVTN, *grow(diff, 0.18))
+    implants(cell, diff, kind)
 
     terminals = []
     for column, net in enumerate(nets):
@@ -901,9 +906,7 @@ def fine_strip(cell, x, y, width, length, nets, gate, kind, bar="top", every=Fal
     right = x + fingers * pitch + CONTACT
     top = y + width
     diff = box(cell, DIFF, x, y, right, top)
-    box(cell, PSDM if kind.startswith("p") else NSDM, *grow(diff, 0.125))
-    if kind.endswith("lvt"):
-        box(cell, LVTN, *grow(diff, 0.18))
+    implants(cell, diff, kind)
 
     terminals = []
     for column, net in enumerate(nets):
