@@ -260,7 +260,7 @@ gopal_pass holds three protection paths that pull the pass device's gate towards
 - a slope path that pulls the gate up in proportion to a rise of the output faster than about 0.04 to 0.11 V/us, which holds the output on the release of a short, the return of a dipped supply and a load release (the lowest output after a 2 mA release is 6.4 to 20.1 mV below its settled value over the five corners, row release_dip);
 - a headroom sense that closes the slope path's dead band as the output comes within about 0.1 V of vin, so the path acts on the first millivolts of the supply's return. It also holds the output 75 to 90 mV below vin in deep dropout, which sets the dropout at 100 C.
 
-Without these paths a 1 Ohm short drew 115 to 306 mA, its release lifted the output to 1.62 to 1.98 V, and a dip of vin to 1.2 V peaked at 1.32 to 1.45 V. The Verilog-A model carries none of them.
+Without these paths a 1 Ohm short drew 115 to 306 mA, its release lifted the output to 1.62 to 1.98 V, and the start-up bench's events, the dip of vin to 1.2 V among them, peaked at 1.47 to 1.55 V (``signoff sim`` of the short and startup benches at seven corners on the design before the protection, gopal_ea and gopal_div extracted, the other leaves as schematics; design notes, "Current limit and supply events"). The Verilog-A model carries none of them.
 
 The enable input has no filter. With every leaf extracted, a low pulse of 50 or 200 ns on en at 2 mA moves the output by 2.7 to 4.8 mV and does not turn it off, and a pulse of 1 us turns it off (a dip of 729 mV at slow and the whole 1.2 V at the other four corners) (enable_pulse bench, ``signoff sim signoff/gopal.toml enable_pulse --corner CORNER --samples 0`` on 71df1c2, five corners). On the schematic leaves a 200 ns pulse at fast dips the output by 688 mV and a 50 ns pulse by 0.006 mV (the same bench with ``--schematic``), so the extracted leaves' own capacitance slows the enable path and couples the pulse's edges into the output; which node does so was not traced, and gopal_ldo's wiring between the blocks is still estimated. en must therefore be held free of low glitches longer than 50 ns while the output is needed.
 
@@ -352,7 +352,7 @@ The same bench at each of the five corners in that run gives:
 
 The transistor figures of this datasheet remain the ones to design against. The model's input offset is vos + vos_draw vos_sigma. vos_sigma is the amplifier's offset sigma from 30 seeded mismatch runs at the corner (0.69 mV at typical, 0.65 to 0.74 mV over the five corners), and a system simulation sets vos_draw to a standard-normal draw in each sample. The model's enable is a smooth step without hysteresis.
 
-The model's pass-device law is fitted with ten times the weight in the regulation window (vin from 1.62 to 1.98 V, vout within 100 mV of 1.2 V, half the light load to twice the full load), where it is within 1.7% rms and 3.9% at worst of the transistor. Over the whole sweep above 1 uA it is within 5.6 to 9.2% rms, with errors of up to 25% at 0.1 to 0.2 V of drain-source voltage and 44% deep in dropout, so the model is not meant for dropout. Its supply feed-forward is linear, so it does not show the saturation on a fast rising supply edge.
+The model's pass-device law is fitted with ten times the weight in the regulation window (vin from 1.62 to 1.98 V, vout within 100 mV of 1.2 V, half the light load to twice the full load), where it is within 1.7% rms and 3.9% at worst of the transistor. Over the whole sweep above 1 uA it is within 5.6 to 9.2% rms, with errors of up to 25% at 0.1 to 0.2 V of drain-source voltage and 44% deep in dropout, so the model is not meant for dropout (model bench at the five corners with gopal_ea and gopal_div extracted and the other leaves as schematics, design notes "Model after the mirror change"; not retaken since the other leaves were drawn). Its supply feed-forward is linear, so it does not show the saturation on a fast rising supply edge.
 
 Not characterised
 -----------------
