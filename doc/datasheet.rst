@@ -203,12 +203,12 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
 Line and load regulation
 ------------------------
 
-The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps`` on 71df1c2, every leaf extracted, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.02 to -0.26 mV/V at 2 mA and by -0.04 to -0.44 mV/V at 50 uA, the most at typical and the least at slow in both. From 50 uA to 2 mA it moves by -0.08 to -0.25 mV/mA, the most at fast. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.5 to 90.3 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The refitted model is within 3.0% of the transistors on that step and reads 3.2 to 7.2% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 53.3 to 92.8 mV of overshoot on the step back over the five corners, the most at fast_rc_high (load_step bench in the sign-off run of 71df1c2, extracted leaves). The random steps were not run on the transistors.
+The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps`` on 71df1c2, every leaf extracted, doc/sweeps.rst). On the model, over vin from 1.62 to 1.98 V the output moves by -0.02 to -0.26 mV/V at 2 mA and by -0.04 to -0.44 mV/V at 50 uA, the most at typical and the least at slow in both, and from 50 uA to 2 mA it moves by -0.08 to -0.25 mV/mA, the most at fast. These are the model's figures, and the transistors do not bear them out. The transistors' dc line regulation is larger at 50 uA at typical, slow and fast, and at 2 mA at slow and fast, and their load regulation is larger at slow and fast (dc operating points at 1.62 and 1.98 V and at 50 uA and 2 mA in a scratch deck, extracted leaves), so the model's line and load figures are not to be designed against. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.5 to 90.3 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The refitted model is within 3.0% of the transistors on that step and reads 3.2 to 7.2% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 53.3 to 92.8 mV of overshoot on the step back over the five corners, the most at fast_rc_high (load_step bench in the sign-off run of 71df1c2, extracted leaves). The random steps were not run on the transistors.
 
 Line step
 ---------
 
-A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 24.3 to 43.3 mV over the five corners (33.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 16.7 to 24.7 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0`` on 71df1c2, extracted leaves). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the same step lifts the output by 130 to 155 mV, the slope path taking the rise, and lowers it by 98 to 125 mV (188 to 199 mV and 99 to 124 mV without the protection).
+A supply step from 1.62 to 1.98 V in 1 us at 2 mA lifts the output by 24.3 to 43.3 mV over the five corners (33.2 mV at typical, the most at fast_rc_high), and the step back down lowers it by 16.7 to 24.7 mV (line_step bench, ``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0`` on 71df1c2, extracted leaves). On a rising edge the supply feed-forward saturates at its idle current, and the output then sits about 6 mV low for 5 us while it recovers. With 100 ns edges the slope path takes the rise. The line_step bench reads 130 to 155 mV there, but its 20 ns time step does not resolve the edge and the rise is larger, so no figure is given for it. The step back lowers the output by 98 to 125 mV.
 
 Start-up
 --------
@@ -274,7 +274,7 @@ With en low the gate of the pass device is held at vin and an nfet pulls vout to
 Below the supply range
 ----------------------
 
-As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 116 mV of headroom at -40 C, and downward at 117 mV at 100 C (43 mV at 100 C before the protection, whose headroom sense holds the output 75 to 90 mV below vin in deep dropout) (dropout bench in the sign-off run of 71df1c2, extracted leaves). With the mirror at its earlier length the amplifier lost its headroom first and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids. The dropout figure above is taken where the output first leaves its band in either direction.
+As vin falls below the specified range at 2 mA, the output leaves its 1% band downward at the slow corner, where the pass device runs out of gate drive: at 116 mV of headroom at -40 C, and downward at 117 mV at 100 C (43 mV at 100 C before the protection, whose headroom sense holds the output 75 to 90 mV below vin in deep dropout) (dropout bench in the sign-off run of 71df1c2, extracted leaves). The dropout figure is taken where the output first leaves its band in either direction. With the mirror at its earlier length the amplifier lost its headroom first at 2 mA and let the output rise to 1.30 V near vin = 1.35 V, which the lower mirror threshold of this revision avoids at that load. At 50 uA the amplifier still loses its headroom first at slow and sf_cold_rc_low, and the output rises above its 1% band below the supply range before it falls: at -40 C it peaks at 1.218 V near vin = 1.30 V at slow and at 1.263 V near vin = 1.34 V at sf_cold_rc_low (``signoff sim signoff/gopal.toml dropout --corner slow,sf_cold_rc_low --samples 0 --at iload=50u`` on 4c7785c, extracted leaves).
 
 No load and steps from no load
 ------------------------------
@@ -363,7 +363,7 @@ Not characterised
 - Magic counts the capacitor's top-plate sheet over its bottom plate as 0.3 pF of extra coupling between vin and the feed-forward node, which raises the supply rejection at 10 kHz at the fast corner by up to about 2 dB. The slow corner, which sets the minimum, moved by 0.1 dB.
 - Mismatch is run with 30 samples at typical, slow and fast. The offset-yield figures that ``make budget`` prints assume a normal spread, which says nothing about gross defects.
 - Noise is from the .noise analysis at the operating point. ngspice's devices are silent in transient.
-- Line and load regulation and the random load steps are from the model only. The transistors' load regulation was compared at typical only.
+- Line and load regulation and the random load steps are from the model only. These are the model's figures, which the transistors do not bear out at 50 uA or at slow and fast (see Line and load regulation), so they are not to be designed against. No bench of the project measures the transistors' line regulation, and their load regulation is measured at typical only.
 - The model bench runs at every corner in sign-off, without mismatch. Its offset spread is a draw from the amplifier's sigma and not the offset of the transistors' own sample, and no row runs the model with samples.
 - Antenna and density rules are not run on the drawn blocks.
 - Sign-off holds five corners. The other skewed process corners (sf and fs at -40 C and 1.62 V and at 100 C at both supply ends, with res and cap low and high) and the crossings are run by ``make crossings`` outside CI, and doc/crossings.rst gives each row's worst case there.

@@ -157,8 +157,8 @@ The repairs to R1, R2, R3 and R7 changed the architecture (a replica cascode, a 
    * - RR2
      - A supply step of 0.36 V with 100 ns edges overshoots by about 200 mV at 2 mA, since the feed-forward device can only give up its idle current of 0.24 to 0.6 uA on a rising edge.
      - minor
-     - None in the circuit. The datasheet gives the step with 1 us and 100 ns edges.
-     - line_step figures fast_line_overshoot_mv 188 to 199 mV and fast_line_undershoot_mv 99 to 124 mV over the four corners (``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0``). No limit applies.
+     - None in the circuit. The datasheet gives the step with 1 us edges and the fall with 100 ns edges.
+     - line_step figure fast_line_undershoot_mv, 98 to 125 mV over the five corners (sign-off run of 71df1c2, extracted leaves). The bench's 20 ns time step does not resolve the 100 ns rise, so fast_line_overshoot_mv reads low and is not quoted. No limit applies.
    * - RR3
      - The budget left out the mismatch of the current sources that return current into the amplifier's signal nodes (xnb, xpb0 to xpb4, xffs), about 0.2 mV sigma at the input.
      - minor
@@ -265,7 +265,7 @@ The protection tried for S5 changed the architecture, so it was reviewed by a re
      - A supply step from 1.62 to 1.98 V in 100 ns at 50 uA peaked at 1.363 V and then dipped to 1.074 V (typical), the same overcorrection as P1.
      - moderate
      - Withdrawn with the protection.
-     - line_step bench, 100 ns step at 2 mA: overshoot 96 to 146 mV (192 to 200 mV without the protection), dip 98 to 124 mV, the same as without it. The 50 uA case was not rerun.
+     - line_step bench, 100 ns step at 2 mA: overshoot 96 to 146 mV (192 to 200 mV without the protection, both low, since the bench's 20 ns time step does not resolve the edge), dip 98 to 124 mV, the same as without it. The 50 uA case was not rerun.
    * - P4
      - In the sign-off run the loop and inner-loop benches found a second DC operating point at typical and 1 mA, with vout at 0.94 V, after ngspice's gmin and source stepping failed, so phase_margin, gain_margin and inner_loop were not measured there. Start-up after enable slowed to 38.7 us at slow.
      - serious
