@@ -203,7 +203,7 @@ Over the operating conditions unless stated. "Corners" are typical (tt, 1.8 V, 2
 Line and load regulation
 ------------------------
 
-The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps`` on 71df1c2, every leaf extracted, doc/sweeps.rst). On the model, over vin from 1.62 to 1.98 V the output moves by -0.02 to -0.26 mV/V at 2 mA and by -0.04 to -0.44 mV/V at 50 uA, the most at typical and the least at slow in both, and from 50 uA to 2 mA it moves by -0.08 to -0.25 mV/mA, the most at fast. These are the model's figures, and the transistors do not bear them out. The transistors' dc line regulation is larger at 50 uA at typical, slow and fast, and at 2 mA at slow and fast, and their load regulation is larger at slow and fast (dc operating points at 1.62 and 1.98 V and at 50 uA and 2 mA in a scratch deck, extracted leaves), so the model's line and load figures are not to be designed against. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.5 to 90.3 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The refitted model is within 3.0% of the transistors on that step and reads 3.2 to 7.2% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 53.3 to 92.8 mV of overshoot on the step back over the five corners, the most at fast_rc_high (load_step bench in the sign-off run of 71df1c2, extracted leaves). The random steps were not run on the transistors.
+The long ramps are run on the behavioural model, fitted to the transistors at typical, slow and fast (``make sweeps`` on 71df1c2, every leaf extracted, doc/sweeps.rst). Over vin from 1.62 to 1.98 V the output moves by -0.02 to -0.26 mV/V at 2 mA and by -0.04 to -0.44 mV/V at 50 uA, the most at typical and the least at slow in both, and from 50 uA to 2 mA it moves by -0.08 to -0.25 mV/mA, the most at fast. These are the model's figures, and the transistors do not bear them out. The transistors' dc line regulation is larger at 50 uA at typical, slow and fast, and at 2 mA at slow and fast, and their load regulation is larger at slow and fast (dc operating points at 1.62 and 1.98 V and at 50 uA and 2 mA in a scratch deck, extracted leaves), so the model's line and load figures are not to be designed against. The transistors' regulation bench gives -0.172 mV/mA at typical against the model's -0.165 mV/mA. Over a millisecond of random load steps between 50 uA and 2 mA with 1 us edges, the model's worst undershoot is 68.5 to 90.3 mV, at the first step from 50 uA, and its worst overshoot 30 to 38 mV (``make sweeps``). The refitted model is within 3.0% of the transistors on that step and reads 3.2 to 7.2% high on the step back, and the transistors' step is the figure to design against: 58.3 to 105.5 mV of undershoot from 50 uA to 2 mA and 53.3 to 92.8 mV of overshoot on the step back over the five corners, the most at fast_rc_high (load_step bench in the sign-off run of 71df1c2, extracted leaves). The random steps were not run on the transistors.
 
 Line step
 ---------

@@ -158,7 +158,7 @@ The repairs to R1, R2, R3 and R7 changed the architecture (a replica cascode, a 
      - A supply step of 0.36 V with 100 ns edges overshoots by about 200 mV at 2 mA, since the feed-forward device can only give up its idle current of 0.24 to 0.6 uA on a rising edge.
      - minor
      - None in the circuit. The datasheet gives the step with 1 us edges and the fall with 100 ns edges.
-     - line_step figure fast_line_undershoot_mv, 98 to 125 mV over the five corners (sign-off run of 71df1c2, extracted leaves). The bench's 20 ns time step does not resolve the 100 ns rise, so fast_line_overshoot_mv reads low and is not quoted. No limit applies.
+     - line_step figure fast_line_undershoot_mv, 98 to 125 mV over the five corners (``signoff sim signoff/gopal.toml line_step --corner CORNER --samples 0`` on 71df1c2, extracted leaves). The bench's 20 ns time step does not resolve the 100 ns rise, so fast_line_overshoot_mv reads low and is not quoted. No limit applies.
    * - RR3
      - The budget left out the mismatch of the current sources that return current into the amplifier's signal nodes (xnb, xpb0 to xpb4, xffs), about 0.2 mV sigma at the input.
      - minor
